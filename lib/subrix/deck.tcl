@@ -1,0 +1,984 @@
+# Cold bench decks and ngspice runs
+
+package require cmdline
+package require sha256
+
+namespace eval ::subrix::deck {
+    # Build folder that holds the cache and the run folders
+    variable build_dir build
+
+    # Kit whose init file every run uses
+    variable kit_name ihp-sg13g2
+
+    # Simulator command
+    variable ngspice ngspice
+
+    # Cold bench template
+    variable cold_template [file join $::subrix::home decks cold_sp.sp]
+
+    # Result files of the cold bench
+    variable leak_file cold_leak.txt
+    variable stop_file cold_stop.txt
+    variable y_prefix cold_y_
+
+    # Columns of the cold bench's files
+    #
+    # wrdata writes the scale before every vector. A real vector takes two
+    # columns and a complex one three (scale, real part, imaginary part).
+    variable leak_columns 8
+    variable stop_columns 4
+    variable y_columns 12
+
+    # Marker written last into a finished cache entry
+    variable marker_file complete
+
+    # Runs started and job lists written by this process
+    variable run_count 0
+    variable job_serial 0
+
+    # Log lines that mark a failed or damaged ngspice run
+    #
+    # ngspice 45 exits with status 0 after most errors inside .control, and it
+    # drops a bad netlist line or model parameter with only a warning, so
+    # the log is read as well as the exit status. A good run on the kit
+    # prints "The temperature limiting function received NaN" and notes on
+    # gmin stepping, and neither is matched here.
+    variable log_patterns {
+        {\merror\M}
+        {expression err}
+        {undefined parameter}
+        {cannot compute substitute}
+        {can't find}
+        {could not find}
+        {couldn't be loaded}
+        {too (few|many) parameters}
+        {unknown subckt}
+        {simulation interrupted}
+        {simulation\(s\) aborted}
+        {no simulations run}
+        {solution failed}
+        {operating point failed}
+        {timestep too small}
+        {singular matrix}
+        {stepping failed}
+        {model issue}
+        {unrecognized parameter}
+        {\mignored\M}
+        {checkvalid}
+        {\mfatal\M}
+    }
+}
+
+# Read a file as text
+#
+# Kit files carry Latin-1 degree signs in comments, so every file is read
+# byte for byte as ISO 8859-1.
+proc ::subrix::deck::read_text {path} {
+    set channel [open $path r]
+    fconfigure $channel -encoding iso8859-1
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a file as UTF-8 text
+proc ::subrix::deck::write_text {path text} {
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Give the SHA-256 of a deck text
+proc ::subrix::deck::text_key {text} {
+    return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+# Give the SHA-256 of a file
+proc ::subrix::deck::file_digest {path} {
+    return [::sha2::sha256 -hex -filename $path]
+}
+
+# Quote a word for sh
+proc ::subrix::deck::shell_quote {text} {
+    return '[string map {' '\\''} $text]'
+}
+
+# Fill a template
+proc ::subrix::deck::render {template mapping} {
+    if {![file isfile $template]} {
+        error "subrix: deck template $template does not exist"
+    }
+    if {[catch {dict size $mapping}]} {
+        error "subrix: mapping for template $template is not a dict"
+    }
+    set text [read_text $template]
+
+    # Match placeholders and keys both ways
+    set placeholders [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} $text]]
+    set pairs {}
+    dict for {name value} $mapping {
+        if {"@$name@" ni $placeholders} {
+            error "subrix: mapping key '$name' has no placeholder @$name@ in template $template"
+        }
+        lappend pairs @$name@ $value
+    }
+    foreach placeholder $placeholders {
+        if {![dict exists $mapping [string trim $placeholder @]]} {
+            error "subrix: placeholder $placeholder of template $template has no value"
+        }
+    }
+
+    # Substitute in one pass
+    #
+    # A value that happens to hold @NAME@ text is never substituted again.
+    return [string map $pairs $text]
+}
+
+# Find the kit's init file
+proc ::subrix::deck::spiceinit_path {} {
+    variable kit_name
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "subrix: PDK_ROOT is not set, so the init file of kit '$kit_name' cannot be found"
+    }
+    set path [file normalize [file join $::env(PDK_ROOT) $kit_name libs.tech ngspice .spiceinit]]
+    if {![file isfile $path]} {
+        error "subrix: init file $path of kit '$kit_name' does not exist"
+    }
+    return $path
+}
+
+# Find the simulator
+proc ::subrix::deck::ngspice_path {} {
+    variable ngspice
+    set found [auto_execok $ngspice]
+    if {$found eq ""} {
+        error "subrix: simulator '$ngspice' is not on PATH"
+    }
+    return [lindex $found 0]
+}
+
+# Give the simulator's version line
+#
+# ngspice -v opens with a row of stars, so the first line that names
+# ngspice is taken.
+proc ::subrix::deck::ngspice_version {} {
+    set program [ngspice_path]
+    if {[catch {exec $program -v} output]} {
+        error "subrix: '$program -v' failed: $output"
+    }
+    foreach line [split $output \n] {
+        set line [string trim $line " *\t\r"]
+        if {[regexp {^ngspice-\S+} $line]} {
+            return $line
+        }
+    }
+    error "subrix: '$program -v' printed no version line"
+}
+
+# List the files a netlist file pulls in
+#
+# Gives pairs of line number and path as written. A .lib line with one word
+# opens a section and pulls in nothing.
+proc ::subrix::deck::included_files {path} {
+    set found {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {![regexp -nocase {^\.(include|inc|lib)\s+(.*)$} $line -> card rest]} {
+            continue
+        }
+        set rest [string trim $rest]
+
+        # Take a quoted or a bare file name
+        if {![regexp {^"([^"]*)"\s*(.*)$} $rest -> name tail]
+                && ![regexp {^'([^']*)'\s*(.*)$} $rest -> name tail]
+                && ![regexp {^(\S+)\s*(.*)$} $rest -> name tail]} {
+            error "subrix: $path line $number has a $card card without a file name"
+        }
+
+        # Skip section headers
+        if {[string equal -nocase $card lib] && [string trim $tail] eq ""} {
+            continue
+        }
+        lappend found $number $name
+    }
+    return $found
+}
+
+# Walk the include tree of one file
+proc ::subrix::deck::digest_walk {path seenVar linesVar} {
+    upvar 1 $seenVar seen $linesVar lines
+    if {[dict exists $seen $path]} {
+        return
+    }
+    dict set seen $path 1
+    lappend lines "* sha256 [file_digest $path] $path"
+
+    # Follow every include of the file
+    #
+    # Includes in every section are followed, not only in the section a
+    # deck reads, so a change anywhere in a read file changes the key.
+    foreach {number name} [included_files $path] {
+        set child [file normalize [file join [file dirname $path] $name]]
+        if {![file isfile $child]} {
+            error "subrix: $path line $number includes $name, but $child does not exist"
+        }
+        digest_walk $child seen lines
+    }
+}
+
+# Give the digest lines of a deck's inputs
+proc ::subrix::deck::digest_lines {paths} {
+    if {[llength $paths] == 0} {
+        error "subrix: digest_lines needs at least one file"
+    }
+    set seen [dict create]
+    set lines {}
+    foreach path $paths {
+        set path [file normalize $path]
+        if {![file isfile $path]} {
+            error "subrix: deck input $path does not exist"
+        }
+        digest_walk $path seen lines
+    }
+
+    # Add the simulator and its init file
+    lappend lines "* simulator [ngspice_version]"
+    set init [spiceinit_path]
+    lappend lines "* sha256 [file_digest $init] $init"
+    return $lines
+}
+
+# Write a number for a deck
+#
+# Tcl's shortest round-trip form is used, and zero is written as 0 so that
+# -0.0 never reaches a deck.
+proc ::subrix::deck::number_text {value} {
+    if {$value == 0} {
+        return 0
+    }
+    set text [expr {double($value)}]
+    if {[string match *.0 $text]} {
+        set text [string range $text 0 end-2]
+    }
+    return $text
+}
+
+# Check a real number
+proc ::subrix::deck::real_value {option value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "subrix: cold_deck $option '$value' is not a finite number"
+    }
+    return $value
+}
+
+# Build the cold bench deck
+proc ::subrix::deck::cold_deck {args} {
+    variable cold_template
+    variable leak_file
+    variable stop_file
+    variable y_prefix
+    variable leak_columns
+    variable stop_columns
+    variable y_columns
+
+    # Read the options
+    set known {header.arg netlists.arg device.arg biases.arg fstart.arg fstop.arg
+        ppd.arg leak.arg title.arg}
+    set options [dict create fstart 1e8 fstop 1e11 ppd 20 leak 1e-9 \
+        title "Subrix cold bench"]
+    set words $args
+    while {[set status [cmdline::getopt words $known name value]] != 0} {
+        if {$status < 0} {
+            error "subrix: cold_deck: $value (known options: -header, -netlists,\
+                -device, -biases, -fstart, -fstop, -ppd, -leak, -title)"
+        }
+        dict set options $name $value
+    }
+    if {[llength $words] > 0} {
+        error "subrix: cold_deck has stray arguments '$words'"
+    }
+    foreach name {header netlists device biases} {
+        if {![dict exists $options $name]} {
+            error "subrix: cold_deck needs option -$name"
+        }
+    }
+    dict with options {}
+
+    # Check the files
+    if {$header eq "" || ![file isfile $header]} {
+        error "subrix: cold_deck -header '$header' is not a file"
+    }
+    if {[llength $netlists] == 0} {
+        error "subrix: cold_deck -netlists is empty"
+    }
+    foreach path [list $header {*}$netlists] {
+        if {![file isfile $path]} {
+            error "subrix: cold_deck input '$path' is not a file"
+        }
+        if {[regexp {["\n]} $path]} {
+            error "subrix: cold_deck input '$path' holds a quote or a line break"
+        }
+    }
+
+    # Check the device and the title
+    if {[string trim $device] eq "" || [regexp {[\n\r]} $device]} {
+        error "subrix: cold_deck -device must be one non-empty line, not '$device'"
+    }
+    if {[string trim $title] eq "" || [regexp {[\n\r]} $title]} {
+        error "subrix: cold_deck -title must be one non-empty line, not '$title'"
+    }
+
+    # Check the biases
+    if {[llength $biases] == 0} {
+        error "subrix: cold_deck -biases is empty"
+    }
+    set seen {}
+    foreach vsc $biases {
+        real_value -biases $vsc
+        if {$vsc > 0} {
+            error "subrix: cold_deck bias Vsc = $vsc V is positive (the collector\
+                carries +|Vsc|, so every Vsc is 0 or negative)"
+        }
+        set text [number_text $vsc]
+        if {$text in $seen} {
+            error "subrix: cold_deck bias Vsc = $vsc V appears twice"
+        }
+        lappend seen $text
+    }
+
+    # Check the frequency grid
+    real_value -fstart $fstart
+    real_value -fstop $fstop
+    if {$fstart <= 0} {
+        error "subrix: cold_deck -fstart $fstart is not positive"
+    }
+    if {$fstart >= $fstop} {
+        error "subrix: cold_deck -fstart $fstart is not below -fstop $fstop"
+    }
+    if {![string is integer -strict $ppd] || $ppd < 1} {
+        error "subrix: cold_deck -ppd '$ppd' is not a positive integer"
+    }
+    real_value -leak $leak
+    if {$leak <= 0} {
+        error "subrix: cold_deck -leak $leak is not positive"
+    }
+
+    # Count the frequency points
+    #
+    # ngspice's point count for a sweep that does not end on a grid point
+    # depends on its internal round-off, so such a sweep is refused and the
+    # expected row count is then exact.
+    set steps [expr {$ppd * log10(double($fstop) / $fstart)}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-9 * $whole} {
+        error "subrix: cold_deck sweep from $fstart to $fstop Hz at $ppd points a\
+            decade does not end on a grid point ($steps steps)"
+    }
+    set rows [expr {$whole + 1}]
+
+    # Write the comment lines
+    set count [llength $biases]
+    set comments [list \
+        "* Generated by subrix $::subrix::version deck.tcl from decks/cold_sp.sp. This file is generated."]
+    lappend comments {*}[digest_lines [list $header {*}$netlists]]
+    lappend comments "* leak $leak_file $count $leak_columns $stop_file $stop_columns"
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend comments "* expect $y_prefix$index.txt $rows $y_columns"
+    }
+
+    # Write the bias lists
+    set collector {}
+    set vsc_values {}
+    set indexes {}
+    set index 0
+    foreach vsc $biases {
+        lappend collector [number_text [expr {-double($vsc)}]]
+        lappend vsc_values [number_text $vsc]
+        lappend indexes [incr index]
+    }
+
+    # Fill the template
+    set includes {}
+    foreach path $netlists {
+        lappend includes ".include \"[file normalize $path]\""
+    }
+    return [render $cold_template [dict create \
+        TITLE $title \
+        COMMENTS [join $comments \n] \
+        HEADER [file normalize $header] \
+        NETLIST_INCLUDES [join $includes \n] \
+        DEVICE $device \
+        COLLECTOR_VOLTS [join $collector] \
+        VSC_VALUES [join $vsc_values] \
+        BIAS_INDEXES [join $indexes] \
+        LEAK_LIMIT [number_text $leak] \
+        LEAK_FILE $leak_file \
+        STOP_FILE $stop_file \
+        Y_PREFIX $y_prefix \
+        PPD $ppd \
+        FSTART [number_text $fstart] \
+        FSTOP [number_text $fstop]]]
+}
+
+# Read the expectation lines of a deck
+#
+# Gives a dict with leak (file, rows, columns, stop file, stop columns, or
+# empty) and expect (a list of file, rows and columns).
+proc ::subrix::deck::expectations {text where} {
+    set leak {}
+    set expect {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$number == 1 || ![regexp {^\* (leak|expect) } $line]} {
+            continue
+        }
+        if {[regexp {^\* leak (\S+) ([0-9]+) ([0-9]+) (\S+) ([0-9]+)$} $line -> \
+                file rows columns stop stop_columns]} {
+            if {$leak ne ""} {
+                error "subrix: $where line $number is a second leak line"
+            }
+            set leak [list $file $rows $columns $stop $stop_columns]
+            set names [list $file $stop]
+        } elseif {[regexp {^\* expect (\S+) ([0-9]+) ([0-9]+)$} $line -> file rows columns]} {
+            lappend expect [list $file $rows $columns]
+            set names [list $file]
+        } else {
+            error "subrix: $where line $number is a malformed expectation: $line"
+        }
+        foreach name $names {
+            if {[file tail $name] ne $name || $name in {. ..}} {
+                error "subrix: $where line $number names '$name', which is not a plain file name"
+            }
+        }
+    }
+    if {$leak eq "" && [llength $expect] == 0} {
+        error "subrix: $where declares no result files"
+    }
+    return [dict create leak $leak expect $expect]
+}
+
+# Read a table of numbers
+#
+# Every row must hold the given number of fields, and each field must be a
+# finite decimal number. Gives the rows as lists of the fields as written.
+proc ::subrix::deck::read_table {path columns} {
+    if {![file isfile $path]} {
+        error "subrix: $path does not exist"
+    }
+    set lines [split [read_text $path] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[llength $lines] == 0} {
+        error "subrix: $path is empty"
+    }
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            error "subrix: $path line $number is blank"
+        }
+        if {[llength $fields] != $columns} {
+            error "subrix: $path line $number has [llength $fields] columns, expected $columns"
+        }
+        set column 0
+        foreach field $fields {
+            incr column
+            if {[regexp -nocase {nan|inf} $field]} {
+                error "subrix: $path line $number column $column is not finite ($field)"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                error "subrix: $path line $number column $column is not a number ($field)"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Read one wrdata file of complex vectors
+#
+# Gives a dict with scale (one value a row) and vectors (one list of
+# {re im} pairs a vector).
+proc ::subrix::deck::read_wrdata {path ncomplex} {
+    if {![string is integer -strict $ncomplex] || $ncomplex < 1} {
+        error "subrix: read_wrdata needs a positive count of complex vectors, not '$ncomplex'"
+    }
+    set rows [read_table $path [expr {3 * $ncomplex}]]
+
+    # Split the rows into vectors
+    set scale {}
+    set vectors [lrepeat $ncomplex {}]
+    set number 0
+    foreach row $rows {
+        incr number
+        set first [lindex $row 0]
+        for {set vector 0} {$vector < $ncomplex} {incr vector} {
+            lassign [lrange $row [expr {3 * $vector}] [expr {3 * $vector + 2}]] point re im
+            if {$point ne $first} {
+                error "subrix: $path line $number has scale $point for vector\
+                    [expr {$vector + 1}] against $first for vector 1"
+            }
+            lset vectors $vector [concat [lindex $vectors $vector] [list [list $re $im]]]
+        }
+        lappend scale $first
+    }
+    return [dict create scale $scale vectors $vectors]
+}
+
+# Check the result files of a run
+#
+# Gives an empty string when every file matches the deck, or the first
+# problem found.
+proc ::subrix::deck::check_results {folder expected} {
+    set stopped 0
+
+    # Read the leak file first
+    set leak [dict get $expected leak]
+    if {$leak ne ""} {
+        lassign $leak file rows columns stop stop_columns
+        if {[catch {read_table [file join $folder $file] $columns} found]} {
+            return $found
+        }
+        if {[file exists [file join $folder $stop]]} {
+            set stopped 1
+            if {[catch {read_table [file join $folder $stop] $stop_columns} stop_rows]} {
+                return $stop_rows
+            }
+            if {[llength $stop_rows] != 1} {
+                return "[file join $folder $stop] has [llength $stop_rows] rows, expected 1"
+            }
+            if {[llength $found] > $rows} {
+                return "[file join $folder $file] has [llength $found] rows, expected at most $rows"
+            }
+        } elseif {[llength $found] != $rows} {
+            return "[file join $folder $file] has [llength $found] rows, expected $rows\
+                (the file ends at line [llength $found])"
+        }
+    }
+
+    # Check the files of an unstopped run
+    foreach entry [dict get $expected expect] {
+        lassign $entry file rows columns
+        set path [file join $folder $file]
+        if {$stopped} {
+            if {[file exists $path]} {
+                return "$path exists although the sweep stopped on leakage"
+            }
+            continue
+        }
+        if {[catch {read_table $path $columns} found]} {
+            return $found
+        }
+        if {[llength $found] != $rows} {
+            return "$path has [llength $found] rows, expected $rows\
+                (the file ends at line [llength $found])"
+        }
+    }
+    return ""
+}
+
+# Check the log of a run
+proc ::subrix::deck::check_log {path} {
+    variable log_patterns
+    if {![file isfile $path]} {
+        return "ngspice left no log at $path"
+    }
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+
+        # Skip the echoed title
+        if {[string match "Circuit: *" $line]} {
+            continue
+        }
+        foreach pattern $log_patterns {
+            if {[regexp -nocase -- $pattern $line]} {
+                return "[file tail $path] line $number reports an error: [string trim $line]"
+            }
+        }
+    }
+    return ""
+}
+
+# Check a deck's inputs against its digest lines
+#
+# A deck text rendered before a kit or netlist file changed still carries
+# the old digests, and its results would be cached under a key that names
+# files ngspice never read, so such a deck is refused before it runs.
+proc ::subrix::deck::check_digests {text name} {
+    foreach line [split $text \n] {
+        if {![regexp {^\* sha256 ([0-9a-f]{64}) (.+)$} $line -> digest path]} {
+            continue
+        }
+        if {![file isfile $path]} {
+            error "subrix: deck '$name' reads $path, which no longer exists"
+        }
+        if {[file_digest $path] ne $digest} {
+            error "subrix: deck '$name' was rendered against another version of $path\
+                (render the deck again)"
+        }
+    }
+}
+
+# Check a finished run
+proc ::subrix::deck::check_run {folder} {
+    set problems {}
+
+    # Read the exit status
+    set status_path [file join $folder exit_status]
+    if {![file isfile $status_path]} {
+        lappend problems "ngspice left no exit status in $status_path"
+    } else {
+        set status [string trim [read_text $status_path]]
+        if {$status ne "0"} {
+            lappend problems "ngspice exited with status $status"
+        }
+    }
+
+    # Scan the log
+    set log_problem [check_log [file join $folder ngspice.log]]
+    if {$log_problem ne ""} {
+        lappend problems $log_problem
+    }
+    if {[llength $problems] > 0} {
+        return [join $problems {, and }]
+    }
+
+    # Check the result files
+    set deck [file join $folder deck.sp]
+    if {[catch {expectations [read_text $deck] $deck} expected]} {
+        return $expected
+    }
+    return [check_results $folder $expected]
+}
+
+# Copy a good run into the cache
+#
+# The copy goes to a temporary folder that is renamed once complete, so a
+# crash never leaves a half entry under the key.
+proc ::subrix::deck::store_run {folder cache_folder} {
+    variable marker_file
+    set temporary $cache_folder.tmp.[pid]
+    file delete -force $temporary
+    file mkdir $temporary
+    set files [concat \
+        [glob -nocomplain -types f -directory $folder *] \
+        [glob -nocomplain -types {f hidden} -directory $folder *]]
+    foreach path $files {
+        file copy $path $temporary
+    }
+    write_text [file join $temporary $marker_file] "complete\n"
+
+    # Keep an entry another process finished first
+    if {[file isdirectory $cache_folder]} {
+        file delete -force $temporary
+    } else {
+        file rename $temporary $cache_folder
+    }
+    file delete -force $folder
+}
+
+# Give the processor count
+proc ::subrix::deck::processor_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]} {
+        error "subrix: nproc failed, so the worker count is unknown: $count"
+    }
+    return [string trim $count]
+}
+
+# Run decks through the cache
+#
+# Takes a list of {name deck_text} pairs and gives a dict from each name to
+# its cache folder, which holds deck.sp, ngspice.log and the result files.
+proc ::subrix::deck::run_batch {jobs args} {
+    variable build_dir
+    variable kit_name
+    variable marker_file
+    variable run_count
+    variable job_serial
+
+    # Read the options
+    set workers ""
+    while {[set status [cmdline::getopt args {jobs.arg} option value]] != 0} {
+        if {$status < 0} {
+            error "subrix: run_batch: $value"
+        }
+        set workers $value
+    }
+    if {[llength $args] > 0} {
+        error "subrix: run_batch has stray arguments '$args'"
+    }
+    if {$workers eq ""} {
+        set workers [processor_count]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "subrix: run_batch -jobs '$workers' is not a positive integer"
+    }
+
+    # Sort the jobs into hits and misses
+    set build [file normalize $build_dir]
+    set cache [file join $build cache]
+    set runs [file join $build run]
+    set result [dict create]
+    set misses [dict create]
+    set number 0
+    foreach job $jobs {
+        incr number
+        if {[catch {llength $job} size] || $size != 2} {
+            error "subrix: run_batch job $number is not a {name deck_text} pair"
+        }
+        lassign $job name text
+        if {[dict exists $result $name]} {
+            error "subrix: run_batch job name '$name' appears twice"
+        }
+        set key [text_key $text]
+        set cache_folder [file join $cache $key]
+        dict set result $name $cache_folder
+        if {[file isdirectory $cache_folder]} {
+            if {![file isfile [file join $cache_folder $marker_file]]} {
+                error "subrix: cache folder $cache_folder has no completion marker\
+                    (remove it and run again)"
+            }
+            continue
+        }
+        if {![dict exists $misses $key]} {
+            check_digests $text $name
+        }
+        dict set misses $key $text
+    }
+    if {[dict size $misses] == 0} {
+        return $result
+    }
+
+    # Prepare one run folder a deck
+    set program [ngspice_path]
+    set init [spiceinit_path]
+    set pdk_root $::env(PDK_ROOT)
+    file mkdir $cache $runs
+    set commands {}
+    dict for {key text} $misses {
+        set folder [file join $runs $key]
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder deck.sp] $text
+        file copy $init [file join $folder .spiceinit]
+        lappend commands [join [list \
+            "cd [shell_quote $folder] || exit 1;" \
+            "env PDK=[shell_quote $kit_name] OMP_NUM_THREADS=1 PDK_ROOT=[shell_quote $pdk_root]" \
+            "[shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
+            "echo \$? >exit_status"]]
+    }
+
+    # Write the job list
+    #
+    # Each line is a complete shell command, so xargs, GNU parallel or a
+    # Slurm array can run the same file.
+    set job_list [file join $runs jobs-[pid]-[incr job_serial].txt]
+    write_text $job_list "[join $commands \n]\n"
+
+    # Run the pool
+    incr run_count [dict size $misses]
+    set pool_failed [catch {
+        exec xargs -d {\n} -n 1 -P $workers sh -c < $job_list 2>@1
+    } pool_output]
+
+    # Check every run and cache the good ones
+    set failures {}
+    dict for {key text} $misses {
+        set folder [file join $runs $key]
+        set problem [check_run $folder]
+        if {$problem eq ""} {
+            store_run $folder [file join $cache $key]
+        } else {
+            lappend failures "ngspice run of [file join $folder deck.sp] failed: $problem"
+        }
+    }
+    if {[llength $failures] > 0} {
+        set message "subrix: [lindex $failures 0]"
+        if {[llength $failures] > 1} {
+            append message " ([expr {[llength $failures] - 1}] more runs failed)"
+        }
+        error $message
+    }
+    if {$pool_failed} {
+        error "subrix: job list $job_list failed under xargs: $pool_output"
+    }
+    file delete $job_list
+    return $result
+}
+
+# Format a number as ngspice writes it
+proc ::subrix::deck::written_form {value} {
+    return [format %.15e $value]
+}
+
+# Read a cold run's results
+#
+# Gives a dict with leak (a list of {vsc current_A} in sweep order up to the
+# stop), stopped (0 or 1), stop_vsc (empty unless stopped), leak_max_A and
+# leak_limit_A. A run that did not stop also gives freq (a list of Hz) and y
+# (a dict from each element of biases to a dict of y11, y12, y21 and y22,
+# each a list of {re im} pairs in siemens, one a frequency).
+proc ::subrix::deck::read_cold {folder biases} {
+    variable leak_file
+    variable stop_file
+    variable y_prefix
+    variable leak_columns
+    variable stop_columns
+    variable y_columns
+
+    if {[llength $biases] == 0} {
+        error "subrix: read_cold needs a bias list"
+    }
+    foreach vsc $biases {
+        if {![string is double -strict $vsc] || [regexp -nocase {nan|inf} $vsc]} {
+            error "subrix: read_cold bias '$vsc' is not a finite number"
+        }
+    }
+    set deck [file join $folder deck.sp]
+    if {![file isfile $deck]} {
+        error "subrix: $deck does not exist"
+    }
+    set expected [expectations [read_text $deck] $deck]
+    set leak_line [dict get $expected leak]
+    if {$leak_line eq ""} {
+        error "subrix: $deck has no leak line, so it is not a cold bench deck"
+    }
+    lassign $leak_line file count columns stop stop_count
+    if {$file ne $leak_file || $stop ne $stop_file || $columns != $leak_columns
+            || $stop_count != $stop_columns} {
+        error "subrix: $deck leak line does not match the cold bench ($leak_line)"
+    }
+    if {$count != [llength $biases]} {
+        error "subrix: $deck sweeps $count biases, but [llength $biases] were given"
+    }
+    if {[llength [lsort -unique -real $biases]] != [llength $biases]} {
+        error "subrix: read_cold bias list '$biases' holds a bias twice"
+    }
+
+    # Read the leak rows in sweep order
+    set leak_path [file join $folder $leak_file]
+    set rows [read_table $leak_path $leak_columns]
+    set stop_path [file join $folder $stop_file]
+    set stopped [file exists $stop_path]
+    if {[llength $rows] > [llength $biases]
+            || (!$stopped && [llength $rows] != [llength $biases])} {
+        error "subrix: $leak_path has [llength $rows] rows for [llength $biases] biases\
+            (the file ends at line [llength $rows])"
+    }
+    set leak {}
+    set leak_max ""
+    set limit ""
+    set number 0
+    foreach row $rows vsc [lrange $biases 0 [llength $rows]-1] {
+        incr number
+        lassign $row scale1 icollector scale2 ibase scale3 current scale4 row_limit
+
+        # Match the bias and the scale columns
+        foreach scale [list $scale1 $scale2 $scale3 $scale4] {
+            if {[written_form $scale] ne [written_form $vsc]} {
+                error "subrix: $leak_path line $number is for Vsc = $scale V, expected $vsc V"
+            }
+        }
+
+        # Check the largest current and the limit
+        set largest [expr {max(abs($icollector), abs($ibase))}]
+        if {$largest != $current} {
+            error "subrix: $leak_path line $number gives $current A as the largest\
+                current of $icollector A and $ibase A"
+        }
+        if {$limit eq ""} {
+            set limit $row_limit
+        } elseif {$row_limit != $limit} {
+            error "subrix: $leak_path line $number has limit $row_limit A, line 1 has $limit A"
+        }
+        if {$current > $limit && ($number < [llength $rows] || !$stopped)} {
+            error "subrix: $leak_path line $number exceeds the limit of $limit A,\
+                but the sweep did not stop there"
+        }
+        if {$leak_max eq "" || $current > $leak_max} {
+            set leak_max $current
+        }
+        lappend leak [list $vsc $current]
+    }
+    set result [dict create leak $leak stopped $stopped stop_vsc "" \
+        leak_max_A $leak_max leak_limit_A $limit]
+
+    # Check the stop record
+    if {$stopped} {
+        set stop_rows [read_table $stop_path $stop_columns]
+        if {[llength $stop_rows] != 1} {
+            error "subrix: $stop_path has [llength $stop_rows] rows, expected 1"
+        }
+        lassign [lindex $stop_rows 0] scale current scale_limit stop_limit
+        lassign [lindex $leak end] vsc last
+        if {[written_form $scale] ne [written_form $vsc] || $current != $last
+                || $stop_limit != $limit || !($current > $limit)} {
+            error "subrix: $stop_path line 1 does not match the last row of $leak_path"
+        }
+        dict set result stop_vsc $vsc
+
+        # Refuse admittances from a stopped sweep
+        set stray [glob -nocomplain -directory $folder $y_prefix*]
+        if {[llength $stray] > 0} {
+            error "subrix: [lindex $stray 0] exists although the sweep stopped on leakage"
+        }
+        return $result
+    }
+
+    # Read the admittances of every bias
+    set rows_line [dict create]
+    foreach entry [dict get $expected expect] {
+        lassign $entry name rows columns
+        if {$columns != $y_columns} {
+            error "subrix: $deck expects $columns columns in $name, the cold bench writes $y_columns"
+        }
+        dict set rows_line $name $rows
+    }
+    set frequencies ""
+    set y [dict create]
+    set index 0
+    foreach vsc $biases {
+        incr index
+        set name $y_prefix$index.txt
+        set path [file join $folder $name]
+        if {![dict exists $rows_line $name]} {
+            error "subrix: $deck has no expectation for $name"
+        }
+        set data [read_wrdata $path 4]
+        set scale [dict get $data scale]
+        if {[llength $scale] != [dict get $rows_line $name]} {
+            error "subrix: $path has [llength $scale] rows, expected\
+                [dict get $rows_line $name] (the file ends at line [llength $scale])"
+        }
+        if {$frequencies eq ""} {
+            set frequencies $scale
+            set first_path $path
+        } elseif {$scale ne $frequencies} {
+            set line 1
+            foreach point $scale reference $frequencies {
+                if {$point ne $reference} {
+                    break
+                }
+                incr line
+            }
+            error "subrix: $path line $line has frequency $point Hz against\
+                $reference Hz in $first_path"
+        }
+        set values [dict create]
+        foreach name {y11 y12 y21 y22} vector [dict get $data vectors] {
+            dict set values $name $vector
+        }
+        dict set y $vsc $values
+    }
+    dict set result freq $frequencies
+    dict set result y $y
+    return $result
+}

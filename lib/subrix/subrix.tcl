@@ -1,0 +1,24 @@
+# Subrix package loader
+
+package require Tcl 8.6
+package require math::complexnumbers
+package require math::linearalgebra
+package require math::optimize
+package require sha256
+package require csv
+
+namespace eval ::subrix {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable version 0.1
+}
+
+# Load the steps in data-flow order
+foreach step {kit deck ydata regress network substrate write playback commands} {
+    set path [file join [file dirname [info script]] $step.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset step path
+
+package provide subrix $::subrix::version

@@ -1,0 +1,596 @@
+# Extraction method
+
+namespace eval ::subrix::substrate {
+    variable pi 3.14159265358979323846
+
+    # Method settings, each stated in the user guide
+    variable settings [dict create \
+        -cycles_least 2 \
+        -cycles_most 6 \
+        -tolerance 1e-3 \
+        -branch_fraction 2e-3 \
+        -branch_least 6 \
+        -secant_most 40 \
+        -secant_tolerance 1e-12 \
+        -settle_most 8 \
+        -settle_halvings 6 \
+        -settle_step 1e-4 \
+        -simulate {}]
+
+    # Physical range of each parameter
+    variable vds_low 0.1
+    variable vds_high 2.0
+}
+
+# Check the extraction data
+proc ::subrix::substrate::check_data {data} {
+    foreach key {freq biases basis Rcx} {
+        if {![dict exists $data $key]} {
+            error "subrix: extraction data lacks '$key'"
+        }
+    }
+    set count [llength [dict get $data freq]]
+    if {[llength [dict get $data biases]] < 3} {
+        error "subrix: the extraction needs at least 3 fitted biases, got [llength [dict get $data biases]]"
+    }
+    foreach bias [dict get $data biases] {
+        if {![dict exists $data basis $bias]} {
+            error "subrix: extraction data has no basis at Vsc = $bias V"
+        }
+        set points [dict get $data basis $bias]
+        if {[llength $points] != $count} {
+            error "subrix: basis at Vsc = $bias V has [llength $points] points for $count frequencies"
+        }
+        ::subrix::ydata::check_complex "basis at Vsc = $bias V" $points
+    }
+    set Rcx [dict get $data Rcx]
+    if {![string is double -strict $Rcx] || $Rcx < 0} {
+        error "subrix: Rcx = '$Rcx' is not a resistance"
+    }
+}
+
+# Decide whether a parameter set is physical
+#
+# Returns an empty list for a physical set, else the name and value of the
+# first parameter out of range.
+proc ::subrix::substrate::nonphysical {parameters} {
+    variable vds_low
+    variable vds_high
+    dict with parameters {}
+    if {!($Rsux > 0)} {
+        return [list Rsux $Rsux "Rsux <= 0"]
+    }
+    if {!($Rsu > 0)} {
+        return [list Rsu $Rsu "Rsu <= 0"]
+    }
+    if {!($Csu > 0)} {
+        return [list Csu $Csu "Csu <= 0"]
+    }
+    if {!($zs > 0) || !($zs < 1)} {
+        return [list zs $zs "zs outside 0 to 1"]
+    }
+    if {!($vds >= $vds_low) || !($vds <= $vds_high)} {
+        return [list vds $vds "vds outside $vds_low V to $vds_high V"]
+    }
+    return {}
+}
+
+# Fit one bias line with the correction term
+#
+# With k = Rcx * Rsu * Csu and c the trench capacitance, the correction
+# capacitance is k (Ctot - c) w^2 (y - c), so the exact relation
+# y - k (Ctot - c) u = Ctot - tau_js x with u = w^2 (y - c) is linear in Ctot
+# and tau_js. k = 0 gives the plain compliance line.
+proc ::subrix::substrate::bias_fit {frequencies points k c count} {
+    variable pi
+    set ones {}
+    set slopes {}
+    set target {}
+    foreach frequency [lrange $frequencies 0 $count-1] point [lrange $points 0 $count-1] {
+        set omega [expr {2.0 * $pi * $frequency}]
+        set capacitance [expr {[lindex $point 1] / $omega}]
+        set u [expr {$omega * $omega * ($capacitance - $c)}]
+        lappend ones [expr {1.0 + $k * $u}]
+        lappend slopes [expr {-[lindex $point 0]}]
+        lappend target [expr {$capacitance + $k * $c * $u}]
+    }
+    set fit [::subrix::regress::linear [list $ones $slopes] $target]
+    lassign [dict get $fit coefficients] Ctot tau_js
+    return [dict create Ctot $Ctot tau_js $tau_js branch $count \
+        worst [expr {[dict get $fit worst] / abs($Ctot)}]]
+}
+
+# Choose the lumped branch of one bias
+#
+# The branch is the longest run of points from the lowest frequency whose
+# residuals all stay within the fraction of Ctot.
+proc ::subrix::substrate::branch {frequencies points k c fraction least} {
+    for {set count [llength $frequencies]} {$count >= $least} {incr count -1} {
+        set fit [bias_fit $frequencies $points $k $c $count]
+        if {[dict get $fit Ctot] > 0 && [dict get $fit worst] <= $fraction} {
+            return $count
+        }
+    }
+    error "subrix: no lumped branch of $least points or more stays within [expr {100.0 * $fraction}] % of Ctot"
+}
+
+# Regress every bias line and then Ctot against tau_js
+proc ::subrix::substrate::regressions {frequencies biases data branches k c} {
+    set lines {}
+    set totals {}
+    set taus {}
+    foreach bias $biases {
+        set line [bias_fit $frequencies [dict get $data $bias] $k $c [dict get $branches $bias]]
+        dict set lines $bias $line
+        lappend totals [dict get $line Ctot]
+        lappend taus [dict get $line tau_js]
+    }
+    set fit [::subrix::regress::line $taus $totals]
+    set slope [dict get $fit slope]
+    set Rsux [expr {$slope != 0 ? 1.0 / $slope : Inf}]
+    return [dict create lines $lines Rsux $Rsux Cz [dict get $fit intercept] \
+        least_total [tcl::mathfunc::min {*}$totals]]
+}
+
+# Make the correction term consistent with one trench capacitance
+#
+# Rsu Csu = Rsux (c - Cz) follows from the regressions, which in turn depend
+# on Rsu Csu through the correction term. A secant iteration on that product
+# settles in a few steps, where plain substitution converges slowly.
+proc ::subrix::substrate::consistent {frequencies biases data branches Rcx c start options} {
+    set most [dict get $options -secant_most]
+    set tolerance [dict get $options -secant_tolerance]
+    set previous_tau $start
+    set solution [regressions $frequencies $biases $data $branches [expr {$Rcx * $start}] $c]
+    set previous_step [expr {[dict get $solution Rsux] * ($c - [dict get $solution Cz]) - $start}]
+    set tau [expr {$start + $previous_step}]
+    for {set iteration 1} {$iteration <= $most} {incr iteration} {
+        set solution [regressions $frequencies $biases $data $branches [expr {$Rcx * $tau}] $c]
+        set step [expr {[dict get $solution Rsux] * ($c - [dict get $solution Cz]) - $tau}]
+        if {abs($step) <= $tolerance * abs($tau)} {
+            dict set solution tau_su $tau
+            dict set solution iterations $iteration
+            return $solution
+        }
+
+        # Take a secant step
+        set denominator [expr {$step - $previous_step}]
+        if {$denominator == 0} {
+            set next [expr {$tau + $step}]
+        } else {
+            set next [expr {$tau - $step * ($tau - $previous_tau) / $denominator}]
+        }
+        set previous_tau $tau
+        set previous_step $step
+        set tau $next
+    }
+    error "subrix: the correction term did not settle in $most secant steps at Cscp = $c F"
+}
+
+# Build the network for one trench capacitance
+proc ::subrix::substrate::candidate {solution biases Rcx Cscp} {
+    set Rsux [dict get $solution Rsux]
+    set Cz [dict get $solution Cz]
+    set Rsu [expr {$Rsux - $Rcx}]
+    set Csu [expr {($Cscp - $Cz) * $Rsux / $Rsu}]
+    set junction {}
+    foreach bias $biases {
+        set capacitance [expr {[dict get $solution lines $bias Ctot] - $Cscp}]
+        if {!($capacitance > 0)} {
+            return -code error -errorcode {SUBRIX INFEASIBLE} \
+                "subrix: Cscp = $Cscp F leaves no junction capacitance at Vsc = $bias V"
+        }
+        lappend junction $capacitance
+    }
+    set law [::subrix::regress::junction_law $biases $junction]
+    return [dict create cjs [dict get $law cjs] vds [dict get $law vds] zs [dict get $law zs] \
+        Rsu $Rsu Csu $Csu Cscp $Cscp Rcx $Rcx Rsux $Rsux Cz $Cz \
+        junction_rms [dict get $law rms]]
+}
+
+# Sum the squared relative errors of a network at the fitted points
+proc ::subrix::substrate::network_cost {frequencies biases data parameters} {
+    set sum 0.0
+    foreach bias $biases {
+        set capacitance [::subrix::network::junction $parameters $bias]
+        foreach frequency $frequencies point [dict get $data $bias] {
+            lassign [::subrix::network::admittance_at $parameters $capacitance $frequency] real imaginary
+            lassign $point data_real data_imaginary
+            set sum [expr {$sum + (($real - $data_real) / $data_real) ** 2 \
+                + (($imaginary - $data_imaginary) / $data_imaginary) ** 2}]
+        }
+    }
+    return $sum
+}
+
+# Solve one trench capacitance and score it
+proc ::subrix::substrate::candidate_cost {context Cscp} {
+    dict with context {}
+    if {$corrected} {
+        set solution [consistent $frequencies $biases $data $branches $Rcx $Cscp $start $options]
+    }
+    set parameters [candidate $solution $biases $Rcx $Cscp]
+    return [network_cost $frequencies $biases $data $parameters]
+}
+
+# Solve steps 1 to 4 of one cycle
+#
+# The first cycle fits plain lines. Later cycles hold the correction term
+# consistent with each trench capacitance that the search tries, so no
+# iteration of the correction is left between cycles.
+proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous options} {
+    set corrected [expr {$previous ne {}}]
+    set k 0.0
+    set c 0.0
+    set start 0.0
+    if {$corrected} {
+        set start [expr {[dict get $previous parameters Rsu] * [dict get $previous parameters Csu]}]
+        set c [dict get $previous parameters Cscp]
+        set k [expr {$Rcx * $start}]
+    }
+
+    # Choose each lumped branch once
+    set branches {}
+    foreach bias $biases {
+        dict set branches $bias [branch $frequencies [dict get $data $bias] $k $c \
+            [dict get $options -branch_fraction] [dict get $options -branch_least]]
+    }
+
+    # Regress at the starting point
+    if {$corrected} {
+        set solution [consistent $frequencies $biases $data $branches $Rcx $c $start $options]
+    } else {
+        set solution [regressions $frequencies $biases $data $branches 0.0 0.0]
+    }
+    set Rsux [dict get $solution Rsux]
+    if {!($Rsux > $Rcx)} {
+        return [dict create lines [dict get $solution lines] branches $branches \
+            least_rsux $Rsux parameters [dict create Rsux $Rsux Rsu [expr {$Rsux - $Rcx}] \
+                Cz [dict get $solution Cz] Rcx $Rcx]]
+    }
+
+    # Search the trench capacitance between 0 and the least Ctot
+    #
+    # Stop the bracket 0.1 % short of the least Ctot, because the junction
+    # law has no logarithm for a junction capacitance of zero.
+    set least_total [dict get $solution least_total]
+    if {!($least_total > 0)} {
+        error "subrix: least Ctot is $least_total F, not positive"
+    }
+    set context [dict create frequencies $frequencies biases $biases data $data \
+        branches $branches Rcx $Rcx corrected $corrected solution $solution \
+        start 0.0 options $options]
+    if {$corrected} {
+        dict set context start [dict get $solution tau_su]
+    }
+    lassign [::subrix::regress::minimum [list ::subrix::substrate::candidate_cost $context] \
+        0.0 [expr {0.999 * $least_total}]] Cscp cost
+
+    # Rebuild the winner
+    if {$corrected} {
+        set solution [consistent $frequencies $biases $data $branches $Rcx $Cscp \
+            [dict get $solution tau_su] $options]
+    }
+    set parameters [candidate $solution $biases $Rcx $Cscp]
+    dict set parameters cost $cost
+    set iterations [expr {$corrected ? [dict get $solution iterations] : 0}]
+    return [dict create lines [dict get $solution lines] branches $branches \
+        least_rsux [expr {min($Rsux, [dict get $solution Rsux])}] \
+        parameters $parameters iterations $iterations]
+}
+
+# Measure the largest relative change between two parameter sets
+#
+# Cscp is measured against Ctot at the first bias, because its value near 0
+# makes a change relative to itself meaningless.
+proc ::subrix::substrate::change {previous current reference} {
+    set worst 0.0
+    set name {}
+    foreach key {cjs vds zs Rsu Csu} {
+        set old [dict get $previous $key]
+        set new [dict get $current $key]
+        set step [expr {abs($new - $old) / abs($old)}]
+        if {$step > $worst || $name eq {}} {
+            set worst $step
+            set name $key
+        }
+    }
+    set step [expr {abs([dict get $current Cscp] - [dict get $previous Cscp]) / $reference}]
+    if {$step > $worst} {
+        set worst $step
+        set name Cscp
+    }
+    return [list $worst $name]
+}
+
+# Simulate the full model for a list of parameter sets
+proc ::subrix::substrate::run_model {options biases count sets} {
+    set results [{*}[dict get $options -simulate] $sets]
+    if {[llength $results] != [llength $sets]} {
+        error "subrix: the full model returned [llength $results] results for [llength $sets] parameter sets"
+    }
+    foreach result $results {
+        foreach bias $biases {
+            if {![dict exists $result $bias]} {
+                error "subrix: the full model returned no basis at Vsc = $bias V"
+            }
+            set points [dict get $result $bias]
+            if {[llength $points] != $count} {
+                error "subrix: the full model returned [llength $points] points at Vsc = $bias V for $count frequencies"
+            }
+            ::subrix::ydata::check_complex "full-model basis at Vsc = $bias V" $points
+        }
+    }
+    return $results
+}
+
+# Collect the relative errors of a full-model run against the data
+proc ::subrix::substrate::misfit {biases measured simulated} {
+    set errors {}
+    foreach bias $biases {
+        foreach data [dict get $measured $bias] model [dict get $simulated $bias] {
+            lassign $data data_real data_imaginary
+            lassign $model model_real model_imaginary
+            lappend errors [expr {($model_real - $data_real) / $data_real}] \
+                [expr {($model_imaginary - $data_imaginary) / $data_imaginary}]
+        }
+    }
+    return $errors
+}
+
+# Sum the squares of a list
+proc ::subrix::substrate::squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Build a settled parameter set from Rsu, Csu and Cscp
+#
+# The junction law is fitted again to Ctot(V) - Cscp, with Ctot(V) kept from
+# the last cycle's regressions.
+proc ::subrix::substrate::settled_set {lines biases Rcx coordinates reference} {
+    lassign $coordinates log_rsu log_csu share
+    set Cscp [expr {max(0.0, $share) * $reference}]
+    set junction {}
+    foreach bias $biases {
+        set capacitance [expr {[dict get $lines $bias Ctot] - $Cscp}]
+        if {!($capacitance > 0)} {
+            error "subrix: Cscp = $Cscp F leaves no junction capacitance at Vsc = $bias V"
+        }
+        lappend junction $capacitance
+    }
+    set law [::subrix::regress::junction_law $biases $junction]
+    set Rsu [expr {exp($log_rsu)}]
+    return [dict create cjs [dict get $law cjs] vds [dict get $law vds] zs [dict get $law zs] \
+        Rsu $Rsu Csu [expr {exp($log_csu)}] Cscp $Cscp Rcx $Rcx Rsux [expr {$Rsu + $Rcx}] \
+        junction_rms [dict get $law rms]]
+}
+
+# Settle Rsu, Csu and Cscp on the full model
+#
+# The substitution cycles can stop at a parameter set that the regressions
+# cannot tell from the right one, because the branch at node bp couples the
+# network to the rest of the card. Gauss-Newton steps on the full model's
+# own runs remove that, with one extra run for each of the three unknowns.
+proc ::subrix::substrate::settle {frequencies biases measured lines Rcx start options} {
+    set reference [dict get $lines [lindex $biases 0] Ctot]
+    set coordinates [list [expr {log([dict get $start Rsu])}] [expr {log([dict get $start Csu])}] \
+        [expr {max(0.0, [dict get $start Cscp]) / $reference}]]
+    set step_size [dict get $options -settle_step]
+    set count [llength $frequencies]
+
+    set parameters [settled_set $lines $biases $Rcx $coordinates $reference]
+    set errors [misfit $biases $measured [lindex [run_model $options $biases $count [list $parameters]] 0]]
+    set sum [squares $errors]
+    set steps [list [dict create step 0 parameters $parameters \
+        rms [expr {sqrt($sum / [llength $errors])}]]]
+    set status unsettled
+    for {set step 1} {$step <= [dict get $options -settle_most]} {incr step} {
+
+        # Run the full model at a small step of each unknown
+        set sets {}
+        for {set index 0} {$index < 3} {incr index} {
+            set shifted $coordinates
+            lset shifted $index [expr {[lindex $coordinates $index] + $step_size}]
+            lappend sets [settled_set $lines $biases $Rcx $shifted $reference]
+        }
+        set columns {}
+        foreach result [run_model $options $biases $count $sets] {
+            set column {}
+            foreach shifted [misfit $biases $measured $result] error $errors {
+                lappend column [expr {($shifted - $error) / $step_size}]
+            }
+            lappend columns $column
+        }
+
+        # Solve for the Gauss-Newton step
+        set target {}
+        foreach error $errors {
+            lappend target [expr {-$error}]
+        }
+        set delta [dict get [::subrix::regress::linear $columns $target] coefficients]
+        set largest [tcl::mathfunc::max {*}[lmap value $delta {expr {abs($value)}}]]
+        if {$largest > 1.0} {
+            set delta [lmap value $delta {expr {$value / $largest}}]
+        }
+
+        # Halve the step until the misfit falls
+        set accepted 0
+        for {set halving 0} {$halving <= [dict get $options -settle_halvings]} {incr halving} {
+            set trial [lmap value $coordinates change $delta {expr {$value + $change}}]
+            if {[lindex $trial 2] < 0} {
+                lset trial 2 0.0
+            }
+            set candidate [settled_set $lines $biases $Rcx $trial $reference]
+            set trial_errors [misfit $biases $measured \
+                [lindex [run_model $options $biases $count [list $candidate]] 0]]
+            set trial_sum [squares $trial_errors]
+            if {$trial_sum <= $sum} {
+                set accepted 1
+                break
+            }
+            set delta [lmap value $delta {expr {0.5 * $value}}]
+        }
+        if {!$accepted} {
+            set status stalled
+            break
+        }
+
+        # Record the step and test the stop rule
+        lassign [change $parameters $candidate $reference] moved name
+        set coordinates $trial
+        set parameters $candidate
+        set errors $trial_errors
+        set sum $trial_sum
+        lappend steps [dict create step $step parameters $parameters \
+            rms [expr {sqrt($sum / [llength $errors])}] change $moved change_parameter $name \
+            halvings $halving]
+        if {[nonphysical $parameters] ne {}} {
+            set status nonphysical
+            break
+        }
+        if {$moved < [dict get $options -tolerance]} {
+            set status settled
+            break
+        }
+    }
+    return [dict create status $status parameters $parameters steps $steps]
+}
+
+# Extract the substrate network from basis B
+#
+# Data is a dict with freq (fitted frequencies), biases (fitted Vsc), basis
+# (Vsc to a list of complex points) and Rcx. The -simulate command takes a
+# list of parameter dicts and returns, for each, the full model's basis at
+# the same biases and frequencies.
+proc ::subrix::substrate::extract {data args} {
+    variable settings
+    set options $settings
+    if {[llength $args] % 2} {
+        error "subrix: extract option '[lindex $args end]' has no value"
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "subrix: extract got unknown option '$key' (known: [dict keys $options])"
+        }
+        dict set options $key $value
+    }
+    check_data $data
+    set frequencies [dict get $data freq]
+    set biases [dict get $data biases]
+    set Rcx [dict get $data Rcx]
+    set measured [dict get $data basis]
+    set count [llength $frequencies]
+
+    set cycles {}
+    set least_rsux Inf
+    set residual {}
+    set previous {}
+    set status ok
+    set reason {}
+    set converged 0
+    for {set cycle 1} {$cycle <= [dict get $options -cycles_most]} {incr cycle} {
+
+        # Remove the residual of the last cycle
+        set data_cycle {}
+        foreach bias $biases {
+            if {$residual eq {}} {
+                dict set data_cycle $bias [dict get $measured $bias]
+            } else {
+                dict set data_cycle $bias [::subrix::ydata::subtract \
+                    [dict get $measured $bias] [dict get $residual $bias]]
+            }
+        }
+
+        # Solve the cycle
+        if {[catch {solve_cycle $frequencies $biases $data_cycle $Rcx $previous $options} solution]} {
+            set status failed
+            set reason "cycle $cycle: $solution"
+            lappend cycles [dict create cycle $cycle status failed reason $solution]
+            break
+        }
+        set parameters [dict get $solution parameters]
+        set least_rsux [expr {min($least_rsux, [dict get $solution least_rsux])}]
+        set record [dict create cycle $cycle parameters $parameters \
+            lines [dict get $solution lines] branches [dict get $solution branches] \
+            corrected [expr {$previous ne {}}] residual [expr {$residual ne {}}]]
+        if {[dict exists $solution iterations]} {
+            dict set record iterations [dict get $solution iterations]
+        }
+
+        # Stop at the first non-physical value
+        set fault [nonphysical $parameters]
+        if {$fault ne {}} {
+            set status nonphysical
+            lassign $fault name value rule
+            set reason "cycle $cycle: $name = $value ($rule)"
+            dict set record status nonphysical
+            lappend cycles $record
+            break
+        }
+
+        # Compare with the last cycle
+        if {$previous ne {}} {
+            set reference [dict get $solution lines [lindex $biases 0] Ctot]
+            lassign [change [dict get $previous parameters] $parameters $reference] step name
+            dict set record change $step
+            dict set record change_parameter $name
+        }
+        dict set record status ok
+        set previous $solution
+        if {$cycle >= [dict get $options -cycles_least] && [dict exists $record change] \
+                && [dict get $record change] < [dict get $options -tolerance]} {
+            set converged 1
+            lappend cycles $record
+            break
+        }
+        if {$cycle == [dict get $options -cycles_most]} {
+            lappend cycles $record
+            break
+        }
+
+        # Take the residual of the full model
+        if {[dict get $options -simulate] ne {}} {
+            set simulated [lindex [run_model $options $biases $count [list $parameters]] 0]
+            set residual {}
+            set errors [misfit $biases $measured $simulated]
+            dict set record model_rms [expr {sqrt([squares $errors] / [llength $errors])}]
+            foreach bias $biases {
+                dict set residual $bias [::subrix::ydata::subtract [dict get $simulated $bias] \
+                    [::subrix::network::sweep $parameters $frequencies $bias]]
+            }
+        }
+        lappend cycles $record
+    }
+
+    set result [dict create status $status reason $reason cycles $cycles \
+        least_rsux $least_rsux converged $converged]
+    if {$status ne "ok"} {
+        return $result
+    }
+    dict set result method_parameters [dict get $previous parameters]
+    dict set result lines [dict get $previous lines]
+    dict set result parameters [dict get $previous parameters]
+
+    # Settle the substrate branch on the full model
+    if {[dict get $options -simulate] ne {}} {
+        if {[catch {settle $frequencies $biases $measured [dict get $previous lines] $Rcx \
+                [dict get $previous parameters] $options} settled]} {
+            dict set result status failed
+            dict set result reason "settling: $settled"
+            return $result
+        }
+        dict set result settle $settled
+        dict set result parameters [dict get $settled parameters]
+        set fault [nonphysical [dict get $settled parameters]]
+        if {$fault ne {}} {
+            lassign $fault name value rule
+            dict set result status nonphysical
+            dict set result reason "settling step [llength [dict get $settled steps]]: $name = $value ($rule)"
+        }
+    }
+    return $result
+}
