@@ -2,7 +2,6 @@
 
 namespace eval ::subrix::network {
     namespace import ::math::complexnumbers::complex
-    variable pi 3.14159265358979323846
 }
 
 # Check one network parameter set
@@ -33,12 +32,11 @@ proc ::subrix::network::junction {parameters voltage} {
 # Y = s Cscp + s Cjs (1 + s tau_su) / (1 + s tau_js + s^2 tau_xs^2), with the
 # series branch Rcx, Cjs and Rsu parallel to Csu between c and s.
 proc ::subrix::network::admittance_at {parameters capacitance frequency} {
-    variable pi
     check_parameters $parameters {Rcx Rsu Csu Cscp}
     dict with parameters {}
 
     # Form the time constants
-    set s [complex 0.0 [expr {2.0 * $pi * $frequency}]]
+    set s [complex 0.0 [::subrix::ydata::omega $frequency]]
     set tau_su [expr {$Rsu * $Csu}]
     set tau_js [expr {($Rsu + $Rcx) * $capacitance + $Rsu * $Csu}]
     set tau_xs2 [expr {$Rcx * $capacitance * $Rsu * $Csu}]

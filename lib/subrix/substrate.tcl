@@ -1,7 +1,6 @@
 # Extraction method
 
 namespace eval ::subrix::substrate {
-    variable pi 3.14159265358979323846
 
     # Method settings, each stated in the user guide
     variable settings [dict create \
@@ -82,12 +81,11 @@ proc ::subrix::substrate::nonphysical {parameters} {
 # y - k (Ctot - c) u = Ctot - tau_js x with u = w^2 (y - c) is linear in Ctot
 # and tau_js. k = 0 gives the plain compliance line.
 proc ::subrix::substrate::bias_fit {frequencies points k c count} {
-    variable pi
     set ones {}
     set slopes {}
     set target {}
     foreach frequency [lrange $frequencies 0 $count-1] point [lrange $points 0 $count-1] {
-        set omega [expr {2.0 * $pi * $frequency}]
+        set omega [::subrix::ydata::omega $frequency]
         set capacitance [expr {[lindex $point 1] / $omega}]
         set u [expr {$omega * $omega * ($capacitance - $c)}]
         lappend ones [expr {1.0 + $k * $u}]
@@ -301,6 +299,29 @@ proc ::subrix::substrate::change {previous current reference} {
         set name Cscp
     }
     return [list $worst $name]
+}
+
+# Decide whether the cycles stop
+#
+# Returns converged once a cycle after the least count moves every parameter
+# by less than the tolerance, exhausted at the last allowed cycle, and
+# continue otherwise.
+proc ::subrix::substrate::stop_rule {cycle change options} {
+    set least [dict get $options -cycles_least]
+    set most [dict get $options -cycles_most]
+    if {![string is integer -strict $cycle] || $cycle < 1} {
+        error "subrix: cycle number '$cycle' is not a positive integer"
+    }
+    if {$change ne {} && (![string is double -strict $change] || $change < 0)} {
+        error "subrix: cycle change '$change' is not a non-negative number"
+    }
+    if {$cycle >= $least && $change ne {} && $change < [dict get $options -tolerance]} {
+        return converged
+    }
+    if {$cycle >= $most} {
+        return exhausted
+    }
+    return continue
 }
 
 # Simulate the full model for a list of parameter sets
@@ -541,13 +562,10 @@ proc ::subrix::substrate::extract {data args} {
         }
         dict set record status ok
         set previous $solution
-        if {$cycle >= [dict get $options -cycles_least] && [dict exists $record change] \
-                && [dict get $record change] < [dict get $options -tolerance]} {
-            set converged 1
-            lappend cycles $record
-            break
-        }
-        if {$cycle == [dict get $options -cycles_most]} {
+        set decision [stop_rule $cycle [expr {[dict exists $record change] ? [dict get $record change] : {}}] $options]
+        dict set record decision $decision
+        if {$decision ne "continue"} {
+            set converged [expr {$decision eq "converged"}]
             lappend cycles $record
             break
         }
@@ -589,7 +607,7 @@ proc ::subrix::substrate::extract {data args} {
         if {$fault ne {}} {
             lassign $fault name value rule
             dict set result status nonphysical
-            dict set result reason "settling step [llength [dict get $settled steps]]: $name = $value ($rule)"
+            dict set result reason "settling step [expr {[llength [dict get $settled steps]] - 1}]: $name = $value ($rule)"
         }
     }
     return $result

@@ -4,6 +4,12 @@ namespace eval ::subrix::ydata {
     variable pi 3.14159265358979323846
 }
 
+# Convert a frequency in Hz to an angular frequency
+proc ::subrix::ydata::omega {frequency} {
+    variable pi
+    return [expr {2.0 * $pi * $frequency}]
+}
+
 # Check a list of complex values
 proc ::subrix::ydata::check_complex {name values} {
     if {[llength $values] == 0} {
@@ -86,10 +92,9 @@ proc ::subrix::ydata::pr_flags {frequencies basis} {
 
 # Take the capacitance Im(Y)/omega
 proc ::subrix::ydata::capacitance {frequencies values} {
-    variable pi
     set result {}
     foreach frequency $frequencies value $values {
-        lappend result [expr {[lindex $value 1] / (2.0 * $pi * $frequency)}]
+        lappend result [expr {[lindex $value 1] / [omega $frequency]}]
     }
     return $result
 }
