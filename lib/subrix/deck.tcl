@@ -29,6 +29,9 @@ namespace eval ::subrix::deck {
     variable stop_columns 4
     variable y_columns 12
 
+    # Digests of files outside the build folder
+    variable digest_memory {}
+
     # Marker written last into a finished cache entry
     variable marker_file complete
 
@@ -95,8 +98,35 @@ proc ::subrix::deck::text_key {text} {
 }
 
 # Give the SHA-256 of a file
+#
+# Digests of files outside the build folder, such as the kit's model files,
+# are kept for the life of the process, keyed by path, size and time. The
+# pure-Tcl SHA-256 takes about a second for a corner header's 34 files, and
+# those files never change during a run. Files under the build folder are
+# read again each time, because the flow rewrites them.
 proc ::subrix::deck::file_digest {path} {
-    return [::sha2::sha256 -hex -filename $path]
+    variable build_dir
+    variable digest_memory
+    set absolute [file normalize $path]
+    set build [file normalize $build_dir]
+    if {[string first $build/ $absolute] == 0} {
+        return [::sha2::sha256 -hex -filename $path]
+    }
+    set time [file mtime $path]
+    set key [list $absolute [file size $path] $time]
+    if {[dict exists $digest_memory $key]} {
+        return [dict get $digest_memory $key]
+    }
+
+    # Keep only digests of files untouched for two seconds
+    #
+    # A file rewritten within the second of its last change keeps its time
+    # stamp, so a younger file is hashed every time.
+    set digest [::sha2::sha256 -hex -filename $path]
+    if {[clock seconds] > $time + 1} {
+        dict set digest_memory $key $digest
+    }
+    return $digest
 }
 
 # Quote a word for sh
