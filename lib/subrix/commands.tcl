@@ -1,0 +1,735 @@
+# Command set
+
+namespace eval ::subrix::commands {
+
+    # Run settings that set_var may change
+    variable defaults [dict create \
+        kit ihp-sg13g2 \
+        corner typ \
+        temperature 27 \
+        build build \
+        header {} \
+        netlist cells/npn13g2_dut.sp \
+        cell npn13g2_dut \
+        jobs {} \
+        pending signoff/pending]
+    variable vars $defaults
+
+    # Defined devices and benches
+    variable devices {}
+    variable benches {}
+
+    # Results of char_substrate, keyed by device and then model name
+    variable results {}
+
+    # Figures printed so far
+    variable figures {}
+
+    # Highest fitted frequency of the grid that the playback band ends at
+    variable playback_top 50e9
+}
+
+# Print a progress line
+proc ::subrix::commands::say {text} {
+    puts "subrix: $text"
+    flush stdout
+}
+
+# Print a figure once
+#
+# Figures go out as "name = value" lines, which is what signoff reads. A
+# second value under one name would be judged too, so it is an error.
+proc ::subrix::commands::figure {name value} {
+    variable figures
+    if {[dict exists $figures $name]} {
+        error "subrix: figure $name was already printed"
+    }
+    if {![string is double -strict $value] || $value != $value} {
+        error "subrix: figure $name has no numeric value ('$value')"
+    }
+    dict set figures $name $value
+    puts "$name = [format %.6g $value]"
+    flush stdout
+}
+
+# Parse command options
+#
+# Takes the words after the command name and a dict of option names to
+# defaults. A default of {} marks an option that must be given.
+proc ::subrix::commands::options {command words known} {
+    set result $known
+    set given {}
+    while {[llength $words] > 0} {
+        set word [lindex $words 0]
+        if {![string match -* $word]} {
+            error "subrix: $command: unexpected argument '$word'"
+        }
+        set name [string range $word 1 end]
+        if {![dict exists $known $name]} {
+            error "subrix: $command: unknown option '$word' (known: -[join [dict keys $known] {, -}])"
+        }
+        if {[llength $words] < 2} {
+            error "subrix: $command: option '$word' has no value"
+        }
+        dict set result $name [lindex $words 1]
+        lappend given $name
+        set words [lrange $words 2 end]
+    }
+    dict for {name value} $known {
+        if {$value eq {} && $name ni $given} {
+            error "subrix: $command: option -$name is required"
+        }
+    }
+    return $result
+}
+
+# Set a run variable
+proc ::subrix::commands::set_var {args} {
+    variable vars
+    if {[llength $args] != 2} {
+        error "subrix: set_var needs a name and a value, got '$args'"
+    }
+    lassign $args name value
+    if {![dict exists $vars $name]} {
+        error "subrix: set_var: unknown variable '$name' (known: [join [dict keys $vars] {, }])"
+    }
+    switch -- $name {
+        kit {
+            ::subrix::kit::root $value
+        }
+        corner {
+            ::subrix::kit::section_name $value
+        }
+        temperature {
+            if {![string is double -strict $value]} {
+                error "subrix: set_var temperature '$value' is not a number"
+            }
+        }
+        jobs {
+            if {$value ne {} && (![string is integer -strict $value] || $value < 1)} {
+                error "subrix: set_var jobs '$value' is not a positive integer"
+            }
+        }
+        header - netlist - pending {
+            if {$value ne {} && ![file isfile $value]} {
+                error "subrix: set_var $name: '$value' is not a file"
+            }
+        }
+    }
+    dict set vars $name $value
+    say "set $name to '$value'"
+    return $value
+}
+
+# Define a device and its geometries
+proc ::subrix::commands::define_device {args} {
+    variable devices
+    variable vars
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        error "subrix: define_device needs a device name first"
+    }
+    set name [lindex $args 0]
+    set options [options define_device [lrange $args 1 end] [dict create subckt {} geometry {}]]
+    set geometry [dict get $options geometry]
+    if {[llength $geometry] != 2 || [lindex $geometry 0] ne "Nx"} {
+        error "subrix: define_device $name: -geometry must be {Nx {values}}, got '$geometry'"
+    }
+    set values [lindex $geometry 1]
+    if {[llength $values] == 0} {
+        error "subrix: define_device $name: the geometry list is empty"
+    }
+    foreach nx $values {
+        if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
+            error "subrix: define_device $name: Nx '$nx' is not an integer from 1 to 10"
+        }
+    }
+    if {[llength [lsort -unique $values]] != [llength $values]} {
+        error "subrix: define_device $name: Nx list '$values' repeats a value"
+    }
+
+    # Read the subcircuit from the corner's model file
+    set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
+    set section [read_corner_section]
+    set subckt [find_subckt [dict get $section includes] [dict get $options subckt]]
+    dict set devices $name [dict create subckt [dict get $options subckt] nx $values \
+        definition $subckt corner_file $corner_file]
+    say "defined device $name: [dict get $options subckt] from [dict get $subckt file], Nx $values"
+    return $name
+}
+
+# Find a subcircuit among the corner section's model files
+proc ::subrix::commands::find_subckt {files name} {
+    set problems {}
+    foreach path $files {
+        if {[catch {::subrix::kit::read_subckt $path $name} subckt]} {
+            lappend problems $subckt
+            continue
+        }
+        return $subckt
+    }
+    error "subrix: no model file of the corner holds subcircuit $name ([join $problems {; }])"
+}
+
+# Read the corner section that the run uses
+#
+# With a header given, the section is the one the header loads from the
+# kit's cornerHBT.lib, so that the card values match what ngspice reads.
+proc ::subrix::commands::read_corner_section {} {
+    variable vars
+    set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
+    set section [::subrix::kit::section_name [dict get $vars corner]]
+    set header [dict get $vars header]
+    if {$header ne {}} {
+        set found {}
+        set channel [open $header r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> path name]
+                    && [file tail $path] eq [file tail $corner_file]} {
+                lappend found $path $name
+            }
+        }
+        if {[llength $found] != 2} {
+            error "subrix: header $header must load exactly one section of [file tail $corner_file],\
+                found [expr {[llength $found] / 2}]"
+        }
+        lassign $found path name
+        if {[file normalize $path] ne [file normalize $corner_file]} {
+            error "subrix: header $header loads $path, not the kit's $corner_file"
+        }
+        if {$name ne $section} {
+            error "subrix: header $header loads section $name, but corner [dict get $vars corner] is $section"
+        }
+    }
+    set result [::subrix::kit::read_section $corner_file $section]
+    dict set result name $section
+    return $result
+}
+
+# Define a bench
+proc ::subrix::commands::define_bench {args} {
+    variable benches
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        error "subrix: define_bench needs a bench name first"
+    }
+    set name [lindex $args 0]
+    set options [options define_bench [lrange $args 1 end] \
+        [dict create vbe {} vsc {} fstart 1e8 fstop 1e11 ppd 20]]
+    if {[dict get $options vbe] != 0} {
+        error "subrix: define_bench $name: the cold bench runs at Vbe = 0 only, got [dict get $options vbe]"
+    }
+    set biases [dict get $options vsc]
+    if {[llength $biases] < 5 || [llength $biases] % 2 == 0} {
+        error "subrix: define_bench $name: -vsc needs an odd count of 5 or more biases\
+            (fitted and unseen alternate), got [llength $biases]"
+    }
+    foreach bias $biases {
+        if {![string is double -strict $bias] || $bias > 0} {
+            error "subrix: define_bench $name: Vsc '$bias' is not a reverse bias (0 V or below)"
+        }
+    }
+    foreach key {fstart fstop ppd} {
+        if {![string is double -strict [dict get $options $key]]} {
+            error "subrix: define_bench $name: -$key '[dict get $options $key]' is not a number"
+        }
+    }
+    dict set benches $name $options
+    say "defined bench $name: Vbe 0 V, Vsc [join $biases { }] V,\
+        [dict get $options fstart] to [dict get $options fstop] Hz, [dict get $options ppd] points a decade"
+    return $name
+}
+
+# Give the header file of the run
+#
+# Without a header from signoff, the run writes its own: the kit's corner
+# section and the temperature.
+proc ::subrix::commands::header_file {} {
+    variable vars
+    if {[dict get $vars header] ne {}} {
+        return [file normalize [dict get $vars header]]
+    }
+    set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
+    set section [::subrix::kit::section_name [dict get $vars corner]]
+    set path [file normalize [file join [dict get $vars build] work [dict get $vars corner] header.sp]]
+    set text "* Subrix corner header, generated by subrix $::subrix::version\n"
+    append text ".lib $corner_file $section\n.temp [dict get $vars temperature]\n"
+    if {![file isfile $path] || [::subrix::deck::read_text $path] ne $text} {
+        ::subrix::write::text_file $path $text
+    }
+    return $path
+}
+
+# Split a bench's biases into fitted and unseen ones
+proc ::subrix::commands::bias_sets {biases} {
+    set fitted {}
+    set unseen {}
+    set index 0
+    foreach bias $biases {
+        if {$index % 2 == 0} {
+            lappend fitted $bias
+        } else {
+            lappend unseen $bias
+        }
+        incr index
+    }
+    return [list $fitted $unseen]
+}
+
+# Run cold decks through the cache
+proc ::subrix::commands::run_decks {jobs} {
+    variable vars
+    set ::subrix::deck::build_dir [dict get $vars build]
+    set arguments {}
+    if {[dict get $vars jobs] ne {}} {
+        lappend arguments -jobs [dict get $vars jobs]
+    }
+    return [::subrix::deck::run_batch $jobs {*}$arguments]
+}
+
+# Build the cold deck of one device line
+proc ::subrix::commands::cold_deck {bench netlists device biases title} {
+    variable benches
+    set settings [dict get $benches $bench]
+    return [::subrix::deck::cold_deck -header [header_file] -netlists $netlists \
+        -device $device -biases $biases -fstart [dict get $settings fstart] \
+        -fstop [dict get $settings fstop] -ppd [dict get $settings ppd] -title $title]
+}
+
+# Form a basis at every bias of a cold run
+proc ::subrix::commands::bases {run biases name} {
+    set result {}
+    foreach bias $biases {
+        set key [lsearch -inline -exact [dict keys [dict get $run y]] $bias]
+        if {$key eq {}} {
+            error "subrix: cold run has no results at Vsc = $bias V"
+        }
+        set y [dict get $run y $key]
+        dict set result $bias [::subrix::ydata::basis $name [dict get $y y11] [dict get $y y12]]
+    }
+    return $result
+}
+
+# Read the models left out of the library
+#
+# Rows of the pending list whose key starts with "model:" name a model by
+# device, geometry and corner, such as model:npn13g2_nx1_typ.
+proc ::subrix::commands::pending_models {device corner} {
+    variable vars
+    set path [dict get $vars pending]
+    set models {}
+    if {$path eq {} || ![file isfile $path]} {
+        return $models
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[regexp "^model:${device}_nx(\[0-9\]+)_${corner}\\s" $line -> nx]} {
+            lappend models $nx
+        }
+    }
+    return $models
+}
+
+# Name a model
+proc ::subrix::commands::model_name {device nx} {
+    return ${device}_nx$nx
+}
+
+# Simulate trial parameter sets of one model on the full card
+proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count sets} {
+    variable devices
+    variable vars
+    set subckt [dict get $devices $device definition]
+    set name [model_name $device $nx]
+    set folder [file normalize [file join [dict get $vars build] work [dict get $vars corner] $name]]
+
+    # Write one trial card for each set
+    set jobs {}
+    set index 0
+    foreach parameters $sets {
+        set text [::subrix::kit::patch_device $subckt $nx $parameters ${name}_trial \
+            -corner [dict get $vars corner] -temperature [dict get $vars temperature]]
+        set path [file join $folder trial_[string range [::subrix::deck::text_key $text] 0 15].sp]
+        if {![file isfile $path]} {
+            ::subrix::write::text_file $path $text
+        }
+        lappend jobs [list "$name trial $index" [cold_deck $bench [list $path] ${name}_trial $biases \
+            "Subrix cold bench, $name trial card"]]
+        incr index
+    }
+
+    # Run them and keep basis B at the fitted points
+    set folders [run_decks $jobs]
+    set results {}
+    set index 0
+    foreach parameters $sets {
+        set run [::subrix::deck::read_cold [dict get $folders "$name trial $index"] $biases]
+        if {[dict get $run stopped]} {
+            error "subrix: trial card $index of $name leaks [dict get $run leak_max_A] A, so it is not cold"
+        }
+        set basis {}
+        dict for {bias points} [bases $run $biases y11_jimy12] {
+            dict set basis $bias [::subrix::ydata::pick $points 0]
+        }
+        lappend results $basis
+        incr index
+    }
+    return $results
+}
+
+# Characterise the substrate network of a device
+proc ::subrix::commands::char_substrate {args} {
+    variable devices
+    variable benches
+    variable results
+    variable vars
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        error "subrix: char_substrate needs a device name first"
+    }
+    set device [lindex $args 0]
+    set options [options char_substrate [lrange $args 1 end] [dict create bench {} basis y11_jimy12]]
+    if {![dict exists $devices $device]} {
+        error "subrix: char_substrate: device '$device' is not defined"
+    }
+    set bench [dict get $options bench]
+    if {![dict exists $benches $bench]} {
+        error "subrix: char_substrate: bench '$bench' is not defined"
+    }
+    if {[dict get $options basis] ne "y11_jimy12"} {
+        error "subrix: char_substrate: the method works on basis y11_jimy12 only,\
+            got '[dict get $options basis]'"
+    }
+    set corner [dict get $vars corner]
+    set temperature [dict get $vars temperature]
+    set biases [dict get $benches $bench vsc]
+    lassign [bias_sets $biases] fitted unseen
+    set section [read_corner_section]
+    set multipliers [dict get $section params]
+    set subckt [dict get $devices $device definition]
+    set netlist [file normalize [dict get $vars netlist]]
+    set cell [dict get $vars cell]
+
+    # Gather the library and the models left out of it
+    set library [dict get $devices $device nx]
+    set left_out {}
+    foreach nx [pending_models $device $corner] {
+        if {$nx in $library} {
+            error "subrix: model [model_name $device $nx] stands on the pending list and in the library"
+        }
+        lappend left_out $nx
+    }
+    set geometries [concat $library $left_out]
+    say "characterising $device at corner $corner ([dict get $section name]), $temperature C:\
+        library Nx [join $library { }], left out Nx [expr {$left_out eq {} ? {none} : [join $left_out { }]}]"
+
+    # Run the kit device at every bias, one session for each geometry
+    set jobs {}
+    foreach nx $geometries {
+        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
+            "Subrix cold bench, kit $cell nx=$nx"]]
+    }
+    say "running the kit's cold bench for [llength $geometries] geometries"
+    set folders [run_decks $jobs]
+
+    # Stop at the first leaky device
+    set leak_worst 0.0
+    set kit_runs {}
+    foreach nx $geometries {
+        set run [::subrix::deck::read_cold [dict get $folders "kit nx$nx"] $biases]
+        dict set kit_runs $nx $run
+        set leak_worst [expr {max($leak_worst, [dict get $run leak_max_A])}]
+        say "[model_name $device $nx]: largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA\
+            [expr {[dict get $run stopped] ? "(sweep stopped at Vsc = [dict get $run stop_vsc] V)" : {}}]"
+    }
+    figure cold_leak_na [expr {1e9 * $leak_worst}]
+    set stopped [list]
+    foreach nx $geometries {
+        if {[dict get $kit_runs $nx stopped]} {
+            lappend stopped $nx
+        }
+    }
+    dict set results $device [dict create corner $corner temperature $temperature \
+        section [dict get $section name] library $library left_out $left_out bench $bench \
+        fitted $fitted unseen $unseen leak_worst $leak_worst models {}]
+    if {[llength $stopped] > 0} {
+        dict set results $device leaky $stopped
+        say "the device is not cold at Nx [join $stopped { }], so nothing is extracted"
+        return
+    }
+
+    # Extract each model
+    set least_rsux Inf
+    set ctot_errors {}
+    foreach nx $geometries {
+        set name [model_name $device $nx]
+        set run [dict get $kit_runs $nx]
+        set frequencies [dict get $run freq]
+        set basis_a [bases $run $biases y11_plus_y12]
+        set basis_b [bases $run $biases y11_jimy12]
+
+        # Flag the non-positive-real points
+        set flags {}
+        set flags_b {}
+        foreach bias $biases {
+            dict set flags $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_a $bias]]
+            dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
+        }
+
+        # Compare Ctot at the lowest frequency with the card
+        set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
+        set zero [lsearch -inline -exact $biases 0]
+        if {$zero eq {}} {
+            error "subrix: bench $bench has no bias at 0 V for the Ctot check"
+        }
+        set total_zero [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
+            [lrange [dict get $basis_b $zero] 0 0]] 0]
+        set ctot_error {}
+        if {$temperature == 27} {
+            set ctot_error [expr {100.0 * abs($total_zero / [dict get $card cjs] - 1.0)}]
+            dict set ctot_errors $name $ctot_error
+        }
+        say "$name: Ctot at [format %.4g [lindex $frequencies 0]] Hz and 0 V is\
+            [format %.6g [expr {1e15 * $total_zero}]] fF, card cjcp [format %.6g [expr {1e15 * [dict get $card cjs]}]] fF"
+
+        # Extract from basis B at the fitted points
+        set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
+        set data [dict create freq $fitted_frequencies biases $fitted Rcx [dict get $card Rcx]]
+        foreach bias $fitted {
+            dict set data basis $bias [::subrix::ydata::pick [dict get $basis_b $bias] 0]
+        }
+        say "$name: extracting from [llength $fitted] biases and [llength $fitted_frequencies] frequencies"
+        set extraction [::subrix::substrate::extract $data -simulate \
+            [list ::subrix::commands::simulate_sets $device $nx $bench $fitted [llength $fitted_frequencies]]]
+        set least_rsux [expr {min($least_rsux, [dict get $extraction least_rsux])}]
+        foreach cycle [dict get $extraction cycles] {
+            if {[dict exists $cycle parameters Rsux]} {
+                say "$name: cycle [dict get $cycle cycle]: Rsux [format %.6g [dict get $cycle parameters Rsux]] ohm,\
+                    [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
+            }
+        }
+        if {[dict get $extraction status] ne "ok"} {
+            say "$name: extraction stopped: [dict get $extraction reason]"
+        } else {
+            set parameters [dict get $extraction parameters]
+            say "$name: cjs [format %.6g [expr {1e15 * [dict get $parameters cjs]}]] fF,\
+                vds [format %.6g [dict get $parameters vds]] V, zs [format %.6g [dict get $parameters zs]],\
+                Rsu [format %.6g [dict get $parameters Rsu]] ohm, Csu [format %.6g [expr {1e15 * [dict get $parameters Csu]}]] fF,\
+                Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
+        }
+        dict set results $device models $name [dict create nx $nx card $card \
+            extraction $extraction flags $flags flags_b $flags_b total_zero $total_zero \
+            ctot_error $ctot_error kit_run $run library [expr {$nx in $library}] \
+            frequencies $frequencies]
+    }
+
+    # Print the figures of the extraction
+    if {[dict size $ctot_errors] > 0} {
+        figure ctot_card_err_pct [lindex [::subrix::write::worst_entry $ctot_errors] 1]
+    } else {
+        say "ctot_card is checked at 27 C only, and this run is at $temperature C"
+    }
+    figure rsux_min_ohm $least_rsux
+    card_figure $device
+    return
+}
+
+# Print the card comparison over the library
+#
+# A library model that was not extracted leaves the figure unprinted, so
+# the row that reads it fails.
+proc ::subrix::commands::card_figure {device} {
+    variable results
+    set state [dict get $results $device]
+    if {[dict get $state temperature] != 27} {
+        say "card_params is checked at 27 C only"
+        return
+    }
+    set worst {}
+    dict for {name model} [dict get $state models] {
+        if {![dict get $model library]} {
+            continue
+        }
+        set extraction [dict get $model extraction]
+        if {[dict get $extraction status] ne "ok"} {
+            say "card_params has no value: library model $name was not extracted"
+            return
+        }
+        set errors [::subrix::write::card_errors [dict get $model card] \
+            [dict get $extraction parameters] [dict get $model total_zero]]
+        dict set results $device models $name card_errors $errors
+        lassign [::subrix::write::worst_entry $errors] parameter value
+        dict set worst "$name $parameter" $value
+        say "$name: worst card error [format %.3g $value] % on $parameter"
+    }
+    if {[dict size $worst] == 0} {
+        error "subrix: the configured library of $device is empty"
+    }
+    figure card_param_err_pct [lindex [::subrix::write::worst_entry $worst] 1]
+}
+
+# Write the device views and play them back against the kit
+proc ::subrix::commands::write_device {args} {
+    variable results
+    variable devices
+    variable vars
+    variable playback_top
+    if {[llength $args] != 2} {
+        error "subrix: write_device needs a device name and a folder, got '$args'"
+    }
+    lassign $args device folder
+    if {![dict exists $results $device]} {
+        error "subrix: write_device: device '$device' has not been characterised"
+    }
+    set state [dict get $results $device]
+    if {[dict exists $state leaky]} {
+        say "write_device: nothing written, the cold bench found leakage"
+        return
+    }
+    set corner [dict get $state corner]
+    set temperature [dict get $state temperature]
+    set subckt [dict get $devices $device definition]
+    set bench [dict get $state bench]
+    set unseen [dict get $state unseen]
+    set library_folder [file join $folder $corner]
+    set rows {}
+
+    # Write every extracted model
+    set jobs {}
+    set written {}
+    dict for {name model} [dict get $state models] {
+        set extraction [dict get $model extraction]
+        if {[dict get $extraction status] ne "ok"} {
+            say "$name: not written, [dict get $extraction reason]"
+            continue
+        }
+        set nx [dict get $model nx]
+        set view ${name}_device
+        if {[dict get $model library]} {
+            set path [file join $library_folder $view.sp]
+        } else {
+            set path [file join [dict get $vars build] work $corner left_out $view.sp]
+        }
+        set path [file normalize $path]
+        ::subrix::write::device $path $subckt $nx [dict get $extraction parameters] $view $corner $temperature
+        say "$name: wrote $path"
+        dict set results $device models $name view $path
+        lappend jobs [list "playback $name" [cold_deck $bench [list $path] $view $unseen \
+            "Subrix cold bench, playback of $view"]]
+        lappend written $name
+        if {[dict get $model library]} {
+            lappend rows [dict create model $name corner $corner nx $nx temperature $temperature \
+                card [dict get $model card] extracted [dict get $extraction parameters]]
+        }
+    }
+    if {[llength $rows] > 0} {
+        set path [::subrix::write::params_csv [file join $library_folder params.csv] $rows]
+        say "wrote $path"
+    }
+
+    # Play the written views back at the unseen biases
+    set playback {}
+    if {[llength $jobs] > 0} {
+        say "playing back [llength $written] written views at Vsc [join $unseen { }] V"
+        set folders [run_decks $jobs]
+        foreach name $written {
+            set model [dict get $results $device models $name]
+            set run [::subrix::deck::read_cold [dict get $folders "playback $name"] $unseen]
+            if {[dict get $run stopped]} {
+                error "subrix: the written view of $name leaks [dict get $run leak_max_A] A"
+            }
+            set reference [bases [dict get $model kit_run] $unseen y11_jimy12]
+            set written_basis [bases $run $unseen y11_jimy12]
+            set comparison [::subrix::playback::compare [dict get $model frequencies] \
+                $reference $written_basis $unseen -band_top $playback_top]
+            dict set results $device models $name playback $comparison
+            foreach part {im re} {
+                set worst [dict get $comparison $part gated]
+                say "$name: playback [string toupper $part 0 0] worst ratio [format %.4g [dict get $worst ratio]]\
+                    at Vsc [dict get $worst vsc] V, [format %.4g [dict get $worst frequency]] Hz"
+            }
+            if {[dict get $model library]} {
+                dict set playback $name $comparison
+            }
+        }
+    }
+
+    # Print the playback figures over the library
+    set missing {}
+    foreach nx [dict get $state library] {
+        if {![dict exists $playback [model_name $device $nx]]} {
+            lappend missing [model_name $device $nx]
+        }
+    }
+    if {[llength [dict get $state library]] == 0} {
+        error "subrix: the configured library of $device is empty"
+    }
+    if {[llength $missing] > 0} {
+        say "playback has no value: library models [join $missing {, }] were not written"
+        return
+    }
+    set worst [::subrix::playback::worst $playback]
+    figure playback_im_ratio [dict get $worst im ratio]
+    figure playback_re_ratio [dict get $worst re ratio]
+    return
+}
+
+# Write the report of a device
+proc ::subrix::commands::report_substrate {args} {
+    variable results
+    if {[llength $args] != 2} {
+        error "subrix: report_substrate needs a device name and a folder, got '$args'"
+    }
+    lassign $args device folder
+    if {![dict exists $results $device]} {
+        error "subrix: report_substrate: device '$device' has not been characterised"
+    }
+    set path [file join $folder [dict get $results $device corner].md]
+    ::subrix::write::report $path [::subrix::write::report_sections $device [dict get $results $device]]
+    say "wrote $path"
+    return $path
+}
+
+# Read the configured library from the sign-off configuration
+#
+# The geometries are the [vars] entry "geometries" of the configuration,
+# a string of Nx values.
+proc ::subrix::commands::library_geometries {path} {
+    if {![file isfile $path]} {
+        error "subrix: sign-off configuration $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set table {}
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*\[([^\]]+)\]\s*$} $line -> name]} {
+            set table $name
+            continue
+        }
+        if {$table eq "vars" && [regexp {^\s*geometries\s*=\s*(.*)$} $line -> value]} {
+            if {$found ne {}} {
+                error "subrix: $path sets geometries twice"
+            }
+            if {![regexp {^"([0-9 ]*)"\s*(#.*)?$} $value -> found]} {
+                error "subrix: $path: geometries must be a quoted list of Nx values, got '$value'"
+            }
+            set found [string trim $found]
+            if {$found eq {}} {
+                error "subrix: $path: the configured library is empty"
+            }
+        }
+    }
+    if {$found eq {}} {
+        error "subrix: $path has no \[vars\] geometries entry"
+    }
+    return $found
+}
+
+# Make the commands visible at the prompt and in flows
+foreach command {set_var define_device define_bench char_substrate write_device report_substrate} {
+    interp alias {} ::$command {} ::subrix::commands::$command
+}
+unset command
