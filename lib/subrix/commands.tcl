@@ -25,8 +25,12 @@ namespace eval ::subrix::commands {
     # Figures printed so far
     variable figures {}
 
-    # Highest fitted frequency of the grid that the playback band ends at
+    # Highest frequency of the playback band
     variable playback_top 50e9
+
+    # Rows of the sign-off that judge accuracy
+    variable accuracy_names {card_params playback_im playback_re table_sim scale_heldout
+        tie_delay tie_slew tie_share tie_control}
 }
 
 # Print a progress line
@@ -724,6 +728,66 @@ proc ::subrix::commands::library_geometries {path} {
     }
     if {$found eq {}} {
         error "subrix: $path has no \[vars\] geometries entry"
+    }
+    return $found
+}
+
+# Read the rows of a pending list
+#
+# Each row is a key and a reason of three words or more. Blank lines and
+# lines that start with # are skipped, and any other line is an error.
+proc ::subrix::commands::pending_rows {path} {
+    if {![file isfile $path]} {
+        error "subrix: pending list $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq {} || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+:\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "subrix: $path line $number is not a key and a reason: '$line'"
+        }
+        if {[llength [regexp -all -inline {\S+} $reason]] < 3} {
+            error "subrix: $path line $number gives its reason in fewer than three words"
+        }
+        lappend rows [list $key [string trim $reason]]
+    }
+    return $rows
+}
+
+# Pick the accuracy rows of a pending list
+#
+# An accuracy gate never stands on the pending list. A row is one when its
+# key names the configuration (NAME, NAME-VARIANT or a pattern that matches
+# NAME) and its check or item names an accuracy row, or is a pattern that
+# covers one. Rows under other names are the project's own notes.
+proc ::subrix::commands::accuracy_rows {rows name} {
+    variable accuracy_names
+    set found {}
+    foreach row $rows {
+        set fields [split [lindex $row 0] :]
+        set owner [lindex $fields 0]
+        if {![string match $owner $name] && ![string match $name-* $owner]} {
+            continue
+        }
+        foreach field [lrange $fields 1 end] {
+            set covered 0
+            foreach accuracy $accuracy_names {
+                if {[string match $field $accuracy]} {
+                    set covered 1
+                }
+            }
+            if {$covered} {
+                lappend found $row
+                break
+            }
+        }
     }
     return $found
 }

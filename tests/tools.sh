@@ -1,0 +1,34 @@
+#!/bin/sh
+# Tool check and set-up
+set -eu
+
+# Install Tcl and tcllib from Debian when missing
+need_install=0
+command -v tclsh >/dev/null 2>&1 || need_install=1
+if [ $need_install -eq 0 ]; then
+    echo 'package require math::linearalgebra; package require sha256; package require csv; package require cmdline; package require math::optimize; package require math::complexnumbers; package require tcltest' \
+        | tclsh >/dev/null 2>&1 || need_install=1
+fi
+if [ $need_install -eq 1 ]; then
+    echo "setup: installing tcl and tcllib with apt-get"
+    if [ "$(id -u)" -eq 0 ]; then
+        apt-get update -q && apt-get install -y -q tcl tcllib
+    else
+        sudo apt-get update -q && sudo apt-get install -y -q tcl tcllib
+    fi
+fi
+
+# Check the tools that cannot be installed from here
+missing=""
+for tool in ngspice signoff xargs nproc patch; do
+    command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
+done
+if [ -n "$missing" ]; then
+    echo "setup: missing tools:$missing" >&2
+    exit 1
+fi
+if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib" ]; then
+    echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
+    exit 1
+fi
+echo "setup: tclsh, tcllib, ngspice, signoff and the ihp-sg13g2 kit are present"
