@@ -153,8 +153,8 @@ test regress-3.2 {minimum finds the deeper well on the right} -body {
 #
 # Over 0 to 24 the default grid lands on every integer. The shallow well sits
 # on a grid point at 0.1 above the deep one, whose grid neighbours score 0.25.
-# The deep well is five cells from the shallow one and as wide, so refining
-# every local minimum of the grid would find it.
+# Both wells are several cells wide, so refining every local minimum of the
+# grid would find the deep one.
 
 test regress-3.3 {minimum finds the deeper well when the shallower one sits on a grid point, deep well right} -body {
     set well [list apply {{x} {expr {min(($x - 6.0) ** 2 + 0.1, ($x - 17.5) ** 2)}}}]

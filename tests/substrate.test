@@ -152,7 +152,7 @@ proc substrate_garbled_data {path value} {
     return $data
 }
 
-# Give Rsu scaled down by a factor in the first and second sets
+# Give the sets at which the scaled full models meet the data
 set substrate_first_scaled [dict replace $substrate_first Rsu [expr {520.0 / 1.1}]]
 set substrate_second_scaled [dict replace $substrate_second Rsu [expr {1301.0 / 0.9}]]
 
@@ -273,6 +273,10 @@ test substrate-3.10 {stop_rule fails on a garbled change} -body {
     ::subrix::substrate::stop_rule 2 small $substrate_options
 } -returnCodes error -result {subrix: cycle change 'small' is not a non-negative number}
 
+test substrate-3.11 {stop_rule fails on a garbled tolerance and names it} -body {
+    ::subrix::substrate::stop_rule 2 0.5 [dict replace $substrate_options -tolerance small]
+} -returnCodes error -match glob -result {subrix: *-tolerance*}
+
 test substrate-4.1 {the physical set passes} -body {
     ::subrix::substrate::nonphysical $substrate_physical
 } -result {}
@@ -351,7 +355,7 @@ test substrate-4.19 {a NaN Rsux is non-physical} -body {
     lrange [::subrix::substrate::nonphysical [substrate_with Rsux NaN]] 0 0
 } -result Rsux
 
-# Feed basis A of a two-port with a negative transfer conductance
+# Feed basis A of a two-port whose y11 + y12 has a negative conductance
 #
 # The cold transistor's T with c = 5 fF and r = 100 ohm beside the first set
 # drives the first cycle's Rsux negative.
@@ -447,6 +451,10 @@ test substrate-6.16 {extract fails on a full model that returns no result} -body
     ::subrix::substrate::extract [substrate_data $substrate_second] -simulate {substrate_garbled_model none}
 } -returnCodes error -result {subrix: the full model returned 0 results for 1 parameter sets}
 
+test substrate-6.17 {extract fails on a cycle limit of 0 and names it} -body {
+    ::subrix::substrate::extract [substrate_data $substrate_first] -cycles_most 0
+} -returnCodes error -match glob -result {subrix: *-cycles_most*}
+
 test substrate-7.1 {the uncorrected line bends, so the branch is shorter than all points} -body {
     set points [::subrix::network::sweep $substrate_first [substrate_fitted] 0]
     set count [::subrix::substrate::branch [substrate_fitted] $points 0.0 0.0 \
@@ -456,15 +464,15 @@ test substrate-7.1 {the uncorrected line bends, so the branch is shorter than al
 
 test substrate-7.2 {the exact correction keeps every point on the branch} -body {
     set points [::subrix::network::sweep $substrate_first [substrate_fitted] 0]
-    set k [expr {61.0 * 520.0 * 17e-15}]
-    ::subrix::substrate::branch [substrate_fitted] $points $k 0.21e-15 \
+    set factor [expr {61.0 * 520.0 * 17e-15}]
+    ::subrix::substrate::branch [substrate_fitted] $points $factor 0.21e-15 \
         [dict get $substrate_options -branch_fraction] [dict get $substrate_options -branch_least]
 } -result 31
 
 test substrate-7.3 {the corrected line gives Ctot and tau_js exactly} -body {
     set points [::subrix::network::sweep $substrate_first [substrate_fitted] 0]
-    set k [expr {61.0 * 520.0 * 17e-15}]
-    set fit [::subrix::substrate::bias_fit [substrate_fitted] $points $k 0.21e-15 31]
+    set factor [expr {61.0 * 520.0 * 17e-15}]
+    set fit [::subrix::substrate::bias_fit [substrate_fitted] $points $factor 0.21e-15 31]
     list [expr {abs([dict get $fit Ctot] / 1.51e-15 - 1.0) < 1e-10}] \
         [expr {abs([dict get $fit tau_js] / (581.0 * 1.3e-15 + 520.0 * 17e-15) - 1.0) < 1e-10}]
 } -result {1 1}

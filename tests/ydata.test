@@ -164,9 +164,9 @@ test ydata-5.1 {the T's basis A matches its closed form} -body {
     set closed {}
     foreach frequency $frequencies {
         set omega [::subrix::ydata::omega $frequency]
-        set g [expr {1.0 / $ydata_r}]
-        set denominator [expr {$g * $g + 4.0 * $omega * $omega * $ydata_c * $ydata_c}]
-        lappend closed [list [expr {-$omega * $omega * $ydata_c * $ydata_c * $g / $denominator}] \
+        set conductance [expr {1.0 / $ydata_r}]
+        set denominator [expr {$conductance * $conductance + 4.0 * $omega * $omega * $ydata_c * $ydata_c}]
+        lappend closed [list [expr {-$omega * $omega * $ydata_c * $ydata_c * $conductance / $denominator}] \
             [expr {2.0 * $omega ** 3 * $ydata_c ** 3 / $denominator}]]
     }
     expr {[ydata_distance $basis_a $closed] < 1e-12}
@@ -199,9 +199,9 @@ test ydata-5.5 {the real part of the T's basis B is Re(y11)} -body {
     set worst 0.0
     foreach frequency $frequencies value $basis_b {
         set omega [::subrix::ydata::omega $frequency]
-        set g [expr {1.0 / $ydata_r}]
-        set expected [expr {$omega * $omega * $ydata_c * $ydata_c * $g \
-            / ($g * $g + 4.0 * $omega * $omega * $ydata_c * $ydata_c)}]
+        set conductance [expr {1.0 / $ydata_r}]
+        set expected [expr {$omega * $omega * $ydata_c * $ydata_c * $conductance \
+            / ($conductance * $conductance + 4.0 * $omega * $omega * $ydata_c * $ydata_c)}]
         set worst [expr {max($worst, abs([lindex $value 0] / $expected - 1.0))}]
     }
     expr {$worst < 1e-12}

@@ -33,6 +33,17 @@ namespace eval ::subrix::commands {
         tie_delay tie_slew tie_share tie_control}
 }
 
+# Read the lines of a text file
+proc ::subrix::commands::read_lines {path what} {
+    if {![file isfile $path]} {
+        error "subrix: $what $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
 # Print a progress line
 proc ::subrix::commands::say {text} {
     puts "subrix: $text"
@@ -48,7 +59,7 @@ proc ::subrix::commands::figure {name value} {
     if {[dict exists $figures $name]} {
         error "subrix: figure $name was already printed"
     }
-    if {![string is double -strict $value] || $value != $value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         error "subrix: figure $name has no numeric value ('$value')"
     }
     dict set figures $name $value
@@ -185,10 +196,7 @@ proc ::subrix::commands::read_corner_section {} {
     set header [dict get $vars header]
     if {$header ne {}} {
         set found {}
-        set channel [open $header r]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
+        foreach line [read_lines $header header] {
             if {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> path name]
                     && [file tail $path] eq [file tail $corner_file]} {
                 lappend found $path $name
@@ -322,14 +330,11 @@ proc ::subrix::commands::pending_models {device corner} {
     variable vars
     set path [dict get $vars pending]
     set models {}
-    if {$path eq {} || ![file isfile $path]} {
+    if {$path eq {}} {
         return $models
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
-        if {[regexp "^model:${device}_nx(\[0-9\]+)_${corner}\\s" $line -> nx]} {
+    foreach row [pending_rows $path] {
+        if {[regexp "^model:${device}_nx(\[0-9\]+)_${corner}\$" [lindex $row 0] -> nx]} {
             lappend models $nx
         }
     }
@@ -534,7 +539,11 @@ proc ::subrix::commands::char_substrate {args} {
     } else {
         say "ctot_card is checked at 27 C only, and this run is at $temperature C"
     }
-    figure rsux_min_ohm $least_rsux
+    if {$least_rsux == Inf} {
+        say "rsux_min has no value: no cycle of any model reached the Ctot-tau_js regression"
+    } else {
+        figure rsux_min_ohm $least_rsux
+    }
     card_figure $device
     return
 }
@@ -700,17 +709,13 @@ proc ::subrix::commands::report_substrate {args} {
 # The geometries are the [vars] entry "geometries" of the configuration,
 # a string of Nx values.
 proc ::subrix::commands::library_geometries {path} {
-    if {![file isfile $path]} {
-        error "subrix: sign-off configuration $path does not exist"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "sign-off configuration"]
     set table {}
     set found {}
     foreach line $lines {
-        if {[regexp {^\s*\[([^\]]+)\]\s*$} $line -> name]} {
-            set table $name
+        if {[regexp {^\s*\[\[([^\]]+)\]\]\s*(#.*)?$} $line -> name]
+                || [regexp {^\s*\[([^\]]+)\]\s*(#.*)?$} $line -> name]} {
+            set table [string trim $name]
             continue
         }
         if {$table eq "vars" && [regexp {^\s*geometries\s*=\s*(.*)$} $line -> value]} {
@@ -737,12 +742,7 @@ proc ::subrix::commands::library_geometries {path} {
 # Each row is a key and a reason of three words or more. Blank lines and
 # lines that start with # are skipped, and any other line is an error.
 proc ::subrix::commands::pending_rows {path} {
-    if {![file isfile $path]} {
-        error "subrix: pending list $path does not exist"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "pending list"]
     set rows {}
     set number 0
     foreach line $lines {

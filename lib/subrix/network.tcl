@@ -11,7 +11,7 @@ proc ::subrix::network::check_parameters {parameters names} {
             error "subrix: network parameter '$name' is missing (given: [dict keys $parameters])"
         }
         set value [dict get $parameters $name]
-        if {![string is double -strict $value] || $value != $value} {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "subrix: network parameter $name = '$value' is not a number"
         }
     }
@@ -21,6 +21,12 @@ proc ::subrix::network::check_parameters {parameters names} {
 proc ::subrix::network::junction {parameters voltage} {
     check_parameters $parameters {cjs vds zs}
     dict with parameters {}
+    if {!($vds > 0)} {
+        error "subrix: junction potential vds = $vds V is not positive"
+    }
+    if {![string is double -strict $voltage]} {
+        error "subrix: bias '$voltage' is not a number"
+    }
     if {$voltage > 0} {
         error "subrix: the network covers reverse bias only, got Vsc = $voltage V"
     }
@@ -33,6 +39,12 @@ proc ::subrix::network::junction {parameters voltage} {
 # series branch Rcx, Cjs and Rsu parallel to Csu between c and s.
 proc ::subrix::network::admittance_at {parameters capacitance frequency} {
     check_parameters $parameters {Rcx Rsu Csu Cscp}
+    if {![string is double -strict $frequency] || !($frequency > 0) || $frequency == Inf} {
+        error "subrix: frequency '$frequency' is not a positive number of Hz"
+    }
+    if {![string is double -strict $capacitance] || $capacitance != $capacitance || abs($capacitance) == Inf} {
+        error "subrix: junction capacitance '$capacitance' is not a finite number"
+    }
     dict with parameters {}
 
     # Form the time constants

@@ -24,17 +24,23 @@ proc ::subrix::regress::check_vector {name values {least 1}} {
 proc ::subrix::regress::linear {columns target} {
     check_vector target $target 2
     set count [llength $target]
-    if {[llength $columns] < 1 || [llength $columns] >= $count} {
-        error "subrix: least squares with [llength $columns] columns needs more than that many points, got $count"
-    }
-
-    # Scale each column
-    set scales {}
     foreach column $columns {
         check_vector column $column $count
         if {[llength $column] != $count} {
             error "subrix: least-squares column has [llength $column] values for $count points"
         }
+    }
+
+    # Refuse a single column
+    #
+    # tcllib reads a matrix of one column as a vector, so its SVD fails.
+    if {[llength $columns] < 2 || [llength $columns] > $count} {
+        error "subrix: least squares with [llength $columns] columns needs 2 columns or more and at least as many points, got $count"
+    }
+
+    # Scale each column
+    set scales {}
+    foreach column $columns {
         set scale 0.0
         foreach value $column {
             set scale [expr {max($scale, abs($value))}]
@@ -148,49 +154,65 @@ proc ::subrix::regress::minimum {function low high args} {
     }
 
     # Scan the grid
-    set best_index {}
-    set best_value {}
+    set values {}
     set highest {}
     for {set index 0} {$index <= $grid} {incr index} {
         set point [expr {$low + ($high - $low) * $index / double($grid)}]
         set value [score $function $point]
-        if {$value eq "infeasible"} {
-            continue
-        }
-        if {$best_value eq {} || $value < $best_value} {
-            set best_value $value
-            set best_index $index
-        }
-        if {$highest eq {} || $value > $highest} {
+        lappend values $value
+        if {$value ne "infeasible" && ($highest eq {} || $value > $highest)} {
             set highest $value
         }
     }
-    if {$best_index eq {}} {
+    if {$highest eq {}} {
         error "subrix: no point of the search between $low and $high is feasible"
     }
-
-    # Refine inside the neighbouring cells
-    set left [expr {$low + ($high - $low) * max(0, $best_index - 1) / double($grid)}]
-    set right [expr {$low + ($high - $low) * min($grid, $best_index + 1) / double($grid)}]
-    set guess [expr {$low + ($high - $low) * $best_index / double($grid)}]
-    if {$best_index == 0 || $best_index == $grid} {
-        set guess [expr {0.5 * ($left + $right)}]
-    }
     set penalty [expr {10.0 * abs($highest) + 1.0}]
-    set scale [expr {$high - $low}]
-    lassign [math::optimize::min_bound_1d \
-        [list ::subrix::regress::penalised $function $penalty] $left $right \
-        -guess $guess \
-        -relerror [dict get $options -relerror] \
-        -abserror [expr {1e-13 * $scale}] \
-        -maxiter [dict get $options -iterations]] point value
 
-    # Keep the grid point when Brent's method ends higher
-    if {$best_value <= $value} {
-        set point [expr {$low + ($high - $low) * $best_index / double($grid)}]
-        set value $best_value
+    # Refine around every local minimum of the grid
+    #
+    # A narrow deep well can fall between grid points while a shallow one
+    # sits on a point, so each grid minimum gets its own refinement and the
+    # lowest result wins.
+    set best_point {}
+    set best_value {}
+    set scale [expr {$high - $low}]
+    for {set index 0} {$index <= $grid} {incr index} {
+        set value [lindex $values $index]
+        if {$value eq "infeasible"} {
+            continue
+        }
+        set left_value [expr {$index > 0 ? [lindex $values $index-1] : "infeasible"}]
+        set right_value [expr {$index < $grid ? [lindex $values $index+1] : "infeasible"}]
+        if {($left_value ne "infeasible" && $left_value < $value)
+                || ($right_value ne "infeasible" && $right_value < $value)} {
+            continue
+        }
+        set grid_point [expr {$low + $scale * $index / double($grid)}]
+        set left [expr {$low + $scale * max(0, $index - 1) / double($grid)}]
+        set right [expr {$low + $scale * min($grid, $index + 1) / double($grid)}]
+        set guess $grid_point
+        if {$index == 0 || $index == $grid} {
+            set guess [expr {0.5 * ($left + $right)}]
+        }
+        lassign [math::optimize::min_bound_1d \
+            [list ::subrix::regress::penalised $function $penalty] $left $right \
+            -guess $guess \
+            -relerror [dict get $options -relerror] \
+            -abserror [expr {1e-13 * $scale}] \
+            -maxiter [dict get $options -iterations]] point refined
+
+        # Keep the grid point when Brent's method ends higher
+        if {$value <= $refined} {
+            set point $grid_point
+            set refined $value
+        }
+        if {$best_value eq {} || $refined < $best_value} {
+            set best_point $point
+            set best_value $refined
+        }
     }
-    return [list $point $value]
+    return [list $best_point $best_value]
 }
 
 # Evaluate a search function once
@@ -221,11 +243,20 @@ proc ::subrix::regress::penalised {function penalty point} {
 # a bound.
 proc ::subrix::regress::junction_law {voltages capacitances args} {
     set options [dict create -vds_low 0.01 -vds_high 20.0]
+    if {[llength $args] % 2} {
+        error "subrix: junction_law option '[lindex $args end]' has no value"
+    }
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "subrix: junction_law got unknown option '$key' (known: [dict keys $options])"
         }
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "subrix: junction_law option $key '$value' is not a positive number"
+        }
         dict set options $key $value
+    }
+    if {!([dict get $options -vds_low] < [dict get $options -vds_high])} {
+        error "subrix: junction_law needs -vds_low below -vds_high"
     }
     check_vector voltages $voltages 3
     check_vector capacitances $capacitances 3

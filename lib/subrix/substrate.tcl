@@ -43,8 +43,39 @@ proc ::subrix::substrate::check_data {data} {
         ::subrix::ydata::check_complex "basis at Vsc = $bias V" $points
     }
     set Rcx [dict get $data Rcx]
-    if {![string is double -strict $Rcx] || $Rcx < 0} {
+    if {![string is double -strict $Rcx] || !($Rcx >= 0) || $Rcx == Inf} {
         error "subrix: Rcx = '$Rcx' is not a resistance"
+    }
+    set previous 0.0
+    foreach frequency [dict get $data freq] {
+        if {![string is double -strict $frequency] || !($frequency > $previous) || $frequency == Inf} {
+            error "subrix: fitted frequency '$frequency' is not a positive number above the one before"
+        }
+        set previous $frequency
+    }
+}
+
+# Check the options of an extraction
+proc ::subrix::substrate::check_options {options} {
+    foreach key {-cycles_least -cycles_most -branch_least -secant_most -settle_most -settle_halvings} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "subrix: extract option $key '$value' is not a count"
+        }
+    }
+    foreach key {-tolerance -branch_fraction -secant_tolerance -settle_step} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "subrix: extract option $key '$value' is not a positive number"
+        }
+    }
+    if {[dict get $options -cycles_least] < 1
+            || [dict get $options -cycles_most] < [dict get $options -cycles_least]} {
+        error "subrix: extract needs 1 <= -cycles_least <= -cycles_most, got\
+            [dict get $options -cycles_least] and [dict get $options -cycles_most]"
+    }
+    if {[dict get $options -branch_least] < 3} {
+        error "subrix: extract option -branch_least must be 3 or more"
     }
 }
 
@@ -162,7 +193,8 @@ proc ::subrix::substrate::consistent {frequencies biases data branches Rcx c sta
         set previous_step $step
         set tau $next
     }
-    error "subrix: the correction term did not settle in $most secant steps at Cscp = $c F"
+    return -code error -errorcode {SUBRIX INFEASIBLE} \
+        "subrix: the correction term did not settle in $most secant steps at Cscp = $c F"
 }
 
 # Build the network for one trench capacitance
@@ -202,12 +234,21 @@ proc ::subrix::substrate::network_cost {frequencies biases data parameters} {
 }
 
 # Solve one trench capacitance and score it
+#
+# A candidate whose junction law or Csu is out of the physical range is
+# refused, so that the search never prefers an unphysical split that happens
+# to fit a cycle's data more closely.
 proc ::subrix::substrate::candidate_cost {context Cscp} {
     dict with context {}
     if {$corrected} {
         set solution [consistent $frequencies $biases $data $branches $Rcx $Cscp $start $options]
     }
     set parameters [candidate $solution $biases $Rcx $Cscp]
+    set fault [nonphysical $parameters]
+    if {$fault ne {}} {
+        return -code error -errorcode {SUBRIX INFEASIBLE} \
+            "subrix: Cscp = $Cscp F gives [lindex $fault 2]"
+    }
     return [network_cost $frequencies $biases $data $parameters]
 }
 
@@ -312,8 +353,15 @@ proc ::subrix::substrate::stop_rule {cycle change options} {
     if {![string is integer -strict $cycle] || $cycle < 1} {
         error "subrix: cycle number '$cycle' is not a positive integer"
     }
-    if {$change ne {} && (![string is double -strict $change] || $change < 0)} {
+    if {$change ne {} && (![string is double -strict $change] || !($change >= 0))} {
         error "subrix: cycle change '$change' is not a non-negative number"
+    }
+    set tolerance [dict get $options -tolerance]
+    if {![string is double -strict $tolerance] || !($tolerance > 0)} {
+        error "subrix: stop rule option -tolerance '$tolerance' is not a positive number"
+    }
+    if {![string is integer -strict $least] || ![string is integer -strict $most]} {
+        error "subrix: stop rule cycle counts '$least' and '$most' are not integers"
     }
     if {$cycle >= $least && $change ne {} && $change < [dict get $options -tolerance]} {
         return converged
@@ -325,10 +373,23 @@ proc ::subrix::substrate::stop_rule {cycle change options} {
 }
 
 # Simulate the full model for a list of parameter sets
+#
+# Every failure here carries the error code {SUBRIX MODEL}, so that a failed
+# simulation always stops the flow instead of counting as a failed model.
 proc ::subrix::substrate::run_model {options biases count sets} {
-    set results [{*}[dict get $options -simulate] $sets]
-    if {[llength $results] != [llength $sets]} {
-        error "subrix: the full model returned [llength $results] results for [llength $sets] parameter sets"
+    if {[catch {{*}[dict get $options -simulate] $sets} results]} {
+        return -code error -errorcode {SUBRIX MODEL} $results
+    }
+    if {[catch {check_model_results $results $biases $count [llength $sets]} problem]} {
+        return -code error -errorcode {SUBRIX MODEL} $problem
+    }
+    return $results
+}
+
+# Check the results of the full model
+proc ::subrix::substrate::check_model_results {results biases count expected} {
+    if {[llength $results] != $expected} {
+        error "subrix: the full model returned [llength $results] results for $expected parameter sets"
     }
     foreach result $results {
         foreach bias $biases {
@@ -342,7 +403,6 @@ proc ::subrix::substrate::run_model {options biases count sets} {
             ::subrix::ydata::check_complex "full-model basis at Vsc = $bias V" $points
         }
     }
-    return $results
 }
 
 # Collect the relative errors of a full-model run against the data
@@ -499,6 +559,7 @@ proc ::subrix::substrate::extract {data args} {
         }
         dict set options $key $value
     }
+    check_options $options
     check_data $data
     set frequencies [dict get $data freq]
     set biases [dict get $data biases]
@@ -596,13 +657,20 @@ proc ::subrix::substrate::extract {data args} {
     # Settle the substrate branch on the full model
     if {[dict get $options -simulate] ne {}} {
         if {[catch {settle $frequencies $biases $measured [dict get $previous lines] $Rcx \
-                [dict get $previous parameters] $options} settled]} {
+                [dict get $previous parameters] $options} settled details]} {
+            if {[lrange [dict get $details -errorcode] 0 1] eq {SUBRIX MODEL}} {
+                return -options $details $settled
+            }
             dict set result status failed
             dict set result reason "settling: $settled"
             return $result
         }
         dict set result settle $settled
         dict set result parameters [dict get $settled parameters]
+        foreach step [dict get $settled steps] {
+            set least_rsux [expr {min($least_rsux, [dict get $step parameters Rsux])}]
+        }
+        dict set result least_rsux $least_rsux
         set fault [nonphysical [dict get $settled parameters]]
         if {$fault ne {}} {
             lassign $fault name value rule

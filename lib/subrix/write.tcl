@@ -63,11 +63,26 @@ proc ::subrix::write::params_csv {path rows} {
 #
 # Cscp is measured against Ctot at 0 V, because the card's Cscp is 0.
 proc ::subrix::write::card_errors {card extracted total_zero} {
-    set errors {}
-    foreach name {cjs vds zs Rsu Csu} {
-        dict set errors $name [expr {100.0 * abs([dict get $extracted $name] / [dict get $card $name] - 1.0)}]
+    if {![string is double -strict $total_zero] || !($total_zero > 0) || $total_zero == Inf} {
+        error "subrix: Ctot at 0 V '$total_zero' is not a positive capacitance"
     }
-    dict set errors Cscp [expr {100.0 * abs([dict get $extracted Cscp] - [dict get $card Cscp]) / $total_zero}]
+    set errors {}
+    foreach name {cjs vds zs Rsu Csu Cscp} {
+        foreach source {card extracted} {
+            set value [dict get [set $source] $name]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "subrix: $source value of $name '$value' is not a finite number"
+            }
+        }
+    }
+    foreach name {cjs vds zs Rsu Csu} {
+        set reference [dict get $card $name]
+        if {$reference == 0} {
+            error "subrix: the card's $name is 0, so no relative error can be taken"
+        }
+        dict set errors $name [expr {100.0 * abs(double([dict get $extracted $name]) / $reference - 1.0)}]
+    }
+    dict set errors Cscp [expr {100.0 * abs(double([dict get $extracted Cscp]) - [dict get $card Cscp]) / $total_zero}]
     return $errors
 }
 
@@ -81,7 +96,7 @@ proc ::subrix::write::worst_entry {values} {
     set worst_name {}
     set worst_value {}
     dict for {name value} $values {
-        if {![string is double -strict $value] || $value != $value} {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "subrix: value '$value' of $name is not a number"
         }
         if {$worst_name eq {} || $value > $worst_value} {
@@ -97,6 +112,9 @@ proc ::subrix::write::table {header rows} {
     set lines [list "| [join $header { | }] |"]
     lappend lines "|[string repeat {---|} [llength $header]]"
     foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "subrix: table row has [llength $row] cells for [llength $header] columns: $row"
+        }
         lappend lines "| [join $row { | }] |"
     }
     return [join $lines \n]
@@ -190,7 +208,11 @@ proc ::subrix::write::report_sections {device state} {
             foreach key {cjs vds zs Rsu Csu Cscp} {
                 lappend values [expr {[dict exists $p $key] && [dict get $p $key] ne {} ? [number [dict get $p $key]] : {}}]
             }
-            lappend rows [list $name [dict get $cycle cycle] [dict get $cycle status] $branches \
+            set status [dict get $cycle status]
+            if {[dict exists $cycle decision] && [dict get $cycle decision] ne "continue"} {
+                append status ", [dict get $cycle decision]"
+            }
+            lappend rows [list $name [dict get $cycle cycle] $status $branches \
                 [number [dict get $p Rsux]] {*}$values \
                 [expr {[dict exists $cycle change] ? [format %.3g [dict get $cycle change]] : {}}]]
         }

@@ -29,13 +29,18 @@ proc ::subrix::ydata::check_complex {name values} {
     }
 }
 
-# Form basis A = y11 + y12
-proc ::subrix::ydata::basis_a {y11 y12} {
+# Check a pair of admittance lists
+proc ::subrix::ydata::check_pair {y11 y12} {
     check_complex y11 $y11
     check_complex y12 $y12
     if {[llength $y11] != [llength $y12]} {
         error "subrix: y11 has [llength $y11] points and y12 has [llength $y12]"
     }
+}
+
+# Form basis A = y11 + y12
+proc ::subrix::ydata::basis_a {y11 y12} {
+    check_pair $y11 $y12
     set basis {}
     foreach a $y11 b $y12 {
         lappend basis [list [expr {[lindex $a 0] + [lindex $b 0]}] \
@@ -49,11 +54,7 @@ proc ::subrix::ydata::basis_a {y11 y12} {
 # Only the imaginary part of y12 is added, because its real part carries the
 # non-positive-real transfer conductance of the cold transistor.
 proc ::subrix::ydata::basis_b {y11 y12} {
-    check_complex y11 $y11
-    check_complex y12 $y12
-    if {[llength $y11] != [llength $y12]} {
-        error "subrix: y11 has [llength $y11] points and y12 has [llength $y12]"
-    }
+    check_pair $y11 $y12
     set basis {}
     foreach a $y11 b $y12 {
         lappend basis [list [lindex $a 0] [expr {[lindex $a 1] + [lindex $b 1]}]]

@@ -1,0 +1,74 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+
+.. list-table:: Findings and their cover
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test, run or pending row
+   * - 1
+     - The CML tie at Nx = 4, 0.6 mA and 500 Ω is too fast to judge the substrate. Removing the substrate entirely moves delay and slew by less than the 2 ps floor, so the control row fails on a correct design and the delay row would pass a device with no network.
+     - high
+     - The design slows the stage (0.15 mA, 2 kΩ, the same 0.3 V swing), adds the project's own bound that the written device's error is at most a quarter of the control's shift, and adds stages under test if slew loses its margin. The tie is not built in this release.
+     - ``unbuilt:cml_tie``
+   * - 2
+     - The statistical and mismatch sections of cornerHBT draw new random values at every run, so the cache, the correction cycles and the playback would compare different draws.
+     - high
+     - Only hbt_typ, hbt_bcs and hbt_wcs are used. The kit reader refuses any section whose text or includes, at any depth, call gauss, agauss, unif, aunif or limit.
+     - kit-3.3 (hbt_typ_mismatch refused for its agauss include), kit-3.4 (hbt_typ_stat refused for its gauss include), kit-3.5 (the other mismatch sections), kit-3.6 to kit-3.9 (agauss in the section's own text, an upper-case GAUSS, a gauss two includes deep, an aunif call), kit-3.1 and kit-3.2 (hbt_typ, hbt_bcs and hbt_wcs accepted)
+   * - 3
+     - At 125 °C the extracted values belong to the run temperature, but a device view with tnom = 27 °C would have ngspice map them a second time.
+     - high, for the temperature corners
+     - The release runs at 27 °C only. The device view refuses any other temperature and any card whose tnom is not the run temperature. The back-mapping of cjcp and ps through VBIC's temperature equations, and the network diode's tnom, arrive with the temperature corners.
+     - kit-8.12 (a temperature other than 27 °C is refused), kit-8.15 (a tnom other than the run temperature is refused), ``unbuilt:temperature_corners`` for the 125 °C playback case
+   * - 4
+     - ngspice's default gmin of 1e-12 S across the network diode moves the lowest-frequency conductance at Nx = 1 by 0.55 %, past the 0.1 % table check. A one-port S-parameter deck also stops with "Only one RF Port is found".
+     - medium
+     - Every deck sets ``.option gmin=1e-20`` (``decks/cold_sp.sp``). The table check, the dummy second port of the network deck and the subcircuit's header note arrive with the network view and the table, which are not built.
+     - deck-3.13 (the cold deck carries the gmin line), ``unbuilt:table_check`` for the table_sim row at the lowest frequency at Nx = 1, ``unbuilt:network_view`` for the dummy port and the header note
+   * - 5
+     - Exchanging the area and perimeter vectors only exchanges the fitted coefficients, so the held-out prediction cannot see the planted fault.
+     - high
+     - The design tests the split on a synthetic geometry matrix with known, unequal coefficients and runs the fault as a command on that test. Geometry scaling is not built in this release.
+     - ``unbuilt:geometry_scaling``, ``unbuilt:area_perimeter_swapped``
+   * - 6
+     - The playback figure was the worst over the written models. A fault that breaks every model left an empty set, so the row got no value or a default, and a clean build could never fail it.
+     - high
+     - The gate covers every model of the configured library, the geometries of ``[vars]`` in ``signoff/subrix.toml``. An empty library is an error in the flow's library check, in the card figure and in the playback. A library model that is not written leaves the playback figures (and card_params) unprinted, so their rows fail. A model that misses leaves the library in the same commit that adds its ``model:`` row, and ``make check`` re-measures such models in a step that gates nothing.
+     - playback-5.14 (an empty library fails), the flow's check of the geometries list with commands-3.5 (an empty library in the configuration fails), the omega_as_f and pf_for_ff faults (both models stop at cycle 2, no playback value is printed, and playback_im fails)
+   * - 7
+     - With the bias sign flipped, the operating point fails to converge at 2.5 V forward, so the flow crashed before it printed cold_leak, and ``signoff`` does not count a crash as a catch.
+     - high
+     - The bench runs ``op`` at each bias in sweep order before any S-parameter analysis and stops at the first bias over 1 nA. The flow then prints cold_leak_na, extracts nothing and exits with status 0.
+     - the forward_bias fault, caught by the sign-off at cold_leak 930.656 nA, deck-5.7 (a forward collector stops the sweep), deck-5.8 to deck-5.11 (currents at, just under and just past the limit, and the larger of the collector and base currents in both orders), deck-4.15 and deck-4.18 to deck-4.22 (stopped sweeps read back at the limit), deck-5.18 (an operating point that does not converge fails)
+   * - 8
+     - ctot_card compared Ctot with cjcp·(Nx/4)^0.8, which holds only at 27 °C and at the typical multiplier. The kit's Ctot differs from it at −40 °C, 125 °C, bcs and wcs.
+     - medium
+     - The reference takes the card's cjcp at the corner's multiplier vbic_cjcp, and the row is printed at 27 °C only. This release characterises typ only.
+     - ctot_card at typ in ``make models``, 0.0111912 %, kit-7.3 (the element table at bcs and wcs carries the cjcp multiplier), ``unbuilt:corner_bcs``, ``unbuilt:corner_wcs``, ``unbuilt:temperature_corners``
+   * - 9
+     - Below 20 µS the 1 µS floor governs the Re(Y) bound of the playback, so a card with Rsub 30 % high or Csu 10 % low still passes.
+     - medium
+     - The data are the card's own, so the card_params row holds cjs, vds, zs, Rsu and Csu within 5 % of the card's values at 27 °C and Cscp within 5 % of Ctot at 0 V.
+     - card_params row, 0.153843 % in ``make models`` (vds at Nx = 1), write-1.1 to write-1.8 (the card errors, just past 5 % on either side and bad input), write-2.1 to write-2.6 (the worst entry in either order)
+   * - 10
+     - The round-off study judged the Cscp/Cjs split by Cscp, whose true value of 0 sits on the edge of the search, so a clamped estimate always passed. ``wrdata`` also wrote only 9 significant digits by default, so the 15- and 10-digit levels were the same data.
+     - medium
+     - The cold deck sets ``numdgt`` to 15. The split rule of the study (Cscp within 5 % of Ctot, Rsu and Csu within 5 % of their full-precision values) arrives with the study, which is not built.
+     - deck-3.13 (the first command of the deck's control block is ``set numdgt=15``), ``unbuilt:roundoff_study``
+   * - 11
+     - A lumped network's compliance curve also steepens near its end, close to the slope of the distributed ladder, so a slope threshold alone nearly closes the flag's window.
+     - low
+     - The design runs the distributed-substrate flag on the raw basis B and also requires Re(Y) to keep rising with frequency. The flag and the ladder are not built in this release.
+     - ``unbuilt:compliance_flag``, ``unbuilt:ladder_test``
+   * - Second review, case 1
+     - The written device kept a live Nx while its substrate values were frozen at one geometry, so an instance with another Nx would mix two geometries.
+     - not recorded
+     - Fixed. The device view fixes Nx inside. Every Nx in the card and the elements is replaced by the number, Nx is removed from ``.param``, and the subcircuit is named ``npn13g2_nxN_device``. ngspice still ignores an Nx given to the view without a warning, which the user guide lists as a known weakness.
+     - kit-8.7 (the view instantiated without Nx matches the kit device to 2.8e-14 relative), kit-8.9 (an Nx=4 on the view simulates exactly as no Nx)

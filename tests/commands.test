@@ -1,0 +1,503 @@
+# Tests of the command set
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# Find the committed cases
+set commands_cases [file join $::test_dir cases commands]
+
+# Make a scratch folder
+if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+    set commands_scratch_root $::env(TMPDIR)
+} else {
+    set commands_scratch_root /tmp
+}
+set commands_scratch [file join $commands_scratch_root subrix-commands-test-[pid]]
+file delete -force $commands_scratch
+file mkdir $commands_scratch
+puts "commands tests: scratch folder $commands_scratch"
+
+# Reset the command state
+#
+# The run variables point the build folder at the scratch folder, so that
+# nothing a test starts can write into the repository's build folder.
+proc commands_reset {} {
+    set ::subrix::commands::vars $::subrix::commands::defaults
+    dict set ::subrix::commands::vars build [file join $::commands_scratch build]
+    set ::subrix::commands::devices {}
+    set ::subrix::commands::benches {}
+    set ::subrix::commands::results {}
+    set ::subrix::commands::figures {}
+}
+
+# Define the standard device and bench
+proc commands_define {} {
+    commands_reset
+    define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10}}
+    define_bench cold -vbe 0 -vsc $::commands_biases
+}
+
+# Give the message of a failing script
+proc commands_failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Give a committed case file
+proc commands_case {name} {
+    return [file join $::commands_cases $name]
+}
+
+# Give the keys of a list of pending rows
+proc commands_keys {rows} {
+    set keys {}
+    foreach row $rows {
+        lappend keys [lindex $row 0]
+    }
+    return $keys
+}
+
+set commands_biases {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5}
+
+puts "commands tests: argument checks of set_var"
+
+test commands-1.1 {set_var fails on an unknown variable} -setup commands_reset -body {
+    commands_failure {set_var colour red}
+} -match glob -result {subrix: set_var: unknown variable 'colour' (known: kit, corner, *)}
+
+test commands-1.2 {set_var fails on a missing value} -setup commands_reset -body {
+    commands_failure {set_var corner}
+} -result {subrix: set_var needs a name and a value, got 'corner'}
+
+test commands-1.3 {set_var fails on a kit that is not installed} -setup commands_reset -body {
+    list [commands_failure {set_var kit nokit}] [dict get $::subrix::commands::vars kit]
+} -match glob -result {{subrix: kit 'nokit' is not installed under *} ihp-sg13g2}
+
+test commands-1.4 {set_var fails on a corner other than typ, bcs and wcs} -setup commands_reset -body {
+    list [commands_failure {set_var corner fast}] [dict get $::subrix::commands::vars corner]
+} -result {{subrix: unknown corner 'fast' (known corners: typ, bcs, wcs)} typ}
+
+test commands-1.5 {set_var fails on a temperature that is not a number} -setup commands_reset -body {
+    commands_failure {set_var temperature warm}
+} -result {subrix: set_var temperature 'warm' is not a number}
+
+test commands-1.6 {set_var fails on jobs 0} -setup commands_reset -body {
+    commands_failure {set_var jobs 0}
+} -result {subrix: set_var jobs '0' is not a positive integer}
+
+test commands-1.7 {set_var takes each of the three corners} -setup commands_reset -body {
+    set taken {}
+    foreach corner {typ bcs wcs} {
+        lappend taken [set_var corner $corner]
+    }
+    set taken
+} -result {typ bcs wcs}
+
+puts "commands tests: argument checks of define_device"
+
+test commands-1.8 {define_device fails without a name} -setup commands_reset -body {
+    list [commands_failure {define_device}] \
+        [commands_failure {define_device -subckt npn13G2 -geometry {Nx {1}}}]
+} -result {{subrix: define_device needs a device name first} {subrix: define_device needs a device name first}}
+
+test commands-1.9 {define_device fails on an unknown option} -setup commands_reset -body {
+    commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {1}} -shape round}
+} -result {subrix: define_device: unknown option '-shape' (known: -subckt, -geometry)}
+
+test commands-1.10 {define_device fails on an option without a value} -setup commands_reset -body {
+    commands_failure {define_device npn13g2 -geometry {Nx {1}} -subckt}
+} -result {subrix: define_device: option '-subckt' has no value}
+
+test commands-1.11 {define_device fails on a missing required option} -setup commands_reset -body {
+    list [commands_failure {define_device npn13g2 -subckt npn13G2}] \
+        [commands_failure {define_device npn13g2 -geometry {Nx {1}}}]
+} -result {{subrix: define_device: option -geometry is required} {subrix: define_device: option -subckt is required}}
+
+test commands-1.12 {define_device fails on a geometry that is not Nx and a list} -setup commands_reset -body {
+    list [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Ny {1}}}] \
+        [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx 1 10}}] \
+        [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {1 10}}]
+} -match glob -result {{*-geometry must be {Nx {values}}, got 'Ny {1}'} {*-geometry must be {Nx {values}}, got 'Nx 1 10'} {*-geometry must be {Nx {values}}, got '1 10'}}
+
+test commands-1.13 {define_device fails on Nx 0 and Nx 11, just past each end} -setup commands_reset -body {
+    list [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {0 1}}}] \
+        [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {10 11}}}] \
+        [commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {1.5}}}]
+} -result {{subrix: define_device npn13g2: Nx '0' is not an integer from 1 to 10} {subrix: define_device npn13g2: Nx '11' is not an integer from 1 to 10} {subrix: define_device npn13g2: Nx '1.5' is not an integer from 1 to 10}}
+
+test commands-1.14 {define_device fails on a repeated Nx} -setup commands_reset -body {
+    commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10 1}}}
+} -result {subrix: define_device npn13g2: Nx list '1 10 1' repeats a value}
+
+test commands-1.15 {define_device fails on an empty geometry list} -setup commands_reset -body {
+    commands_failure {define_device npn13g2 -subckt npn13G2 -geometry {Nx {}}}
+} -result {subrix: define_device npn13g2: the geometry list is empty}
+
+test commands-1.16 {define_device fails on a subcircuit the kit does not have} -setup commands_reset -body {
+    list [commands_failure {define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}}] \
+        [dict size $::subrix::commands::devices]
+} -match glob -result {{subrix: no model file of the corner holds subcircuit npn13G9 (*is missing from *)} 0}
+
+test commands-1.17 {define_device keeps a good device} -setup commands_reset -body {
+    define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10}}
+    set device [dict get $::subrix::commands::devices npn13g2]
+    list [dict get $device subckt] [dict get $device nx] [dict get $device definition name]
+} -result {npn13G2 {1 10} npn13G2}
+
+puts "commands tests: argument checks of define_bench"
+
+test commands-1.18 {define_bench fails on a Vbe other than 0} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0.7 -vsc $::commands_biases}] \
+        [commands_failure {define_bench cold -vbe -0.1 -vsc $::commands_biases}]
+} -result {{subrix: define_bench cold: the cold bench runs at Vbe = 0 only, got 0.7} {subrix: define_bench cold: the cold bench runs at Vbe = 0 only, got -0.1}}
+
+test commands-1.19 {define_bench fails on an even bias count} -setup commands_reset -body {
+    commands_failure {define_bench cold -vbe 0 -vsc [lrange $::commands_biases 0 end-1]}
+} -match glob -result {subrix: define_bench cold: -vsc needs an odd count of 5 or more biases*got 10}
+
+test commands-1.20 {define_bench fails on three biases, under the least count} -setup commands_reset -body {
+    commands_failure {define_bench cold -vbe 0 -vsc {0 -0.25 -0.5}}
+} -match glob -result {subrix: define_bench cold: -vsc needs an odd count of 5 or more biases*got 3}
+
+test commands-1.21 {define_bench fails on a forward bias} -setup commands_reset -body {
+    commands_failure {define_bench cold -vbe 0 -vsc {0.25 -0.25 -0.5 -0.75 -1.0}}
+} -result {subrix: define_bench cold: Vsc '0.25' is not a reverse bias (0 V or below)}
+
+test commands-1.22 {define_bench fails on an fstart that is not a number} -setup commands_reset -body {
+    commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart low}
+} -result {subrix: define_bench cold: -fstart 'low' is not a number}
+
+test commands-1.23 {define_bench keeps a good bench with its defaults} -setup commands_reset -body {
+    define_bench cold -vbe 0 -vsc $::commands_biases
+    set bench [dict get $::subrix::commands::benches cold]
+    list [dict get $bench fstart] [dict get $bench fstop] [dict get $bench ppd] [llength [dict get $bench vsc]]
+} -result {1e8 1e11 20 11}
+
+puts "commands tests: argument checks of char_substrate, write_device and report_substrate"
+
+test commands-1.24 {char_substrate fails on an undefined device} -setup commands_define -body {
+    commands_failure {char_substrate npn99 -bench cold}
+} -result {subrix: char_substrate: device 'npn99' is not defined}
+
+test commands-1.25 {char_substrate fails on an undefined bench} -setup commands_define -body {
+    commands_failure {char_substrate npn13g2 -bench hot}
+} -result {subrix: char_substrate: bench 'hot' is not defined}
+
+test commands-1.26 {char_substrate refuses basis A} -setup commands_define -body {
+    list [commands_failure {char_substrate npn13g2 -bench cold -basis y11_plus_y12}] \
+        [dict size $::subrix::commands::results] [dict size $::subrix::commands::figures]
+} -result {{subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'} 0 0}
+
+test commands-1.27 {char_substrate fails without a bench} -setup commands_define -body {
+    commands_failure {char_substrate npn13g2}
+} -result {subrix: char_substrate: option -bench is required}
+
+test commands-1.28 {write_device fails before char_substrate} -setup commands_define -body {
+    commands_failure {write_device npn13g2 [file join $::commands_scratch models]}
+} -result {subrix: write_device: device 'npn13g2' has not been characterised}
+
+test commands-1.29 {report_substrate fails before char_substrate} -setup commands_define -body {
+    list [commands_failure {report_substrate npn13g2 [file join $::commands_scratch report]}] \
+        [file exists [file join $::commands_scratch report]]
+} -result {{subrix: report_substrate: device 'npn13g2' has not been characterised} 0}
+
+puts "commands tests: figures"
+
+test commands-2.1 {figure prints name = value} -setup commands_reset -body {
+    ::subrix::commands::figure sample_pct 1.5
+    dict get $::subrix::commands::figures sample_pct
+} -output "sample_pct = 1.5\n" -result 1.5
+
+test commands-2.2 {figure fails on a second print of one name} -setup commands_reset -body {
+    ::subrix::commands::figure sample_pct 1.5
+    list [commands_failure {::subrix::commands::figure sample_pct 2.5}] \
+        [dict get $::subrix::commands::figures sample_pct]
+} -output "sample_pct = 1.5\n" -result {{subrix: figure sample_pct was already printed} 1.5}
+
+test commands-2.3 {figure fails on a NaN and on a non-number} -setup commands_reset -body {
+    list [commands_failure {::subrix::commands::figure sample_pct NaN}] \
+        [commands_failure {::subrix::commands::figure sample_pct abc}] \
+        [commands_failure {::subrix::commands::figure sample_pct {}}] \
+        [dict size $::subrix::commands::figures]
+} -output {} -result {{subrix: figure sample_pct has no numeric value ('NaN')} {subrix: figure sample_pct has no numeric value ('abc')} {subrix: figure sample_pct has no numeric value ('')} 0}
+
+test commands-2.4 {figure fails on an infinite value} -setup commands_reset -body {
+    # A figure of Inf would pass a row with only a minimum, such as
+    # rsux_min_ohm when no cycle of any model gave an Rsux.
+    list [commands_failure {::subrix::commands::figure sample_ohm Inf}] \
+        [commands_failure {::subrix::commands::figure other_ohm -Inf}]
+} -match glob -result {{subrix: figure sample_ohm *} {subrix: figure other_ohm *}}
+
+puts "commands tests: the configured library"
+
+test commands-3.1 {library_geometries reads the [vars] entry} -body {
+    ::subrix::commands::library_geometries [commands_case config_good.toml]
+} -result {1 10}
+
+test commands-3.2 {library_geometries ignores geometries under other tables} -body {
+    ::subrix::commands::library_geometries [commands_case config_other_tables.toml]
+} -result {1 10}
+
+test commands-3.3 {library_geometries fails on a missing file} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case absent.toml]}
+} -match glob -result {subrix: sign-off configuration *absent.toml does not exist}
+
+test commands-3.4 {library_geometries fails on a missing entry, even with one under another table} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case config_no_entry.toml]}
+} -match glob -result {subrix: *config_no_entry.toml has no \[vars\] geometries entry}
+
+test commands-3.5 {library_geometries fails on an empty library} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case config_empty.toml]}
+} -match glob -result {subrix: *config_empty.toml: the configured library is empty}
+
+test commands-3.6 {library_geometries fails on an unquoted value} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case config_unquoted.toml]}
+} -match glob -result {subrix: *config_unquoted.toml: geometries must be a quoted list of Nx values, got '1 10'}
+
+test commands-3.7 {library_geometries fails on a garbled value} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case config_garbled.toml]}
+} -match glob -result {subrix: *config_garbled.toml: geometries must be a quoted list of Nx values, got '"1, 10'}
+
+test commands-3.8 {library_geometries fails on a value set twice} -body {
+    commands_failure {::subrix::commands::library_geometries [commands_case config_twice.toml]}
+} -match glob -result {subrix: *config_twice.toml sets geometries twice}
+
+test commands-3.9 {library_geometries ignores geometries under an array of tables} -body {
+    # A [[bench]] header ends the [vars] table as much as a [bench] header does.
+    commands_failure {::subrix::commands::library_geometries [commands_case config_array_only.toml]}
+} -match glob -result {subrix: *config_array_only.toml has no \[vars\] geometries entry}
+
+test commands-3.10 {library_geometries keeps [vars] when an array of tables sets geometries} -body {
+    ::subrix::commands::library_geometries [commands_case config_array_after.toml]
+} -result {1 10}
+
+test commands-3.11 {the repository's configuration gives a list of Nx values} -body {
+    set geometries [::subrix::commands::library_geometries [file join $::project_root signoff subrix.toml]]
+    set bad {}
+    foreach nx $geometries {
+        if {![string is integer -strict $nx]} {
+            lappend bad $nx
+        }
+    }
+    list [expr {[llength $geometries] > 0}] $bad
+} -result {1 {}}
+
+puts "commands tests: the pending list"
+
+test commands-4.1 {pending_rows reads rows and skips comments and blank lines} -body {
+    ::subrix::commands::pending_rows [commands_case pending_good.txt]
+} -result {{unbuilt:network_view {the network view is not built yet}} {model:npn13g2_nx1_typ {left out of the library for this test}}}
+
+test commands-4.2 {pending_rows fails on a reason of two words} -body {
+    commands_failure {::subrix::commands::pending_rows [commands_case pending_short_reason.txt]}
+} -match glob -result {subrix: *pending_short_reason.txt line 3 gives its reason in fewer than three words}
+
+test commands-4.3 {pending_rows fails on a line with no key} -body {
+    commands_failure {::subrix::commands::pending_rows [commands_case pending_no_key.txt]}
+} -match glob -result {subrix: *pending_no_key.txt line 3 is not a key and a reason: 'the table check is not built yet'}
+
+test commands-4.4 {pending_rows fails on a missing file} -body {
+    commands_failure {::subrix::commands::pending_rows [commands_case absent.txt]}
+} -match glob -result {subrix: pending list *absent.txt does not exist}
+
+test commands-4.5 {accuracy_rows finds the accuracy rows and only those} -body {
+    set rows [::subrix::commands::pending_rows [commands_case pending_accuracy.txt]]
+    list [llength $rows] [commands_keys [::subrix::commands::accuracy_rows $rows subrix]]
+} -result {8 {subrix:spec:playback_im subrix:spec:card_params subrix-typ:spec:tie_delay subrix:spec:*}}
+
+test commands-4.6 {accuracy_rows passes each row that is not an accuracy gate} -body {
+    set found {}
+    foreach key {unbuilt:table_check model:npn13g2_nx1_typ test:kit-8.10 other:spec:playback_im} {
+        lappend found [llength [::subrix::commands::accuracy_rows [list [list $key {a reason here}]] subrix]]
+    }
+    set found
+} -result {0 0 0 0}
+
+test commands-4.7 {the repository's pending list parses and holds no accuracy row} -body {
+    set rows [::subrix::commands::pending_rows [file join $::project_root signoff pending]]
+    list [expr {[llength $rows] > 0}] [::subrix::commands::accuracy_rows $rows subrix]
+} -result {1 {}}
+
+puts "commands tests: models left out of the library"
+
+test commands-5.1 {pending_models finds the rows of one device and corner} -setup {
+    commands_reset
+    dict set ::subrix::commands::vars pending [commands_case pending_models.txt]
+} -body {
+    list [::subrix::commands::pending_models npn13g2 typ] \
+        [::subrix::commands::pending_models npn13g2 bcs] \
+        [::subrix::commands::pending_models npn13g2 wcs] \
+        [::subrix::commands::pending_models pnp13g2 typ]
+} -result {{1 4} 2 {} 3}
+
+test commands-5.2 {pending_models gives nothing when the pending list is switched off} -setup {
+    commands_reset
+    dict set ::subrix::commands::vars pending {}
+} -body {
+    ::subrix::commands::pending_models npn13g2 typ
+} -result {}
+
+test commands-5.3 {pending_models fails on a pending list that does not exist} -setup {
+    commands_reset
+    dict set ::subrix::commands::vars pending [commands_case absent.txt]
+} -body {
+    # The default pending list is a path relative to the working folder, so
+    # a flow run from another folder must not lose its left-out models.
+    commands_failure {::subrix::commands::pending_models npn13g2 typ}
+} -match glob -result {subrix: *absent.txt*}
+
+test commands-5.4 {pending_models fails on a garbled pending list} -setup {
+    commands_reset
+    dict set ::subrix::commands::vars pending [commands_case pending_models_garbled.txt]
+} -body {
+    commands_failure {::subrix::commands::pending_models npn13g2 typ}
+} -match glob -result {subrix: *pending_models_garbled.txt line 3*}
+
+puts "commands tests: fitted and unseen biases"
+
+test commands-6.1 {bias_sets splits the standard biases} -body {
+    ::subrix::commands::bias_sets $::commands_biases
+} -result {{0 -0.5 -1.0 -1.5 -2.0 -2.5} {-0.25 -0.75 -1.25 -1.75 -2.25}}
+
+puts "commands tests: one end-to-end run of a flow at Nx = 10 (about 10 s)"
+
+set commands_run [file join $commands_scratch run]
+set commands_run_output {}
+
+# Give the figures printed by the end-to-end run
+proc commands_figures {} {
+    set figures {}
+    foreach line [split $::commands_run_output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Read a file of the end-to-end run
+proc commands_run_file {args} {
+    set channel [open [file join $::commands_run {*}$args] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test commands-7.1 {the flow runs char_substrate, write_device and report_substrate to the end} -setup {
+    file mkdir $commands_run
+    close [open [file join $commands_run pending] w]
+    set flow [file join $commands_run flow.tcl]
+    set channel [open $flow w]
+    puts $channel "# End-to-end flow of tests/commands.test"
+    puts $channel [list set_var build [file join $commands_run build]]
+    puts $channel [list set_var pending [file join $commands_run pending]]
+    puts $channel "set_var kit ihp-sg13g2"
+    puts $channel "set_var corner typ"
+    puts $channel "set_var temperature 27"
+    puts $channel "define_device npn13g2 -subckt npn13G2 -geometry {Nx {10}}"
+    puts $channel [list define_bench cold -vbe 0 -vsc $commands_biases -fstart 1e8 -fstop 1e11 -ppd 20]
+    puts $channel "char_substrate npn13g2 -bench cold -basis y11_jimy12"
+    puts $channel "set channel \[open [list [file join $commands_run results.txt]] w\]"
+    puts $channel {puts $channel $::subrix::commands::results}
+    puts $channel {close $channel}
+    puts $channel [list write_device npn13g2 [file join $commands_run models]]
+    puts $channel [list report_substrate npn13g2 [file join $commands_run report]]
+    close $channel
+    set commands_saved_folder [pwd]
+    cd $::project_root
+} -body {
+    # Run from the repository root so that the default netlist resolves.
+    set status [catch {exec [info nameofexecutable] bin/subrix $flow 2>@1} output]
+    set ::commands_run_output $output
+    foreach line [split $output \n] {
+        puts "commands tests:   $line"
+    }
+    set status
+} -cleanup {
+    cd $commands_saved_folder
+} -result 0
+
+test commands-7.2 {the run prints each figure once} -body {
+    set counts {}
+    foreach name {cold_leak_na ctot_card_err_pct rsux_min_ohm card_param_err_pct \
+            playback_im_ratio playback_re_ratio} {
+        set count 0
+        foreach {printed value} [commands_figures] {
+            if {$printed eq $name && [string is double -strict $value]} {
+                incr count
+            }
+        }
+        lappend counts $name $count
+    }
+    set counts
+} -result {cold_leak_na 1 ctot_card_err_pct 1 rsux_min_ohm 1 card_param_err_pct 1 playback_im_ratio 1 playback_re_ratio 1}
+
+test commands-7.3 {the device view fixes Nx 10 inside} -body {
+    set lines [split [commands_run_file models typ npn13g2_nx10_device.sp] \n]
+
+    # Collect the .param statement with its continuation lines
+    set params {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\M} $line]} {
+            set inside 1
+        } elseif {![string match +* $line]} {
+            set inside 0
+        }
+        if {$inside} {
+            lappend params $line
+        }
+    }
+    list [lindex $lines 0] \
+        [expr {".subckt npn13g2_nx10_device c b e bn" in $lines}] \
+        [expr {[llength $params] > 0}] \
+        [regexp -nocase {\mnx\M} [join $params \n]]
+} -result [list "* npn13g2_nx10_device, device view generated by subrix $::subrix::version, do not edit" 1 1 0]
+
+test commands-7.4 {params.csv holds a title, a header and one data row} -body {
+    set lines [split [string trimright [commands_run_file models typ params.csv] \n] \n]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        lappend rows [::csv::split $line]
+    }
+    list [lindex $lines 0] [lrange [::csv::split [lindex $lines 1]] 0 4] [llength $rows] \
+        [lrange [lindex $rows 0] 0 3]
+} -result [list [::subrix::write::title # {Substrate network parameters (SI units)}] \
+    {model corner nx temperature_c Rcx_ohm} 1 {npn13g2_nx10 typ 10 27}]
+
+test commands-7.5 {the report starts with its title} -body {
+    lindex [split [commands_run_file report typ.md] \n] 0
+} -result [::subrix::write::title # {Subrix substrate report}]
+
+test commands-7.6 {rsux_min_ohm is the least Rsux of the cycle log, by hand} -body {
+    set results [commands_run_file results.txt]
+    set least {}
+    set count 0
+    dict for {name model} [dict get $results npn13g2 models] {
+        foreach cycle [dict get $model extraction cycles] {
+            if {[dict exists $cycle parameters Rsux]} {
+                set value [dict get $cycle parameters Rsux]
+                if {$least eq {} || $value < $least} {
+                    set least $value
+                }
+                incr count
+            }
+        }
+    }
+    set printed [dict get [commands_figures] rsux_min_ohm]
+    puts "commands tests: least Rsux of $count cycles is $least ohm, printed $printed"
+    list [expr {$count > 0}] [expr {$printed eq [format %.6g $least]}]
+} -result {1 1}
+
+# Leave the command state as the package sets it up
+set ::subrix::commands::vars $::subrix::commands::defaults
+set ::subrix::commands::devices {}
+set ::subrix::commands::benches {}
+set ::subrix::commands::results {}
+set ::subrix::commands::figures {}
+
+# Remove the scratch folder
+file delete -force $commands_scratch
+
+cleanupTests

@@ -1,0 +1,257 @@
+# Tests of the view, table and report writers
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# Make a scratch folder
+if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+    set write_scratch_root $::env(TMPDIR)
+} else {
+    set write_scratch_root /tmp
+}
+set write_scratch [file join $write_scratch_root subrix-write-test-[pid]]
+file delete -force $write_scratch
+file mkdir $write_scratch
+puts "write tests: scratch folder $write_scratch"
+
+# Give the message of a failing script
+proc write_failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Check two numbers within a tolerance
+proc write_close {left right tolerance} {
+    return [expr {abs($left - $right) <= $tolerance}]
+}
+
+# Read a scratch file
+proc write_read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Give the card of a small model
+#
+# The values are doubles, as the kit reader gives them.
+proc write_card {} {
+    return [dict create cjs 1.5e-15 vds 0.46 zs 0.23 Rsu 400.0 Csu 21.5e-15 Cscp 0.0 Rcx 74.0]
+}
+
+# Give extracted values equal to the card
+proc write_extracted {} {
+    return [dict create cjs 1.5e-15 vds 0.46 zs 0.23 Rsu 400.0 Csu 21.5e-15 Cscp 0.0]
+}
+
+puts "write tests: card errors against hand calculations"
+
+test write-1.1 {card_errors gives 2 % for cjs 1.53 fF against the card's 1.5 fF} -body {
+    set errors [::subrix::write::card_errors [write_card] \
+        [dict replace [write_extracted] cjs 1.53e-15] 1.5e-15]
+    list [write_close [dict get $errors cjs] 2.0 1e-9] [dict get $errors Rsu] [dict get $errors Cscp]
+} -result {1 0.0 0.0}
+
+test write-1.2 {card_errors gives 5 % for Rsu 380 against the card's 400, written as integers} -body {
+    # Whole numbers typed by hand are Tcl integers, and 380 / 400 must not
+    # become an integer division.
+    set card [dict replace [write_card] Rsu 400]
+    set errors [::subrix::write::card_errors $card [dict replace [write_extracted] Rsu 380] 1.5e-15]
+    write_close [dict get $errors Rsu] 5.0 1e-9
+} -result 1
+
+test write-1.3 {card_errors gives 5 % for Rsu 380.0 against the card's 400.0} -body {
+    set errors [::subrix::write::card_errors [write_card] \
+        [dict replace [write_extracted] Rsu 380.0] 1.5e-15]
+    write_close [dict get $errors Rsu] 5.0 1e-9
+} -result 1
+
+test write-1.4 {card_errors gives 2 % for Cscp 0.03 fF against a Ctot(0) of 1.5 fF} -body {
+    set errors [::subrix::write::card_errors [write_card] \
+        [dict replace [write_extracted] Cscp 0.03e-15] 1.5e-15]
+    write_close [dict get $errors Cscp] 2.0 1e-9
+} -result 1
+
+test write-1.5 {card_errors goes just past 5 % on either side of the card} -body {
+    set low [::subrix::write::card_errors [write_card] [dict replace [write_extracted] Rsu 379.9] 1.5e-15]
+    set high [::subrix::write::card_errors [write_card] [dict replace [write_extracted] Rsu 420.1] 1.5e-15]
+    set cscp [::subrix::write::card_errors [write_card] [dict replace [write_extracted] Cscp 0.0751e-15] 1.5e-15]
+    list [expr {[dict get $low Rsu] > 5.0}] [write_close [dict get $low Rsu] 5.025 1e-9] \
+        [expr {[dict get $high Rsu] > 5.0}] [write_close [dict get $high Rsu] 5.025 1e-9] \
+        [expr {[dict get $cscp Cscp] > 5.0}] [write_close [dict get $cscp Cscp] 5.00666666666667 1e-9]
+} -result {1 1 1 1 1 1}
+
+test write-1.6 {card_errors gives every parameter in order} -body {
+    dict keys [::subrix::write::card_errors [write_card] [write_extracted] 1.5e-15]
+} -result {cjs vds zs Rsu Csu Cscp}
+
+test write-1.7 {card_errors fails on a missing parameter and on a NaN} -body {
+    list [write_failure {::subrix::write::card_errors [write_card] [dict remove [write_extracted] zs] 1.5e-15}] \
+        [expr {[write_failure {::subrix::write::card_errors [write_card] [dict replace [write_extracted] vds NaN] 1.5e-15}] ne "no error"}]
+} -result {{key "zs" not known in dictionary} 1}
+
+test write-1.8 {card_errors fails on a Ctot(0) of zero} -body {
+    # Dividing by a Ctot of zero gives an error of Inf, which is a failed
+    # measurement and not a figure.
+    set extracted [dict replace [write_extracted] Cscp 0.03e-15]
+    expr {[write_failure {::subrix::write::card_errors [write_card] $extracted 0.0}] ne "no error"}
+} -result 1
+
+puts "write tests: worst entries"
+
+test write-2.1 {worst_entry picks the greater value in either order} -body {
+    list [::subrix::write::worst_entry {cjs 1.0 Rsu 3.0}] \
+        [::subrix::write::worst_entry {Rsu 3.0 cjs 1.0}]
+} -result {{Rsu 3.0} {Rsu 3.0}}
+
+test write-2.2 {worst_entry keeps the first of a tie} -body {
+    list [::subrix::write::worst_entry {cjs 2.0 Rsu 2.0}] \
+        [::subrix::write::worst_entry {Rsu 2.0 cjs 2.0}]
+} -result {{cjs 2.0} {Rsu 2.0}}
+
+test write-2.3 {worst_entry picks a worst that is neither first nor last} -body {
+    ::subrix::write::worst_entry {cjs 0.1 Rsu 4.9 Csu 0.2}
+} -result {Rsu 4.9}
+
+test write-2.4 {worst_entry fails on an empty dict} -body {
+    write_failure {::subrix::write::worst_entry {}}
+} -result {subrix: cannot pick the worst of nothing}
+
+test write-2.5 {worst_entry fails on a NaN and on a non-number} -body {
+    list [write_failure {::subrix::write::worst_entry {cjs 1.0 Rsu NaN}}] \
+        [write_failure {::subrix::write::worst_entry {cjs abc Rsu 1.0}}]
+} -result {{subrix: value 'NaN' of Rsu is not a number} {subrix: value 'abc' of cjs is not a number}}
+
+test write-2.6 {worst_entry fails on an infinite value} -body {
+    write_failure {::subrix::write::worst_entry {cjs 1.0 Cscp Inf}}
+} -match glob -result {subrix: *Cscp*}
+
+puts "write tests: the parameter file"
+
+# Give two rows of the parameter file
+#
+# The extracted cjs of the first row has more than 15 significant digits.
+proc write_rows {} {
+    set first [dict create model npn13g2_nx1 corner typ nx 1 temperature 27 \
+        card [write_card] extracted [dict replace [write_extracted] \
+            cjs [expr {1.0 / 3.0 * 1e-14}] Rsu 400.937 Cscp 0.0]]
+    set second [dict create model npn13g2_nx10 corner typ nx 10 temperature 27 \
+        card [dict create cjs 9.491106564381354e-15 vds 0.46 zs 0.23 Rsu 1301.0 Csu 8e-15 Cscp 0.0 Rcx 7.4] \
+        extracted [dict create cjs 9.49110191211061e-15 vds 0.460000011892853 zs 0.22999991980435 \
+            Rsu 1301.00022280309 Csu 8.00000033083257e-15 Cscp 1.25e-17]]
+    return [list $first $second]
+}
+
+test write-3.1 {params_csv writes a title, a header and one row per model} -body {
+    set path [::subrix::write::params_csv [file join $write_scratch csv typ params.csv] [write_rows]]
+    set lines [split [write_read $path] \n]
+    list [lindex $lines 0] [::csv::split [lindex $lines 1]] [llength $lines] [lindex $lines end]
+} -result [list [::subrix::write::title # {Substrate network parameters (SI units)}] \
+    {model corner nx temperature_c Rcx_ohm cjs_card cjs_extracted vds_card vds_extracted zs_card zs_extracted Rsu_card Rsu_extracted Csu_card Csu_extracted Cscp_card Cscp_extracted} \
+    5 {}]
+
+test write-3.2 {params_csv round trips through tcllib csv at 15 significant digits} -body {
+    set path [::subrix::write::params_csv [file join $write_scratch csv round.csv] [write_rows]]
+    set lines [split [string trimright [write_read $path] \n] \n]
+    set header [::csv::split [lindex $lines 1]]
+    set problems {}
+    foreach line [lrange $lines 2 end] row [write_rows] {
+        set fields [::csv::split $line]
+        foreach name $header field $fields {
+            switch -glob -- $name {
+                model - corner - nx {
+                    set expected [dict get $row $name]
+                }
+                temperature_c {
+                    set expected [dict get $row temperature]
+                }
+                Rcx_ohm {
+                    set expected [format %.15g [dict get $row card Rcx]]
+                }
+                *_card {
+                    set expected [format %.15g [dict get $row card [string range $name 0 end-5]]]
+                }
+                *_extracted {
+                    set expected [format %.15g [dict get $row extracted [string range $name 0 end-10]]]
+                }
+            }
+            if {$field ne $expected} {
+                lappend problems "$name '$field' against '$expected'"
+            }
+        }
+    }
+    set cjs [lindex [::csv::split [lindex $lines 2]] 6]
+    list $problems $cjs [write_close $cjs [expr {1.0 / 3.0 * 1e-14}] 1e-28]
+} -result {{} 3.33333333333333e-15 1}
+
+test write-3.3 {params_csv fails on a NaN and on a missing parameter} -body {
+    set rows [write_rows]
+    set first [lindex $rows 0]
+    dict set first extracted vds NaN
+    set nan [lreplace $rows 0 0 $first]
+    set first [lindex $rows 0]
+    dict unset first extracted zs
+    set missing [lreplace $rows 0 0 $first]
+    list [expr {[write_failure {::subrix::write::params_csv [file join $write_scratch csv nan.csv] $nan}] ne "no error"}] \
+        [file exists [file join $write_scratch csv nan.csv]] \
+        [write_failure {::subrix::write::params_csv [file join $write_scratch csv missing.csv] $missing}] \
+        [file exists [file join $write_scratch csv missing.csv]]
+} -result {1 0 {key "zs" not known in dictionary} 0}
+
+puts "write tests: atomic text files"
+
+test write-4.1 {text_file writes the text and leaves no temporary file} -body {
+    set folder [file join $write_scratch text new]
+    set path [::subrix::write::text_file [file join $folder note.txt] "first line\nsecond line\n"]
+    list [write_read $path] [glob -nocomplain -tails -directory $folder *]
+} -result [list "first line\nsecond line\n" note.txt]
+
+test write-4.2 {text_file replaces a file whole and leaves no temporary file} -body {
+    set folder [file join $write_scratch text again]
+    set path [file join $folder note.txt]
+    ::subrix::write::text_file $path "a longer first version of the file\n"
+    ::subrix::write::text_file $path "short\n"
+    list [write_read $path] [glob -nocomplain -tails -directory $folder *]
+} -result [list "short\n" note.txt]
+
+test write-4.3 {text_file writes line feeds only} -body {
+    set path [::subrix::write::text_file [file join $write_scratch text lf.txt] "one\ntwo\n"]
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    string length $bytes
+} -result 8
+
+test write-4.4 {text_file fails when its folder cannot be made and leaves the old file} -setup {
+    set blocker [file join $write_scratch text blocker]
+    close [open $blocker w]
+} -body {
+    list [expr {[write_failure {::subrix::write::text_file [file join $blocker note.txt] "text\n"}] ne "no error"}] \
+        [file isfile $blocker] [file size $blocker]
+} -result {1 1 0}
+
+puts "write tests: titles and tables"
+
+test write-5.1 {title names the generator} -body {
+    ::subrix::write::title # {Substrate network parameters (SI units)}
+} -result "# Substrate network parameters (SI units), generated by subrix $::subrix::version; do not edit"
+
+test write-5.2 {table renders a markdown table} -body {
+    ::subrix::write::table {model parameter {error %}} {{npn13g2_nx1 cjs 0.0173} {npn13g2_nx10 Rsu 1.5e-05}}
+} -result "| model | parameter | error % |\n|---|---|---|\n| npn13g2_nx1 | cjs | 0.0173 |\n| npn13g2_nx10 | Rsu | 1.5e-05 |"
+
+test write-5.3 {table renders a header with no rows} -body {
+    ::subrix::write::table {item value} {}
+} -result "| item | value |\n|---|---|"
+
+test write-5.4 {table fails on a row with the wrong count of cells} -body {
+    # A short row shifts every later column of the rendered table.
+    write_failure {::subrix::write::table {model parameter value} {{npn13g2_nx1 cjs 1.5} {npn13g2_nx10 Rsu}}}
+} -match glob -result {subrix: *}
+
+# Remove the scratch folder
+file delete -force $write_scratch
+
+cleanupTests

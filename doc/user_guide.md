@@ -1,0 +1,591 @@
+# Subrix user guide
+
+Subrix fits the collector–substrate network of the IHP SG13G2 npn13G2 to ngspice cold-mode runs of the kit's own device and writes a device view for your timing decks. This guide starts with the network and how it sits in the kit's card. It then shows how you run the tool, what it writes, how the method works, why its relations hold, how the results are judged, what this release measured and where its limits lie.
+
+## 1. The design
+
+### The network
+
+The network is the substrate complex of the paper "Extraction of the substrate complex for HBT/BJT transistors" (section Model analysis). It sits between two ports, the collector c and the substrate s.
+
+| Port | Meaning |
+|---|---|
+| c | collector terminal of the device |
+| s | substrate |
+
+| Element | Between | Meaning |
+|---|---|---|
+| Cscp | c and s | trench capacitance, a constant |
+| Rcx | c and the junction | series resistance on the collector side |
+| Cjs(V) = cjs/(1 − V/vds)^zs | Rcx and the substrate branch | substrate junction, V = Vsc |
+| Rsu parallel to Csu | the junction and s | substrate below the junction |
+
+Rcx, Cjs and the Rsu–Csu pair form one series branch from c to s, and Cscp lies in parallel with that branch. Ctot = Cjs + Cscp is the total capacitance that you see at low frequency.
+
+### How the network maps onto the kit's card
+
+The kit's npn13G2 is a VBIC card (level 9) inside a subcircuit with the ports c, b, e and bn. Its substrate elements map onto the network as shown below. The laws are those of `sg13g2_hbt_mod.lib` and the values are those of the typical corner at 27 °C, as Subrix read them in its own run (section 7).
+
+| Network element | Kit element | Law in the card | Nx = 1 | Nx = 10 |
+|---|---|---|---|---|
+| Cjs(V): cjs, vds, zs | VBIC cjcp, ps, ms | 4.56 fF·(Nx/4)^0.8·vbic_cjcp, 0.46 V, 0.23 | 1.50424 fF | 9.49111 fF |
+| Rsu | subcircuit Rsub plus VBIC rs | 300 Ω + 100 Ω·Nx, plus 1 Ω | 401 Ω | 1301 Ω |
+| Csu | subcircuit Csub | 23 fF − 1.5 fF·Nx | 21.5 fF | 8 fF |
+| Cscp | none (added by Subrix between c and bn) | | 0 | 0 |
+| Rcx | VBIC rcx plus rbp | (13 Ω·vbic_rcx + 5.5 Ω)·4/Nx | 74 Ω | 7.4 Ω |
+
+Rcx is read from the card and never fitted. The junction sits at the VBIC parasitic-base node bp, which also carries the parasitic base–emitter junction cjep. That junction reaches the base through rbx, so inside the card the network is coupled to the base. The coupling matters for the method (section 4). The card's values are never used by the fit. They appear in the report beside the extracted ones, and the card_params row holds the extraction to them.
+
+### Bases A and B
+
+The network admittance Y is taken from the two-port of the cold transistor, with the collector as port 1 and the base as port 2. Two bases are formed at every bias.
+
+| Basis | Formula | Use |
+|---|---|---|
+| A | y11 + y12 | the conventional basis, computed for the PR flags and the report only |
+| B | y11 + j·Im(y12) | the basis that the method fits |
+
+Basis A adds y12 to cancel the base–collector capacitance, which assumes that the cold transistor is a pure Π network. It is not. The transfer admittance y12 need not be positive real, so its real part can drive the real part of basis A below zero, and no passive network has a negative conductance at a port. Basis B keeps the imaginary part of y12, so the capacitance is cancelled as before, and takes its real part from y11 alone. y11 is a driving-point admittance, so basis B stays positive real (paper, section A new basis function, and section 5 below).
+
+On the kit the difference is measured. In the `make models` run of section 7, basis A turns negative at Nx = 10 above 70.8 to 89.1 GHz at every bias, and basis B never does. At Nx = 1 neither basis turns negative up to 100 GHz, but a fit to basis A still fails there, because the first regression gives a negative Rsux (the basis_y11_plus_y12 fault in section 6).
+
+## 2. Running it
+
+### The two make commands
+
+You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 and the `signoff` command on your path. `make` installs Tcl and tcllib from Debian when they are missing.
+
+| Command | What it does |
+|---|---|
+| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
+| `make check` | runs the unit tests, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
+
+`make models` took 15 s from an empty cache on this machine, and less when the cache holds the kit's runs.
+
+### A flow file
+
+You drive Subrix with a flow file, which is a Tcl script that calls the commands below. `bin/subrix FLOW.tcl` runs it from the top of the repository. The shipped flow `flows/extract.tcl` reads the configured library from `signoff/subrix.toml`. With the library of this release, Nx 1 and 10, it amounts to the following.
+
+```tcl
+set_var kit ihp-sg13g2
+set_var corner typ
+set_var temperature 27
+define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10}}
+define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
+    -fstart 1e8 -fstop 1e11 -ppd 20
+char_substrate npn13g2 -bench cold -basis y11_jimy12
+write_device npn13g2 build/models
+report_substrate npn13g2 build/report
+```
+
+When `signoff` runs the flow, the flow takes the header, netlist, corner and temperature from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`.
+
+Every command prints what it runs and what it found on lines that start with `subrix:`. Measured figures go out as `name = value` lines, which `signoff` reads. A figure is printed once, and a second value under the same name is an error. `bin/subrix` exits with status 0 when the flow completes, with 1 when a command fails (the message goes to standard error) and with 2 when the flow file does not exist.
+
+### The commands
+
+| Command | Options | What it does |
+|---|---|---|
+| `set_var NAME VALUE` | one name and one value | sets a run variable and prints `set NAME to 'VALUE'` |
+| `define_device NAME -subckt SUBCKT -geometry {Nx {VALUES}}` | both options required | reads the subcircuit from the corner's model files and records its geometries |
+| `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | `-vbe` and `-vsc` required | records a cold bench |
+| `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model and prints the extraction figures |
+| `write_device DEVICE FOLDER` | none | writes the device views and `params.csv`, plays the views back and prints the playback figures |
+| `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
+
+`set_var` knows the variables below. Any other name is an error that lists the known ones.
+
+| Variable | Default | Checked |
+|---|---|---|
+| kit | ihp-sg13g2 | the kit must be installed under `$PDK_ROOT` with its HBT corner file |
+| corner | typ | typ, bcs or wcs, which map onto the sections hbt_typ, hbt_bcs and hbt_wcs |
+| temperature | 27 | a number |
+| build | build | the folder for the cache, the run folders and scratch files |
+| header | empty | a file. It must load exactly one section of the kit's `cornerHBT.lib`, the one of the corner |
+| netlist | `cells/npn13g2_dut.sp` | a file |
+| cell | npn13g2_dut | the wrapper subcircuit whose parameter nx selects Nx |
+| jobs | empty | a positive integer, the number of ngspice runs at once (empty means `nproc`) |
+| pending | `signoff/pending` | a file, read for the models left out of the library |
+
+The commands refuse wrong input with a message that names the option and the value. The table lists the refusals that you will meet most.
+
+| Command | Refused | Message |
+|---|---|---|
+| `set_var corner xyz` | unknown corner | `subrix: unknown corner 'xyz' (known corners: typ, bcs, wcs)` |
+| `set_var kit nokit` | kit not installed | `subrix: kit 'nokit' is not installed under /opt/pdk (installed kits with an HBT corner file: ihp-sg13g2)` |
+| `define_device` | Nx outside 1 to 10, not an integer, repeated, or an empty list | `subrix: define_device npn13g2: Nx '11' is not an integer from 1 to 10` |
+| `define_bench` | a Vbe other than 0 | `subrix: define_bench cold: the cold bench runs at Vbe = 0 only, got 0.1` |
+| `define_bench` | an even count of biases, or fewer than 5 | `subrix: define_bench cold: -vsc needs an odd count of 5 or more biases (fitted and unseen alternate), got 4` |
+| `define_bench` | a positive Vsc | `subrix: define_bench cold: Vsc '0.5' is not a reverse bias (0 V or below)` |
+| `char_substrate` | any basis but y11_jimy12 | `subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'` |
+| `write_device`, `report_substrate` | a device not characterised | `subrix: write_device: device 'npn13g2' has not been characterised` |
+
+The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. The cold deck also refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off.
+
+### What the commands print
+
+This is the output of `make models` on this machine (ngspice 45), shortened at the marks.
+
+```text
+subrix: set kit to 'ihp-sg13g2'
+subrix: set corner to 'typ'
+subrix: set temperature to '27'
+subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 1 10
+subrix: defined bench cold: Vbe 0 V, Vsc 0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5 V, 1e8 to 1e11 Hz, 20 points a decade
+subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 10, left out Nx none
+subrix: running the kit's cold bench for 2 geometries
+subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
+subrix: npn13g2_nx10: largest DC current 6.918e-05 nA
+cold_leak_na = 6.91808e-05
+subrix: npn13g2_nx1: Ctot at 1e+08 Hz and 0 V is 1.50424 fF, card cjcp 1.50424 fF
+subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
+subrix: npn13g2_nx1: cycle 1: Rsux 1381.55 ohm, ok
+...
+subrix: npn13g2_nx1: cycle 6: Rsux 2870.25 ohm, ok, change 0.000401
+subrix: npn13g2_nx1: cjs 1.50398 fF, vds 0.460708 V, zs 0.230223, Rsu 400.937 ohm, Csu 21.5063 fF, Cscp 0 fF
+...
+ctot_card_err_pct = 0.0111912
+rsux_min_ohm = 1307.32
+subrix: npn13g2_nx1: worst card error 0.154 % on vds
+subrix: npn13g2_nx10: worst card error 4.9e-05 % on cjs
+card_param_err_pct = 0.153843
+subrix: npn13g2_nx1: wrote /work/main/build/models/typ/npn13g2_nx1_device.sp
+...
+subrix: playing back 2 written views at Vsc -0.25 -0.75 -1.25 -1.75 -2.25 V
+subrix: npn13g2_nx1: playback Im worst ratio 0.00277 at Vsc -2.25 V, 1.122e+08 Hz
+...
+playback_im_ratio = 0.0027704
+playback_re_ratio = 0.00701909
+subrix: wrote build/report/typ.md
+```
+
+The cycle lines show Rsux after each correction cycle. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
+
+### The interactive prompt
+
+`bin/subrix` with no argument gives a prompt with the commands loaded. Start it from the top of the repository, because the default netlist and pending list are relative paths. A command may run over several lines and runs when it is complete. An error prints its message and the prompt carries on. End the session with the end-of-input key.
+
+```text
+$ bin/subrix
+subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate
+subrix> set_var corner xyz
+subrix: unknown corner 'xyz' (known corners: typ, bcs, wcs)
+subrix> define_device npn13g2 -subckt npn13G2 -geometry {Nx {4}}
+subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 4
+npn13g2
+```
+
+### Runs and the cache
+
+Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` in its environment and one thread. A pool of `jobs` workers runs the decks through `xargs`, from a job list of one shell command a line. A run is keyed by the SHA-256 of its deck text, and the deck carries the SHA-256 of every file that it includes as comment lines, so a changed kit file or netlist gives a new key. Good runs are kept under `build/cache/KEY/`. A run that fails, prints an ngspice error, or writes a NaN or a short file is never cached and stops the flow with the deck's path in the message.
+
+## 3. Outputs
+
+| File | Written by | Contents |
+|---|---|---|
+| `build/models/typ/npn13g2_nxN_device.sp` | `write_device` | device view of each library model |
+| `build/models/typ/params.csv` | `write_device` | one row per library model, card beside extracted |
+| `build/report/typ.md` | `report_substrate` | report of the run |
+| `build/work/typ/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
+
+### The device view
+
+The device view is the kit's npn13G2 subcircuit with its substrate values replaced. It keeps the kit's topology, so the network stays at node bp inside the card. Use it in timing decks in place of the kit device.
+
+| Item | In the view |
+|---|---|
+| Subcircuit name | `npn13g2_nxN_device`, N being the geometry |
+| Ports | c b e bn, in the kit's order |
+| Nx | fixed inside. Every Nx in the card and the elements is replaced by the number, and Nx is removed from `.param` |
+| cjcp, ps, ms | replaced by the extracted cjs, vds and zs |
+| Rsub | replaced by Rsu less the card's rs of 1 Ω |
+| Csub | replaced by the extracted Csu |
+| Cscp | added between c and bn |
+| Everything else | the kit's own text, with Nx fixed |
+
+Capacitances are written in fF with an explicit `f` suffix and 15 significant digits. The view starts with comment lines that say where it came from and what changed. These are the header lines of the Nx = 1 view of the run in section 7.
+
+```spice
+* npn13g2_nx1_device, device view generated by subrix 0.1, do not edit
+* Source /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, subcircuit npn13G2 at line 41, Nx 1 fixed inside, corner typ, temperature 27 C
+* Replaced cjcp '4.56E-15*(Nx*0.25)**0.8*vbic_cjcp' by 1.50397502402876f
+* Replaced ps 0.46 by 0.460707676441857
+* Replaced ms 0.23 by 0.230222869377615
+* Replaced Rsub '300+100*Nx' by 399.936796923588
+* Replaced Csub '2.30E-14-(1.50E-15*Nx)' by 21.5062571031271f
+* Added Cscp 0f between c and bn
+* Rsub is Rsu 400.936796923588 ohm less the card's rs of 1 ohm
+.subckt npn13g2_nx1_device c b e bn
+```
+
+Instantiate the view without Nx, for example `X1 c b e s npn13g2_nx1_device`. ngspice ignores an Nx given to the view without a warning (section 8). The other entries of the card keep the corner multipliers of the kit, such as `vbic_cje` and `vbic_rcx`, so the view needs the same corner section loaded that it was written for. The view is written at 27 °C only, and the writer refuses any other temperature.
+
+### params.csv
+
+The file starts with a title line and a header row. Each library model has one row in SI units, with 15 significant digits.
+
+| Column | Meaning |
+|---|---|
+| model, corner, nx, temperature_c | which model |
+| Rcx_ohm | Rcx read from the card |
+| cjs_card, cjs_extracted | and likewise for vds, zs, Rsu, Csu and Cscp: the card's value and the extracted one |
+
+### The report
+
+| Section | Contents |
+|---|---|
+| Run | device, corner, temperature, fitted and unseen biases, library, models left out, largest cold current |
+| PR flags | for every model and bias, the frequencies where the real part of basis A and of basis B is negative |
+| Card comparison | for every model, the card's value, the last correction cycle's value (column method), the settled value (column extracted) and the error in % |
+| Cycle log | every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, then every settling step with its rms error, and the settling status |
+| Playback | for every model, the worst ratio of Im(Y)/ω and of Re(Y) in the gated band and in the report band, with the bias, the frequency, the error and the bound |
+
+If the cold bench finds a leaky device, the report holds the Run section and a Leakage section and nothing else. A model that stopped shows "not extracted" with its reason in the card comparison and "not written" in the playback table.
+
+## 4. The method
+
+### The cold bench
+
+The bench is the deck template `decks/cold_sp.sp`. It includes the corner header and the cell netlist once and places the wrapper `npn13g2_dut` (or a written view) with the collector on port 1 and the base on port 2, both 50 Ω ports, and the emitter and substrate at 0 V. Vbe is 0 and the collector carries +|Vsc|.
+
+| Step | What the deck does |
+|---|---|
+| 1 | sets `.option gmin=1e-20`, because the default of 1e-12 S is 0.55 % of Re(Y) at 0.1 GHz and Nx = 1 |
+| 2 | sets `numdgt=15`, so `wrdata` writes 15 significant digits |
+| 3 | runs an `op` at each bias in sweep order and records the larger of the collector and base currents |
+| 4 | stops at the first bias whose current exceeds 1 nA and runs no S-parameter analysis at all |
+| 5 | otherwise runs `sp dec 20 1e8 1e11` at each bias and writes y11, y12, y21 and y22 |
+
+A stopped sweep is a measurement, not a failure. The flow prints `cold_leak_na`, extracts nothing, writes nothing and exits with status 0, so that the cold_leak row can judge the value.
+
+### The grid
+
+| Grid | Values | Use |
+|---|---|---|
+| Frequency | 0.1 to 100 GHz, 20 points a decade, 61 points | the 31 even points (0.1 GHz, 0.126 GHz, ...) are fitted, the 30 odd points never are |
+| Bias | Vsc = 0 to −2.5 V in 0.25 V steps, 11 biases | 0, −0.5, −1.0, −1.5, −2.0 and −2.5 V are fitted, −0.25, −0.75, −1.25, −1.75 and −2.25 V are unseen |
+| Playback band | odd frequencies up to 50 GHz at the 5 unseen biases, 135 points a model | gated |
+| Report band | all 61 frequencies to 100 GHz at the unseen biases | reported, not gated |
+
+The extraction sees only the fitted points. The playback judges only points that the extraction never saw.
+
+### Cycle 1, the plain regressions
+
+1. For each fitted bias, Subrix fits the line Im(Y)/ω = Ctot − τjs·Re(Y) over the lumped branch. The intercept is Ctot(V) and the slope is −τjs(V).
+2. The lumped branch is the longest run of fitted points from 0.1 GHz whose residuals from the line all stay within 0.2 % of Ctot, with at least 6 points and a positive Ctot. If no such run exists, the model stops.
+3. Ctot is regressed against τjs over the fitted biases. The slope is 1/Rsux and the intercept is Cz. Then Rsu = Rsux − Rcx.
+4. Cscp is searched between 0 and 0.999 times the least Ctot. The search scans a grid of 24 cells, refines every local minimum of the grid with Brent's method from tcllib's math::optimize, with limits by count, and keeps the lowest. The bracket stops 0.1 % short of the least Ctot because the junction law has no logarithm at a junction capacitance of zero.
+5. For each candidate Cscp, Csu = (Cscp − Cz)·Rsux/Rsu and Cjs(V) = Ctot(V) − Cscp. The junction law is fitted to Cjs(V) by a one-dimensional search of vds from 0.01 V to 20 V on a log axis, with a linear fit of log Cjs against log(1 − V/vds) inside, which gives cjs and zs.
+6. The candidate wins whose network admittance best fits the cycle's data at every fitted point, by the sum of squared relative errors of Re(Y) and Im(Y). A candidate whose split is non-physical (limits below) is refused, so the search never prefers an unphysical split that happens to fit more closely.
+
+### The correction term
+
+The plain line holds only at low frequency. The exact relation (section 5) carries a correction term on its left side.
+
+```text
+Im(Y)/w - w^2 tau_xs^2 (Im(Y)/w - Cscp) = Ctot - tau_js Re(Y)
+```
+
+With k = Rcx·Rsu·Csu and c = Cscp, τxs² = k·(Ctot − c), and the relation becomes linear in Ctot and τjs. Each cycle after the first fits that two-column least-squares problem at each bias in place of the plain line.
+
+```text
+y + k c u = Ctot (1 + k u) - tau_js x,    y = Im(Y)/w,  x = Re(Y),  u = w^2 (y - c)
+```
+
+The product Rsu·Csu = Rsux·(c − Cz) comes out of the very regressions that depend on it through k. For each Cscp candidate, Subrix therefore solves for the product that reproduces itself, by a secant iteration of at most 40 steps that stops at a relative step of 1e-12. A candidate whose product does not settle within 40 steps is refused by the search. Plain substitution of the correction from the last cycle's parameters oscillated and settled at a wrong point on synthetic data in a probe run during development, where finite differences showed Cscp fed back with a gain of 1.5 to 4.3.
+
+The lumped branch of each bias is chosen once per cycle, with the correction term of the previous cycle, and held for every candidate within the cycle. A branch chosen again on every pass would follow the error of the correction term and hide it.
+
+### The correction cycles
+
+The network describes the substrate branch but not everything that basis B carries. Basis B also holds the base–collector loss yR and the coupling at node bp. After each cycle, Subrix puts the cycle's parameters into a patched copy of the kit card (cjcp, ps, ms, Rsub = Rsu − rs, Csub, and Cscp from c to bn), runs the cold bench on it at the fitted biases and takes the residual Δ = Bsim − Ynet, the part of the full model that the network does not describe. Δ is subtracted from the kit's data before the next cycle.
+
+| Rule | Value |
+|---|---|
+| Least number of cycles | 2 |
+| Most cycles | 6 |
+| Converged | every parameter moves less than 0.1 % from the last cycle, Cscp measured against Ctot at 0 V |
+| Non-physical, which stops the model | Rsux ≤ 0, Rsu ≤ 0, Csu ≤ 0, zs outside (0, 1), vds outside [0.1 V, 2 V] |
+
+A model that turns non-physical in any cycle is not written. The report lists it with the cycle and the value. The least Rsux of any cycle of any model, library or left out, is the figure `rsux_min_ohm`, because a negative substrate resistance is exactly the failure that the method exists to avoid. The settling steps of the next stage are not counted in it. If no cycle of any model reaches the regression of Ctot against τjs, the figure is not printed and its row fails. A model whose cycles reach 6 without converging is not stopped for that, and it goes on to the settling stage.
+
+### The settling stage
+
+The settling stage was added to the original design because the substitution cycles converge to a wrong parameter set at Nx = 1. In the run of section 7, the change at cycle 6 is 0.04 %, so the cycles stop as converged, at Rsu 2796 Ω against the card's 401 Ω, Csu 1.51 fF against 21.5 fF and Cscp 0.66 fF against 0. Probe runs during development found the reason. The card's node bp couples the network to cjep and rbx through Rcx, which is 74 Ω at Nx = 1, so Δ depends strongly on the parameters and the fixed point of the substitution is not unique. Anderson mixing went to the same wrong point.
+
+The settling stage takes Gauss–Newton steps on the full model for Rsu, Csu and Cscp.
+
+| Item | Value |
+|---|---|
+| Unknowns | log Rsu, log Csu and Cscp/Ctot(0 V) |
+| Junction | cjs, vds and zs refitted to Ctot(V) − Cscp at every step, Ctot(V) from the last cycle's regressions |
+| Cost | sum of squared relative errors of Re(Y) and Im(Y) of the full model against the kit's basis B at the fitted points |
+| Jacobian | one extra cold run for each unknown at a step of 1e-4, 3 runs a step |
+| Step limit | a step whose largest component exceeds 1 is scaled down to 1 |
+| Halving | a step that raises the cost is halved, at most 6 times |
+| Stop | every parameter moves less than 0.1 %, or 8 steps |
+
+The cost uses only the fitted points. The unseen biases and the odd frequencies are never used. A settled set that is non-physical stops the model like a cycle would. If the stage ends after 8 steps without meeting its stop rule, or a step still raises the cost after 6 halvings, the model keeps its last accepted set and is written, and the report's settle row says `unsettled` or `stalled`.
+
+At Nx = 1 the stage settles in 5 steps, with the rms relative error falling from 0.218 to 0.000319. At Nx = 10 it settles in 1 step.
+
+cjs, vds and zs are not among the unknowns because Ctot(V) from the regressions stays within 0.03 % of the card's Cjs(V) at every cycle, even at the wrong substitution point (a probe run during development). The junction parameters follow from Ctot(V) once Cscp is right.
+
+## 5. Derivation of the exact relations
+
+The transcription of the paper lost its equation numbers and most digits, so the relations are derived again here from the circuit. The notation is plain text, with s = jw and w the angular frequency.
+
+### The network admittance
+
+The series branch from c to s is Rcx, then Cjs, then Rsu parallel to Csu.
+
+```text
+Z = Rcx + 1/(s Cjs) + Rsu/(1 + s tau_su),        tau_su = Rsu Csu
+```
+
+Put the three terms over the common denominator s Cjs (1 + s tau_su).
+
+```text
+Z = [ (1 + s tau_su) + s Rcx Cjs (1 + s tau_su) + s Rsu Cjs ] / [ s Cjs (1 + s tau_su) ]
+  = [ 1 + s (Rsu Csu + Rcx Cjs + Rsu Cjs) + s^2 Rcx Cjs Rsu Csu ] / [ s Cjs (1 + s tau_su) ]
+```
+
+Name the coefficients of the numerator.
+
+```text
+Rsux     = Rsu + Rcx
+tau_js   = Rsux Cjs + Rsu Csu
+tau_xs^2 = Rcx Cjs Rsu Csu
+```
+
+Cscp lies in parallel with the branch, so the admittance between c and s is as follows.
+
+```text
+Y = s Cscp + 1/Z = s Cscp + s Cjs (1 + s tau_su) / (1 + s tau_js + s^2 tau_xs^2)
+```
+
+### The imaginary-part relation
+
+Take the branch admittance Yj = Y − s Cscp. The term s Cscp = j w Cscp has no real part, so Yj = G + jB with G = Re(Y) and B = Im(Y) − w Cscp. Multiply Yj by the denominator and put s = jw, s^2 = −w^2.
+
+```text
+(G + jB) (1 - w^2 tau_xs^2 + j w tau_js) = j w Cjs - w^2 Cjs tau_su
+```
+
+Expand the left side.
+
+```text
+G (1 - w^2 tau_xs^2) - w tau_js B  +  j [ B (1 - w^2 tau_xs^2) + w tau_js G ]
+```
+
+Take the imaginary parts of both sides and divide by w.
+
+```text
+(B/w) (1 - w^2 tau_xs^2) + tau_js G = Cjs
+```
+
+Put in B/w = Im(Y)/w − Cscp and move Cscp to the right side, where Cjs + Cscp = Ctot.
+
+```text
+Im(Y)/w - w^2 tau_xs^2 (Im(Y)/w - Cscp) = Ctot - tau_js Re(Y),     Ctot = Cjs + Cscp
+```
+
+This holds exactly at every frequency. The second term on the left is the paper's correction capacitance. Without it, Im(Y)/w against Re(Y) is a line with intercept Ctot and slope −tau_js, the compliance line of the lumped branch. The test network-2.3 checks the relation at every grid point on the network formula.
+
+### The real-part relation
+
+Take the real parts of both sides instead.
+
+```text
+G (1 - w^2 tau_xs^2) - w tau_js B = -w^2 Cjs tau_su
+Re(Y) (1 - w^2 tau_xs^2) = w^2 [ tau_js (Im(Y)/w - Cscp) - Cjs tau_su ]
+```
+
+As w falls to 0, Im(Y)/w − Cscp tends to Cjs and tau_js − tau_su = Rsux Cjs, so Re(Y) tends to w^2 Rsux Cjs^2. The conductance vanishes at low frequency while Im(Y)/w levels off to Ctot, and the line returns that level as its intercept without a reading at the lowest frequencies (paper, section Model analysis).
+
+### Ctot against tau_js
+
+Start from tau_js = Rsux Cjs + Rsu Csu and put in Cjs = Ctot − Cscp.
+
+```text
+tau_js = Rsux (Ctot - Cscp) + Rsu Csu
+Ctot   = tau_js/Rsux + Cscp - Rsu Csu/Rsux
+Ctot   = Cz + tau_js/Rsux,        Cz = Cscp - Rsu Csu/Rsux
+```
+
+With Cscp, Rcx, Rsu and Csu independent of bias, Ctot(V) against tau_js(V) over the biases is a line of slope 1/Rsux and intercept Cz. Solving the definition of Cz for Csu gives the rule of the Cscp search.
+
+```text
+Rsu Csu = Rsux (Cscp - Cz),       Csu = (Cscp - Cz) Rsux / Rsu
+```
+
+### The linear form of the corrected regression
+
+Write y = Im(Y)/w, x = Re(Y), c = Cscp and k = Rcx Rsu Csu. Then tau_xs^2 = Rcx Cjs Rsu Csu = k (Ctot − c). Put u = w^2 (y − c) into the imaginary-part relation.
+
+```text
+y - k (Ctot - c) u     = Ctot - tau_js x
+y - k Ctot u + k c u   = Ctot - tau_js x
+y + k c u              = Ctot (1 + k u) - tau_js x
+```
+
+For given k and c, the left side is known at each point, and the right side is linear in the two unknowns Ctot and tau_js, with the columns (1 + k u) and (−x). k = 0 gives the plain line of cycle 1.
+
+### The PR flag on the paper's T-to-Π example
+
+The paper (section A new basis function) shows with a T network how the conventional basis can turn non-positive-real. Take a capacitor c from port 1 to an inner node n, a resistor r from n to port 2 and a capacitor c from n to ground, and write g = 1/r. The node equation at n gives its voltage.
+
+```text
+s c (Vn - V1) + g (Vn - V2) + s c Vn = 0
+Vn = (s c V1 + g V2) / (2 s c + g)
+```
+
+The current into port 1 is I1 = s c (V1 − Vn), which gives y11 (V2 = 0) and y12 (V1 = 0).
+
+```text
+y11 = s c (s c + g) / (2 s c + g)
+y12 = -s c g / (2 s c + g)
+y11 + y12 = s^2 c^2 / (2 s c + g) = s^2 c^2 / (2 s c + 1/r)
+```
+
+Put s = jw and multiply by the conjugate of the denominator.
+
+```text
+y11 + y12 = -w^2 c^2 (g - 2 j w c) / (g^2 + 4 w^2 c^2)
+Re(y11 + y12)   = -w^2 c^2 g / (g^2 + 4 w^2 c^2)
+Im(y11 + y12)/w =  2 w^2 c^3 / (g^2 + 4 w^2 c^2)
+```
+
+The conductance is negative at every frequency above 0 and tends to −g/4 = −1/(4 r) for w r c much above 1, while Im/w tends to c/2. The paper's figure of this example lost its digits in the transcription, so these limits come from the derivation alone. Basis B takes its real part from y11.
+
+```text
+Re(y11) = w^2 c^2 g / (g^2 + 4 w^2 c^2)
+```
+
+Re(y11) is the conductance of a driving-point admittance of a passive network, so it is never negative, and basis B stays positive real. The tests ydata-5.1 to ydata-5.5 check the closed forms, the limits at w r c = 1e4, and that the PR flag marks every frequency of basis A and none of basis B.
+
+The PR flag itself marks every frequency where the real part of a basis is negative. The report lists the flagged frequencies of both bases.
+
+## 6. Playback, sign-off and the pending list
+
+### Playback
+
+`write_device` runs the cold bench on each written view at the five unseen biases and compares its basis B with the kit device's at the odd frequencies up to 50 GHz.
+
+| Quantity | Bound |
+|---|---|
+| Im(Y)/ω | 5 % of the kit's value or 0.1 fF, whichever is larger |
+| Re(Y) | 5 % of the kit's value or 1 µS, whichever is larger |
+
+The printed figure is the worst ratio of error to bound over every model of the configured library, the geometries of `[vars] geometries` in `signoff/subrix.toml`. An empty library is an error. A library model that was not written leaves the playback figures unprinted, and card_params too, so their rows fail. The report band, every frequency to 100 GHz, is reported and gates nothing.
+
+Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run in section 7 that holds at 125 of the 135 gated points at Nx = 1 (73 at Nx = 10), so a large low-band error in Re(Y) could pass the playback alone. The card_params row closes that gap, because the data are the card's own and the extracted values must come back to the card.
+
+### The sign-off rows
+
+`signoff run signoff/subrix.toml` runs the flow and judges the figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+| Row | Figure | Limit | `make models` on this machine |
+|---|---|---|---|
+| cold_leak | extract.cold_leak_na, the largest DC current of the cold bench over every bias and geometry | at most 1 nA | 6.91808e-05 nA |
+| ctot_card | extract.ctot_card_err_pct, Ctot at 0.1 GHz and 0 V against the card's cjcp at the corner's multiplier, 27 °C only | at most 1 % | 0.0111912 % |
+| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle of any model attempted | at least 0 Ω | 1307.32 Ω |
+| card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153843 % |
+| playback_im | extract.playback_im_ratio | at most 1 | 0.0027704 |
+| playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
+
+The rows table_sim, ladder, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
+
+### Planted faults
+
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row and caught all four faults.
+
+| Fault | Patch | Must fail | What the run measured |
+|---|---|---|---|
+| bias sign flipped into forward bias | forward_bias.patch | cold_leak | cold_leak 930.656 nA |
+| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω at Nx = 1, cycle 1, and Nx = 10 stops on zs = 18.7 |
+| ω replaced by f | omega_as_f.patch | playback_im | both models stop at cycle 2 with no lumped branch, so no playback value is printed |
+| fF written with the pF suffix | pf_for_ff.patch | playback_im | both models stop at cycle 2 with no lumped branch, so no playback value is printed |
+
+The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
+
+### The pending list
+
+`signoff/pending` lists everything that is not done, one row a line, each a key and a reason of three words or more. `make check` prints it, and no release is cut while it holds a row. An accuracy row (card_params, playback, table, scaling and tie) never stands on it, and `make check` fails if one does.
+
+| Key | Meaning |
+|---|---|
+| `unbuilt:PART` | a part of the design that is not built yet, such as `unbuilt:network_view`, `unbuilt:table_check`, `unbuilt:cml_tie`, `unbuilt:corner_bcs` or `unbuilt:temperature_corners` |
+| `test:NAME` | a test case that fails and stays in as a listed miss, with the reason. This release lists `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 relative when Cscp is added and the test expects it bit-identical |
+| `model:DEVICE_nxN_CORNER` | a model taken out of the configured library, with its measured worst ratio, the point where it occurs and the error there |
+
+A model that misses leaves `[vars] geometries` in the same commit that adds its `model:` row. `char_substrate` still extracts the models on the list, counts them in `rsux_min_ohm`, writes their views under `build/work/CORNER/left_out/` and reports them as left out, but they gate nothing else. `make check` re-measures them in a separate build folder (`flows/left_out.tcl`), so their errors stay current. This release has no `model:` row.
+
+## 7. Results
+
+All values in this section come from `make models` on this machine with ngspice 45, at the typical corner and 27 °C. The run writes `build/report/typ.md` and `build/models/typ/params.csv`. Two runs gave identical files, one with the project's cache and one from an empty cache in a fresh copy of the repository.
+
+### Extracted values against the card
+
+The column after cycle 6 (cycle 5 at Nx = 10) is the last correction cycle, before settling.
+
+| Model | Parameter | Card | Last cycle | Settled | Error % |
+|---|---|---|---|---|---|
+| Nx = 1 | cjs | 1.50424 fF | 0.846183 fF | 1.50398 fF | 0.0176 |
+| Nx = 1 | vds | 0.46 V | 0.935787 V | 0.460708 V | 0.154 |
+| Nx = 1 | zs | 0.23 | 0.734238 | 0.230223 | 0.0969 |
+| Nx = 1 | Rsu | 401 Ω | 2796.25 Ω | 400.937 Ω | 0.0158 |
+| Nx = 1 | Csu | 21.5 fF | 1.51096 fF | 21.5063 fF | 0.0291 |
+| Nx = 1 | Cscp | 0 | 0.656072 fF | 0 | 0 |
+| Nx = 10 | cjs | 9.49111 fF | 9.4911 fF | 9.4911 fF | 4.9e-05 |
+| Nx = 10 | vds | 0.46 V | 0.46 V | 0.46 V | 2.59e-06 |
+| Nx = 10 | zs | 0.23 | 0.23 | 0.23 | 3.49e-05 |
+| Nx = 10 | Rsu | 1301 Ω | 1301 Ω | 1301.0002 Ω | 1.71e-05 |
+| Nx = 10 | Csu | 8 fF | 8.00003 fF | 8.0000 fF | 4.14e-06 |
+| Nx = 10 | Cscp | 0 | 0 | 0 | 0 |
+
+The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
+
+### Cycles and settling
+
+| Model | Stage | Rsu | Csu | Cscp | Change or rms |
+|---|---|---|---|---|---|
+| Nx = 1 | cycle 1, plain regressions | 1307.55 Ω | 2.29536 fF | 0.334153 fF | |
+| Nx = 1 | cycle 6, converged | 2796.25 Ω | 1.51096 fF | 0.656072 fF | change 0.000401 |
+| Nx = 1 | settle, start | 2796.25 Ω | 1.51096 fF | 0.656072 fF | rms 0.218 |
+| Nx = 1 | settle, step 4 | 401.01 Ω | 21.5219 fF | 0 | rms 0.000334 |
+| Nx = 1 | settle, step 5, settled | 400.937 Ω | 21.5063 fF | 0 | rms 0.000319 |
+| Nx = 10 | cycle 1, plain regressions | 1354.49 Ω | 6.60476 fF | 3.0e-12 fF | |
+| Nx = 10 | cycle 5, converged | 1301 Ω | 8.00003 fF | 0 | change 0.000832 |
+| Nx = 10 | settle, step 1, settled | 1301 Ω | 8 fF | 0 | rms 4.59e-07 |
+
+### Figures
+
+| Figure | Value | Where |
+|---|---|---|
+| cold_leak_na | 6.91808e-05 | Nx = 10 |
+| ctot_card_err_pct | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
+| rsux_min_ohm | 1307.32 | Nx = 10, cycle 4. Settling steps are not counted, so the settled Rsux of 474.937 Ω at Nx = 1 lies below it |
+| card_param_err_pct | 0.153843 | Nx = 1, vds |
+| playback_im_ratio | 0.0027704 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
+| playback_re_ratio | 0.00701909 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
+
+At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 for Re(Y), both at −0.25 V.
+
+### PR flags of basis A
+
+| Model | Vsc | Basis A negative | Basis B negative |
+|---|---|---|---|
+| Nx = 1 | every bias | none to 100 GHz | none |
+| Nx = 10 | 0 V | 2 points, 89.1 to 100 GHz | none |
+| Nx = 10 | −0.25 to −1.0 V | 3 points, 79.4 to 100 GHz | none |
+| Nx = 10 | −1.25 to −2.5 V | 4 points, 70.8 to 100 GHz | none |
+
+## 8. Limits and known weaknesses
+
+- The release runs at 27 °C only. The device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
+- Only the typical corner is characterised and signed off. `set_var corner` accepts bcs and wcs, but this release does not characterise or sign off those corners (`unbuilt:corner_bcs`, `unbuilt:corner_wcs`).
+- ngspice ignores an Nx given to the device view and gives no warning. An instance `npn13g2_nx10_device Nx=4` simulates exactly as Nx = 10 (test kit-8.9). Pick the view of the geometry that you need.
+- The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. Load the view with the same corner section that it was written for.
+- A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. Read the cycle log of the report before you use a new model.
+- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off and optimiser studies, the CML tie, the MOS junctions and the report's error histograms are not built. Each stands on `signoff/pending`, together with the listed miss `test:kit-8.10`.
