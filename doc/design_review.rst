@@ -69,6 +69,6 @@ This table follows the findings of the design review of Subrix, numbered as ther
      - ``unbuilt:compliance_flag``, ``unbuilt:ladder_test``
    * - Second review, case 1
      - The written device kept a live Nx while its substrate values were frozen at one geometry, so an instance with another Nx would mix two geometries.
-     - not recorded
+     - high, the project's rating (the review gave none)
      - Fixed. The device view fixes Nx inside. Every Nx in the card and the elements is replaced by the number, Nx is removed from ``.param``, and the subcircuit is named ``npn13g2_nxN_device``. ngspice still ignores an Nx given to the view without a warning, which the user guide lists as a known weakness.
      - kit-8.7 (the view instantiated without Nx matches the kit device to 2.8e-14 relative), kit-8.9 (an Nx=4 on the view simulates exactly as no Nx)

@@ -145,7 +145,7 @@ subrix: npn13g2_nx1: cycle 6: Rsux 2870.25 ohm, ok, change 0.000401
 subrix: npn13g2_nx1: cjs 1.50398 fF, vds 0.460708 V, zs 0.230223, Rsu 400.937 ohm, Csu 21.5063 fF, Cscp 0 fF
 ...
 ctot_card_err_pct = 0.0111912
-rsux_min_ohm = 1307.32
+rsux_min_ohm = 466.175
 subrix: npn13g2_nx1: worst card error 0.154 % on vds
 subrix: npn13g2_nx10: worst card error 4.9e-05 % on cjs
 card_param_err_pct = 0.153843
@@ -307,7 +307,7 @@ The network describes the substrate branch but not everything that basis B carri
 | Converged | every parameter moves less than 0.1 % from the last cycle, Cscp measured against Ctot at 0 V |
 | Non-physical, which stops the model | Rsux ≤ 0, Rsu ≤ 0, Csu ≤ 0, zs outside (0, 1), vds outside [0.1 V, 2 V] |
 
-A model that turns non-physical in any cycle is not written. The report lists it with the cycle and the value. The least Rsux of any cycle of any model, library or left out, is the figure `rsux_min_ohm`, because a negative substrate resistance is exactly the failure that the method exists to avoid. The settling steps of the next stage are not counted in it. If no cycle of any model reaches the regression of Ctot against τjs, the figure is not printed and its row fails. A model whose cycles reach 6 without converging is not stopped for that, and it goes on to the settling stage.
+A model that turns non-physical in any cycle is not written. The report lists it with the cycle and the value. The least Rsux of any cycle of any model, library or left out, is the figure `rsux_min_ohm`, because a negative substrate resistance is exactly the failure that the method exists to avoid. The settling steps of the next stage count too. If no cycle of any model reaches the regression of Ctot against τjs, the figure is not printed and its row fails. A model whose cycles reach 6 without converging is not stopped for that, and it goes on to the settling stage.
 
 ### The settling stage
 
@@ -489,7 +489,7 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 |---|---|---|---|
 | cold_leak | extract.cold_leak_na, the largest DC current of the cold bench over every bias and geometry | at most 1 nA | 6.91808e-05 nA |
 | ctot_card | extract.ctot_card_err_pct, Ctot at 0.1 GHz and 0 V against the card's cjcp at the corner's multiplier, 27 °C only | at most 1 % | 0.0111912 % |
-| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle of any model attempted | at least 0 Ω | 1307.32 Ω |
+| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle or settling step of any model attempted | at least 0 Ω | 466.175 Ω |
 | card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153843 % |
 | playback_im | extract.playback_im_ratio | at most 1 | 0.0027704 |
 | playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
@@ -516,7 +516,7 @@ The fault with the area and perimeter vectors exchanged waits for geometry scali
 | Key | Meaning |
 |---|---|
 | `unbuilt:PART` | a part of the design that is not built yet, such as `unbuilt:network_view`, `unbuilt:table_check`, `unbuilt:cml_tie`, `unbuilt:corner_bcs` or `unbuilt:temperature_corners` |
-| `test:NAME` | a test case that fails and stays in as a listed miss, with the reason. This release lists `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 relative when Cscp is added and the test expects it bit-identical |
+| `test:NAME` | a test case that fails and stays in as a listed miss, with the reason. This release lists three. `test:kit-8.10` expects Y12 bit-identical when Cscp is added, and ngspice moves it by 7.8e-16 relative. `test:regress-1.3` expects a square least-squares system to be refused, which the code accepts so that a line through two points is exact. `test:substrate-2.2` asks for Cscp to 1e-4 of itself where Cscp is 0.5 % of Ctot, and the settling stops at 0.1 % of Ctot |
 | `model:DEVICE_nxN_CORNER` | a model taken out of the configured library, with its measured worst ratio, the point where it occurs and the error there |
 
 A model that misses leaves `[vars] geometries` in the same commit that adds its `model:` row. `char_substrate` still extracts the models on the list, counts them in `rsux_min_ohm`, writes their views under `build/work/CORNER/left_out/` and reports them as left out, but they gate nothing else. `make check` re-measures them in a separate build folder (`flows/left_out.tcl`), so their errors stay current. This release has no `model:` row.
@@ -565,7 +565,7 @@ The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 |---|---|---|
 | cold_leak_na | 6.91808e-05 | Nx = 10 |
 | ctot_card_err_pct | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
-| rsux_min_ohm | 1307.32 | Nx = 10, cycle 4. Settling steps are not counted, so the settled Rsux of 474.937 Ω at Nx = 1 lies below it |
+| rsux_min_ohm | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
 | card_param_err_pct | 0.153843 | Nx = 1, vds |
 | playback_im_ratio | 0.0027704 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
 | playback_re_ratio | 0.00701909 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
@@ -588,4 +588,4 @@ At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 fo
 - ngspice ignores an Nx given to the device view and gives no warning. An instance `npn13g2_nx10_device Nx=4` simulates exactly as Nx = 10 (test kit-8.9). Pick the view of the geometry that you need.
 - The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. Load the view with the same corner section that it was written for.
 - A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. Read the cycle log of the report before you use a new model.
-- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off and optimiser studies, the CML tie, the MOS junctions and the report's error histograms are not built. Each stands on `signoff/pending`, together with the listed miss `test:kit-8.10`.
+- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off and optimiser studies, the CML tie, the MOS junctions and the report's error histograms are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
