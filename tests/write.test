@@ -251,6 +251,27 @@ test write-5.4 {table fails on a row with the wrong count of cells} -body {
     write_failure {::subrix::write::table {model parameter value} {{npn13g2_nx1 cjs 1.5} {npn13g2_nx10 Rsu}}}
 } -match glob -result {subrix: *}
 
+puts "write tests: report of stopped models"
+
+# Build the state of a device whose models all stopped
+proc write_stopped_state {} {
+    set cycle [dict create cycle 1 status nonphysical branches {0 23 -0.5 23 -1.0 23} \
+        parameters [dict create Rsux -1277.4 Rsu -1351.4 Cz 4.4e-16 Rcx 74.0]]
+    set failed [dict create cycle 2 status failed reason {no lumped branch}]
+    set model [dict create nx 1 library 1 flags {0 {} -0.5 {}} flags_b {0 {} -0.5 {}} \
+        extraction [dict create status nonphysical reason {cycle 1: Rsux = -1277.4 (Rsux <= 0)} \
+            cycles [list $cycle $failed] least_rsux -1277.4 converged 0]]
+    return [dict create corner typ section hbt_typ temperature 27 fitted {0 -0.5} unseen {-0.25} \
+        library {1} left_out {} leak_worst 7e-15 models [dict create npn13g2_nx1 $model]]
+}
+
+test write-6.1 {report sections render a model that stopped in its first cycle} -body {
+    set sections [::subrix::write::report_sections npn13g2 [write_stopped_state]]
+    set text [join $sections \n]
+    list [llength $sections] [string match "*not extracted: cycle 1: Rsux = -1277.4*" $text] \
+        [string match "*not written*" $text] [string match "*| npn13g2_nx1 | 2 | failed |*" $text]
+} -result {5 1 1 1}
+
 # Remove the scratch folder
 file delete -force $write_scratch
 

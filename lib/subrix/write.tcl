@@ -175,7 +175,7 @@ proc ::subrix::write::report_sections {device state} {
     dict for {name model} [dict get $state models] {
         set extraction [dict get $model extraction]
         if {[dict get $extraction status] ne "ok"} {
-            lappend rows [list $name "not extracted: [dict get $extraction reason]" {} {} {}]
+            lappend rows [list $name "not extracted: [dict get $extraction reason]" {} {} {} {}]
             continue
         }
         set card [dict get $model card]
