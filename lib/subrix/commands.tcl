@@ -582,19 +582,26 @@ proc ::subrix::commands::card_figure {device} {
     figure card_param_err_pct [lindex [::subrix::write::worst_entry $worst] 1]
 }
 
+# Check the device and folder of an output command
+proc ::subrix::commands::characterised {command words} {
+    variable results
+    if {[llength $words] != 2} {
+        error "subrix: $command needs a device name and a folder, got '$words'"
+    }
+    lassign $words device folder
+    if {![dict exists $results $device]} {
+        error "subrix: $command: device '$device' has not been characterised"
+    }
+    return $words
+}
+
 # Write the device views and play them back against the kit
 proc ::subrix::commands::write_device {args} {
     variable results
     variable devices
     variable vars
     variable playback_top
-    if {[llength $args] != 2} {
-        error "subrix: write_device needs a device name and a folder, got '$args'"
-    }
-    lassign $args device folder
-    if {![dict exists $results $device]} {
-        error "subrix: write_device: device '$device' has not been characterised"
-    }
+    lassign [characterised write_device $args] device folder
     set state [dict get $results $device]
     if {[dict exists $state leaky]} {
         say "write_device: nothing written, the cold bench found leakage"
@@ -691,13 +698,7 @@ proc ::subrix::commands::write_device {args} {
 # Write the report of a device
 proc ::subrix::commands::report_substrate {args} {
     variable results
-    if {[llength $args] != 2} {
-        error "subrix: report_substrate needs a device name and a folder, got '$args'"
-    }
-    lassign $args device folder
-    if {![dict exists $results $device]} {
-        error "subrix: report_substrate: device '$device' has not been characterised"
-    }
+    lassign [characterised report_substrate $args] device folder
     set path [file join $folder [dict get $results $device corner].md]
     ::subrix::write::report $path [::subrix::write::report_sections $device [dict get $results $device]]
     say "wrote $path"

@@ -252,7 +252,7 @@ proc ::subrix::substrate::candidate_cost {context Cscp} {
     return [network_cost $frequencies $biases $data $parameters]
 }
 
-# Solve steps 1 to 4 of one cycle
+# Solve the regressions and the trench search of one cycle
 #
 # The first cycle fits plain lines. Later cycles hold the correction term
 # consistent with each trench capacitance that the search tries, so no
