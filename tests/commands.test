@@ -500,4 +500,9 @@ set ::subrix::commands::figures {}
 # Remove the scratch folder
 file delete -force $commands_scratch
 
+
+test commands-10.1 {define_bench refuses a bias list with no 0 V bias before anything runs} -setup commands_reset -body {
+    commands_failure {define_bench cold -vbe 0 -vsc {-0.25 -0.5 -0.75 -1.0 -1.25}}
+} -match glob -result {subrix: define_bench cold: -vsc needs a bias written as 0*}
+
 cleanupTests

@@ -241,6 +241,9 @@ proc ::subrix::commands::define_bench {args} {
             error "subrix: define_bench $name: Vsc '$bias' is not a reverse bias (0 V or below)"
         }
     }
+    if {[lsearch -exact $biases 0] < 0} {
+        error "subrix: define_bench $name: -vsc needs a bias written as 0 for the Ctot check"
+    }
     foreach key {fstart fstop ppd} {
         if {![string is double -strict [dict get $options $key]]} {
             error "subrix: define_bench $name: -$key '[dict get $options $key]' is not a number"
