@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review. The second table covers the findings of the first review of the landed tree. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -41,7 +41,7 @@ This table follows the findings of the design review of Subrix, numbered as ther
      - The playback figure was the worst over the written models. A fault that breaks every model left an empty set, so the row got no value or a default, and a clean build could never fail it.
      - high
      - The gate covers every model of the configured library, the geometries of ``[vars]`` in ``signoff/subrix.toml``. An empty library is an error in the flow's library check, in the card figure and in the playback. A library model that is not written leaves the playback figures (and card_params) unprinted, so their rows fail. A model that misses leaves the library in the same commit that adds its ``model:`` row, and ``make check`` re-measures such models in a step that gates nothing.
-     - playback-5.14 (an empty library fails), the flow's check of the geometries list with commands-3.5 (an empty library in the configuration fails), the omega_as_f and pf_for_ff faults (both models stop at cycle 2, no playback value is printed, and playback_im fails)
+     - playback-5.14 (an empty library fails), the flow's check of the geometries list with commands-3.5 (an empty library in the configuration fails). The omega_as_f and pf_for_ff faults, under which both models stop at cycle 2, are now caught by values, at ctot_card 528.317 % and model_misfit 30890.6 (second table, row 8)
    * - 7
      - With the bias sign flipped, the operating point fails to converge at 2.5 V forward, so the flow crashed before it printed cold_leak, and ``signoff`` does not count a crash as a catch.
      - high
@@ -70,5 +70,47 @@ This table follows the findings of the design review of Subrix, numbered as ther
    * - Second review, case 1
      - The written device kept a live Nx while its substrate values were frozen at one geometry, so an instance with another Nx would mix two geometries.
      - high, the project's rating (the review gave none)
-     - Fixed. The device view fixes Nx inside. Every Nx in the card and the elements is replaced by the number, Nx is removed from ``.param``, and the subcircuit is named ``npn13g2_nxN_device``. ngspice still ignores an Nx given to the view without a warning, which the user guide lists as a known weakness.
-     - kit-8.7 (the view instantiated without Nx matches the kit device to 2.8e-14 relative), kit-8.9 (an Nx=4 on the view simulates exactly as no Nx)
+     - Fixed. The device view fixes Nx inside, and the subcircuit is named ``npn13g2_nxN_device``. Every Nx in the card and the elements is replaced by the number. Nx stays in ``.param`` with N as its default, and any other Nx on the instance stops ngspice with an error on the guard element ``Rnx_must_be_N``.
+     - kit-8.7 (the view instantiated without Nx matches the kit device), kit-8.23 (``nx=10`` on the view simulates exactly as no Nx), kit-8.9 and kit-8.24 (Nx=4, 9, 11 and values just past 1e-9 of 10 stop ngspice on the guard), the row nx_guard of ``signoff/subrix.toml`` (every written library view is run once with a wrong Nx, 0 accepted), deck-8.3 to deck-8.7, and the nx_guard_removed fault
+
+.. list-table:: Findings of the first review of the landed tree and their cover
+   :header-rows: 1
+   :widths: 6 34 32 28
+
+   * - No.
+     - Finding
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - A run with other geometries left the views of the earlier run in the corner's folder beside a ``params.csv`` that listed only the new ones.
+     - ``write_device`` removes every view of the device that the run did not write, in the corner's folder and in the left-out folder, prints each path, and removes an old ``params.csv`` when no library model is written.
+     - commands-7.7 (planted nx1, nx2 and nx4 views are removed and printed, other files stay), write-7.1 to write-7.5
+   * - 2
+     - A cached result file cut by three bytes was read without a word.
+     - The completion marker lists the SHA-256 of every file of a cache folder, and every cache hit is checked against it. A mismatch names the folder and tells you to remove it.
+     - deck-7.1 to deck-7.11 (the three-byte cut, a changed byte, a stray file, a missing file, a garbled marker, a marker without digests, odd names, a missing ``sha256sum``)
+   * - 3
+     - Cycles that reached their last allowed cycle without meeting the stop rule were reported as ok, with nothing in the flow's output or the report.
+     - The flow prints how the cycles and the settling of each model ended, such as ``cycles exhausted at 6, last change 2.8 % (Csu)``, and the report's cycle log carries the same line.
+     - substrate-9.1 (two allowed cycles on synthetic data end exhausted), substrate-9.2, substrate-9.3, substrate-9.5, commands-7.8, commands-7.9, write-6.2
+   * - 4
+     - ``define_bench`` took an ``-fstop`` below ``-fstart`` and ``-ppd 0``, ``set_var`` took 85 °C, a broken last line of a flow was found after the whole extraction, and errors named internal procedures.
+     - ``define_bench`` checks the sweep, ``set_var`` takes 27 °C only, ``bin/subrix`` checks the whole flow before it runs any of it, and every error names the command called and, in a flow, the file and line.
+     - commands-1.30 to commands-1.36, commands-8.1 to commands-8.10
+   * - 5
+     - Four mutants survived the tests (the ``continue`` of ``check_log``, an index in ``check_signs``, the field range of ``accuracy_rows`` and ``set target {}`` in ``settle``).
+     - Each has a test that fails under the mutant, checked on a copy with the mutant applied.
+     - deck-6.1, kit-5.15, commands-4.5, substrate-9.4
+   * - 6
+     - A leftover ``ydata.tcl.orig`` was committed, and the README did not say that a deck loads the kit's cornerHBT section before a written view.
+     - The file is gone, ``.gitignore`` hides ``*.orig`` and ``*.rej``, and the README shows the ``.lib`` line.
+     - repository-1.1, repository-1.2, repository-2.1, kit-8.30 (a deck without the section stops on ``vbic_cje``)
+   * - 7
+     - The specification's limits now stand in a locked file.
+     - ``signoff/subrix.limits.toml`` is the copy of the lock, and ``signoff/subrix.toml`` includes it and keeps only the project's rows.
+     - ``signoff lock``, the lock check of ``signoff run``, commands-3.11 (the flow still reads the geometries of ``[vars]``)
+   * - 8
+     - The omega_as_f and pf_for_ff faults were caught only because a figure was missing.
+     - omega_as_f names the ctot_card row. The new row model_misfit reads the full model's misfit of the last simulated set of each library model and names pf_for_ff.
+     - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.6 under pf_for_ff, 0.000318506 clean. substrate-9.6 checks the figure against a hand calculation
+

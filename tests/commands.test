@@ -72,11 +72,11 @@ test commands-1.2 {set_var fails on a missing value} -setup commands_reset -body
 
 test commands-1.3 {set_var fails on a kit that is not installed} -setup commands_reset -body {
     list [commands_failure {set_var kit nokit}] [dict get $::subrix::commands::vars kit]
-} -match glob -result {{subrix: kit 'nokit' is not installed under *} ihp-sg13g2}
+} -match glob -result {{subrix: set_var: kit 'nokit' is not installed under *} ihp-sg13g2}
 
 test commands-1.4 {set_var fails on a corner other than typ, bcs and wcs} -setup commands_reset -body {
     list [commands_failure {set_var corner fast}] [dict get $::subrix::commands::vars corner]
-} -result {{subrix: unknown corner 'fast' (known corners: typ, bcs, wcs)} typ}
+} -result {{subrix: set_var: unknown corner 'fast' (known corners: typ, bcs, wcs)} typ}
 
 test commands-1.5 {set_var fails on a temperature that is not a number} -setup commands_reset -body {
     commands_failure {set_var temperature warm}
@@ -85,6 +85,11 @@ test commands-1.5 {set_var fails on a temperature that is not a number} -setup c
 test commands-1.6 {set_var fails on jobs 0} -setup commands_reset -body {
     commands_failure {set_var jobs 0}
 } -result {subrix: set_var jobs '0' is not a positive integer}
+
+test commands-1.30 {set_var refuses 85 C and 27.5 C, and takes 27 C written either way} -setup commands_reset -body {
+    list [commands_failure {set_var temperature 85}] [commands_failure {set_var temperature 27.5}] \
+        [set_var temperature 27.0] [set_var temperature 27] [dict get $::subrix::commands::vars temperature]
+} -match glob -result {{subrix: set_var temperature: this release characterises at 27 C only, got 85 C *} {subrix: set_var temperature: this release characterises at 27 C only, got 27.5 C *} 27.0 27 27}
 
 test commands-1.7 {set_var takes each of the three corners} -setup commands_reset -body {
     set taken {}
@@ -137,7 +142,7 @@ test commands-1.15 {define_device fails on an empty geometry list} -setup comman
 test commands-1.16 {define_device fails on a subcircuit the kit does not have} -setup commands_reset -body {
     list [commands_failure {define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}}] \
         [dict size $::subrix::commands::devices]
-} -match glob -result {{subrix: no model file of the corner holds subcircuit npn13G9 (*is missing from *)} 0}
+} -match glob -result {{subrix: define_device: no model file of the corner holds subcircuit npn13G9 (*is missing from *)} 0}
 
 test commands-1.17 {define_device keeps a good device} -setup commands_reset -body {
     define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10}}
@@ -166,13 +171,47 @@ test commands-1.21 {define_bench fails on a forward bias} -setup commands_reset 
 
 test commands-1.22 {define_bench fails on an fstart that is not a number} -setup commands_reset -body {
     commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart low}
-} -result {subrix: define_bench cold: -fstart 'low' is not a number}
+} -result {subrix: define_bench cold: -fstart 'low' is not a positive frequency in Hz}
 
 test commands-1.23 {define_bench keeps a good bench with its defaults} -setup commands_reset -body {
     define_bench cold -vbe 0 -vsc $::commands_biases
     set bench [dict get $::subrix::commands::benches cold]
     list [dict get $bench fstart] [dict get $bench fstop] [dict get $bench ppd] [llength [dict get $bench vsc]]
 } -result {1e8 1e11 20 11}
+
+test commands-1.31 {define_bench refuses an fstop below fstart, and one equal to it} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart 1e9 -fstop 1e8}] \
+        [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart 1e9 -fstop 1e9}] \
+        [dict size $::subrix::commands::benches]
+} -result {{subrix: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz} {subrix: define_bench cold: -fstop 1e9 Hz is not above -fstart 1e9 Hz} 0}
+
+test commands-1.32 {define_bench refuses -ppd 0 and -ppd 2.5, and takes -ppd 1} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -ppd 0}] \
+        [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -ppd 2.5}] \
+        [define_bench cold -vbe 0 -vsc $::commands_biases -ppd 1] \
+        [dict get $::subrix::commands::benches cold rows]
+} -result {{subrix: define_bench cold: -ppd '0' is not a positive whole number of points a decade} {subrix: define_bench cold: -ppd '2.5' is not a positive whole number of points a decade} cold 4}
+
+test commands-1.33 {define_bench refuses a sweep that does not end on a grid point} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstop 5e10}] \
+        [dict size $::subrix::commands::benches]
+} -match glob -result {{subrix: define_bench cold: the sweep from 1e8 to 5e10 Hz at 20 points a decade does not end on a grid point*} 0}
+
+test commands-1.34 {define_bench refuses a zero, negative or infinite frequency} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart 0}] \
+        [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstart -1e8}] \
+        [commands_failure {define_bench cold -vbe 0 -vsc $::commands_biases -fstop Inf}]
+} -result {{subrix: define_bench cold: -fstart '0' is not a positive frequency in Hz} {subrix: define_bench cold: -fstart '-1e8' is not a positive frequency in Hz} {subrix: define_bench cold: -fstop 'Inf' is not a positive frequency in Hz}}
+
+test commands-1.35 {define_bench refuses a bias given twice, also when written differently} -setup commands_reset -body {
+    list [commands_failure {define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -0.50}}] \
+        [dict size $::subrix::commands::benches]
+} -result {{subrix: define_bench cold: Vsc -0.50 V appears twice in -vsc} 0}
+
+test commands-1.36 {define_bench counts the frequencies of the standard sweep} -setup commands_reset -body {
+    define_bench cold -vbe 0 -vsc $::commands_biases -fstart 1e8 -fstop 1e11 -ppd 20
+    dict get $::subrix::commands::benches cold rows
+} -result 61
 
 puts "commands tests: argument checks of char_substrate, write_device and report_substrate"
 
@@ -304,7 +343,7 @@ test commands-4.4 {pending_rows fails on a missing file} -body {
 test commands-4.5 {accuracy_rows finds the accuracy rows and only those} -body {
     set rows [::subrix::commands::pending_rows [commands_case pending_accuracy.txt]]
     list [llength $rows] [commands_keys [::subrix::commands::accuracy_rows $rows subrix]]
-} -result {8 {subrix:spec:playback_im subrix:spec:card_params subrix-typ:spec:tie_delay subrix:spec:*}}
+} -result {10 {subrix:spec:playback_im subrix:spec:card_params subrix-typ:spec:tie_delay subrix:spec:* subrix:card_params subrix:*}}
 
 test commands-4.6 {accuracy_rows passes each row that is not an accuracy gate} -body {
     set found {}
@@ -404,6 +443,18 @@ test commands-7.1 {the flow runs char_substrate, write_device and report_substra
     puts $channel [list write_device npn13g2 [file join $commands_run models]]
     puts $channel [list report_substrate npn13g2 [file join $commands_run report]]
     close $channel
+
+    # Plant the views of an earlier run with other geometries
+    foreach path [list [file join $commands_run models typ npn13g2_nx4_device.sp] \
+            [file join $commands_run models typ npn13g2_nx1_device.sp] \
+            [file join $commands_run models typ npn13g2l_nx4_device.sp] \
+            [file join $commands_run models typ notes.txt] \
+            [file join $commands_run build work typ left_out npn13g2_nx2_device.sp]] {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel "* planted by tests/commands.test as the file of an earlier run"
+        close $channel
+    }
     set commands_saved_folder [pwd]
     cd $::project_root
 } -body {
@@ -420,8 +471,8 @@ test commands-7.1 {the flow runs char_substrate, write_device and report_substra
 
 test commands-7.2 {the run prints each figure once} -body {
     set counts {}
-    foreach name {cold_leak_na ctot_card_err_pct rsux_min_ohm card_param_err_pct \
-            playback_im_ratio playback_re_ratio} {
+    foreach name {cold_leak_na ctot_card_err_pct rsux_min_ohm model_misfit_rms card_param_err_pct \
+            playback_im_ratio playback_re_ratio nx_guard_misses} {
         set count 0
         foreach {printed value} [commands_figures] {
             if {$printed eq $name && [string is double -strict $value]} {
@@ -431,7 +482,7 @@ test commands-7.2 {the run prints each figure once} -body {
         lappend counts $name $count
     }
     set counts
-} -result {cold_leak_na 1 ctot_card_err_pct 1 rsux_min_ohm 1 card_param_err_pct 1 playback_im_ratio 1 playback_re_ratio 1}
+} -result {cold_leak_na 1 ctot_card_err_pct 1 rsux_min_ohm 1 model_misfit_rms 1 card_param_err_pct 1 playback_im_ratio 1 playback_re_ratio 1 nx_guard_misses 1}
 
 test commands-7.3 {the device view fixes Nx 10 inside} -body {
     set lines [split [commands_run_file models typ npn13g2_nx10_device.sp] \n]
@@ -449,11 +500,14 @@ test commands-7.3 {the device view fixes Nx 10 inside} -body {
             lappend params $line
         }
     }
+    # Keep Nx only as the guarded default
+    set uses [lsearch -all -inline -regexp -nocase $params {\mnx\M}]
     list [lindex $lines 0] \
         [expr {".subckt npn13g2_nx10_device c b e bn" in $lines}] \
-        [expr {[llength $params] > 0}] \
-        [regexp -nocase {\mnx\M} [join $params \n]]
-} -result [list "* npn13g2_nx10_device, device view generated by subrix $::subrix::version, do not edit" 1 1 0]
+        [expr {[llength $params] > 0}] [llength $uses] \
+        [string match {.param Nx=10 *} [lindex $uses 0]] \
+        [string match {.param nx_must_be_10 = *Nx/10*} [lindex $uses 1]]
+} -result [list "* npn13g2_nx10_device, device view generated by subrix $::subrix::version, do not edit" 1 1 2 1 1]
 
 test commands-7.4 {params.csv holds a title, a header and one data row} -body {
     set lines [split [string trimright [commands_run_file models typ params.csv] \n] \n]
@@ -489,6 +543,217 @@ test commands-7.6 {rsux_min_ohm is the least Rsux of the cycle log, by hand} -bo
     puts "commands tests: least Rsux of $count cycles is $least ohm, printed $printed"
     list [expr {$count > 0}] [expr {$printed eq [format %.6g $least]}]
 } -result {1 1}
+
+test commands-7.7 {write_device removes the views of an earlier run and says so} -body {
+    set folder [file join $commands_run models typ]
+    set removed {}
+    foreach line [split $::commands_run_output \n] {
+        if {[regexp {^subrix: write_device: removed (\S+), a view that this run did not write$} $line -> path]} {
+            lappend removed [file tail $path]
+        }
+    }
+    list [lsort [glob -tails -directory $folder *]] [lsort $removed] \
+        [file exists [file join $commands_run build work typ left_out npn13g2_nx2_device.sp]]
+} -result {{notes.txt npn13g2_nx10_device.sp npn13g2l_nx4_device.sp params.csv} {npn13g2_nx1_device.sp npn13g2_nx2_device.sp npn13g2_nx4_device.sp} 0}
+
+test commands-7.8 {the run says how the cycles and the settling ended} -body {
+    set found {}
+    foreach line [split $::commands_run_output \n] {
+        if {[regexp {^subrix: npn13g2_nx10: cycles (converged|exhausted) at [0-9]+, last change [0-9.e+-]+ % \((cjs|vds|zs|Rsu|Csu|Cscp)\)$} $line]} {
+            lappend found cycles
+        }
+        if {[regexp {^subrix: npn13g2_nx10: settling (settled|unsettled|stalled|stopped) } $line]} {
+            lappend found settling
+        }
+    }
+    set found
+} -result {cycles settling}
+
+test commands-7.9 {the report's cycle log says how the cycles ended} -body {
+    set text [commands_run_file report typ.md]
+    regexp {\| npn13g2_nx10 \| cycles (converged|exhausted) at [0-9]+, last change [^|]+ \| settling [^|]+ \| [0-9.e+-]+, settling step [0-9]+ \|} $text
+} -result 1
+
+test commands-7.10 {the written view refuses Nx 9, and no view was accepted} -body {
+    list [expr {"subrix: npn13g2_nx10: the view with Nx = 9 was refused by ngspice" in [split $::commands_run_output \n]}] \
+        [dict get [commands_figures] nx_guard_misses]
+} -result {1 0}
+
+puts "commands tests: the full model's misfit over the library"
+
+# Give an extraction whose cycles simulated the given misfits
+proc commands_misfits {args} {
+    set cycles {}
+    set number 0
+    foreach rms $args {
+        incr number
+        set record [dict create cycle $number status ok]
+        if {$rms ne {}} {
+            dict set record model_rms $rms
+        }
+        lappend cycles $record
+    }
+    return [dict create status failed cycles $cycles]
+}
+
+# Set the results of a device from model names, library flags and extractions
+proc commands_set_models {args} {
+    commands_reset
+    set models {}
+    foreach {name library extraction} $args {
+        dict set models $name [dict create library $library extraction $extraction]
+    }
+    dict set ::subrix::commands::results npn13g2 models $models
+}
+
+test commands-9.1 {misfit_figure picks the worst library model, the worse one first} -body {
+    commands_set_models npn13g2_nx1 1 [commands_misfits 0.25] npn13g2_nx10 1 [commands_misfits 0.125]
+    ::subrix::commands::misfit_figure npn13g2
+    dict get $::subrix::commands::figures model_misfit_rms
+} -output "subrix: npn13g2_nx1: full-model misfit rms 0.25 at the fitted points, cycle 1\nsubrix: npn13g2_nx10: full-model misfit rms 0.125 at the fitted points, cycle 1\nmodel_misfit_rms = 0.25\n" -result 0.25
+
+test commands-9.2 {misfit_figure picks the worst library model, the worse one last} -body {
+    commands_set_models npn13g2_nx1 1 [commands_misfits 0.125] npn13g2_nx10 1 [commands_misfits 9.0 0.25]
+    ::subrix::commands::misfit_figure npn13g2
+    dict get $::subrix::commands::figures model_misfit_rms
+} -match glob -output "*model_misfit_rms = 0.25\n" -result 0.25
+
+test commands-9.3 {misfit_figure leaves out a model that stands outside the library} -body {
+    commands_set_models npn13g2_nx1 1 [commands_misfits 0.0625] npn13g2_nx4 0 [commands_misfits 7.0]
+    ::subrix::commands::misfit_figure npn13g2
+    dict get $::subrix::commands::figures model_misfit_rms
+} -match glob -output "*model_misfit_rms = 0.0625\n" -result 0.0625
+
+test commands-9.4 {misfit_figure prints nothing when a library model ran no full model} -body {
+    commands_set_models npn13g2_nx1 1 [commands_misfits 0.0625] npn13g2_nx10 1 [commands_misfits {}]
+    ::subrix::commands::misfit_figure npn13g2
+    dict size $::subrix::commands::figures
+} -match glob -output "*model_misfit has no value: library model npn13g2_nx10 ran no full-model simulation\n" -result 0
+
+test commands-9.5 {misfit_figure fails on an empty library and on a garbled misfit} -body {
+    commands_set_models npn13g2_nx4 0 [commands_misfits 0.5]
+    set empty [commands_failure {::subrix::commands::misfit_figure npn13g2}]
+    commands_set_models npn13g2_nx1 1 [commands_misfits large]
+    list $empty [commands_failure {::subrix::commands::misfit_figure npn13g2}]
+} -match glob -output "*" -result {{subrix: the configured library of npn13g2 is empty} {subrix: the full-model misfit of npn13g2_nx1 is 'large', not a finite rms}}
+
+puts "commands tests: error messages name the command, the flow file and the line"
+
+# Write a flow file into the scratch folder
+proc commands_flow {name lines} {
+    set path [file join $::commands_scratch flows $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Run a flow with bin/subrix and give its status and output
+proc commands_run_flow {path} {
+    set saved [pwd]
+    cd $::project_root
+    set status [catch {exec [info nameofexecutable] bin/subrix $path 2>@1} output]
+    cd $saved
+    regsub {\nchild process exited abnormally$} $output {} output
+    foreach line [split $output \n] {
+        puts "commands tests:   $line"
+    }
+    return [list $status $output]
+}
+
+test commands-8.1 {named_message puts the command in front of a message that lacks it} -body {
+    list [::subrix::commands::named_message define_device "subrix: no model file holds npn13G9"] \
+        [::subrix::commands::named_message define_device "subrix: define_device: option -subckt is required"] \
+        [::subrix::commands::named_message define_bench "subrix: define_bench cold: -ppd '0' is bad"] \
+        [::subrix::commands::named_message define_bench "subrix: define_benches are many"] \
+        [::subrix::commands::named_message set_var "a message without the prefix"]
+} -result {{subrix: define_device: no model file holds npn13G9} {subrix: define_device: option -subckt is required} {subrix: define_bench cold: -ppd '0' is bad} {subrix: define_bench: define_benches are many} {subrix: set_var: a message without the prefix}}
+
+test commands-8.2 {an error raised inside a command keeps its error code} -setup commands_reset -body {
+    catch {define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}} message options
+    list [string match "subrix: define_device: *" $message] [dict get $options -errorcode]
+} -result {1 NONE}
+
+test commands-8.3 {a broken last line stops the flow before its first command runs} -body {
+    set flow [commands_flow broken_last.tcl [list \
+        "# Flow whose last line lacks a closing brace" \
+        "set_var corner typ" \
+        "set_var temperature 27" \
+        "define_bench cold -vbe 0 -vsc \{0 -0.25 -0.5 -0.75 -1.0"]]
+    lassign [commands_run_flow $flow] status output
+    list $status [string match "*set corner*" $output] $output
+} -match glob -result {1 0 {subrix: */broken_last.tcl line 4: the command that starts here is not complete at the end of the file (an unclosed brace, bracket or quote)}}
+
+test commands-8.4 {a misspelled command on the last line stops the flow before its first command runs} -body {
+    set flow [commands_flow misspelled.tcl [list \
+        "set_var corner typ" \
+        "" \
+        "write_devise npn13g2 build/models"]]
+    lassign [commands_run_flow $flow] status output
+    list $status [string match "*set corner*" $output] $output
+} -match glob -result {1 0 {subrix: */misspelled.tcl line 3: 'write_devise' is not a command (commands of the set: set_var, *)}}
+
+test commands-8.5 {a failing command names the flow file, its line and the command} -body {
+    set flow [commands_flow late_failure.tcl [list \
+        "# Flow with a bad sweep on its fourth line" \
+        "set_var corner typ" \
+        "define_bench cold -vbe 0 \\" \
+        "    -vsc {0 -0.25 -0.5 -0.75 -1.0} -fstart 1e9 -fstop 1e8" \
+        "set_var temperature 27"]]
+    lassign [commands_run_flow $flow] status output
+    list $status [string match "*set corner*" $output] [string match "*set temperature*" $output] \
+        [lindex [split $output \n] end]
+} -match glob -result {1 1 0 {subrix: */late_failure.tcl line 3: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz}}
+
+test commands-8.6 {an error deep inside a command names the command as well as the line} -body {
+    set flow [commands_flow deep_failure.tcl [list \
+        "set_var corner typ" \
+        "define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}"]]
+    lassign [commands_run_flow $flow] status output
+    list $status [lindex [split $output \n] end]
+} -match glob -result {1 {subrix: */deep_failure.tcl line 2: define_device: no model file of the corner holds subcircuit npn13G9*}}
+
+test commands-8.7 {a proc defined in the flow may be called, and a top-level return ends the flow} -body {
+    set flow [commands_flow own_proc.tcl [list \
+        "proc corner_of_run {} {" \
+        "    return typ" \
+        "}" \
+        "set_var corner \[corner_of_run\]" \
+        "if {1} {" \
+        "    return" \
+        "}" \
+        "set_var temperature 85"]]
+    lassign [commands_run_flow $flow] status output
+    list $status $output
+} -result {0 {subrix: set corner to 'typ'}}
+
+test commands-8.8 {set_var temperature 85 in a flow names the file, the line and set_var} -body {
+    set flow [commands_flow hot.tcl [list "set_var temperature 85"]]
+    lassign [commands_run_flow $flow] status output
+    list $status $output
+} -match glob -result {1 {subrix: */hot.tcl line 1: set_var temperature: this release characterises at 27 C only, got 85 C *}}
+
+test commands-8.9 {flow_commands splits a file into its top-level commands with their lines} -body {
+    set flow [commands_flow split.tcl [list \
+        "# comment with an open brace \{" \
+        "" \
+        "set a 1; set b 2" \
+        "set c {" \
+        "  x" \
+        "}" \
+        "set d 1 \\" \
+        "    2"]]
+    set result {}
+    foreach {number text} [::subrix::commands::flow_commands $flow] {
+        lappend result $number [llength [split [string trimright $text \n] \n]]
+    }
+    set result
+} -result {1 1 3 1 4 3 7 2}
+
+test commands-8.10 {check_flow fails on a missing flow file} -body {
+    commands_failure {::subrix::commands::check_flow [file join $::commands_scratch flows absent.tcl]}
+} -match glob -result {subrix: flow file *absent.tcl does not exist}
 
 # Leave the command state as the package sets it up
 set ::subrix::commands::vars $::subrix::commands::defaults

@@ -702,6 +702,284 @@ X1 b c c c npn13G2 Nx=1
         [file exists [file join $::subrix::deck::build_dir cache $key]]
 } -match glob -result {{*ngspice run of */deck.sp failed: ngspice.log line * reports an error:*} 0}
 
+# ----------------------------------------------------------------------
+puts "deck tests: check_log"
+
+# A log as ngspice 45 writes it for the cold bench, with the deck's title
+# echoed on the Circuit line
+set log_lines [list "" "" \
+    "The temperature limiting function received NaN." \
+    "Please check your power dissipation and improve your heat sink Rth!" \
+    "    This message will be shown only once." "" \
+    "Note: Starting dynamic gmin stepping" \
+    "Note: Dynamic gmin stepping completed" "" \
+    "Circuit: Cold bench with error terms of npn13G2" "" \
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" "" \
+    "No. of Data Rows : 61" ""]
+
+test deck-6.1 {check_log passes a deck title that holds the word error} -setup {
+    set path [deck_write [file join $scratch logs title ngspice.log] [join $log_lines \n]]
+} -body {
+    ::subrix::deck::check_log $path
+} -result {}
+
+test deck-6.2 {check_log reports an error on a line after the title} -setup {
+    set lines [linsert $log_lines 12 "Error: no such device or model name vnone"]
+    set path [deck_write [file join $scratch logs later ngspice.log] [join $lines \n]]
+} -body {
+    ::subrix::deck::check_log $path
+} -result {ngspice.log line 13 reports an error: Error: no such device or model name vnone}
+
+# ----------------------------------------------------------------------
+puts "deck tests: cache digests"
+
+# Give the cache folder of the Nx = 1 deck
+#
+# The deck ran in deck-5.1, so this is a hit unless that test was skipped.
+proc deck_nx1_folder {} {
+    return [dict get [::subrix::deck::run_batch [list [list nx1 $::nx1]]] nx1]
+}
+
+# Damage the Nx = 1 cache entry and take it as a hit
+#
+# The entry is copied aside first and put back afterwards, so every case
+# starts from the folder that run_batch stored. Gives the message with the
+# folder written as FOLDER, and the count of runs the call started.
+proc deck_damaged_hit {damage} {
+    set folder [deck_nx1_folder]
+    set saved [file join $::scratch saved_entry]
+    file delete -force $saved
+    file copy $folder $saved
+    set before $::subrix::deck::run_count
+    try {
+        apply [list folder $damage] $folder
+        set message [deck_failure {::subrix::deck::run_batch [list [list nx1 $::nx1]]}]
+    } finally {
+        file delete -force $folder
+        file copy $saved $folder
+    }
+    return [list [string map [list $folder FOLDER] $message] \
+        [expr {$::subrix::deck::run_count - $before}]]
+}
+
+# Read and write a file byte for byte
+proc deck_read_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+proc deck_write_bytes {path bytes} {
+    set channel [open $path wb]
+    puts -nonewline $channel $bytes
+    close $channel
+}
+
+test deck-7.1 {a stored run is a hit, reads back and lists its digests for sha256sum -c} -body {
+    set folder [deck_nx1_folder]
+    set before $::subrix::deck::run_count
+    set again [deck_nx1_folder]
+    set cold [::subrix::deck::read_cold $again {0 -0.5}]
+    set marker [split [string trimright [::subrix::deck::read_text \
+        [file join $folder complete]] \n] \n]
+    set listed {}
+    foreach line [lrange $marker 1 end] {
+        lappend listed [lindex [regexp -inline {^[0-9a-f]{64}  (\S+)$} $line] 1]
+    }
+    set present {}
+    foreach path [glob -nocomplain -tails -directory $folder -types {f hidden} *] {
+        lappend present $path
+    }
+    foreach path [glob -nocomplain -tails -directory $folder -types f *] {
+        if {$path ne "complete"} {
+            lappend present $path
+        }
+    }
+    set check [exec sh -c {cd "$1" && sha256sum -c complete 2>/dev/null; echo "status $?"} \
+        sh $folder]
+    list [expr {$::subrix::deck::run_count - $before}] [expr {$again eq $folder}] \
+        [llength [dict get $cold freq]] \
+        [expr {abs([deck_basis_capacitance $cold 0] / 1.504236e-15 - 1) <= 1e-4}] \
+        [lindex $marker 0] [expr {[lsort $listed] eq [lsort $present]}] \
+        [lsort $listed] [string match "*cold_y_1.txt: OK*" $check] [lindex [split $check \n] end]
+} -result {0 1 61 1 complete 1 {.spiceinit cold_leak.txt cold_y_1.txt cold_y_2.txt deck.sp exit_status ngspice.log} 1 {status 0}}
+
+test deck-7.2 {a cached cold_y file cut from e-03 to e-0 is refused} -body {
+    deck_damaged_hit {
+        set path [file join $folder cold_y_1.txt]
+        set text [deck_read_bytes $path]
+        set at [string first e-03 $text]
+        if {$at < 0} {
+            error "cold_y_1.txt holds no e-03"
+        }
+        deck_write_bytes $path [string replace $text $at $at+3 e-0]
+    }
+} -result {{subrix: cache folder FOLDER no longer matches its digests: cold_y_1.txt changed (remove the folder and run again)} 0}
+
+test deck-7.3 {a cached file with one byte changed in its middle is refused} -body {
+    deck_damaged_hit {
+        set path [file join $folder cold_leak.txt]
+        set bytes [deck_read_bytes $path]
+        set at [expr {[string length $bytes] / 2}]
+        set old [string index $bytes $at]
+        deck_write_bytes $path [string replace $bytes $at $at [expr {$old eq "7" ? "8" : "7"}]]
+    }
+} -result {{subrix: cache folder FOLDER no longer matches its digests: cold_leak.txt changed (remove the folder and run again)} 0}
+
+test deck-7.4 {a cache folder with a file its marker does not list is refused} -body {
+    deck_damaged_hit {
+        deck_write [file join $folder notes.txt] "a note\n"
+    }
+} -result {{subrix: cache folder FOLDER no longer matches its digests: notes.txt is not listed (remove the folder and run again)} 0}
+
+test deck-7.5 {a cache folder missing a listed file is refused} -body {
+    deck_damaged_hit {
+        file delete [file join $folder cold_y_2.txt]
+    }
+} -result {{subrix: cache folder FOLDER no longer matches its digests: cold_y_2.txt is missing (remove the folder and run again)} 0}
+
+test deck-7.6 {a cache folder with a garbled digest line is refused} -body {
+    deck_damaged_hit {
+        set path [file join $folder complete]
+        set lines [split [deck_read_bytes $path] \n]
+        lset lines 2 [string range [lindex $lines 2] 1 end]
+        deck_write_bytes $path [join $lines \n]
+    }
+} -result {{subrix: cache folder FOLDER has a completion marker whose line 3 does not parse (remove the folder and run again)} 0}
+
+test deck-7.7 {a cache folder with a marker of the old form is refused} -body {
+    deck_damaged_hit {
+        deck_write [file join $folder complete] "complete\n"
+    }
+} -result {{subrix: cache folder FOLDER has a completion marker written without digests (remove the folder and run again)} 0}
+
+test deck-7.8 {run_batch names the first damaged hit and counts the others} -setup {
+    set nx2 [::subrix::deck::cold_deck -header $header -netlists [list $wrapper] \
+        -device "npn13g2_dut nx=2" -biases {0 -0.25}]
+    set jobs [list [list nx1 $nx1] [list nx2 $nx2]]
+    set folders [dict values [::subrix::deck::run_batch $jobs]]
+    foreach folder $folders {
+        file delete -force $folder.saved
+        file copy $folder $folder.saved
+        deck_write [file join $folder complete] "complete\n"
+    }
+} -body {
+    set before $::subrix::deck::run_count
+    list [string map [list [lindex $folders 0] FOLDER] \
+        [deck_failure {::subrix::deck::run_batch $jobs}]] \
+        [expr {$::subrix::deck::run_count - $before}]
+} -cleanup {
+    foreach folder $folders {
+        file delete -force $folder
+        file rename $folder.saved $folder
+    }
+} -result {{subrix: cache folder FOLDER has a completion marker written without digests (remove the folder and run again) (1 more cache folders were refused)} 0}
+
+test deck-7.9 {a cache folder with a file named oddly is refused} -body {
+    list [deck_damaged_hit {
+        deck_write [file join $folder -n] "a dash\n"
+    }] [deck_damaged_hit {
+        deck_write [file join $folder "two\nlines.txt"] "a line break\n"
+    }]
+} -result {{{subrix: cache folder FOLDER holds a file with an odd name '-n' (remove the folder and run again)} 0} {{subrix: cache folder FOLDER holds a file with an odd name 'two\nlines.txt' (remove the folder and run again)} 0}}
+
+test deck-7.10 {run_batch fails when sha256sum is missing} -setup {
+    set saved sha256sum
+    if {[info exists ::subrix::deck::sha256sum]} {
+        set saved $::subrix::deck::sha256sum
+    }
+    set ::subrix::deck::sha256sum nosuch-sha256sum
+} -body {
+    deck_failure {deck_nx1_folder}
+} -cleanup {
+    set ::subrix::deck::sha256sum $saved
+} -result {subrix: 'nosuch-sha256sum' is not on PATH, so the digests of the cache cannot be written or checked}
+
+test deck-7.11 {store_run refuses a run folder that holds a file named oddly or complete} -body {
+    set found {}
+    foreach name {-x.txt complete} {
+        set run [file join $scratch odd_run]
+        set entry [file join $scratch odd_cache entry]
+        file delete -force $run [file dirname $entry]
+        file mkdir [file dirname $entry]
+        deck_write [file join $run deck.sp] "* deck\n.end\n"
+        deck_write [file join $run $name] "1 2\n"
+        lappend found [deck_failure {::subrix::deck::store_run $run $entry}] \
+            [glob -nocomplain -directory [file dirname $entry] *]
+    }
+    set found
+} -match glob -result {{subrix: run folder */odd_run holds a file with an odd name '-x.txt',\
+    which the cache cannot list} {} {subrix: run folder */odd_run holds a file named complete,\
+    which the cache's completion marker would overwrite} {}}
+
+puts "deck tests: the Nx guard of a written view"
+
+# Write a device view of the card's own values at Nx 10
+set guard_subckt [::subrix::kit::read_subckt [file join $models sg13g2_hbt_mod.lib] npn13G2]
+set guard_table [::subrix::kit::element_table $guard_subckt 10 \
+    [dict get [::subrix::kit::read_section [file join $models cornerHBT.lib] hbt_typ] params] 27]
+set guard_view [deck_write [file join $scratch guard npn13g2_nx10_device.sp] \
+    [::subrix::kit::patch_device $guard_subckt 10 $guard_table npn13g2_nx10_device -corner typ]]
+
+# Drop the guard lines from a copy of the view
+set channel [open $guard_view r]
+set guard_lines [split [read $channel] \n]
+close $channel
+set guard_open_view [deck_write [file join $scratch guard npn13g2_nx10_open.sp] \
+    [join [lsearch -all -inline -not -regexp $guard_lines {nx_must_be_10}] \n]]
+
+# Run a guard deck and judge it
+proc deck_guard {name view nx} {
+    set folder [file join $::scratch guard $name]
+    set status [::subrix::deck::run_guard $folder \
+        [::subrix::deck::guard_deck $::header $view npn13g2_nx10_device $nx]]
+    return [list $folder $status]
+}
+
+test deck-8.1 {guard_deck fills the template with the view and the wrong Nx} -body {
+    set text [::subrix::deck::guard_deck $header $guard_view npn13g2_nx10_device 9]
+    list [lindex [split $text \n] 0] [regexp {\nXguard c b 0 0 npn13g2_nx10_device Nx=9\n} $text] \
+        [regexp "\n\\.include \"[file normalize $guard_view]\"\n" $text] [regexp {@[A-Z_]+@} $text]
+} -result {{Subrix Nx guard check of npn13g2_nx10_device with Nx = 9} 1 1 0}
+
+test deck-8.2 {guard_deck fails on a missing view, a bad name and a bad Nx} -body {
+    list [deck_failure {::subrix::deck::guard_deck $header [file join $scratch absent.sp] npn13g2_nx10_device 9}] \
+        [deck_failure {::subrix::deck::guard_deck $header $guard_view {npn 10} 9}] \
+        [deck_failure {::subrix::deck::guard_deck $header $guard_view npn13g2_nx10_device 0}]
+} -match glob -result {{subrix: guard_deck input '*absent.sp' is not a file} {subrix: guard_deck device 'npn 10' cannot name a subcircuit} {subrix: guard_deck Nx '0' is not a positive number}}
+
+test deck-8.3 {ngspice refuses Nx 9 on the nx10 view, and the judge says refused} -body {
+    lassign [deck_guard refused $guard_view 9] folder status
+    list $status [::subrix::deck::guard_outcome [file join $folder ngspice.log] $status nx_must_be_10]
+} -result {1 refused}
+
+test deck-8.4 {ngspice runs Nx 9 on a view without its guard, and the judge says accepted} -body {
+    lassign [deck_guard accepted $guard_open_view 9] folder status
+    list $status [::subrix::deck::guard_outcome [file join $folder ngspice.log] $status nx_must_be_10]
+} -result {0 accepted}
+
+test deck-8.5 {a stop on the guard of another geometry decides nothing} -body {
+    lassign [deck_guard other $guard_view 9] folder status
+    deck_failure {::subrix::deck::guard_outcome [file join $folder ngspice.log] $status nx_must_be_1}
+} -match glob -result {subrix: the guard run neither stopped on rnx_must_be_1 nor ran cleanly: ngspice.log line * reports an error: *}
+
+test deck-8.6 {a run that stops on another error decides nothing} -body {
+    set folder [file join $scratch guard no_section]
+    set text [string map [list ".include \"[file normalize $header]\"" "* no corner section"] \
+        [::subrix::deck::guard_deck $header $guard_view npn13g2_nx10_device 9]]
+    set status [::subrix::deck::run_guard $folder $text]
+    deck_failure {::subrix::deck::guard_outcome [file join $folder ngspice.log] $status nx_must_be_10}
+} -match glob -result {subrix: the guard run neither stopped on rnx_must_be_10 nor ran cleanly: ngspice.log line * reports an error: *vbic_cje*}
+
+test deck-8.7 {a missing log, or a failed exit with a clean log, decides nothing} -body {
+    set folder [file join $scratch guard silent]
+    file mkdir $folder
+    deck_write [file join $folder ngspice.log] "Circuit: quiet\nDone\n"
+    list [deck_failure {::subrix::deck::guard_outcome [file join $scratch guard absent.log] 0 nx_must_be_10}] \
+        [deck_failure {::subrix::deck::guard_outcome [file join $folder ngspice.log] 1 nx_must_be_10}] \
+        [::subrix::deck::guard_outcome [file join $folder ngspice.log] 0 nx_must_be_10]
+} -match glob -result {{subrix: the guard run left no log at *absent.log} {subrix: the guard run neither stopped on rnx_must_be_10 nor ran cleanly: ngspice exited with status 1 and no error line} accepted}
+
 # Remove the scratch folder
 file delete -force $scratch
 set ::subrix::deck::build_dir $saved_build_dir

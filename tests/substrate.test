@@ -549,4 +549,93 @@ test substrate-8.5 {regressions take the least Ctot with the biases in rising or
     expr {[dict get $solution least_total] == [dict get $solution lines -2.5 Ctot]}
 } -result 1
 
+puts "substrate tests: how the cycles and the settling end"
+
+test substrate-9.1 {two allowed cycles on exact data end exhausted, and the summary says so} -body {
+    set result [::subrix::substrate::extract [substrate_data $substrate_first] \
+        -cycles_least 2 -cycles_most 2]
+    set last [lindex [dict get $result cycles] end]
+    list [dict get $result status] [dict get $result converged] [dict get $result cycles_exhausted] \
+        [llength [dict get $result cycles]] [expr {[dict get $last change] > 1e-3}] \
+        [::subrix::substrate::cycle_summary $result]
+} -match glob -result {ok 0 1 2 1 {cycles exhausted at 2, last change * % (*)}}
+
+test substrate-9.2 {cycles that meet the stop rule are reported as converged} -body {
+    set result [substrate_extraction first [substrate_data $substrate_first]]
+    list [dict get $result cycles_exhausted] [::subrix::substrate::cycle_summary $result]
+} -match glob -result {0 {cycles converged at *, last change * % (*)}}
+
+test substrate-9.3 {a stopped cycle is reported as stopped with its reason} -body {
+    set result [substrate_extraction tee [substrate_tee_data $substrate_first 5e-15 100.0]]
+    list [dict get $result status] [dict get $result cycles_exhausted] \
+        [::subrix::substrate::cycle_summary $result] [::subrix::substrate::last_misfit $result]
+} -match glob -result {nonphysical 0 {cycles stopped at 1 on a non-physical value: cycle 1: Rsux = * (Rsux <= 0)} {}}
+
+# Settle from the first cycle
+#
+# With one cycle allowed, settling starts from the plain regressions, which
+# miss the first set by more than 1 %, so Gauss-Newton needs several steps.
+# Each step must build its own right-hand side.
+
+test substrate-9.4 {settling from the first cycle takes three steps or more and reaches the fixed point} -body {
+    set result [substrate_extraction first_one_cycle [substrate_data $substrate_first] \
+        -cycles_least 1 -cycles_most 1 -simulate {substrate_full_model 1.1}]
+    set steps [dict get $result settle steps]
+    set rms [lmap step $steps {dict get $step rms}]
+    list [dict get $result status] [dict get $result settle status] [expr {[llength $steps] - 1 >= 3}] \
+        [expr {[lindex $rms end] < 0.01 * [lindex $rms 0]}] \
+        [substrate_misses $substrate_first_scaled [dict get $result parameters] 1e-2] \
+        [::subrix::substrate::cycle_summary $result]
+} -match glob -result {ok settled 1 1 {} {cycles exhausted at 1, no change measured}}
+
+test substrate-9.5 {settle_summary gives the step, the change and the rms} -body {
+    set result [substrate_extraction first_one_cycle [substrate_data $substrate_first] \
+        -cycles_least 1 -cycles_most 1 -simulate {substrate_full_model 1.1}]
+    set last [lindex [dict get $result settle steps] end]
+    expr {[::subrix::substrate::settle_summary $result] eq "settling settled at step [dict get $last step],\
+        last change [format %.3g [expr {100.0 * [dict get $last change]}]] %\
+        ([dict get $last change_parameter]), rms [format %.3g [dict get $last rms]]"}
+} -result 1
+
+test substrate-9.6 {last_misfit equals the rms of the full model at the kept set, by hand} -body {
+    set result [substrate_extraction first_one_cycle [substrate_data $substrate_first] \
+        -cycles_least 1 -cycles_most 1 -simulate {substrate_full_model 1.1}]
+    set misfit [::subrix::substrate::last_misfit $result]
+
+    # Play the kept set through the full model and sum the errors
+    set simulated [lindex [substrate_full_model 1.1 [list [dict get $result parameters]]] 0]
+    set data [substrate_network_basis $substrate_first]
+    set sum 0.0
+    set count 0
+    foreach bias $substrate_biases {
+        foreach model [dict get $simulated $bias] measured [dict get $data $bias] {
+            foreach part {0 1} {
+                set sum [expr {$sum + (([lindex $model $part] - [lindex $measured $part]) / [lindex $measured $part]) ** 2}]
+                incr count
+            }
+        }
+    }
+    set hand [expr {sqrt($sum / $count)}]
+    puts "substrate tests: misfit rms [dict get $misfit rms], by hand $hand over $count values"
+    list [dict get $misfit source] [expr {abs([dict get $misfit rms] / $hand - 1.0) < 1e-9}]
+} -match glob -result {{settling step *} 1}
+
+test substrate-9.7 {last_misfit takes the last simulated cycle when no settling ran} -body {
+    set cycles [list [dict create cycle 1 status ok model_rms 0.25] \
+        [dict create cycle 2 status ok model_rms 0.5] [dict create cycle 3 status failed reason {no branch}]]
+    list [::subrix::substrate::last_misfit [dict create cycles $cycles]] \
+        [::subrix::substrate::last_misfit [dict create cycles [lrange $cycles 0 0]]] \
+        [::subrix::substrate::last_misfit [dict create cycles [list [dict create cycle 1 status nonphysical]]]]
+} -result {{rms 0.5 source {cycle 2}} {rms 0.25 source {cycle 1}} {}}
+
+test substrate-9.8 {the summaries and last_misfit fail on a result with no cycle log} -body {
+    list [catch {::subrix::substrate::cycle_summary {status ok}} first] $first \
+        [catch {::subrix::substrate::cycle_summary {cycles {}}} second] $second \
+        [catch {::subrix::substrate::last_misfit {status ok}} third] $third
+} -result {1 {subrix: the extraction result holds no cycle log} 1 {subrix: the extraction result holds no cycle log} 1 {subrix: the extraction result holds no cycle log}}
+
+test substrate-9.9 {cycle_summary fails on a last cycle that did not stop} -body {
+    ::subrix::substrate::cycle_summary [dict create cycles [list [dict create cycle 3 status ok decision continue]]]
+} -returnCodes error -result {subrix: the last cycle of the log ended with 'continue', not with a stop}
+
 cleanupTests

@@ -20,7 +20,7 @@ fi
 
 # Check the tools that cannot be installed from here
 missing=""
-for tool in ngspice signoff xargs nproc patch; do
+for tool in ngspice signoff xargs nproc patch sha256sum; do
     command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
@@ -31,4 +31,4 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.l
     echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1
 fi
-echo "setup: tclsh, tcllib, ngspice, signoff and the ihp-sg13g2 kit are present"
+echo "setup: tclsh, tcllib, ngspice, signoff, sha256sum and the ihp-sg13g2 kit are present"

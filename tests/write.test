@@ -272,6 +272,50 @@ test write-6.1 {report sections render a model that stopped in its first cycle} 
         [string match "*not written*" $text] [string match "*| npn13g2_nx1 | 2 | failed |*" $text]
 } -result {5 1 1 1}
 
+test write-6.2 {the cycle log says how a stopped model ended and that it ran no full model} -body {
+    set text [join [::subrix::write::report_sections npn13g2 [write_stopped_state]] \n]
+    string match "*| npn13g2_nx1 | cycles stopped at 2: no lumped branch | not run | no full-model run |*" $text
+} -result 1
+
+puts "write tests: views of earlier runs"
+
+# Fill a scratch folder with the given files
+proc write_folder {name files} {
+    set folder [file join $::write_scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file $files {
+        close [open [file join $folder $file] w]
+    }
+    return $folder
+}
+
+test write-7.1 {remove_stale_views removes the views not kept and gives their paths} -body {
+    set folder [write_folder stale {npn13g2_nx1_device.sp npn13g2_nx4_device.sp npn13g2_nx10_device.sp}]
+    set removed [::subrix::write::remove_stale_views $folder npn13g2 \
+        [list [file join $folder npn13g2_nx10_device.sp]]]
+    list [lmap path $removed {file tail $path}] [lsort [glob -tails -directory $folder *]]
+} -result {{npn13g2_nx1_device.sp npn13g2_nx4_device.sp} npn13g2_nx10_device.sp}
+
+test write-7.2 {remove_stale_views keeps other devices, other files and odd names} -body {
+    set folder [write_folder others {npn13g2l_nx4_device.sp params.csv npn13g2_nx4_network.sp \
+        npn13g2_nxA_device.sp npn13g2_nx4_device.sp.bak}]
+    list [::subrix::write::remove_stale_views $folder npn13g2 {}] [llength [glob -directory $folder *]]
+} -result {{} 5}
+
+test write-7.3 {remove_stale_views removes every view when none is kept} -body {
+    set folder [write_folder none_kept {npn13g2_nx2_device.sp npn13g2_nx3_device.sp}]
+    list [llength [::subrix::write::remove_stale_views $folder npn13g2 {}]] [glob -nocomplain -directory $folder *]
+} -result {2 {}}
+
+test write-7.4 {remove_stale_views gives nothing for a folder that does not exist} -body {
+    ::subrix::write::remove_stale_views [file join $::write_scratch absent] npn13g2 {}
+} -result {}
+
+test write-7.5 {remove_stale_views fails on a device name that is not an identifier} -body {
+    write_failure {::subrix::write::remove_stale_views $::write_scratch {npn*} {}}
+} -result {subrix: 'npn*' cannot name a device}
+
 # Remove the scratch folder
 file delete -force $write_scratch
 

@@ -29,8 +29,18 @@ namespace eval ::subrix::commands {
     variable playback_top 50e9
 
     # Rows of the sign-off that judge accuracy
-    variable accuracy_names {card_params playback_im playback_re table_sim scale_heldout
-        tie_delay tie_slew tie_share tie_control}
+    variable accuracy_names {card_params model_misfit playback_im playback_re table_sim
+        scale_heldout tie_delay tie_slew tie_share tie_control}
+
+    # Run temperature of this release
+    #
+    # The device view would need cjcp and ps back-mapped through VBIC's
+    # temperature equations at any other temperature.
+    variable release_temperature 27
+
+    # Commands of a flow and of the prompt
+    variable exported {set_var define_device define_bench char_substrate write_device
+        report_substrate}
 }
 
 # Read the lines of a text file
@@ -116,8 +126,15 @@ proc ::subrix::commands::set_var {args} {
             ::subrix::kit::section_name $value
         }
         temperature {
+            variable release_temperature
             if {![string is double -strict $value]} {
                 error "subrix: set_var temperature '$value' is not a number"
+            }
+            if {$value != $release_temperature} {
+                error "subrix: set_var temperature: this release characterises at\
+                    $release_temperature C only, got $value C (the device view at another\
+                    temperature needs cjcp and ps back-mapped through VBIC's temperature\
+                    equations, which is not built)"
             }
         }
         jobs {
@@ -236,22 +253,43 @@ proc ::subrix::commands::define_bench {args} {
         error "subrix: define_bench $name: -vsc needs an odd count of 5 or more biases\
             (fitted and unseen alternate), got [llength $biases]"
     }
+    set seen {}
     foreach bias $biases {
-        if {![string is double -strict $bias] || $bias > 0} {
+        if {![string is double -strict $bias] || [regexp -nocase {nan|inf} $bias] || $bias > 0} {
             error "subrix: define_bench $name: Vsc '$bias' is not a reverse bias (0 V or below)"
         }
+        foreach earlier $seen {
+            if {$earlier == $bias} {
+                error "subrix: define_bench $name: Vsc $bias V appears twice in -vsc"
+            }
+        }
+        lappend seen $bias
     }
     if {[lsearch -exact $biases 0] < 0} {
         error "subrix: define_bench $name: -vsc needs a bias written as 0 for the Ctot check"
     }
-    foreach key {fstart fstop ppd} {
-        if {![string is double -strict [dict get $options $key]]} {
-            error "subrix: define_bench $name: -$key '[dict get $options $key]' is not a number"
+
+    # Check the frequency sweep now rather than when the first deck is built
+    dict with options {}
+    foreach key {fstart fstop} {
+        set value [set $key]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || !($value > 0)} {
+            error "subrix: define_bench $name: -$key '$value' is not a positive frequency in Hz"
         }
     }
+    if {!($fstop > $fstart)} {
+        error "subrix: define_bench $name: -fstop $fstop Hz is not above -fstart $fstart Hz"
+    }
+    if {![string is integer -strict $ppd] || $ppd < 1} {
+        error "subrix: define_bench $name: -ppd '$ppd' is not a positive whole number of points a decade"
+    }
+    if {[catch {::subrix::deck::sweep_rows $fstart $fstop $ppd} rows]} {
+        error "subrix: define_bench $name: $rows"
+    }
+    dict set options rows $rows
     dict set benches $name $options
     say "defined bench $name: Vbe 0 V, Vsc [join $biases { }] V,\
-        [dict get $options fstart] to [dict get $options fstop] Hz, [dict get $options ppd] points a decade"
+        $fstart to $fstop Hz, $ppd points a decade, $rows frequencies"
     return $name
 }
 
@@ -452,8 +490,11 @@ proc ::subrix::commands::char_substrate {args} {
         set run [::subrix::deck::read_cold [dict get $folders "kit nx$nx"] $biases]
         dict set kit_runs $nx $run
         set leak_worst [expr {max($leak_worst, [dict get $run leak_max_A])}]
-        say "[model_name $device $nx]: largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA\
-            [expr {[dict get $run stopped] ? "(sweep stopped at Vsc = [dict get $run stop_vsc] V)" : {}}]"
+        set line "[model_name $device $nx]: largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA"
+        if {[dict get $run stopped]} {
+            append line " (sweep stopped at Vsc = [dict get $run stop_vsc] V)"
+        }
+        say $line
     }
     figure cold_leak_na [expr {1e9 * $leak_worst}]
     set stopped [list]
@@ -521,6 +562,10 @@ proc ::subrix::commands::char_substrate {args} {
                     [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
             }
         }
+        say "$name: [::subrix::substrate::cycle_summary $extraction]"
+        if {[dict exists $extraction settle]} {
+            say "$name: [::subrix::substrate::settle_summary $extraction]"
+        }
         if {[dict get $extraction status] ne "ok"} {
             say "$name: extraction stopped: [dict get $extraction reason]"
         } else {
@@ -547,8 +592,42 @@ proc ::subrix::commands::char_substrate {args} {
     } else {
         figure rsux_min_ohm $least_rsux
     }
+    misfit_figure $device
     card_figure $device
     return
+}
+
+# Print the full model's misfit over the library
+#
+# Each library model gives the misfit of the last parameter set that was
+# simulated and kept, even when it stopped later, so a fault that breaks the
+# card writer shows a value. A library model with no simulated set leaves
+# the figure unprinted, so the row that reads it fails.
+proc ::subrix::commands::misfit_figure {device} {
+    variable results
+    set worst {}
+    dict for {name model} [dict get $results $device models] {
+        if {![dict get $model library]} {
+            continue
+        }
+        set misfit [::subrix::substrate::last_misfit [dict get $model extraction]]
+        if {[dict size $misfit] == 0} {
+            say "model_misfit has no value: library model $name ran no full-model simulation"
+            return
+        }
+        set rms [dict get $misfit rms]
+        if {![string is double -strict $rms] || !($rms >= 0) || $rms == Inf} {
+            error "subrix: the full-model misfit of $name is '$rms', not a finite rms"
+        }
+        dict set results $device models $name misfit $misfit
+        say "$name: full-model misfit rms [format %.4g [dict get $misfit rms]] at the fitted points,\
+            [dict get $misfit source]"
+        dict set worst $name [dict get $misfit rms]
+    }
+    if {[dict size $worst] == 0} {
+        error "subrix: the configured library of $device is empty"
+    }
+    figure model_misfit_rms [lindex [::subrix::write::worst_entry $worst] 1]
 }
 
 # Print the card comparison over the library
@@ -649,6 +728,23 @@ proc ::subrix::commands::write_device {args} {
     if {[llength $rows] > 0} {
         set path [::subrix::write::params_csv [file join $library_folder params.csv] $rows]
         say "wrote $path"
+    } elseif {[file exists [file join $library_folder params.csv]]} {
+        file delete [file join $library_folder params.csv]
+        say "write_device: removed [file join $library_folder params.csv], because no library model was written"
+    }
+
+    # Remove the views of earlier runs
+    #
+    # A folder that keeps views this run did not write would ship a mixed
+    # set beside a params.csv that lists only this run's models.
+    set kept {}
+    foreach name $written {
+        lappend kept [dict get $results $device models $name view]
+    }
+    foreach stale_folder [list $library_folder [file join [dict get $vars build] work $corner left_out]] {
+        foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
+            say "write_device: removed [file normalize $path], a view that this run did not write"
+        }
     }
 
     # Play the written views back at the unseen biases
@@ -678,6 +774,27 @@ proc ::subrix::commands::write_device {args} {
         }
     }
 
+    # Check that each written library view refuses a wrong Nx
+    set guard_misses 0
+    foreach name $written {
+        set model [dict get $results $device models $name]
+        if {![dict get $model library]} {
+            continue
+        }
+        set nx [dict get $model nx]
+        set wrong [expr {$nx == 10 ? 9 : $nx + 1}]
+        set view [file rootname [file tail [dict get $model view]]]
+        set guard_folder [file join [dict get $vars build] work $corner guard $view]
+        set status [::subrix::deck::run_guard $guard_folder \
+            [::subrix::deck::guard_deck [header_file] [dict get $model view] $view $wrong]]
+        set outcome [::subrix::deck::guard_outcome [file join $guard_folder ngspice.log] $status \
+            [::subrix::kit::guard_name [format %.15g $nx]]]
+        say "$name: the view with Nx = $wrong was $outcome by ngspice"
+        if {$outcome eq "accepted"} {
+            incr guard_misses
+        }
+    }
+
     # Print the playback figures over the library
     set missing {}
     foreach nx [dict get $state library] {
@@ -695,6 +812,7 @@ proc ::subrix::commands::write_device {args} {
     set worst [::subrix::playback::worst $playback]
     figure playback_im_ratio [dict get $worst im ratio]
     figure playback_re_ratio [dict get $worst re ratio]
+    figure nx_guard_misses $guard_misses
     return
 }
 
@@ -796,8 +914,143 @@ proc ::subrix::commands::accuracy_rows {rows name} {
     return $found
 }
 
+# Name the command in an error message
+#
+# Messages raised deep inside a step may name an internal procedure or no
+# command at all, so the called command is put in front unless the message
+# already starts with it.
+proc ::subrix::commands::named_message {command message} {
+    set text $message
+    regexp {^subrix: (.*)$} $message -> text
+    if {$text ne $command && ![string match "$command\[: \]*" $text]} {
+        set text "$command: $text"
+    }
+    return "subrix: $text"
+}
+
+# Call a command of the set
+proc ::subrix::commands::call {command args} {
+    try {
+        return [::subrix::commands::$command {*}$args]
+    } on error {message options} {
+        return -code error -errorcode [dict get $options -errorcode] [named_message $command $message]
+    }
+}
+
+# Split a flow file into its top-level commands
+#
+# Gives pairs of the first line number and the text of each command. A
+# command that is not complete at the end of the file, such as one with an
+# unclosed brace, bracket or quote, is an error that names its first line.
+proc ::subrix::commands::flow_commands {path} {
+    set lines [read_lines $path "flow file"]
+    set commands {}
+    set text {}
+    set start 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$text eq {}} {
+            if {[string trim $line] eq {}} {
+                continue
+            }
+            set start $number
+        }
+        append text $line \n
+        if {[info complete $text]} {
+            lappend commands $start $text
+            set text {}
+        }
+    }
+    if {$text ne {}} {
+        error "subrix: $path line $start: the command that starts here is not complete\
+            at the end of the file (an unclosed brace, bracket or quote)"
+    }
+    return $commands
+}
+
+# Give the command name that a flow command calls
+#
+# Comment lines are skipped. A name made by substitution gives an empty
+# string, because it cannot be known before the flow runs.
+proc ::subrix::commands::called_name {text} {
+    foreach line [split $text \n] {
+        set line [string trimleft $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^([^\s;{}\[\]$"\\]+)(\s|;|$)} $line -> name]} {
+            return $name
+        }
+        return {}
+    }
+    return {}
+}
+
+# Check a flow file before any of it runs
+#
+# Each top-level command must be complete and must call a command that
+# exists or that a proc earlier in the flow defines. Gives the commands of
+# the flow as flow_commands does.
+proc ::subrix::commands::check_flow {path} {
+    set commands [flow_commands $path]
+    set defined {}
+    foreach {number text} $commands {
+        set name [called_name $text]
+        if {$name eq {}} {
+            continue
+        }
+        if {$name eq "proc" && ![catch {lindex $text 1} defined_name]} {
+            lappend defined [string trimleft $defined_name :]
+        }
+        if {[string trimleft $name :] in $defined} {
+            continue
+        }
+        if {[llength [namespace eval :: [list info commands $name]]] == 0} {
+            error "subrix: $path line $number: '$name' is not a command\
+                (commands of the set: [join $::subrix::commands::exported {, }])"
+        }
+    }
+    return $commands
+}
+
+# Run a flow file
+#
+# The whole file is checked first, so that a broken last line stops the
+# flow before any simulation. An error then names the file and the line of
+# the top-level command that failed. A return at the top level ends the
+# flow early, as it does for source.
+proc ::subrix::commands::run_flow {path} {
+    set commands [check_flow $path]
+    set script [info script]
+    info script $path
+    try {
+        foreach {number text} $commands {
+            set code [catch {uplevel #0 $text} result options]
+            switch -- $code {
+                0 {}
+                1 {
+                    set message $result
+                    regexp {^subrix: (.*)$} $result -> message
+                    return -code error -errorcode [dict get $options -errorcode] \
+                        "subrix: $path line $number: $message"
+                }
+                2 {
+                    return
+                }
+                default {
+                    error "subrix: $path line $number: break or continue outside a loop"
+                }
+            }
+        }
+    } finally {
+        info script $script
+    }
+    return
+}
+
 # Make the commands visible at the prompt and in flows
-foreach command {set_var define_device define_bench char_substrate write_device report_substrate} {
-    interp alias {} ::$command {} ::subrix::commands::$command
+foreach command $::subrix::commands::exported {
+    interp alias {} ::$command {} ::subrix::commands::call $command
 }
 unset command

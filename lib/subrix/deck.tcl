@@ -33,7 +33,23 @@ namespace eval ::subrix::deck {
     variable digest_memory {}
 
     # Marker written last into a finished cache entry
+    #
+    # Its first line is "complete", and each further line gives the SHA-256
+    # of one file of the entry as sha256sum writes it, so sha256sum -c
+    # reads the marker.
     variable marker_file complete
+
+    # Program that hashes the files of a cache entry
+    #
+    # The pure-Tcl SHA-256 reads about 350 kB/s, and a warm run checks
+    # about 60 entries of 100 kB, so coreutils hashes them.
+    variable sha256sum sha256sum
+
+    # File names that a cache entry may hold
+    #
+    # Names are passed to sha256sum and written one a line, so a name with a
+    # line break, a blank or a leading dash is refused.
+    variable entry_name_pattern {^[A-Za-z0-9_.][A-Za-z0-9_.+=,-]*$}
 
     # Runs started and job lists written by this process
     variable run_count 0
@@ -397,17 +413,9 @@ proc ::subrix::deck::cold_deck {args} {
     }
 
     # Count the frequency points
-    #
-    # ngspice's point count for a sweep that does not end on a grid point
-    # depends on its internal round-off, so such a sweep is refused and the
-    # expected row count is then exact.
-    set steps [expr {$ppd * log10(double($fstop) / $fstart)}]
-    set whole [expr {round($steps)}]
-    if {abs($steps - $whole) > 1e-9 * $whole} {
-        error "subrix: cold_deck sweep from $fstart to $fstop Hz at $ppd points a\
-            decade does not end on a grid point ($steps steps)"
+    if {[catch {sweep_rows $fstart $fstop $ppd} rows]} {
+        error "subrix: cold_deck $rows"
     }
-    set rows [expr {$whole + 1}]
 
     # Write the comment lines
     set count [llength $biases]
@@ -689,12 +697,178 @@ proc ::subrix::deck::check_run {folder} {
     return [check_results $folder $expected]
 }
 
+# Find the program that hashes cache entries
+proc ::subrix::deck::sha256sum_path {} {
+    variable sha256sum
+    set found [auto_execok $sha256sum]
+    if {$found eq ""} {
+        error "subrix: '$sha256sum' is not on PATH, so the digests of the cache\
+            cannot be written or checked"
+    }
+    return [lindex $found 0]
+}
+
+# List the names in a folder
+#
+# Gives every entry, hidden ones too, whatever its type, except . and ..
+proc ::subrix::deck::folder_names {folder} {
+    set names {}
+    foreach name [concat \
+            [glob -nocomplain -tails -directory $folder *] \
+            [glob -nocomplain -tails -types hidden -directory $folder *]] {
+        if {$name ni {. ..} && $name ni $names} {
+            lappend names $name
+        }
+    }
+    return [lsort $names]
+}
+
+# Show a file name on one line
+proc ::subrix::deck::name_text {name} {
+    return [string map {\\ \\\\ \n \\n \r \\r \t \\t} $name]
+}
+
+# Give the SHA-256 of files in one folder
+#
+# One sha256sum call hashes every named file. It prints one line a file in
+# the order given, each opening with the digest (after a backslash when it
+# escapes the path), so the lines are matched to the names by order and the
+# paths it prints are never read. Gives a dict from name to digest.
+proc ::subrix::deck::folder_digests {folder names} {
+    set program [sha256sum_path]
+    if {[llength $names] == 0} {
+        return [dict create]
+    }
+    set folder [file normalize $folder]
+    set paths {}
+    foreach name $names {
+        lappend paths [file join $folder $name]
+    }
+    if {[catch {exec -- $program -- {*}$paths} output]} {
+        error "subrix: '$program' failed on folder $folder: $output"
+    }
+    set lines [split [string trimright $output \n] \n]
+    if {[llength $lines] != [llength $names]} {
+        error "subrix: '$program' printed [llength $lines] lines for the\
+            [llength $names] files of folder $folder"
+    }
+    set digests [dict create]
+    foreach name $names line $lines {
+        if {![regexp {^\\?([0-9a-f]{64}) } $line -> digest]} {
+            error "subrix: '$program' printed '$line' for [file join $folder $name]"
+        }
+        dict set digests $name $digest
+    }
+    return $digests
+}
+
+# Write the completion marker of a cache entry
+#
+# Lists every file of the folder but the marker with its SHA-256.
+proc ::subrix::deck::write_marker {folder} {
+    variable marker_file
+    set names [folder_names $folder]
+    set names [lsearch -all -inline -exact -not $names $marker_file]
+    set lines [list complete]
+    dict for {name digest} [folder_digests $folder $names] {
+        lappend lines "$digest  $name"
+    }
+    write_text [file join $folder $marker_file] "[join $lines \n]\n"
+}
+
+# Check a cache entry against its completion marker
+#
+# Fails unless the folder holds exactly the files that its marker lists,
+# each with its listed SHA-256.
+proc ::subrix::deck::check_entry {folder} {
+    variable marker_file
+    variable entry_name_pattern
+    set remove "(remove the folder and run again)"
+    set marker [file join $folder $marker_file]
+    if {![file isfile $marker]} {
+        error "subrix: cache folder $folder has no completion marker\
+            (remove it and run again)"
+    }
+
+    # Read the marker
+    set lines [split [read_text $marker] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[lindex $lines 0] ne "complete"} {
+        error "subrix: cache folder $folder has a completion marker whose line 1\
+            does not parse $remove"
+    }
+    if {[llength $lines] == 1} {
+        error "subrix: cache folder $folder has a completion marker written without\
+            digests $remove"
+    }
+    set listed [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> digest name]
+                || ![regexp $entry_name_pattern $name] || $name eq $marker_file
+                || [dict exists $listed $name]} {
+            error "subrix: cache folder $folder has a completion marker whose line\
+                $number does not parse $remove"
+        }
+        dict set listed $name $digest
+    }
+
+    # Match the folder's names to the list
+    set problems {}
+    set present {}
+    set names [lsearch -all -inline -exact -not [folder_names $folder] $marker_file]
+    foreach name $names {
+        if {![regexp $entry_name_pattern $name]} {
+            error "subrix: cache folder $folder holds a file with an odd name\
+                '[name_text $name]' $remove"
+        }
+        if {![dict exists $listed $name]} {
+            lappend problems "$name is not listed"
+        } elseif {[file type [file join $folder $name]] ne "file"} {
+            lappend problems "$name is not a plain file"
+        } else {
+            lappend present $name
+        }
+    }
+    foreach name [dict keys $listed] {
+        if {$name ni $names} {
+            lappend problems "$name is missing"
+        }
+    }
+
+    # Hash the files that are there
+    dict for {name digest} [folder_digests $folder $present] {
+        if {$digest ne [dict get $listed $name]} {
+            lappend problems "$name changed"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "subrix: cache folder $folder no longer matches its digests:\
+            [join [lsort $problems] {, }] $remove"
+    }
+}
+
 # Copy a good run into the cache
 #
 # The copy goes to a temporary folder that is renamed once complete, so a
-# crash never leaves a half entry under the key.
+# crash never leaves a half entry under the key. The marker, written last,
+# lists the SHA-256 of every file.
 proc ::subrix::deck::store_run {folder cache_folder} {
+    variable entry_name_pattern
     variable marker_file
+    foreach name [folder_names $folder] {
+        if {![regexp $entry_name_pattern $name]} {
+            error "subrix: run folder $folder holds a file with an odd name\
+                '[name_text $name]', which the cache cannot list"
+        }
+        if {$name eq $marker_file} {
+            error "subrix: run folder $folder holds a file named $marker_file, which\
+                the cache's completion marker would overwrite"
+        }
+    }
     set temporary $cache_folder.tmp.[pid]
     file delete -force $temporary
     file mkdir $temporary
@@ -704,7 +878,7 @@ proc ::subrix::deck::store_run {folder cache_folder} {
     foreach path $files {
         file copy $path $temporary
     }
-    write_text [file join $temporary $marker_file] "complete\n"
+    write_marker $temporary
 
     # Keep an entry another process finished first
     if {[file isdirectory $cache_folder]} {
@@ -730,7 +904,6 @@ proc ::subrix::deck::processor_count {} {
 proc ::subrix::deck::run_batch {jobs args} {
     variable build_dir
     variable kit_name
-    variable marker_file
     variable run_count
     variable job_serial
 
@@ -758,7 +931,10 @@ proc ::subrix::deck::run_batch {jobs args} {
     set runs [file join $build run]
     set result [dict create]
     set misses [dict create]
+    set checked [dict create]
+    set refused {}
     set number 0
+    sha256sum_path
     foreach job $jobs {
         incr number
         if {[catch {llength $job} size] || $size != 2} {
@@ -772,9 +948,11 @@ proc ::subrix::deck::run_batch {jobs args} {
         set cache_folder [file join $cache $key]
         dict set result $name $cache_folder
         if {[file isdirectory $cache_folder]} {
-            if {![file isfile [file join $cache_folder $marker_file]]} {
-                error "subrix: cache folder $cache_folder has no completion marker\
-                    (remove it and run again)"
+            if {![dict exists $checked $key]} {
+                if {[catch {check_entry $cache_folder} message]} {
+                    lappend refused $message
+                }
+                dict set checked $key 1
             }
             continue
         }
@@ -782,6 +960,18 @@ proc ::subrix::deck::run_batch {jobs args} {
             check_digests $text $name
         }
         dict set misses $key $text
+    }
+
+    # Refuse damaged hits all at once
+    #
+    # A cache written before the digests fails on every hit, so the count
+    # of the others is given with the first.
+    if {[llength $refused] > 0} {
+        set message [lindex $refused 0]
+        if {[llength $refused] > 1} {
+            append message " ([expr {[llength $refused] - 1}] more cache folders were refused)"
+        }
+        error $message
     }
     if {[dict size $misses] == 0} {
         return $result
@@ -1011,4 +1201,94 @@ proc ::subrix::deck::read_cold {folder biases} {
     dict set result freq $frequencies
     dict set result y $y
     return $result
+}
+
+# Count the frequencies of a dec sweep
+#
+# ngspice's point count for a sweep that does not end on a grid point
+# depends on its internal round-off, so such a sweep is refused and the
+# count is then exact. Gives the number of frequencies.
+proc ::subrix::deck::sweep_rows {fstart fstop ppd} {
+    set steps [expr {$ppd * log10(double($fstop) / $fstart)}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-9 * $whole} {
+        error "the sweep from $fstart to $fstop Hz at $ppd points a decade does not end\
+            on a grid point ([format %.6g $steps] steps)"
+    }
+    return [expr {$whole + 1}]
+}
+
+# Build the Nx guard deck of a written view
+#
+# The deck places the view with an Nx other than its own, and a view that
+# holds its geometry must make ngspice stop on its guard resistor.
+proc ::subrix::deck::guard_deck {header view device nx} {
+    foreach path [list $header $view] {
+        if {![file isfile $path]} {
+            error "subrix: guard_deck input '$path' is not a file"
+        }
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $device]} {
+        error "subrix: guard_deck device '$device' cannot name a subcircuit"
+    }
+    if {![string is double -strict $nx] || !($nx > 0) || $nx == Inf} {
+        error "subrix: guard_deck Nx '$nx' is not a positive number"
+    }
+    return [render [file join $::subrix::home decks nx_guard.sp] [dict create \
+        TITLE "Subrix Nx guard check of $device with Nx = $nx" \
+        COMMENTS "* Generated by subrix $::subrix::version deck.tcl from decks/nx_guard.sp. This file is generated." \
+        HEADER [file normalize $header] \
+        VIEW [file normalize $view] \
+        DEVICE $device \
+        NX [number_text $nx]]]
+}
+
+# Run one guard deck in a fresh folder
+#
+# The run is expected to stop with an error, so it bypasses the cache and
+# the checks of run_batch. Gives the exit status of ngspice.
+proc ::subrix::deck::run_guard {folder text} {
+    variable kit_name
+    set program [ngspice_path]
+    set init [spiceinit_path]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder deck.sp] $text
+    file copy $init [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {
+            exec env PDK=$kit_name OMP_NUM_THREADS=1 PDK_ROOT=$::env(PDK_ROOT) \
+                $program -b deck.sp > ngspice.log 2>@1
+        }]
+    } finally {
+        cd $here
+    }
+    return $status
+}
+
+# Judge the log of a guard run
+#
+# Gives refused when ngspice stopped on the view's guard resistor and
+# accepted when the run had no error at all. Any other log is an error,
+# because it decides nothing.
+proc ::subrix::deck::guard_outcome {path status guard} {
+    if {![file isfile $path]} {
+        error "subrix: the guard run left no log at $path"
+    }
+    set log [read_text $path]
+    set element [string map {. \\.} [string tolower "r.xguard.r$guard"]]
+    if {[regexp -nocase -line "^\\s*$element\\s+xguard\\.\\S+\\s+0\\s+inf\\s*\$" $log]
+            && [regexp -nocase {unknown parameter \(inf\)} $log]} {
+        return refused
+    }
+    set problem [check_log $path]
+    if {$problem eq {} && $status == 0} {
+        return accepted
+    }
+    if {$problem eq {}} {
+        set problem "ngspice exited with status $status and no error line"
+    }
+    error "subrix: the guard run neither stopped on r$guard nor ran cleanly: $problem"
 }

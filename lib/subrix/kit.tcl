@@ -23,6 +23,16 @@ namespace eval ::subrix::kit {
 
     # Write the device view at this temperature only
     variable view_temperature 27
+
+    # Name the guard that holds a device view at its own Nx
+    variable guard_prefix nx_must_be_
+    variable guard_node nx_guard
+
+    # Let the guard pass round-off of one part in 1e9
+    #
+    # The view writes Nx with 15 digits and an instance may give it as an
+    # expression, so an exact comparison could refuse the view's own value.
+    variable guard_tolerance 1e-9
 }
 
 # Find the kit folder
@@ -803,11 +813,22 @@ proc ::subrix::kit::check_signs {tokens expression} {
     }
 }
 
+# Name the Nx guard of a device view
+#
+# A name holds no decimal point, so Nx 2.5 gives nx_must_be_2p5.
+proc ::subrix::kit::guard_name {nx_text} {
+    variable guard_prefix
+    return $guard_prefix[string map {. p - m + {}} $nx_text]
+}
+
 # Bind the corner, temperature and subcircuit parameters
 #
-# An empty nx stands for a subcircuit whose Nx is fixed inside, as in a
-# device view.
+# An empty nx stands for a subcircuit whose Nx is fixed inside. A device
+# view keeps Nx as a parameter whose default is the fixed value, with a
+# guard parameter after it, so an empty nx takes that default there. An nx
+# given to a view must pass the guard, as it must in ngspice.
 proc ::subrix::kit::bind_parameters {subckt nx multipliers temperature} {
+    variable guard_prefix
     set subckt_name [dict get $subckt name]
     if {$nx ne "" && (![string is double -strict $nx] || !($nx > 0) || $nx == Inf)} {
         error "subrix: Nx '$nx' for $subckt_name is not a positive number"
@@ -826,18 +847,36 @@ proc ::subrix::kit::bind_parameters {subckt nx multipliers temperature} {
         dict set values [string tolower $name] $value
     }
 
+    # Recognise a device view by its Nx guard
+    set guard ""
+    foreach name [dict keys [dict get $subckt params]] {
+        if {[string match -nocase $guard_prefix* $name]} {
+            set guard $name
+        }
+    }
+
     # Evaluate the subcircuit parameters in order with Nx given
     set found 0
     dict for {name expression} [dict get $subckt params] {
         if {[string equal -nocase $name nx]} {
-            if {$nx eq ""} {
+            if {$guard ne "" && [catch {evaluate $expression $values} fixed]} {
+                error "subrix: parameter $name of $subckt_name: $fixed"
+            }
+            if {$nx ne ""} {
+                dict set values nx [expr {double($nx)}]
+            } elseif {$guard ne ""} {
+                dict set values nx $fixed
+            } else {
                 error "subrix: subcircuit $subckt_name has an Nx parameter, so Nx must be given"
             }
-            dict set values nx [expr {double($nx)}]
             set found 1
             continue
         }
         if {[catch {evaluate $expression $values} value]} {
+            if {$found && $name eq $guard && $nx ne ""} {
+                error "subrix: device view $subckt_name fixes Nx at [format %.15g $fixed],\
+                    so Nx $nx cannot be applied"
+            }
             error "subrix: parameter $name of $subckt_name: $value"
         }
         dict set values [string tolower $name] $value
@@ -944,6 +983,9 @@ proc ::subrix::kit::check_value {values name test meaning} {
 # Write the device view of one subcircuit
 proc ::subrix::kit::patch_device {subckt nx values name args} {
     variable view_temperature
+    variable guard_prefix
+    variable guard_node
+    variable guard_tolerance
     set options_list {
         {temperature.arg 27 "run temperature in degrees C"}
         {corner.arg "" "corner named in the header"}
@@ -1018,7 +1060,26 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
         error "subrix: subcircuit $subckt_name already holds a Cscp"
     }
 
+    # Check that the Nx guard finds its names free
     set nx_text [format %.15g $nx]
+    set guard [guard_name $nx_text]
+    foreach key [dict keys [dict get $subckt params]] {
+        if {[string match -nocase $guard_prefix* $key]} {
+            error "subrix: subcircuit $subckt_name already holds an Nx guard $key"
+        }
+    }
+    lassign [lookup [dict get $subckt elements] R$guard] found_guard
+    if {$found_guard} {
+        error "subrix: subcircuit $subckt_name already holds an element R$guard"
+    }
+    set nodes [lrange [lindex [split_instance [dict get $subckt instance]] 0] 1 end-1]
+    dict for {element_name element} [dict get $subckt elements] {
+        lappend nodes {*}[dict get $element nodes]
+    }
+    if {[lsearch -exact -nocase [concat $ports $nodes] $guard_node] >= 0} {
+        error "subrix: subcircuit $subckt_name has a node $guard_node, which the Nx guard needs"
+    }
+
     set card_new [dict create cjcp [femto $cjs] ps [format %.15g $vds] ms [format %.15g $zs]]
     set element_new [dict create rsub [format %.15g $rsub] csub [femto $csu]]
     set replaced {}
@@ -1045,6 +1106,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                     foreach assignment [parse_assignments $text] {
                         lassign $assignment key value raw
                         if {[string equal -nocase $key nx]} {
+                            lappend kept "$key=$nx_text"
                             continue
                         }
                         lappend kept "$key=[fix_identifier $raw nx $nx_text]"
@@ -1143,6 +1205,16 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
             ends {
                 set cscp_text [femto $cscp]
                 lappend body "Cscp c bn $cscp_text"
+
+                # Refuse any other Nx
+                #
+                # ngspice lets an instance's Nx override the default in
+                # .param, so a wrong Nx makes the guard value infinite and
+                # ngspice stops on the resistor. The resistor runs from its
+                # own node to ground and touches no circuit node.
+                lappend body "* Stop ngspice on any Nx other than $nx_text" \
+                    ".param $guard = {1/(abs(Nx/$nx_text-1) < $guard_tolerance)}" \
+                    "R$guard $guard_node 0 {$guard}"
                 lappend body ".ends $name"
             }
         }
@@ -1155,7 +1227,8 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
     set header [list \
         "* $name, device view generated by subrix $::subrix::version, do not edit" \
         "* Source [dict get $subckt file], subcircuit $subckt_name at line [dict get $subckt line],\
-            Nx $nx_text fixed inside, corner $corner, temperature [format %.15g $temperature] C"]
+            Nx $nx_text fixed inside, corner $corner, temperature [format %.15g $temperature] C" \
+        "* The view refuses any Nx other than $nx_text, and ngspice stops on element R$guard"]
     foreach change $replaced {
         lappend header "* Replaced $change"
     }

@@ -590,6 +590,7 @@ proc ::subrix::substrate::extract {data args} {
         # Solve the cycle
         if {[catch {solve_cycle $frequencies $biases $data_cycle $Rcx $previous $options} solution]} {
             set status failed
+            regsub {^subrix: } $solution {} solution
             set reason "cycle $cycle: $solution"
             lappend cycles [dict create cycle $cycle status failed reason $solution]
             break
@@ -645,8 +646,9 @@ proc ::subrix::substrate::extract {data args} {
         lappend cycles $record
     }
 
+    set exhausted [expr {$status eq "ok" && !$converged}]
     set result [dict create status $status reason $reason cycles $cycles \
-        least_rsux $least_rsux converged $converged]
+        least_rsux $least_rsux converged $converged cycles_exhausted $exhausted]
     if {$status ne "ok"} {
         return $result
     }
@@ -662,6 +664,7 @@ proc ::subrix::substrate::extract {data args} {
                 return -options $details $settled
             }
             dict set result status failed
+            regsub {^subrix: } $settled {} settled
             dict set result reason "settling: $settled"
             return $result
         }
@@ -679,4 +682,92 @@ proc ::subrix::substrate::extract {data args} {
         }
     }
     return $result
+}
+
+# Format a relative change as a percentage
+proc ::subrix::substrate::percent {change} {
+    return "[format %.3g [expr {100.0 * $change}]] %"
+}
+
+# Say how the correction cycles ended
+#
+# Gives one line such as "cycles exhausted at 6, last change 2.8 % (Csu)",
+# so that an exhausted run is never read as a converged one.
+proc ::subrix::substrate::cycle_summary {result} {
+    if {[catch {dict get $result cycles} cycles] || [llength $cycles] == 0} {
+        error "subrix: the extraction result holds no cycle log"
+    }
+    set last [lindex $cycles end]
+    set number [dict get $last cycle]
+    set status [dict get $last status]
+    if {$status ne "ok"} {
+        if {$status eq "nonphysical"} {
+            return "cycles stopped at $number on a non-physical value: [dict get $result reason]"
+        }
+        return "cycles stopped at $number: [dict get $last reason]"
+    }
+    set decision [dict get $last decision]
+    if {$decision ni {converged exhausted}} {
+        error "subrix: the last cycle of the log ended with '$decision', not with a stop"
+    }
+    if {![dict exists $last change]} {
+        return "cycles $decision at $number, no change measured"
+    }
+    return "cycles $decision at $number, last change [percent [dict get $last change]]\
+        ([dict get $last change_parameter])"
+}
+
+# Say how the settling stage ended
+#
+# Gives an empty string when the extraction ran no settling stage.
+proc ::subrix::substrate::settle_summary {result} {
+    if {![dict exists $result settle]} {
+        return {}
+    }
+    set steps [dict get $result settle steps]
+    set last [lindex $steps end]
+    set count [dict get $last step]
+    set rms "rms [format %.3g [dict get $last rms]]"
+    set change {}
+    if {[dict exists $last change]} {
+        set change ", last change [percent [dict get $last change]] ([dict get $last change_parameter])"
+    }
+    switch -- [dict get $result settle status] {
+        settled {
+            return "settling settled at step $count$change, $rms"
+        }
+        unsettled {
+            return "settling unsettled after $count steps$change, $rms"
+        }
+        stalled {
+            return "settling stalled after step $count, no step lowered the misfit, $rms"
+        }
+        nonphysical {
+            return "settling stopped at step $count on a non-physical value$change, $rms"
+        }
+        default {
+            error "subrix: settling status '[dict get $result settle status]' is unknown"
+        }
+    }
+}
+
+# Give the misfit of the last simulated parameter set that was kept
+#
+# Gives a dict with rms (the full model's rms relative error at the fitted
+# points) and source, or an empty dict when no full-model run was made. The
+# set is the last settled one, else the last cycle that was simulated.
+proc ::subrix::substrate::last_misfit {result} {
+    if {[dict exists $result settle]} {
+        set last [lindex [dict get $result settle steps] end]
+        return [dict create rms [dict get $last rms] source "settling step [dict get $last step]"]
+    }
+    if {[catch {dict get $result cycles} cycles]} {
+        error "subrix: the extraction result holds no cycle log"
+    }
+    foreach record [lreverse $cycles] {
+        if {[dict exists $record model_rms]} {
+            return [dict create rms [dict get $record model_rms] source "cycle [dict get $record cycle]"]
+        }
+    }
+    return {}
 }

@@ -28,6 +28,35 @@ proc ::subrix::write::device {path subckt nx parameters name corner temperature}
     return [text_file $path $text]
 }
 
+# Remove the device views that a run did not write
+#
+# Gives the removed paths. Only files named as a view of the device are
+# touched, so views of other devices and other files in the folder stay.
+proc ::subrix::write::remove_stale_views {folder device kept} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $device]} {
+        error "subrix: '$device' cannot name a device"
+    }
+    set removed {}
+    if {![file isdirectory $folder]} {
+        return $removed
+    }
+    set keep {}
+    foreach path $kept {
+        lappend keep [file normalize $path]
+    }
+    foreach path [lsort [glob -nocomplain -types f -directory $folder ${device}_nx*_device.sp]] {
+        if {![regexp "^${device}_nx\[0-9\]+_device\\.sp\$" [file tail $path]]} {
+            continue
+        }
+        if {[file normalize $path] in $keep} {
+            continue
+        }
+        file delete $path
+        lappend removed $path
+    }
+    return $removed
+}
+
 # Format a number for a table
 proc ::subrix::write::number {value} {
     if {$value eq {}} {
@@ -231,8 +260,26 @@ proc ::subrix::write::report_sections {device state} {
             lappend rows [list $name settle [dict get $extraction settle status] {} {} {} {} {} {} {} {} {}]
         }
     }
-    lappend sections "## Cycle log\n\nBranch counts are the lumped-branch points at each fitted bias.\
-        A settling step's rms is that of the full model's relative error at the fitted points.\n\n[table {model cycle status branches Rsux cjs vds zs Rsu Csu Cscp change} $rows]"
+    # Say how each model's cycles and settling ended
+    set endings {}
+    dict for {name model} [dict get $state models] {
+        set extraction [dict get $model extraction]
+        set settling [::subrix::substrate::settle_summary $extraction]
+        set misfit [::subrix::substrate::last_misfit $extraction]
+        lappend endings [list $name [::subrix::substrate::cycle_summary $extraction] \
+            [expr {$settling eq {} ? "not run" : $settling}] \
+            [expr {[dict size $misfit] == 0 ? "no full-model run" \
+                : "[format %.4g [dict get $misfit rms]], [dict get $misfit source]"}]]
+    }
+    set text "## Cycle log\n\nThe first table says how the correction cycles and the settling\
+        stage of each model ended. Cycles that reach the last allowed cycle without meeting the stop\
+        rule are exhausted, not converged. The misfit is the full model's rms relative error at the\
+        fitted points for the last parameter set that was simulated and kept.\n\n"
+    append text [table {model cycles settling misfit} $endings] "\n\n"
+    append text "Branch counts are the lumped-branch points at each fitted bias.\
+        A settling step's rms is that of the full model's relative error at the fitted points.\n\n"
+    append text [table {model cycle status branches Rsux cjs vds zs Rsu Csu Cscp change} $rows]
+    lappend sections $text
 
     # Report the playback
     set rows {}

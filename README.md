@@ -32,15 +32,34 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 | `build/models/typ/params.csv` | one row per model, the card's values beside the extracted ones |
 | `build/report/typ.md` | PR flags, card comparison, cycle log and playback errors |
 
+The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path.
+
+## Using a device view
+
+A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. Give the instance no Nx, or the Nx of its name. Any other Nx stops ngspice on the view's guard element `Rnx_must_be_N`.
+
+```spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include build/models/typ/npn13g2_nx10_device.sp
+.option gmin=1e-20
+X1 c b e s npn13g2_nx10_device
+```
+
+Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in a `.lib` line.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` tool on this machine, configured in `signoff/subrix.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. That file also lists every part of the design that is not built yet, so no release is cut while it holds a row.
 
-| Row | Figure | Limit |
-|---|---|---|
-| cold_leak | largest DC current of the cold bench | at most 1 nA |
-| ctot_card | Ctot at 0.1 GHz and 0 V against the card's cjcp | at most 1 % |
-| rsux_positive | least Rsux of any cycle of any model | at least 0 Ω |
-| card_params | extracted values against the card (Cscp against Ctot) | at most 5 % |
-| playback_im | worst Im(Y)/ω error over its bound at unseen biases | at most 1 |
-| playback_re | worst Re(Y) error over its bound at unseen biases | at most 1 |
+The limits of the specification are locked in `signoff/subrix.limits.toml`, a copy of the project's lock that `signoff/subrix.toml` includes. The project's own rows and the planted faults stand in `signoff/subrix.toml`.
+
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| cold_leak | largest DC current of the cold bench | at most 1 nA | locked |
+| ctot_card | Ctot at 0.1 GHz and 0 V against the card's cjcp | at most 1 % | locked |
+| rsux_positive | least Rsux of any cycle of any model | at least 0 Ω | locked |
+| card_params | extracted values against the card (Cscp against Ctot) | at most 5 % | locked |
+| playback_im | worst Im(Y)/ω error over its bound at unseen biases | at most 1 | locked |
+| playback_re | worst Re(Y) error over its bound at unseen biases | at most 1 | locked |
+| model_misfit | worst rms relative error of the full model at the fitted points, for the last simulated set of each library model | at most 0.05, the playback's 5 % | project |
+| nx_guard | written library views that ngspice ran with an Nx other than their own | at most 0 | project |

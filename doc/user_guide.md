@@ -60,7 +60,7 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
 | `make check` | runs the unit tests, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
-`make models` took 15 s from an empty cache on this machine, and less when the cache holds the kit's runs.
+`make models` took 23 s from an empty cache on this machine, which has 8 cores (the run of section 7). Most of that time is Tcl, not ngspice, so a machine with fewer cores takes about as long.
 
 ### A flow file
 
@@ -82,13 +82,21 @@ When `signoff` runs the flow, the flow takes the header, netlist, corner and tem
 
 Every command prints what it runs and what it found on lines that start with `subrix:`. Measured figures go out as `name = value` lines, which `signoff` reads. A figure is printed once, and a second value under the same name is an error. `bin/subrix` exits with status 0 when the flow completes, with 1 when a command fails (the message goes to standard error) and with 2 when the flow file does not exist.
 
+`bin/subrix` reads the whole flow before it runs any of it. Every top-level command must be complete, so an unclosed brace, bracket or quote on the last line stops the flow before the first simulation. Every top-level command must also call a command that exists or a `proc` defined earlier in the flow, so a misspelled `write_devise` is found at once. An error that a command raises while the flow runs names the flow file, the line where that command starts and the command that you called.
+
+```text
+subrix: flows/extract.tcl line 22: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz
+```
+
+A `return` at the top level ends the flow early with status 0, as it does in a sourced script.
+
 ### The commands
 
 | Command | Options | What it does |
 |---|---|---|
 | `set_var NAME VALUE` | one name and one value | sets a run variable and prints `set NAME to 'VALUE'` |
 | `define_device NAME -subckt SUBCKT -geometry {Nx {VALUES}}` | both options required | reads the subcircuit from the corner's model files and records its geometries |
-| `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | `-vbe` and `-vsc` required | records a cold bench |
+| `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | `-vbe` and `-vsc` required | checks the biases and the sweep, and records a cold bench |
 | `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model and prints the extraction figures |
 | `write_device DEVICE FOLDER` | none | writes the device views and `params.csv`, plays the views back and prints the playback figures |
 | `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
@@ -99,7 +107,7 @@ Every command prints what it runs and what it found on lines that start with `su
 |---|---|---|
 | kit | ihp-sg13g2 | the kit must be installed under `$PDK_ROOT` with its HBT corner file |
 | corner | typ | typ, bcs or wcs, which map onto the sections hbt_typ, hbt_bcs and hbt_wcs |
-| temperature | 27 | a number |
+| temperature | 27 | 27 °C only in this release, written as any number equal to 27 |
 | build | build | the folder for the cache, the run folders and scratch files |
 | header | empty | a file. It must load exactly one section of the kit's `cornerHBT.lib`, the one of the corner |
 | netlist | `cells/npn13g2_dut.sp` | a file |
@@ -107,20 +115,26 @@ Every command prints what it runs and what it found on lines that start with `su
 | jobs | empty | a positive integer, the number of ngspice runs at once (empty means `nproc`) |
 | pending | `signoff/pending` | a file, read for the models left out of the library |
 
-The commands refuse wrong input with a message that names the option and the value. The table lists the refusals that you will meet most.
+The commands refuse wrong input with a message that names the command, the option and the value. A message raised deep inside a step gets the command that you called in front of it. The table lists the refusals that you will meet most.
 
 | Command | Refused | Message |
 |---|---|---|
-| `set_var corner xyz` | unknown corner | `subrix: unknown corner 'xyz' (known corners: typ, bcs, wcs)` |
-| `set_var kit nokit` | kit not installed | `subrix: kit 'nokit' is not installed under /opt/pdk (installed kits with an HBT corner file: ihp-sg13g2)` |
+| `set_var corner xyz` | unknown corner | `subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)` |
+| `set_var kit nokit` | kit not installed | `subrix: set_var: kit 'nokit' is not installed under /opt/pdk (installed kits with an HBT corner file: ihp-sg13g2)` |
+| `set_var temperature 85` | any temperature but 27 °C | `subrix: set_var temperature: this release characterises at 27 C only, got 85 C (...)` |
 | `define_device` | Nx outside 1 to 10, not an integer, repeated, or an empty list | `subrix: define_device npn13g2: Nx '11' is not an integer from 1 to 10` |
 | `define_bench` | a Vbe other than 0 | `subrix: define_bench cold: the cold bench runs at Vbe = 0 only, got 0.1` |
 | `define_bench` | an even count of biases, or fewer than 5 | `subrix: define_bench cold: -vsc needs an odd count of 5 or more biases (fitted and unseen alternate), got 4` |
 | `define_bench` | a positive Vsc | `subrix: define_bench cold: Vsc '0.5' is not a reverse bias (0 V or below)` |
+| `define_bench` | a bias given twice | `subrix: define_bench cold: Vsc -0.50 V appears twice in -vsc` |
+| `define_bench` | `-fstop` at or below `-fstart` | `subrix: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz` |
+| `define_bench` | `-ppd` that is not a positive whole number | `subrix: define_bench cold: -ppd '0' is not a positive whole number of points a decade` |
+| `define_bench` | a sweep that does not end on a grid point | `subrix: define_bench cold: the sweep from 1e8 to 5e10 Hz at 20 points a decade does not end on a grid point (53.9794 steps)` |
+| `define_device` | a subcircuit that the corner's model files lack | `subrix: define_device: no model file of the corner holds subcircuit npn13G9 (...)` |
 | `char_substrate` | any basis but y11_jimy12 | `subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'` |
 | `write_device`, `report_substrate` | a device not characterised | `subrix: write_device: device 'npn13g2' has not been characterised` |
 
-The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. The cold deck also refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off.
+The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. `define_bench` refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off. It prints the number of frequencies of the sweep.
 
 ### What the commands print
 
@@ -131,7 +145,7 @@ subrix: set kit to 'ihp-sg13g2'
 subrix: set corner to 'typ'
 subrix: set temperature to '27'
 subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 1 10
-subrix: defined bench cold: Vbe 0 V, Vsc 0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5 V, 1e8 to 1e11 Hz, 20 points a decade
+subrix: defined bench cold: Vbe 0 V, Vsc 0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5 V, 1e8 to 1e11 Hz, 20 points a decade, 61 frequencies
 subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 10, left out Nx none
 subrix: running the kit's cold bench for 2 geometries
 subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
@@ -142,10 +156,15 @@ subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
 subrix: npn13g2_nx1: cycle 1: Rsux 1381.55 ohm, ok
 ...
 subrix: npn13g2_nx1: cycle 6: Rsux 2870.25 ohm, ok, change 0.000401
+subrix: npn13g2_nx1: cycles converged at 6, last change 0.0401 % (Csu)
+subrix: npn13g2_nx1: settling settled at step 5, last change 0.0725 % (Csu), rms 0.000319
 subrix: npn13g2_nx1: cjs 1.50398 fF, vds 0.460708 V, zs 0.230223, Rsu 400.937 ohm, Csu 21.5063 fF, Cscp 0 fF
 ...
 ctot_card_err_pct = 0.0111912
 rsux_min_ohm = 466.175
+subrix: npn13g2_nx1: full-model misfit rms 0.0003185 at the fitted points, settling step 5
+subrix: npn13g2_nx10: full-model misfit rms 4.587e-07 at the fitted points, settling step 1
+model_misfit_rms = 0.000318506
 subrix: npn13g2_nx1: worst card error 0.154 % on vds
 subrix: npn13g2_nx10: worst card error 4.9e-05 % on cjs
 card_param_err_pct = 0.153843
@@ -159,7 +178,13 @@ playback_re_ratio = 0.00701909
 subrix: wrote build/report/typ.md
 ```
 
-The cycle lines show Rsux after each correction cycle. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
+The cycle lines show Rsux after each correction cycle. The line after them says how the cycles ended. It reads "converged" when a cycle met the stop rule, and "exhausted" when the last allowed cycle did not, for example `cycles exhausted at 6, last change 2.8 % (Csu)`. The settling line says how the settling stage ended. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
+
+When `write_device` finds views in the corner's folder that this run did not write, it removes them and prints one line for each.
+
+```text
+subrix: write_device: removed /work/main/build/models/typ/npn13g2_nx4_device.sp, a view that this run did not write
+```
 
 ### The interactive prompt
 
@@ -169,7 +194,7 @@ The cycle lines show Rsux after each correction cycle. The parameter line after 
 $ bin/subrix
 subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate
 subrix> set_var corner xyz
-subrix: unknown corner 'xyz' (known corners: typ, bcs, wcs)
+subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)
 subrix> define_device npn13g2 -subckt npn13G2 -geometry {Nx {4}}
 subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 4
 npn13g2
@@ -178,6 +203,14 @@ npn13g2
 ### Runs and the cache
 
 Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` in its environment and one thread. A pool of `jobs` workers runs the decks through `xargs`, from a job list of one shell command a line. A run is keyed by the SHA-256 of its deck text, and the deck carries the SHA-256 of every file that it includes as comment lines, so a changed kit file or netlist gives a new key. Good runs are kept under `build/cache/KEY/`. A run that fails, prints an ngspice error, or writes a NaN or a short file is never cached and stops the flow with the deck's path in the message.
+
+Each cache folder ends with a marker file `complete`, written last, that lists the SHA-256 of every other file of the folder in the format that `sha256sum -c` reads. On every cache hit Subrix checks the folder against its marker. It refuses the run when a file changed, is missing or is not listed, or when the marker is damaged or was written without digests, and the message names the folder and tells you to remove it.
+
+```text
+subrix: flows/extract.tcl line 26: char_substrate: cache folder /work/main/build/cache/63e5...440b no longer matches its digests: cold_y_3.txt changed (remove the folder and run again)
+```
+
+You can check a folder by hand with `cd build/cache/KEY && sha256sum -c complete`, which also warns about the marker's first line. Subrix hashes the cache with coreutils `sha256sum`, one call a folder, because the pure-Tcl SHA-256 reads about 350 kB/s. One check of a cold run folder takes about 8 ms. A cache written by a release without digests is refused on its first hit, so remove `build/cache` once after you upgrade.
 
 ## 3. Outputs
 
@@ -188,6 +221,8 @@ Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK
 | `build/report/typ.md` | `report_substrate` | report of the run |
 | `build/work/typ/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
 
+Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, in the corner's folder and in the left-out folder, and prints each path it removes. When no library model is written, it also removes an old `params.csv`. Other files in the folders stay.
+
 ### The device view
 
 The device view is the kit's npn13G2 subcircuit with its substrate values replaced. It keeps the kit's topology, so the network stays at node bp inside the card. Use it in timing decks in place of the kit device.
@@ -196,7 +231,7 @@ The device view is the kit's npn13G2 subcircuit with its substrate values replac
 |---|---|
 | Subcircuit name | `npn13g2_nxN_device`, N being the geometry |
 | Ports | c b e bn, in the kit's order |
-| Nx | fixed inside. Every Nx in the card and the elements is replaced by the number, and Nx is removed from `.param` |
+| Nx | fixed at N. Every Nx in the card and the elements is replaced by the number. Nx stays in `.param` with N as its default, held there by the parameter `nx_must_be_N` and the resistor `Rnx_must_be_N` just before `.ends` |
 | cjcp, ps, ms | replaced by the extracted cjs, vds and zs |
 | Rsub | replaced by Rsu less the card's rs of 1 Ω |
 | Csub | replaced by the extracted Csu |
@@ -208,6 +243,7 @@ Capacitances are written in fF with an explicit `f` suffix and 15 significant di
 ```spice
 * npn13g2_nx1_device, device view generated by subrix 0.1, do not edit
 * Source /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, subcircuit npn13G2 at line 41, Nx 1 fixed inside, corner typ, temperature 27 C
+* The view refuses any Nx other than 1, and ngspice stops on element Rnx_must_be_1
 * Replaced cjcp '4.56E-15*(Nx*0.25)**0.8*vbic_cjcp' by 1.50397502402876f
 * Replaced ps 0.46 by 0.460707676441857
 * Replaced ms 0.23 by 0.230222869377615
@@ -216,9 +252,40 @@ Capacitances are written in fF with an explicit `f` suffix and 15 significant di
 * Added Cscp 0f between c and bn
 * Rsub is Rsu 400.936796923588 ohm less the card's rs of 1 ohm
 .subckt npn13g2_nx1_device c b e bn
+.param Nx=1 dtemp=0
 ```
 
-Instantiate the view without Nx, for example `X1 c b e s npn13g2_nx1_device`. ngspice ignores an Nx given to the view without a warning (section 8). The other entries of the card keep the corner multipliers of the kit, such as `vbic_cje` and `vbic_rcx`, so the view needs the same corner section loaded that it was written for. The view is written at 27 °C only, and the writer refuses any other temperature.
+The view closes with Cscp and the guard of its geometry.
+
+```spice
+Cscp c bn 0f
+* Stop ngspice on any Nx other than 1
+.param nx_must_be_1 = {1/(abs(Nx/1-1) < 1e-9)}
+Rnx_must_be_1 nx_guard 0 {nx_must_be_1}
+.ends npn13g2_nx1_device
+```
+
+Instantiate the view without Nx, or with the Nx of its name. The other entries of the card keep the corner multipliers of the kit, such as `vbic_cje` and `vbic_rcx`, so load the kit's cornerHBT section of the corner that the view was written for before the view. Without it, ngspice stops with `Undefined parameter [vbic_cje]` (test kit-8.30).
+
+```spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include build/models/typ/npn13g2_nx1_device.sp
+.option gmin=1e-20
+X1 c b e s npn13g2_nx1_device
+```
+
+Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in a `.lib` line.
+
+An instance with any other Nx stops ngspice. The instance's Nx overrides the default in `.param`, the guard value becomes infinite, and ngspice refuses the resistor (tests kit-8.9 and kit-8.24). ngspice 45 printed the lines below for an instance `X1 c b 0 0 npn13g2_nx10_device Nx=4` in such a deck.
+
+```text
+Error on line 117 or its substitute:
+  r.x1.rnx_must_be_10 x1.nx_guard 0                     inf
+  unknown parameter (inf)
+    Simulation interrupted due to error!
+```
+
+The guard resistor runs from its own node to ground and touches no node of the circuit. The view is written at 27 °C only, and the writer refuses any other temperature.
 
 ### params.csv
 
@@ -237,7 +304,7 @@ The file starts with a title line and a header row. Each library model has one r
 | Run | device, corner, temperature, fitted and unseen biases, library, models left out, largest cold current |
 | PR flags | for every model and bias, the frequencies where the real part of basis A and of basis B is negative |
 | Card comparison | for every model, the card's value, the last correction cycle's value (column method), the settled value (column extracted) and the error in % |
-| Cycle log | every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, then every settling step with its rms error, and the settling status |
+| Cycle log | how the cycles and the settling of each model ended (converged or exhausted, with the last change) and the full model's misfit of the last kept set, then every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, and every settling step with its rms error and the settling status |
 | Playback | for every model, the worst ratio of Im(Y)/ω and of Re(Y) in the gated band and in the report band, with the bias, the frequency, the error and the bound |
 
 If the cold bench finds a leaky device, the report holds the Run section and a Leakage section and nothing else. A model that stopped shows "not extracted" with its reason in the card comparison and "not written" in the playback table.
@@ -307,7 +374,7 @@ The network describes the substrate branch but not everything that basis B carri
 | Converged | every parameter moves less than 0.1 % from the last cycle, Cscp measured against Ctot at 0 V |
 | Non-physical, which stops the model | Rsux ≤ 0, Rsu ≤ 0, Csu ≤ 0, zs outside (0, 1), vds outside [0.1 V, 2 V] |
 
-A model that turns non-physical in any cycle is not written. The report lists it with the cycle and the value. The least Rsux of any cycle of any model, library or left out, is the figure `rsux_min_ohm`, because a negative substrate resistance is exactly the failure that the method exists to avoid. The settling steps of the next stage count too. If no cycle of any model reaches the regression of Ctot against τjs, the figure is not printed and its row fails. A model whose cycles reach 6 without converging is not stopped for that, and it goes on to the settling stage.
+A model that turns non-physical in any cycle is not written. The report lists it with the cycle and the value. The least Rsux of any cycle of any model, library or left out, is the figure `rsux_min_ohm`, because a negative substrate resistance is exactly the failure that the method exists to avoid. The settling steps of the next stage count too. If no cycle of any model reaches the regression of Ctot against τjs, the figure is not printed and its row fails. A model whose cycles reach 6 without converging is not stopped for that, and it goes on to the settling stage. The flow and the report's cycle log then say so plainly, for example `cycles exhausted at 6, last change 2.8 % (Csu)`, and never call such cycles converged (test substrate-9.1).
 
 ### The settling stage
 
@@ -483,7 +550,7 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 
 ### The sign-off rows
 
-`signoff run signoff/subrix.toml` runs the flow and judges the figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`signoff run signoff/subrix.toml` runs the flow and judges the figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The specification's limits (kind, kit, the typ corner and the first six rows below) stand in `signoff/subrix.limits.toml`, a copy of the project's lock that `signoff/subrix.toml` includes and that you never edit. `signoff lock` compares the copy with the lock. The project's own rows, the bench, the library and the planted faults stand in `signoff/subrix.toml`.
 
 | Row | Figure | Limit | `make models` on this machine |
 |---|---|---|---|
@@ -493,25 +560,33 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153843 % |
 | playback_im | extract.playback_im_ratio | at most 1 | 0.0027704 |
 | playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
+| model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318506 (Nx = 1, settling step 5) |
+
+| nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 |
+
+The model_misfit and nx_guard rows are the project's own. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
+
+The model_misfit row It reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
 The rows table_sim, ladder, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row and caught all four faults.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, caught all four faults by value and ended with `SIGNOFF PASS`.
 
 | Fault | Patch | Must fail | What the run measured |
 |---|---|---|---|
 | bias sign flipped into forward bias | forward_bias.patch | cold_leak | cold_leak 930.656 nA |
-| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω at Nx = 1, cycle 1, and Nx = 10 stops on zs = 18.7 |
-| ω replaced by f | omega_as_f.patch | playback_im | both models stop at cycle 2 with no lumped branch, so no playback value is printed |
-| fF written with the pF suffix | pf_for_ff.patch | playback_im | both models stop at cycle 2 with no lumped branch, so no playback value is printed |
+| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω |
+| ω replaced by f | omega_as_f.patch | ctot_card | ctot_card 528.317 %, Ctot 2π times too large |
+| fF written with the pF suffix | pf_for_ff.patch | model_misfit | model_misfit 30890.6, from cycle 1 of Nx = 1 (1726 at Nx = 10). Both models then stop at cycle 2 with no lumped branch |
+| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | see the closing table of section 7 |
 
 The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
 
 ### The pending list
 
-`signoff/pending` lists everything that is not done, one row a line, each a key and a reason of three words or more. `make check` prints it, and no release is cut while it holds a row. An accuracy row (card_params, playback, table, scaling and tie) never stands on it, and `make check` fails if one does.
+`signoff/pending` lists everything that is not done, one row a line, each a key and a reason of three words or more. `make check` prints it, and no release is cut while it holds a row. An accuracy row (card_params, model_misfit, playback, table, scaling and tie) never stands on it, and `make check` fails if one does.
 
 | Key | Meaning |
 |---|---|
@@ -566,6 +641,7 @@ The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 | cold_leak_na | 6.91808e-05 | Nx = 10 |
 | ctot_card_err_pct | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
 | rsux_min_ohm | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
+| model_misfit_rms | 0.000318506 | Nx = 1, settling step 5 (4.587e-07 at Nx = 10, settling step 1) |
 | card_param_err_pct | 0.153843 | Nx = 1, vds |
 | playback_im_ratio | 0.0027704 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
 | playback_re_ratio | 0.00701909 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
@@ -585,7 +661,9 @@ At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 fo
 
 - The release runs at 27 °C only. The device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
 - Only the typical corner is characterised and signed off. `set_var corner` accepts bcs and wcs, but this release does not characterise or sign off those corners (`unbuilt:corner_bcs`, `unbuilt:corner_wcs`).
-- ngspice ignores an Nx given to the device view and gives no warning. An instance `npn13g2_nx10_device Nx=4` simulates exactly as Nx = 10 (test kit-8.9). Pick the view of the geometry that you need.
+- ngspice's message for a wrong Nx on a device view reads "unknown parameter (inf)" on element `r.x1.rnx_must_be_10`, and only the element's name tells you the cause (tests kit-8.9 and kit-8.24). The guard relies on an instance's Nx overriding the view's `.param` default, which was measured with ngspice 45 and the kit's `.spiceinit` only, with no compatibility mode set.
 - The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. Load the view with the same corner section that it was written for.
-- A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. Read the cycle log of the report before you use a new model.
+- A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
+- `bin/subrix` checks a flow for complete commands and known command names at the top level before it runs any of it. A command name made by substitution, a misspelled command inside a `proc` or an `if` body, and a syntax error inside one word, such as `puts "a"b`, are found only when that command runs.
+- The cache's digests find a file that changed after it was stored. They do not find a file that was edited together with its marker, and a file that changes between the check and the read of the same run is not seen.
 - The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off and optimiser studies, the CML tie, the MOS junctions and the report's error histograms are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
