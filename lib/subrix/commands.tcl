@@ -111,6 +111,7 @@ proc ::subrix::commands::options {command words known} {
 # Set a run variable
 proc ::subrix::commands::set_var {args} {
     variable vars
+    variable release_temperature
     if {[llength $args] != 2} {
         error "subrix: set_var needs a name and a value, got '$args'"
     }
@@ -126,7 +127,6 @@ proc ::subrix::commands::set_var {args} {
             ::subrix::kit::section_name $value
         }
         temperature {
-            variable release_temperature
             if {![string is double -strict $value]} {
                 error "subrix: set_var temperature '$value' is not a number"
             }

@@ -562,7 +562,7 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
 | model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318506 (Nx = 1, settling step 5) |
 
-| nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 |
+| nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 (Nx = 2 and Nx = 9 refused) |
 
 The model_misfit and nx_guard rows are the project's own. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
 
@@ -572,7 +572,7 @@ The rows table_sim, ladder, scale_heldout and the four tie rows of the design (S
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, caught all four faults by value and ended with `SIGNOFF PASS`.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, caught all five faults by value and ended with `SIGNOFF PASS`.
 
 | Fault | Patch | Must fail | What the run measured |
 |---|---|---|---|
@@ -580,7 +580,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω |
 | ω replaced by f | omega_as_f.patch | ctot_card | ctot_card 528.317 %, Ctot 2π times too large |
 | fF written with the pF suffix | pf_for_ff.patch | model_misfit | model_misfit 30890.6, from cycle 1 of Nx = 1 (1726 at Nx = 10). Both models then stop at cycle 2 with no lumped branch |
-| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | see the closing table of section 7 |
+| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | nx_guard 2, both library views ran with a wrong Nx |
 
 The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
 
