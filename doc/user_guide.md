@@ -60,7 +60,7 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
 | `make check` | runs the unit tests, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
-`make models` took 23 s from an empty cache on this machine, which has 8 cores (the run of section 7). Most of that time is Tcl, not ngspice, so a machine with fewer cores takes about as long.
+`make models` took 26 s from an empty cache on this machine, which has 8 cores (the run of section 7).
 
 ### A flow file
 
@@ -82,7 +82,7 @@ When `signoff` runs the flow, the flow takes the header, netlist, corner and tem
 
 Every command prints what it runs and what it found on lines that start with `subrix:`. Measured figures go out as `name = value` lines, which `signoff` reads. A figure is printed once, and a second value under the same name is an error. `bin/subrix` exits with status 0 when the flow completes, with 1 when a command fails (the message goes to standard error) and with 2 when the flow file does not exist.
 
-`bin/subrix` reads the whole flow before it runs any of it. Every top-level command must be complete, so an unclosed brace, bracket or quote on the last line stops the flow before the first simulation. Every top-level command must also call a command that exists or a `proc` defined earlier in the flow, so a misspelled `write_devise` is found at once. An error that a command raises while the flow runs names the flow file, the line where that command starts and the command that you called.
+`bin/subrix` reads the whole flow before it runs any of it. Every top-level command must be complete, so an unclosed brace, bracket or quote on the last line stops the flow before the first simulation. Every top-level command must also call a command that exists or a `proc` defined earlier in the flow, so a misspelled `write_devise` is found at once. An error that a command raises while the flow runs names the flow file, the line where that command starts and the command that you called. This is the line that the shipped flow printed with `-fstart 1e9 -fstop 1e8` in its `define_bench`.
 
 ```text
 subrix: flows/extract.tcl line 22: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz
@@ -561,12 +561,11 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | playback_im | extract.playback_im_ratio | at most 1 | 0.0027704 |
 | playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
 | model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318506 (Nx = 1, settling step 5) |
-
 | nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 (Nx = 2 and Nx = 9 refused) |
 
 The model_misfit and nx_guard rows are the project's own. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
 
-The model_misfit row It reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
+The model_misfit row reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
 The rows table_sim, ladder, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
 
