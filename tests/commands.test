@@ -751,6 +751,15 @@ test commands-8.9 {flow_commands splits a file into its top-level commands with 
     set result
 } -result {1 1 3 1 4 3 7 2}
 
+test commands-8.11 {a top-level break and an odd return code fail with the line} -body {
+    set broken [commands_flow top_break.tcl [list "set_var corner typ" "break"]]
+    set odd [commands_flow odd_code.tcl [list "return -code 7"]]
+    set failing [commands_flow return_error.tcl [list "" "return -code error {flow gave up}"]]
+    list [lindex [commands_run_flow $broken] 1] [lindex [commands_run_flow $odd] 1] \
+        [commands_run_flow $failing]
+} -match glob -result {{subrix: set corner to 'typ'
+subrix: */top_break.tcl line 2: break or continue outside a loop} {subrix: */odd_code.tcl line 1: the command ended with return code 7} {1 {subrix: */return_error.tcl line 2: flow gave up}}}
+
 test commands-8.10 {check_flow fails on a missing flow file} -body {
     commands_failure {::subrix::commands::check_flow [file join $::commands_scratch flows absent.tcl]}
 } -match glob -result {subrix: flow file *absent.tcl does not exist}

@@ -1027,19 +1027,33 @@ proc ::subrix::commands::run_flow {path} {
     try {
         foreach {number text} $commands {
             set code [catch {uplevel #0 $text} result options]
+
+            # Take the code that a top-level return carries, as source does
+            if {$code == 2 && [dict get $options -level] == 1} {
+                set code [dict get $options -code]
+                if {$code == 0} {
+                    set code 2
+                }
+            }
             switch -- $code {
                 0 {}
                 1 {
                     set message $result
                     regexp {^subrix: (.*)$} $result -> message
-                    return -code error -errorcode [dict get $options -errorcode] \
-                        "subrix: $path line $number: $message"
+                    set errorcode NONE
+                    if {[dict exists $options -errorcode]} {
+                        set errorcode [dict get $options -errorcode]
+                    }
+                    return -code error -errorcode $errorcode "subrix: $path line $number: $message"
                 }
                 2 {
                     return
                 }
-                default {
+                3 - 4 {
                     error "subrix: $path line $number: break or continue outside a loop"
+                }
+                default {
+                    error "subrix: $path line $number: the command ended with return code $code"
                 }
             }
         }

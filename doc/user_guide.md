@@ -665,4 +665,4 @@ At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 fo
 - A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
 - `bin/subrix` checks a flow for complete commands and known command names at the top level before it runs any of it. A command name made by substitution, a misspelled command inside a `proc` or an `if` body, and a syntax error inside one word, such as `puts "a"b`, are found only when that command runs.
 - The cache's digests find a file that changed after it was stored. They do not find a file that was edited together with its marker, and a file that changes between the check and the read of the same run is not seen.
-- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off and optimiser studies, the CML tie, the MOS junctions and the report's error histograms are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
+- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms, models extracted in parallel, the `make bench` budget run and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
