@@ -2,24 +2,29 @@
 
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
+VENV_PYTHON ?= build/venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: models check setup unit pending left-out signoff clean
+.PHONY: models check setup unit fit pending left-out signoff clean
 
 # Characterise the configured library at the typical corner
 models: setup
 	bin/subrix flows/extract.tcl
 
 # Run every test and end with the sign-off
-check: setup unit pending left-out signoff
+check: setup unit fit pending left-out signoff
 
-# Check the tools and install Tcl and tcllib where missing
+# Check the tools, install Tcl and tcllib where missing and set up build/venv
 setup:
 	@sh tests/tools.sh
 
 # Run the unit tests
 unit:
 	$(TCLSH) tests/all.tcl
+
+# Compare the Tcl regressions with the independent Python fit
+fit: setup
+	$(VENV_PYTHON) tests/independent_fit.py tests/cases/independent_fit/npn13g2_nx10_typ.csv
 
 # Print the pending list and refuse accuracy rows on it
 pending:

@@ -65,8 +65,8 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 11
      - A lumped network's compliance curve also steepens near its end, close to the slope of the distributed ladder, so a slope threshold alone nearly closes the flag's window.
      - low
-     - The design runs the distributed-substrate flag on the raw basis B and also requires Re(Y) to keep rising with frequency. The flag and the ladder are not built in this release.
-     - ``unbuilt:compliance_flag``, ``unbuilt:ladder_test``
+     - The flag runs on the raw basis B and marks a point only where the log-log slope is below −0.9 and d ln Re(Y) / d ln f is above 0.33. The card network at wcs and Nx = 10 reaches −0.949 near 20 GHz, but its rise there is 0.220 and at most 0.260 wherever it is steeper than −0.9, so the rise threshold keeps it out. The ladder is built from T sections, which follow the distributed line within 8e-4. Its shallowest slope above 3·fb is −0.955, not the −1.02 of the design, which belonged to a ladder with its series resistor first (−1.005 with these differences). The slope margin is therefore 0.055.
+     - the ladder row of ``signoff/subrix.toml`` (0 at typ in the sign-off run), compliance-2.1 to compliance-2.6 (each threshold just passed and just missed), compliance-3.1 (the wcs card network steeper than −0.9 and not flagged), compliance-3.2 (no card network flagged at any geometry and bias at wcs), compliance-3.3 (the closed-form line), compliance-5.8 (a garbled ladder result fails), ladder-5.1 to ladder-5.4 (hand checks of the ladder)
    * - Second review, case 1
      - The written device kept a live Nx while its substrate values were frozen at one geometry, so an instance with another Nx would mix two geometries.
      - high, the project's rating (the review gave none)

@@ -579,6 +579,13 @@ test commands-7.10 {the written view refuses Nx 9, and no view was accepted} -bo
         [dict get [commands_figures] nx_guard_misses]
 } -result {1 0}
 
+test commands-7.11 {the run flags no compliance point of the kit and the report lists every bias} -body {
+    set text [commands_run_file report typ.md]
+    set rows [regexp -all -line {^\| npn13g2_nx10 \| -?[0-9.]+ \| none \|$} $text]
+    list [expr {"subrix: npn13g2_nx10: compliance flag on basis B: 0 of 671 points flagged" in [split $::commands_run_output \n]}] \
+        [string match "*## Compliance*" $text] $rows
+} -result {1 1 11}
+
 puts "commands tests: the full model's misfit over the library"
 
 # Give an extraction whose cycles simulated the given misfits
@@ -763,6 +770,25 @@ subrix: */top_break.tcl line 2: break or continue outside a loop} {subrix: */odd
 test commands-8.10 {check_flow fails on a missing flow file} -body {
     commands_failure {::subrix::commands::check_flow [file join $::commands_scratch flows absent.tcl]}
 } -match glob -result {subrix: flow file *absent.tcl does not exist}
+
+puts "commands tests: check_compliance"
+
+test commands-11.1 {check_compliance flags the ladder above 3 fb and no point of the kit at Nx 1} -setup {
+    commands_reset
+    define_device npn13g2 -subckt npn13G2 -geometry {Nx {1}}
+    define_bench cold -vbe 0 -vsc $::commands_biases
+} -body {
+    set figure [check_compliance npn13g2 -bench cold -sections 64 -r 2e3 -c 20e-15]
+    list $figure [dict get $::subrix::commands::figures ladder_misflagged]
+} -result {0 0}
+
+test commands-11.2 {check_compliance refuses bad arguments before any run} -setup commands_define -body {
+    list [commands_failure {check_compliance}] \
+        [commands_failure {check_compliance npn13g3 -bench cold -sections 64 -r 2e3 -c 20e-15}] \
+        [commands_failure {check_compliance npn13g2 -bench hot -sections 64 -r 2e3 -c 20e-15}] \
+        [commands_failure {check_compliance npn13g2 -bench cold -sections 64 -r 2e3}] \
+        [commands_failure {check_compliance npn13g2 -bench cold -sections 0 -r 2e3 -c 20e-15}]
+} -match glob -result {{subrix: check_compliance needs a device name first} {subrix: check_compliance: device 'npn13g3' is not defined} {subrix: check_compliance: bench 'hot' is not defined} {subrix: check_compliance: option -c is required} {subrix: check_compliance: *section count '0' is not a positive integer}}
 
 # Leave the command state as the package sets it up
 set ::subrix::commands::vars $::subrix::commands::defaults

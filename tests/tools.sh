@@ -18,6 +18,34 @@ if [ $need_install -eq 1 ]; then
     fi
 fi
 
+# Install the Debian venv package when python3 lacks it
+#
+# Debian's python3 has no ensurepip without python3-venv, so python3 -m venv
+# fails there even though the venv module imports.
+if ! python3 -c 'import ensurepip, venv' >/dev/null 2>&1; then
+    echo "setup: installing python3-venv with apt-get"
+    if [ "$(id -u)" -eq 0 ]; then
+        apt-get update -q && apt-get install -y -q python3-venv
+    else
+        sudo apt-get update -q && sudo apt-get install -y -q python3-venv
+    fi
+fi
+
+# Create the independent fit's virtual environment
+#
+# The pinned packages are installed again only when the requirements file
+# differs from the copy kept beside the environment.
+if [ ! -x build/venv/bin/python ]; then
+    echo "setup: creating build/venv with $(python3 --version 2>&1)"
+    python3 -m venv build/venv
+fi
+if ! cmp -s tests/python-requirements.txt build/venv/installed-requirements.txt; then
+    echo "setup: installing tests/python-requirements.txt into build/venv"
+    build/venv/bin/python -m pip install -q --disable-pip-version-check --no-input \
+        -r tests/python-requirements.txt
+    cp tests/python-requirements.txt build/venv/installed-requirements.txt
+fi
+
 # Check the tools that cannot be installed from here
 missing=""
 for tool in ngspice signoff xargs nproc patch sha256sum; do
@@ -31,4 +59,4 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.l
     echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1
 fi
-echo "setup: tclsh, tcllib, ngspice, signoff, sha256sum and the ihp-sg13g2 kit are present"
+echo "setup: tclsh, tcllib, ngspice, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"

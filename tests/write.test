@@ -259,6 +259,7 @@ proc write_stopped_state {} {
         parameters [dict create Rsux -1277.4 Rsu -1351.4 Cz 4.4e-16 Rcx 74.0]]
     set failed [dict create cycle 2 status failed reason {no lumped branch}]
     set model [dict create nx 1 library 1 flags {0 {} -0.5 {}} flags_b {0 {} -0.5 {}} \
+        compliance [dict create flags {0 {} -0.5 {}} problem {}] \
         extraction [dict create status nonphysical reason {cycle 1: Rsux = -1277.4 (Rsux <= 0)} \
             cycles [list $cycle $failed] least_rsux -1277.4 converged 0]]
     return [dict create corner typ section hbt_typ temperature 27 fitted {0 -0.5} unseen {-0.25} \
@@ -270,11 +271,28 @@ test write-6.1 {report sections render a model that stopped in its first cycle} 
     set text [join $sections \n]
     list [llength $sections] [string match "*not extracted: cycle 1: Rsux = -1277.4*" $text] \
         [string match "*not written*" $text] [string match "*| npn13g2_nx1 | 2 | failed |*" $text]
-} -result {5 1 1 1}
+} -result {6 1 1 1}
 
 test write-6.2 {the cycle log says how a stopped model ended and that it ran no full model} -body {
     set text [join [::subrix::write::report_sections npn13g2 [write_stopped_state]] \n]
     string match "*| npn13g2_nx1 | cycles stopped at 2: no lumped branch | not run | no full-model run |*" $text
+} -result 1
+
+test write-6.3 {the compliance section lists flagged frequencies in GHz and none where nothing is flagged} -body {
+    set state [write_stopped_state]
+    dict set state models npn13g2_nx1 compliance flags -0.5 {12.589254e9 100e9}
+    set text [join [::subrix::write::report_sections npn13g2 $state] \n]
+    list [string match "*## Compliance*" $text] \
+        [string match "*| npn13g2_nx1 | 0 | none |*" $text] \
+        [string match "*| npn13g2_nx1 | -0.5 | 12.59, 100 GHz |*" $text]
+} -result {1 1 1}
+
+test write-6.4 {the compliance section says why a basis was not judged} -body {
+    set state [write_stopped_state]
+    dict set state models npn13g2_nx1 compliance [dict create flags {} \
+        problem {compliance curve at 7.943e+10 Hz has Re(Y) = -1e-6 S and Im(Y) = 2e-3 S, and both must be positive}]
+    set text [join [::subrix::write::report_sections npn13g2 $state] \n]
+    string match "*| npn13g2_nx1 | all | not judged: compliance curve at 7.943e+10 Hz has Re(Y) = -1e-6 S*" $text
 } -result 1
 
 puts "write tests: views of earlier runs"

@@ -40,7 +40,7 @@ namespace eval ::subrix::commands {
 
     # Commands of a flow and of the prompt
     variable exported {set_var define_device define_bench char_substrate write_device
-        report_substrate}
+        report_substrate check_compliance}
 }
 
 # Read the lines of a text file
@@ -530,6 +530,30 @@ proc ::subrix::commands::char_substrate {args} {
             dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
         }
 
+        # Flag distributed points on the raw basis B
+        #
+        # A basis with a non-positive point has no compliance curve in
+        # logarithms, so the report says why instead of stopping the model.
+        set compliance [dict create flags {} problem {}]
+        if {[catch {
+            foreach bias $biases {
+                dict set compliance flags $bias [::subrix::compliance::flag $frequencies [dict get $basis_b $bias]]
+            }
+        } message options]} {
+            if {[lrange [dict get $options -errorcode] 0 1] ne {SUBRIX UNJUDGED}} {
+                return -options $options $message
+            }
+            dict set compliance problem [regsub {^subrix: } $message {}]
+            say "$name: compliance flag not judged: [dict get $compliance problem]"
+        } else {
+            set count 0
+            dict for {bias flagged} [dict get $compliance flags] {
+                incr count [llength $flagged]
+            }
+            say "$name: compliance flag on basis B: $count of\
+                [expr {[llength $biases] * [llength $frequencies]}] points flagged"
+        }
+
         # Compare Ctot at the lowest frequency with the card
         set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
         set zero [lsearch -inline -exact $biases 0]
@@ -576,7 +600,8 @@ proc ::subrix::commands::char_substrate {args} {
                 Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
         }
         dict set results $device models $name [dict create nx $nx card $card \
-            extraction $extraction flags $flags flags_b $flags_b total_zero $total_zero \
+            extraction $extraction flags $flags flags_b $flags_b compliance $compliance \
+            total_zero $total_zero \
             ctot_error $ctot_error kit_run $run library [expr {$nx in $library}] \
             frequencies $frequencies]
     }
@@ -814,6 +839,129 @@ proc ::subrix::commands::write_device {args} {
     figure playback_re_ratio [dict get $worst re ratio]
     figure nx_guard_misses $guard_misses
     return
+}
+
+# Judge the compliance flag on a distributed line and on the kit devices
+#
+# The ladder's points above three times its breakpoint must all be flagged
+# and none below a third of it. No point of a kit device's lumped branch may
+# be flagged at any bias and geometry, taken both as the kit device's basis
+# B and as the card's substrate network alone. The figure counts every
+# point that breaks one of these rules.
+proc ::subrix::commands::check_compliance {args} {
+    variable devices
+    variable benches
+    variable vars
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        error "subrix: check_compliance needs a device name first"
+    }
+    set device [lindex $args 0]
+    set options [options check_compliance [lrange $args 1 end] \
+        [dict create bench {} sections {} r {} c {}]]
+    if {![dict exists $devices $device]} {
+        error "subrix: check_compliance: device '$device' is not defined"
+    }
+    set bench [dict get $options bench]
+    if {![dict exists $benches $bench]} {
+        error "subrix: check_compliance: bench '$bench' is not defined"
+    }
+    dict with options {}
+    say "compliance flag: slope below $::subrix::compliance::slope_limit while the rise of Re(Y)\
+        is above $::subrix::compliance::rise_limit"
+
+    # Run the ladder
+    set text [::subrix::ladder::netlist $sections $r $c]
+    set breakpoint [::subrix::ladder::breakpoint $r $c]
+    set high [expr {$::subrix::compliance::distributed_above * $breakpoint}]
+    set low [expr {$::subrix::compliance::lumped_below * $breakpoint}]
+    say "running a $sections-section RC ladder, r [format %.6g $r] ohm, c [format %.6g [expr {1e15 * $c}]] fF,\
+        breakpoint [format %.4g [expr {$breakpoint / 1e9}]] GHz"
+    set folders [run_decks [list [list ladder [::subrix::ladder::keyed $text]]]]
+    set ladder [::subrix::ladder::read [dict get $folders ladder]]
+
+    # Judge the ladder
+    set frequencies [dict get $ladder freq]
+    set basis [::subrix::ydata::basis_b [dict get $ladder y11] [dict get $ladder y12]]
+    set flagged [::subrix::compliance::flag $frequencies $basis]
+    set verdict [::subrix::compliance::judge_line $frequencies $flagged $breakpoint]
+    say "ladder: flagged [::subrix::write::frequency_span $flagged]"
+    say "ladder: [llength [dict get $verdict missed]] of [dict get $verdict distributed] points above\
+        [format %.4g [expr {1e-9 * $high}]] GHz unflagged ([::subrix::write::frequency_list [dict get $verdict missed]])"
+    say "ladder: [llength [dict get $verdict false]] of [dict get $verdict lumped] points below\
+        [format %.4g [expr {1e-9 * $low}]] GHz flagged ([::subrix::write::frequency_list [dict get $verdict false]])"
+    set margin [::subrix::compliance::extremes $frequencies $basis $high Inf]
+    say "ladder above [format %.4g [expr {1e-9 * $high}]] GHz: shallowest slope\
+        [format %.3f [dict get $margin shallowest]] at [format %.4g [expr {1e-9 * [dict get $margin shallowest_at]}]] GHz,\
+        least rise [format %.3f [dict get $margin least_rise]] at\
+        [format %.4g [expr {1e-9 * [dict get $margin least_rise_at]}]] GHz"
+    set margin [::subrix::compliance::extremes $frequencies $basis 0 $low]
+    say "ladder below [format %.4g [expr {1e-9 * $low}]] GHz: steepest slope\
+        [format %.3f [dict get $margin steepest]] at [format %.4g [expr {1e-9 * [dict get $margin steepest_at]}]] GHz"
+    set misflagged [expr {[llength [dict get $verdict missed]] + [llength [dict get $verdict false]]}]
+
+    # Run the kit device at every geometry
+    set biases [dict get $benches $bench vsc]
+    set netlist [file normalize [dict get $vars netlist]]
+    set cell [dict get $vars cell]
+    set geometries [dict get $devices $device nx]
+    set subckt [dict get $devices $device definition]
+    set multipliers [dict get [read_corner_section] params]
+    set jobs {}
+    foreach nx $geometries {
+        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
+            "Subrix cold bench, kit $cell nx=$nx"]]
+    }
+    say "running the kit's cold bench for [llength $geometries] geometries at corner [dict get $vars corner]"
+    set folders [run_decks $jobs]
+
+    # Flag the kit's basis B and the card's network alone
+    foreach nx $geometries {
+        set name [model_name $device $nx]
+        set run [::subrix::deck::read_cold [dict get $folders "kit nx$nx"] $biases]
+        if {[dict get $run stopped]} {
+            error "subrix: $name leaks [dict get $run leak_max_A] A at Vsc = [dict get $run stop_vsc] V,\
+                so its compliance cannot be judged"
+        }
+        set frequencies [dict get $run freq]
+        set card [::subrix::kit::element_table $subckt $nx $multipliers [dict get $vars temperature]]
+        set network [dict create Cscp 0.0]
+        foreach key {cjs vds zs Rsu Csu Rcx} {
+            dict set network $key [dict get $card $key]
+        }
+        set curves [dict create]
+        dict for {bias points} [bases $run $biases y11_jimy12] {
+            dict set curves "basis B" $bias $points
+            dict set curves "card network" $bias [::subrix::network::sweep $network $frequencies $bias]
+        }
+        dict for {kind curve} $curves {
+            set count 0
+            set steepest {}
+            set steep_rise {}
+            dict for {bias points} $curve {
+                set marked [::subrix::compliance::flag $frequencies $points]
+                if {[llength $marked] > 0} {
+                    say "$name: $kind at Vsc $bias V flagged at [::subrix::write::frequency_list $marked]"
+                }
+                incr count [llength $marked]
+                set margin [::subrix::compliance::extremes $frequencies $points 0 Inf]
+                if {$steepest eq {} || [dict get $margin steepest] < [dict get $steepest steepest]} {
+                    set steepest [dict merge $margin [dict create bias $bias]]
+                }
+                if {[dict get $margin steep_rise] ne {}
+                        && ($steep_rise eq {} || [dict get $margin steep_rise] > $steep_rise)} {
+                    set steep_rise [dict get $margin steep_rise]
+                }
+            }
+            say "$name: $kind, $count of [expr {[llength $biases] * [llength $frequencies]}] points flagged,\
+                steepest slope [format %.3f [dict get $steepest steepest]] at Vsc [dict get $steepest bias] V and\
+                [format %.4g [expr {1e-9 * [dict get $steepest steepest_at]}]] GHz with rise\
+                [format %.3f [dict get $steepest steepest_rise]][expr {$steep_rise eq {} ? {} :
+                    ", greatest rise [format %.3f $steep_rise] where steeper than $::subrix::compliance::slope_limit"}]"
+            incr misflagged $count
+        }
+    }
+    figure ladder_misflagged $misflagged
+    return $misflagged
 }
 
 # Write the report of a device

@@ -13,12 +13,9 @@ namespace eval ::subrix {
 }
 
 # Load the steps in data-flow order
-foreach step {kit deck ydata regress network substrate write playback commands} {
-    set path [file join [file dirname [info script]] $step.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach step {kit deck ydata ladder compliance regress network substrate write playback commands} {
+    source [file join [file dirname [info script]] $step.tcl]
 }
-unset step path
+unset step
 
 package provide subrix $::subrix::version

@@ -165,6 +165,14 @@ proc ::subrix::write::frequency_span {frequencies} {
     return "[llength $frequencies] points, $low to $high GHz"
 }
 
+# Format a frequency list in GHz
+proc ::subrix::write::frequency_list {frequencies} {
+    if {[llength $frequencies] == 0} {
+        return none
+    }
+    return "[join [lmap frequency $frequencies {format %.4g [expr {$frequency / 1e9}]}] {, }] GHz"
+}
+
 # Build the report sections of one device
 proc ::subrix::write::report_sections {device state} {
     set sections {}
@@ -198,6 +206,24 @@ proc ::subrix::write::report_sections {device state} {
     }
     lappend sections "## PR flags\n\nEach row lists the frequencies where the real part of the basis\
         is negative, for basis A = y11 + y12 and basis B = y11 + j Im(y12).\n\n[table {model Vsc {basis A} {basis B}} $rows]"
+
+    # List the compliance flags
+    set rows {}
+    dict for {name model} [dict get $state models] {
+        set compliance [dict get $model compliance]
+        if {[dict get $compliance problem] ne {}} {
+            lappend rows [list $name all "not judged: [dict get $compliance problem]"]
+            continue
+        }
+        dict for {bias flagged} [dict get $compliance flags] {
+            lappend rows [list $name $bias [frequency_list $flagged]]
+        }
+    }
+    lappend sections "## Compliance\n\nEach row lists the frequencies of basis B where the\
+        compliance curve looks distributed. A point is flagged where the log-log slope of\
+        Im(Y)/omega against Re(Y) is below $::subrix::compliance::slope_limit while\
+        d ln Re(Y) / d ln f is above $::subrix::compliance::rise_limit.\
+        A lumped substrate has no flagged point.\n\n[table {model Vsc {flagged frequencies}} $rows]"
 
     # Compare with the card
     set rows {}

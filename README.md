@@ -15,12 +15,12 @@ The tool is a Tcl command set. You drive it with a flow file, as you would a pro
 
 ## Commands
 
-You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 and the `signoff` command on the path. Tcl and tcllib are installed from Debian when missing. These two commands do all the set-up on a fresh machine.
+You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, python3 and the `signoff` command on the path. Tcl, tcllib and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner into `build/models/typ/` and writes `build/report/typ.md` |
-| `make check` | runs the unit tests, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
+| `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
 `make check` is what CI runs, through `.ci/run`.
 
@@ -30,7 +30,7 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 |---|---|
 | `build/models/typ/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device` (ports c b e bn): the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
 | `build/models/typ/params.csv` | one row per model, the card's values beside the extracted ones |
-| `build/report/typ.md` | PR flags, card comparison, cycle log and playback errors |
+| `build/report/typ.md` | PR flags, compliance flags, card comparison, cycle log and playback errors |
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path.
 
@@ -63,3 +63,4 @@ The limits of the specification are locked in `signoff/subrix.limits.toml`, a co
 | playback_re | worst Re(Y) error over its bound at unseen biases | at most 1 | locked |
 | model_misfit | worst rms relative error of the full model at the fitted points, for the last simulated set of each library model | at most 0.05, the playback's 5 % | project |
 | nx_guard | written library views that ngspice ran with an Nx other than their own | at most 0 | project |
+| ladder | points of the 64-section RC ladder and of the kit's lumped branch that the distributed-substrate flag marks wrongly | at most 0 | project |

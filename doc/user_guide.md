@@ -58,7 +58,9 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 | Command | What it does |
 |---|---|
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
-| `make check` | runs the unit tests, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
+| `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
+
+Both commands first run `make setup`. It installs Tcl, tcllib and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
 
 `make models` took 26 s from an empty cache on this machine, which has 8 cores (the run of section 7).
 
@@ -100,6 +102,7 @@ A `return` at the top level ends the flow early with status 0, as it does in a s
 | `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model and prints the extraction figures |
 | `write_device DEVICE FOLDER` | none | writes the device views and `params.csv`, plays the views back and prints the playback figures |
 | `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
+| `check_compliance DEVICE -bench NAME -sections N -r R -c C` | all required | runs an RC ladder of N sections with total r and c and the kit device at every geometry, judges the compliance flag on both and prints `ladder_misflagged` (section 4) |
 
 `set_var` knows the variables below. Any other name is an error that lists the known ones.
 
@@ -151,6 +154,7 @@ subrix: running the kit's cold bench for 2 geometries
 subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
 subrix: npn13g2_nx10: largest DC current 6.918e-05 nA
 cold_leak_na = 6.91808e-05
+subrix: npn13g2_nx1: compliance flag on basis B: 0 of 671 points flagged
 subrix: npn13g2_nx1: Ctot at 1e+08 Hz and 0 V is 1.50424 fF, card cjcp 1.50424 fF
 subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
 subrix: npn13g2_nx1: cycle 1: Rsux 1381.55 ohm, ok
@@ -192,7 +196,7 @@ subrix: write_device: removed /work/main/build/models/typ/npn13g2_nx4_device.sp,
 
 ```text
 $ bin/subrix
-subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate
+subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate, check_compliance
 subrix> set_var corner xyz
 subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)
 subrix> define_device npn13g2 -subckt npn13G2 -geometry {Nx {4}}
@@ -303,6 +307,7 @@ The file starts with a title line and a header row. Each library model has one r
 |---|---|
 | Run | device, corner, temperature, fitted and unseen biases, library, models left out, largest cold current |
 | PR flags | for every model and bias, the frequencies where the real part of basis A and of basis B is negative |
+| Compliance | for every model and bias, the frequencies of basis B that the distributed-substrate flag marks, or why the basis could not be judged |
 | Card comparison | for every model, the card's value, the last correction cycle's value (column method), the settled value (column extracted) and the error in % |
 | Cycle log | how the cycles and the settling of each model ended (converged or exhausted, with the last change) and the full model's misfit of the last kept set, then every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, and every settling step with its rms error and the settling status |
 | Playback | for every model, the worst ratio of Im(Y)/ω and of Re(Y) in the gated band and in the report band, with the bias, the frequency, the error and the bound |
@@ -397,6 +402,43 @@ The cost uses only the fitted points. The unseen biases and the odd frequencies 
 At Nx = 1 the stage settles in 5 steps, with the rms relative error falling from 0.218 to 0.000319. At Nx = 10 it settles in 1 step.
 
 cjs, vds and zs are not among the unknowns because Ctot(V) from the regressions stays within 0.03 % of the card's Cjs(V) at every cycle, even at the wrong substitution point (a probe run during development). The junction parameters follow from Ctot(V) once Cscp is right.
+
+### The compliance flag
+
+A lumped substrate gives a compliance curve, Im(Y)/ω against Re(Y), that is a line at low frequency and ends at a finite point where both axes saturate. A distributed substrate continues as a hyperbola, Im(Y)/ω ∝ 1/Re(Y), while Re(Y) keeps rising. The flag marks the points where a basis looks distributed, so that you do not trust a lumped network there.
+
+The flag runs on the raw basis B at all 61 frequencies of every bias. At each point it takes two local derivatives in logarithms, centred over the two neighbours and one-sided at the ends of the sweep.
+
+| Quantity | Definition | Flagged when |
+|---|---|---|
+| slope | d ln(Im(Y)/ω) / d ln Re(Y) | below −0.9 |
+| rise | d ln Re(Y) / d ln f | above 0.33 |
+
+A point is flagged only when both hold. A lumped network also steepens near its end, where Re(Y) saturates, so the slope alone would mark it. A point where Re(Y) or Im(Y) is not positive has no logarithm. `char_substrate` then reports the basis as not judged, with the point, and carries on with the extraction. `check_compliance` stops with an error, because its figure would decide nothing.
+
+The two thresholds were chosen from the curves below, all on the bench's grid of 0.1 to 100 GHz at 20 points a decade. The typ rows come from the sign-off bench `compliance` (`bin/subrix flows/compliance.tcl`), and the wcs rows from the same flow with its corner set to wcs. The card network is the lumped network of the paper with the card's own values at that corner (Cjs(V), Rsu, Csu and Rcx, Cscp = 0), evaluated by the network formula of section 5.
+
+| Curve | Corner | Extreme | Rise there | Points flagged |
+|---|---|---|---|---|
+| ladder above 3·fb (35.8 GHz) | any | shallowest slope −0.955 at 79.4 GHz | least rise 0.404 at 39.8 GHz | 9 of 9 |
+| ladder below fb/3 (3.98 GHz) | any | steepest slope −0.104 at 3.55 GHz | 1.77 | 0 of 32 |
+| kit basis B, Nx = 1 to 10 | typ | steepest slope −0.556 (Nx = 10, 0 V, 12.6 GHz) | 0.603 | 0 of 6710 |
+| kit basis B, Nx = 1 to 10 | wcs | steepest slope −0.582 (Nx = 10, 0 V, 12.6 GHz) | 0.597 | 0 of 6710 |
+| card network, Nx = 1 to 10 | typ | steepest slope −0.864 (Nx = 10, 0 V, 22.4 GHz) | 0.203 | 0 of 6710 |
+| card network, Nx = 1 to 10 | wcs | steepest slope −0.949 (Nx = 10, 0 V, 20.0 GHz) | 0.220, and at most 0.260 where steeper than −0.9 | 0 of 6710 |
+
+The slope threshold of −0.9 lies between the ladder's shallowest −0.955 and the kit's steepest basis B at −0.582. The card network at wcs is steeper than −0.9 at four points, so the rise threshold does the work there. It lies midway between the greatest rise of those points, 0.260, and the ladder's least rise above 3·fb, 0.404. The margins are thus 0.055 in slope and about 0.07 in rise on each side. The bcs corner is not in the table, because its cold bench does not run yet (section 8).
+
+The distributed line is a uniform RC ladder of N sections with total r and c and an open far end. `::subrix::ladder::netlist` generates its bench deck from the template `decks/ladder_sp.sp`. Each section is a T of r/(2N), c/N to ground and r/(2N), so the capacitors sit at the middle of their sections as in the midpoint rule of the line. The ladder then follows the line √(s·c/r)·tanh(√(s·r·c)) within 8e-4 over the whole sweep at N = 64 (test ladder-5.10), where a ladder with r/N first misses it by 2 % at fb. The `sp` analysis refuses a single port, so the deck has a dummy second port on a node of its own, and it sets gmin to 1e-20 like every deck of the project. The case of record, N = 64, r = 2 kΩ and c = 20 fF, has its breakpoint at fb = 3/(2π·r·c) = 11.94 GHz. Its generated deck is committed as `tests/cases/ladder/ladder_n64.sp` with its generator `tests/cases/ladder/generate.tcl`.
+
+| Hand check of the ladder of record | Expected | ngspice 45 | Test |
+|---|---|---|---|
+| Im(y11)/ω at 0.1 GHz | c = 20 fF within 0.1 % | 19.9983 fF, −0.0084 % | ladder-5.1 |
+| \|y11\| at 12.59 GHz, the grid point nearest fb | the closed form within 1 % | −0.002 % | ladder-5.2 |
+| Re and Im of y11 at 12.59 GHz | the closed form within 1 % each | +0.010 % and −0.010 % | ladder-5.3, ladder-5.4 |
+| every point | the exact admittance of the 64 T sections | within 4.2e-12 | ladder-5.5 |
+
+`check_compliance` runs the ladder and the kit device at every geometry of its device, flags both, and prints the figure `ladder_misflagged`. It counts the ladder points above 3·fb that are not flagged, the ladder points below fb/3 that are, and every flagged point of the kit device's lumped branch, taken both as the kit's basis B and as the card network alone. The band between fb/3 and 3·fb is free. On the ladder of record the flag marks 19 points, from 12.6 to 100 GHz.
 
 ## 5. Derivation of the exact relations
 
@@ -562,16 +604,17 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
 | model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318506 (Nx = 1, settling step 5) |
 | nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 (Nx = 2 and Nx = 9 refused) |
+| ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 | 0 (the sign-off bench `compliance`) |
 
-The model_misfit and nx_guard rows are the project's own. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
+The model_misfit, nx_guard and ladder rows are the project's own. The ladder row's limit is the one that the design states (Subrix architecture, section Sign-off), and its bench `compliance` runs `bin/subrix flows/compliance.tcl` at every corner of the sign-off, which is typ in this release. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
 
 The model_misfit row reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
-The rows table_sim, ladder, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
+The rows table_sim, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, caught all five faults by value and ended with `SIGNOFF PASS`.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, the ladder row included, caught all five faults by value and ended with `SIGNOFF PASS`.
 
 | Fault | Patch | Must fail | What the run measured |
 |---|---|---|---|
@@ -582,6 +625,17 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | nx_guard 2, both library views ran with a wrong Nx |
 
 The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
+
+### The independent fit
+
+`make fit`, which `make check` runs after the unit tests, checks the Tcl regressions against an independent fit in Python with numpy and lmfit. Both read the committed case `tests/cases/independent_fit/npn13g2_nx10_typ.csv`, the raw basis B of npn13G2 at Nx = 10, typ and 27 °C at all 11 biases and 61 frequencies, which `tests/cases/independent_fit/write_case.tcl` wrote from the project's own cold bench. `tests/independent_fit.py` picks the fitted points, chooses each lumped branch by the rule of section 4 and fits the per-bias lines Im(Y)/ω against Re(Y), the Ctot–τjs line and the junction law on Ctot(V) with its own code. It then runs `tests/independent_fit.tcl`, which gives the same figures from the project's `branch`, `regressions` and `junction_law` with no correction term.
+
+| Figure | Rule |
+|---|---|
+| lumped branch of each fitted bias, and the two branch settings | equal |
+| Ctot and τjs of each fitted bias, Rsux, Cz, cjs, vds and zs | within 1 % of each other |
+
+The script first checks itself on short cases, with values 0.99 % and 1.01 % apart in both orders and a garbled case file, and it fails on any line of the Tcl output that it cannot read. On the committed case all 25 figures agree, and the worst difference is 4.16e-07 % on vds (a `make fit` run on this machine). The lumped branch at −0.5 V is the closest call. Its worst residual is 0.196 % of Ctot against the rule's 0.2 %.
 
 ### The pending list
 
@@ -656,6 +710,10 @@ At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 fo
 | Nx = 10 | −0.25 to −1.0 V | 3 points, 79.4 to 100 GHz | none |
 | Nx = 10 | −1.25 to −2.5 V | 4 points, 70.8 to 100 GHz | none |
 
+### Compliance flags
+
+No point of basis B is flagged, at any bias of either model (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` at typ flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, so `ladder_misflagged` was 0. Section 4 gives the margins.
+
 ## 8. Limits and known weaknesses
 
 - The release runs at 27 °C only. The device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
@@ -665,4 +723,7 @@ At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 fo
 - A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
 - `bin/subrix` checks a flow for complete commands and known command names at the top level before it runs any of it. A command name made by substitution, a misspelled command inside a `proc` or an `if` body, and a syntax error inside one word, such as `puts "a"b`, are found only when that command runs.
 - The cache's digests find a file that changed after it was stored. They do not find a file that was edited together with its marker, and a file that changes between the check and the read of the same run is not seen.
-- The network subcircuit, the admittance table and its check, the distributed-substrate flag and the ladder, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms, models extracted in parallel, the `make bench` budget run and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
+- The compliance thresholds were chosen on the bench's band of 0.1 to 100 GHz and hold there only. Beyond it the card network at typ and Nx = 1 turns toward 1/Rcx and is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
+- The cold bench of the bcs corner does not run. At Nx = 1, ngspice prints "Warning: singular matrix: check node q.xdut.x1.qnpn13g2#baseBI" during the gmin stepping of an operating point and then completes, and the run's log check refuses every warning of that kind. Until that is judged, the compliance margins of the table in section 4 cover typ and wcs only (`unbuilt:corner_bcs`).
+- The Tcl half of the independent fit reads the case with the project's readers, which do not know the bench's grid, so it accepts a case with one frequency left out at every bias. Only the Python half refuses such a case.
+- The network subcircuit, the admittance table and its check, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms, models extracted in parallel, the `make bench` budget run and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
