@@ -349,6 +349,21 @@ proc ::subrix::commands::cold_deck {bench netlists device biases title} {
         -fstop [dict get $settings fstop] -ppd [dict get $settings ppd] -title $title]
 }
 
+# Run the kit's cold bench at every geometry
+#
+# Gives a dict from "kit nxN" to the cache folder of each run.
+proc ::subrix::commands::run_kit {bench geometries biases} {
+    variable vars
+    set netlist [file normalize [dict get $vars netlist]]
+    set cell [dict get $vars cell]
+    set jobs {}
+    foreach nx $geometries {
+        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
+            "Subrix cold bench, kit $cell nx=$nx"]]
+    }
+    return [run_decks $jobs]
+}
+
 # Form a basis at every bias of a cold run
 proc ::subrix::commands::bases {run biases name} {
     set result {}
@@ -458,8 +473,6 @@ proc ::subrix::commands::char_substrate {args} {
     set section [read_corner_section]
     set multipliers [dict get $section params]
     set subckt [dict get $devices $device definition]
-    set netlist [file normalize [dict get $vars netlist]]
-    set cell [dict get $vars cell]
 
     # Gather the library and the models left out of it
     set library [dict get $devices $device nx]
@@ -475,13 +488,8 @@ proc ::subrix::commands::char_substrate {args} {
         library Nx [join $library { }], left out Nx [expr {$left_out eq {} ? {none} : [join $left_out { }]}]"
 
     # Run the kit device at every bias, one session for each geometry
-    set jobs {}
-    foreach nx $geometries {
-        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
-            "Subrix cold bench, kit $cell nx=$nx"]]
-    }
     say "running the kit's cold bench for [llength $geometries] geometries"
-    set folders [run_decks $jobs]
+    set folders [run_kit $bench $geometries $biases]
 
     # Stop at the first leaky device
     set leak_worst 0.0
@@ -901,18 +909,11 @@ proc ::subrix::commands::check_compliance {args} {
 
     # Run the kit device at every geometry
     set biases [dict get $benches $bench vsc]
-    set netlist [file normalize [dict get $vars netlist]]
-    set cell [dict get $vars cell]
     set geometries [dict get $devices $device nx]
     set subckt [dict get $devices $device definition]
     set multipliers [dict get [read_corner_section] params]
-    set jobs {}
-    foreach nx $geometries {
-        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
-            "Subrix cold bench, kit $cell nx=$nx"]]
-    }
     say "running the kit's cold bench for [llength $geometries] geometries at corner [dict get $vars corner]"
-    set folders [run_decks $jobs]
+    set folders [run_kit $bench $geometries $biases]
 
     # Flag the kit's basis B and the card's network alone
     foreach nx $geometries {
