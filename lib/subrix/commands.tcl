@@ -444,24 +444,36 @@ proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count s
     return $results
 }
 
+# Read a device name and the options of a command that runs a bench
+#
+# Gives the device and the options after checking that both the device and
+# the option -bench name defined ones.
+proc ::subrix::commands::device_bench {command words known} {
+    variable devices
+    variable benches
+    if {[llength $words] < 1 || [string match -* [lindex $words 0]]} {
+        error "subrix: $command needs a device name first"
+    }
+    set device [lindex $words 0]
+    set options [options $command [lrange $words 1 end] $known]
+    if {![dict exists $devices $device]} {
+        error "subrix: $command: device '$device' is not defined"
+    }
+    set bench [dict get $options bench]
+    if {![dict exists $benches $bench]} {
+        error "subrix: $command: bench '$bench' is not defined"
+    }
+    return [list $device $options]
+}
+
 # Characterise the substrate network of a device
 proc ::subrix::commands::char_substrate {args} {
     variable devices
     variable benches
     variable results
     variable vars
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        error "subrix: char_substrate needs a device name first"
-    }
-    set device [lindex $args 0]
-    set options [options char_substrate [lrange $args 1 end] [dict create bench {} basis y11_jimy12]]
-    if {![dict exists $devices $device]} {
-        error "subrix: char_substrate: device '$device' is not defined"
-    }
+    lassign [device_bench char_substrate $args [dict create bench {} basis y11_jimy12]] device options
     set bench [dict get $options bench]
-    if {![dict exists $benches $bench]} {
-        error "subrix: char_substrate: bench '$bench' is not defined"
-    }
     if {[dict get $options basis] ne "y11_jimy12"} {
         error "subrix: char_substrate: the method works on basis y11_jimy12 only,\
             got '[dict get $options basis]'"
@@ -860,19 +872,8 @@ proc ::subrix::commands::check_compliance {args} {
     variable devices
     variable benches
     variable vars
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        error "subrix: check_compliance needs a device name first"
-    }
-    set device [lindex $args 0]
-    set options [options check_compliance [lrange $args 1 end] \
-        [dict create bench {} sections {} r {} c {}]]
-    if {![dict exists $devices $device]} {
-        error "subrix: check_compliance: device '$device' is not defined"
-    }
-    set bench [dict get $options bench]
-    if {![dict exists $benches $bench]} {
-        error "subrix: check_compliance: bench '$bench' is not defined"
-    }
+    lassign [device_bench check_compliance $args [dict create bench {} sections {} r {} c {}]] \
+        device options
     dict with options {}
     say "compliance flag: slope below $::subrix::compliance::slope_limit while the rise of Re(Y)\
         is above $::subrix::compliance::rise_limit"
