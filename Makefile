@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 VENV_PYTHON ?= build/venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: models check setup unit fit pending left-out signoff clean
+.PHONY: models check setup unit fit pending left-out signoff bench clean
 
 # Characterise the configured library at the typical corner
 models: setup
@@ -37,6 +37,12 @@ left-out:
 # Run the sign-off, whole
 signoff:
 	$(SIGNOFF) run signoff/subrix.toml
+
+# Time the extraction in a fresh build folder, gating nothing
+BENCH_NX ?= 1 10
+bench: setup
+	rm -rf build/bench
+	bin/subrix flows/bench.tcl $(BENCH_NX)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review. The second table covers the findings of the first review of the landed tree. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -41,7 +41,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - The playback figure was the worst over the written models. A fault that breaks every model left an empty set, so the row got no value or a default, and a clean build could never fail it.
      - high
      - The gate covers every model of the configured library, the geometries of ``[vars]`` in ``signoff/subrix.toml``. An empty library is an error in the flow's library check, in the card figure and in the playback. A library model that is not written leaves the playback figures (and card_params) unprinted, so their rows fail. A model that misses leaves the library in the same commit that adds its ``model:`` row, and ``make check`` re-measures such models in a step that gates nothing.
-     - playback-5.14 (an empty library fails), the flow's check of the geometries list with commands-3.5 (an empty library in the configuration fails). The omega_as_f and pf_for_ff faults, under which both models stop at cycle 2, are now caught by values, at ctot_card 528.317 % and model_misfit 30890.6 (second table, row 8)
+     - playback-5.14 (an empty library fails), the flow's check of the geometries list with commands-3.5 (an empty library in the configuration fails). The omega_as_f and pf_for_ff faults, under which both models stop at cycle 2, are now caught by values, at ctot_card 528.317 % and model_misfit 30890.4 (second table, row 8)
    * - 7
      - With the bias sign flipped, the operating point fails to converge at 2.5 V forward, so the flow crashed before it printed cold_leak, and ``signoff`` does not count a crash as a catch.
      - high
@@ -56,7 +56,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - Below 20 µS the 1 µS floor governs the Re(Y) bound of the playback, so a card with Rsub 30 % high or Csu 10 % low still passes.
      - medium
      - The data are the card's own, so the card_params row holds cjs, vds, zs, Rsu and Csu within 5 % of the card's values at 27 °C and Cscp within 5 % of Ctot at 0 V.
-     - card_params row, 0.153843 % in ``make models`` (vds at Nx = 1), write-1.1 to write-1.8 (the card errors, just past 5 % on either side and bad input), write-2.1 to write-2.6 (the worst entry in either order)
+     - card_params row, 0.153842 % in ``make models`` (vds at Nx = 1), write-1.1 to write-1.8 (the card errors, just past 5 % on either side and bad input), write-2.1 to write-2.6 (the worst entry in either order)
    * - 10
      - The round-off study judged the Cscp/Cjs split by Cscp, whose true value of 0 sits on the edge of the search, so a clamped estimate always passed. ``wrdata`` also wrote only 9 significant digits by default, so the 15- and 10-digit levels were the same data.
      - medium
@@ -72,6 +72,16 @@ The first table follows the findings of the design review of Subrix, numbered as
      - high, the project's rating (the review gave none)
      - Fixed. The device view fixes Nx inside, and the subcircuit is named ``npn13g2_nxN_device``. Every Nx in the card and the elements is replaced by the number. Nx stays in ``.param`` with N as its default, and any other Nx on the instance stops ngspice with an error on the guard element ``Rnx_must_be_N``.
      - kit-8.7 (the view instantiated without Nx matches the kit device), kit-8.23 (``nx=10`` on the view simulates exactly as no Nx), kit-8.9 and kit-8.24 (Nx=4, 9, 11 and values just past 1e-9 of 10 stop ngspice on the guard), the row nx_guard of ``signoff/subrix.toml`` (every written library view is run once with a wrong Nx, 0 accepted), deck-8.3 to deck-8.7, and the nx_guard_removed fault
+   * - R2-1
+     - Under omega_as_f and pf_for_ff every model stops at cycle 2, and under the basis fault Nx = 1 stops at cycle 1. If a stopped model stopped a parallel run, ctot_card, the least Rsux and the misfit row would never be printed, and with eight workers the least Rsux would depend on which model finished first.
+     - high
+     - Fixed. Each model is extracted by a worker of its own from the job list, and a model that stops is a result with its status, cycle and value. Only a worker that crashes or leaves no valid result, or an ngspice run that fails, stops the run, and the message names the model. Every model returns before anything is printed, and the lines and figures follow the order of the geometries.
+     - pool-2.1 (a stopping model is a result), pool-2.2 to pool-2.7 (crashed, killed and garbled workers and a failed ngspice run stop the pool and name the model), pool-3.1 and pool-3.2 (figures of stopped models by value, in both orders, after the model lines), pool-4.1 (a crashed worker leaves nothing of the run), pool-5.2 and pool-5.4 (parallel against ``set_var jobs 1`` to the last digit, and the order of the lines), and the basis, omega_as_f and pf_for_ff faults, each caught by a value in ``signoff run signoff/subrix.toml``
+   * - R2-4
+     - From a warm cache every deck is a hit, so the ngspice time of a model is 0 and the Tcl/ngspice ratio is undefined.
+     - medium
+     - Fixed. ``make bench`` runs in the fresh build folder ``build/bench``, and every cache entry records the wall time of its ngspice run in ``run_time_ns``, which its digests cover. A cache entry without it, or with a garbled one, is refused.
+     - ``make bench`` (user guide, section 7, Run time), deck-9.1 to deck-9.7 (run times written, read back, missing and garbled), pool-5.6 and pool-5.7 (a fresh run simulates every deck it uses, and a warm run reads back the times that the fresh run recorded)
 
 .. list-table:: Findings of the first review of the landed tree and their cover
    :header-rows: 1
@@ -112,5 +122,5 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 8
      - The omega_as_f and pf_for_ff faults were caught only because a figure was missing.
      - omega_as_f names the ctot_card row. The new row model_misfit reads the full model's misfit of the last simulated set of each library model and names pf_for_ff.
-     - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.6 under pf_for_ff, 0.000318506 clean. substrate-9.6 checks the figure against a hand calculation
+     - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.4 under pf_for_ff, 0.000318509 clean. substrate-9.6 checks the figure against a hand calculation
 

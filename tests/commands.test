@@ -586,6 +586,27 @@ test commands-7.11 {the run flags no compliance point of the kit and the report 
         [string match "*## Compliance*" $text] $rows
 } -result {1 1 11}
 
+test commands-7.12 {the run extracts its one model on one worker and prints its lines before the figures} -body {
+    set lines [split $::commands_run_output \n]
+    set pool [lsearch -glob $lines "subrix: extracting 1 model on 1 worker at once, each with up to * at once (jobs *)"]
+    set settled [lsearch -glob $lines "subrix: npn13g2_nx10: cjs *"]
+    set first_figure [lsearch -regexp $lines {^\S+ = \S+$}]
+    list [expr {$pool >= 0}] [expr {$pool < $settled}] [expr {$settled < $first_figure}] \
+        [lindex $lines $first_figure]
+} -match glob -result {1 1 1 {cold_leak_na = *}}
+
+test commands-7.13 {the model's result carries its run times and the report shows them} -body {
+    set results [commands_run_file results.txt]
+    set times [dict get $results npn13g2 models npn13g2_nx10 times]
+    set timing [dict get $results npn13g2 timing]
+    set cards [llength [glob -directory [file join $commands_run build work typ npn13g2_nx10] trial_*.sp]]
+    set text [commands_run_file report typ.md]
+    list [expr {[dict get $times decks] == $cards + 1}] \
+        [expr {[dict get $times method_cpu_s] > 0}] [expr {[dict get $times ngspice_s] > 0}] \
+        [dict get $timing workers] [string match "*## Run time*| npn13g2_nx10 | *" $text] \
+        [string match "*| command | `bin/subrix *flow.tcl` |*" $text]
+} -result {1 1 1 1 1 1}
+
 puts "commands tests: the full model's misfit over the library"
 
 # Give an extraction whose cycles simulated the given misfits
@@ -804,5 +825,117 @@ file delete -force $commands_scratch
 test commands-10.1 {define_bench refuses a bias list with no 0 V bias before anything runs} -setup commands_reset -body {
     commands_failure {define_bench cold -vbe 0 -vsc {-0.25 -0.5 -0.75 -1.0 -1.25}}
 } -match glob -result {subrix: define_bench cold: -vsc needs a bias written as 0*}
+
+puts "commands tests: bases picked at the fitted points"
+
+# Make a cold run of two biases with a given count of frequencies
+#
+# The parts are full-precision doubles, so a basis formed on other points
+# would differ in its last digits.
+proc commands_synthetic_run {count} {
+    set frequencies {}
+    set y [dict create]
+    foreach bias {0 -0.5} scale {1.0 1.37} {
+        set y11 {}
+        set y12 {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend y11 [list [expr {$scale * 1e-6 * ($index + 1) / 7.0}] \
+                [expr {$scale * 2e-4 * ($index + 3) / 3.0}]]
+            lappend y12 [list [expr {-$scale * 3e-7 * ($index + 2) / 11.0}] \
+                [expr {-$scale * 1.9e-4 * ($index + 3) / 3.0}]]
+        }
+        dict set y $bias [dict create y11 $y11 y12 $y12]
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        lappend frequencies [expr {1e8 * 10 ** ($index / 20.0)}]
+    }
+    return [dict create freq $frequencies y $y]
+}
+
+# Pick the points of each bias after the full basis
+proc commands_picked_after {run biases name parity} {
+    set result {}
+    dict for {bias points} [::subrix::commands::bases $run $biases $name] {
+        dict set result $bias [::subrix::ydata::pick $points $parity]
+    }
+    return $result
+}
+
+# Compare picking before and after the basis
+#
+# Gives, for each parity, the count of points a bias keeps and whether the
+# two ways agree to the last digit.
+proc commands_compare_picks {run biases name} {
+    set found {}
+    foreach parity {0 1} {
+        set before [::subrix::commands::bases $run $biases $name $parity]
+        set after [commands_picked_after $run $biases $name $parity]
+        set same [expr {$before eq $after}]
+        foreach bias $biases {
+            foreach value [dict get $before $bias] reference [dict get $after $bias] {
+                if {!([lindex $value 0] == [lindex $reference 0]
+                        && [lindex $value 1] == [lindex $reference 1])} {
+                    set same 0
+                }
+            }
+        }
+        lappend found [llength [dict get $before [lindex $biases 0]]] $same
+    }
+    return $found
+}
+
+test commands-12.1 {bases picks the same points of a read cold run as picking after the basis} -body {
+    set run [::subrix::deck::read_cold [file join $::test_dir cases deck good] {0 -0.5}]
+    list [llength [dict get $run freq]] [commands_compare_picks $run {0 -0.5} y11_jimy12] \
+        [commands_compare_picks $run {0 -0.5} y11_plus_y12]
+} -result {3 {2 1 1 1} {2 1 1 1}}
+
+test commands-12.2 {bases picks the same points for an even and an odd count of frequencies} -body {
+    set found {}
+    foreach count {4 5 61} {
+        set run [commands_synthetic_run $count]
+        lappend found $count [commands_compare_picks $run {0 -0.5} y11_jimy12]
+    }
+    set found
+} -result {4 {2 1 2 1} 5 {3 1 2 1} 61 {31 1 30 1}}
+
+test commands-12.3 {bases without a parity keeps every point} -body {
+    set run [commands_synthetic_run 5]
+    set full [::subrix::commands::bases $run {0 -0.5} y11_jimy12 {}]
+    list [llength [dict get $full -0.5]] \
+        [expr {$full eq [::subrix::commands::bases $run {0 -0.5} y11_jimy12]}]
+} -result {5 1}
+
+test commands-12.4 {bases fails on a bias missing from the run, with or without a parity} -body {
+    set run [commands_synthetic_run 4]
+    list [commands_failure {::subrix::commands::bases $run {0 -1.0} y11_jimy12 0}] \
+        [commands_failure {::subrix::commands::bases $run {0 -1.0} y11_jimy12}] \
+        [commands_failure {::subrix::commands::bases $run {0 -0.50} y11_jimy12 1}]
+} -result {{subrix: cold run has no results at Vsc = -1.0 V}\
+    {subrix: cold run has no results at Vsc = -1.0 V}\
+    {subrix: cold run has no results at Vsc = -0.50 V}}
+
+test commands-12.5 {bases fails on a parity other than 0 or 1 and on a pick that leaves no point} -body {
+    set run [commands_synthetic_run 4]
+    list [commands_failure {::subrix::commands::bases $run {0} y11_jimy12 2}] \
+        [commands_failure {::subrix::commands::bases $run {0} y11_jimy12 odd}] \
+        [commands_failure {::subrix::commands::bases [commands_synthetic_run 1] {0} y11_jimy12 1}]
+} -match glob -result {{subrix: bases takes a parity of 0 or 1, or none, not '2'}\
+    {subrix: bases takes a parity of 0 or 1, or none, not 'odd'} {subrix: *}}
+
+test commands-12.6 {the run time names the SHA-256 code that runs, accelerated or not} -setup {
+    set saved $::sha2::accel(critcl)
+} -cleanup {
+    set ::sha2::accel(critcl) $saved
+} -body {
+    set ::sha2::accel(critcl) 1
+    set found [list [::subrix::deck::hash_implementation]]
+    set ::sha2::accel(critcl) 0
+    lappend found [::subrix::deck::hash_implementation]
+} -result {{tcllib critcl accelerator} {pure Tcl}}
+
+test commands-12.7 {report_run_time refuses a device that was not characterised} -body {
+    commands_failure {::subrix::commands::report_run_time nosuch}
+} -result {subrix: report_run_time: device 'nosuch' has not been characterised}
 
 cleanupTests

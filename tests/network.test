@@ -178,4 +178,97 @@ test network-4.2 {sweep fails on a missing parameter} -body {
     ::subrix::network::sweep [dict remove $network_first cjs] {1e9 2e9} -0.5
 } -returnCodes error -match glob -result {subrix: network parameter 'cjs' is missing (given: *)}
 
+puts "network tests: the fast path against admittance_at"
+
+# Give the worst relative distance of the fast sweep from admittance_at
+proc network_fast_worst {parameters voltages} {
+    set worst 0.0
+    set omegas [lmap frequency [network_grid] {::subrix::ydata::omega $frequency}]
+    foreach voltage $voltages {
+        set capacitance [::subrix::network::junction $parameters $voltage]
+        foreach frequency [network_grid] fast [::subrix::network::fast_sweep $parameters $capacitance $omegas] {
+            set slow [::subrix::network::admittance_at $parameters $capacitance $frequency]
+            foreach part {0 1} {
+                set worst [expr {max($worst, abs([lindex $fast $part] / [lindex $slow $part] - 1.0))}]
+            }
+        }
+    }
+    return $worst
+}
+
+# Sum the squared relative errors of a network against data through admittance_at
+proc network_slow_squares {parameters capacitance frequencies points} {
+    set sum 0.0
+    foreach frequency $frequencies point $points {
+        set value [::subrix::network::admittance_at $parameters $capacitance $frequency]
+        foreach part {0 1} {
+            set sum [expr {$sum + (([lindex $value $part] - [lindex $point $part]) / [lindex $point $part]) ** 2}]
+        }
+    }
+    return $sum
+}
+
+test network-5.1 {fast_sweep matches admittance_at to 1e-13 in each part, first set} -body {
+    set worst [network_fast_worst $network_first {0.0 -1.0 -2.5}]
+    puts "network tests: fast sweep of the first set within $worst of admittance_at"
+    expr {$worst < 1e-13}
+} -result 1
+
+test network-5.2 {fast_sweep matches admittance_at to 1e-13 in each part, second set} -body {
+    set worst [network_fast_worst $network_second {0.0 -1.0 -2.5}]
+    puts "network tests: fast sweep of the second set within $worst of admittance_at"
+    expr {$worst < 1e-13}
+} -result 1
+
+# Score the second set against data of the first
+#
+# The two sets differ in every element, so each relative error is of order
+# one and the sums compare the arithmetic, not rounding near zero.
+
+test network-5.3 {squared_errors matches the sum through admittance_at to 1e-13} -body {
+    set worst 0.0
+    foreach voltage {0.0 -2.5} {
+        set points [::subrix::network::sweep $network_first [network_grid] $voltage]
+        set capacitance [::subrix::network::junction $network_second $voltage]
+        set fast [::subrix::network::squared_errors $network_second $capacitance \
+            [::subrix::network::point_constants [network_grid] $points]]
+        set slow [network_slow_squares $network_second $capacitance [network_grid] $points]
+        set worst [expr {max($worst, abs($fast / $slow - 1.0))}]
+    }
+    expr {$worst < 1e-13}
+} -result 1
+
+test network-5.4 {squared_errors of a network against its own data is rounding only} -body {
+    set points [::subrix::network::sweep $network_first [network_grid] -1.0]
+    set capacitance [::subrix::network::junction $network_first -1.0]
+    expr {[::subrix::network::squared_errors $network_first $capacitance \
+        [::subrix::network::point_constants [network_grid] $points]] < 1e-26}
+} -result 1
+
+test network-5.5 {point_constants fails on a data point with a zero real part and names it} -body {
+    set points [::subrix::network::sweep $network_first {1e9 2e9 3e9} -1.0]
+    lset points 1 0 0.0
+    ::subrix::network::point_constants {1e9 2e9 3e9} $points
+} -returnCodes error -match glob -result {subrix: point 1 of the data is '0.0 *', whose relative error has no meaning}
+
+test network-5.6 {point_constants fails on a data point with a zero imaginary part} -body {
+    set points [::subrix::network::sweep $network_first {1e9 2e9 3e9} -1.0]
+    lset points 2 1 0.0
+    ::subrix::network::point_constants {1e9 2e9 3e9} $points
+} -returnCodes error -match glob -result {subrix: point 2 of the data is '* 0.0', whose relative error has no meaning}
+
+test network-5.7 {point_constants fails on more points than frequencies} -body {
+    ::subrix::network::point_constants {1e9 2e9} [::subrix::network::sweep $network_first {1e9 2e9 3e9} -1.0]
+} -returnCodes error -result {subrix: point constants got 2 frequencies and 3 points}
+
+test network-5.8 {squared_errors fails on a missing parameter} -body {
+    set points [::subrix::network::sweep $network_first {1e9 2e9} -1.0]
+    ::subrix::network::squared_errors [dict remove $network_first Csu] 1e-15 \
+        [::subrix::network::point_constants {1e9 2e9} $points]
+} -returnCodes error -match glob -result {subrix: network parameter 'Csu' is missing (given: *)}
+
+test network-5.9 {fast_sweep fails on a non-numeric parameter} -body {
+    ::subrix::network::fast_sweep [dict replace $network_first Rsu 520ohm] 1e-15 {1e9}
+} -returnCodes error -result {subrix: network parameter Rsu = '520ohm' is not a number}
+
 cleanupTests

@@ -258,4 +258,194 @@ test regress-4.10 {junction_law fails on an option without a value and names it}
     ::subrix::regress::junction_law {0.0 -1.0 -2.0} {2e-15 1.5e-15 1.2e-15} -vds_low
 } -returnCodes error -match glob -result {subrix: junction_law option '-vds_low'*}
 
+puts "regress tests: the Householder solve and the largest magnitude"
+
+# Give a tall problem of three columns
+#
+# The columns are smooth functions of the row, one of them in femtounits, so
+# the problem is well posed and the same on every run. The target adds a
+# small wave that no column holds, so the residuals are not zero.
+proc regress_tall {} {
+    set columns {{} {} {}}
+    set target {}
+    for {set row 0} {$row < 372} {incr row} {
+        set x [expr {$row / 371.0}]
+        set a 1.0
+        set b [expr {$x * $x}]
+        set c [expr {exp(-3.0 * $x)}]
+        lset columns 0 end+1 $a
+        lset columns 1 end+1 [expr {1e-15 * $b}]
+        lset columns 2 end+1 $c
+        lappend target [expr {2.0 * $a - 3.0 * $b + 0.5 * $c + 1e-3 * sin(40.0 * $x)}]
+    }
+    return [list $columns $target]
+}
+
+test regress-5.1 {householder solves the two-column problem known by hand} -body {
+    set fit [::subrix::regress::linear {{1e-15 0.0 1e-15 2e-15} {0.0 1.0 1.0 1.0}} {1.0 2.0 4.0 3.0} householder]
+    lassign [dict get $fit coefficients] p q
+    list [regress_near $p [expr {2.0 / 3.0 * 1e15}] 1e-12] [regress_near $q [expr {7.0 / 3.0}] 1e-12] \
+        [regress_near [dict get $fit worst] 1.0 1e-12]
+} -result {1 1 1}
+
+test regress-5.2 {householder agrees with the SVD on a tall problem to 1e-12} -body {
+    lassign [regress_tall] columns target
+    set svd [::subrix::regress::linear $columns $target]
+    set householder [::subrix::regress::linear $columns $target householder]
+    set result {}
+    foreach a [dict get $svd coefficients] b [dict get $householder coefficients] {
+        lappend result [regress_near $b $a 1e-12]
+    }
+    lappend result [regress_near [dict get $householder worst] [dict get $svd worst] 1e-9]
+} -result {1 1 1 1}
+
+test regress-5.3 {householder refuses a column that is a multiple of another} -body {
+    ::subrix::regress::linear {{1.0 2.0 3.0} {2.0 4.0 6.0}} {1.0 2.0 4.0} householder
+} -returnCodes error -result {subrix: least-squares columns depend on each other}
+
+test regress-5.4 {linear fails on an unknown method} -body {
+    ::subrix::regress::linear {{1.0 2.0 3.0} {0.0 1.0 1.0}} {1.0 2.0 4.0} normal
+} -returnCodes error -result {subrix: least-squares method 'normal' is unknown (known: svd, householder)}
+
+test regress-5.5 {largest picks a negative value of larger magnitude, in both orders} -body {
+    list [::subrix::regress::largest {2.0 -3.0 1.0}] [::subrix::regress::largest {1.0 -3.0 2.0}]
+} -result {3.0 3.0}
+
+test regress-5.6 {largest picks a positive value of larger magnitude, in both orders} -body {
+    list [::subrix::regress::largest {-2.0 3.0 -1.0}] [::subrix::regress::largest {-1.0 3.0 -2.0}]
+} -result {3.0 3.0}
+
+puts "regress tests: the edge probe of the search"
+
+# Place a parabola's minimum just either side of an edge
+#
+# Over 0 to 1 with -relerror 0 and -abserror 1e-9, the probe sits 1e-9 inside
+# the edge. A minimum 1e-8 inside the edge is found by Brent's method, and
+# one 1e-8 outside leaves the edge itself.
+
+test regress-6.1 {minimum keeps the low edge when the minimum lies just outside it} -body {
+    ::subrix::regress::minimum {apply {{x} {expr {($x + 1e-8) ** 2}}}} 0.0 1.0 -relerror 0.0 -abserror 1e-9
+} -match glob -result {0.0 1.0000000*e-16}
+
+test regress-6.2 {minimum refines a minimum just inside the low edge} -body {
+    lassign [::subrix::regress::minimum {apply {{x} {expr {($x - 1e-8) ** 2}}}} 0.0 1.0 \
+        -relerror 0.0 -abserror 1e-9] point value
+    list [expr {abs($point - 1e-8) < 2e-9}] [expr {$point > 0.0}]
+} -result {1 1}
+
+test regress-6.3 {minimum keeps the high edge when the minimum lies just outside it} -body {
+    ::subrix::regress::minimum {apply {{x} {expr {($x - 1.0 - 1e-8) ** 2}}}} 0.0 1.0 -relerror 0.0 -abserror 1e-9
+} -match glob -result {1.0 1.0000000*e-16}
+
+test regress-6.4 {minimum refines a minimum just inside the high edge} -body {
+    lassign [::subrix::regress::minimum {apply {{x} {expr {($x - 1.0 + 1e-8) ** 2}}}} 0.0 1.0 \
+        -relerror 0.0 -abserror 1e-9] point value
+    list [expr {abs($point - 1.0 + 1e-8) < 2e-9}] [expr {$point < 1.0}]
+} -result {1 1}
+
+test regress-6.5 {minimum fails on a garbled -abserror and names it} -body {
+    ::subrix::regress::minimum {apply {{x} {expr {$x * $x}}}} 0.0 1.0 -abserror small
+} -returnCodes error -result {subrix: minimum option -abserror 'small' is not a number of 0 or more}
+
+test regress-6.6 {minimum fails on a negative -relerror} -body {
+    ::subrix::regress::minimum {apply {{x} {expr {$x * $x}}}} 0.0 1.0 -relerror -1e-9
+} -returnCodes error -result {subrix: minimum option -relerror '-1e-9' is not a number of 0 or more}
+
+test regress-6.7 {minimum fails on an -abserror of 0} -body {
+    ::subrix::regress::minimum {apply {{x} {expr {$x * $x}}}} 0.0 1.0 -abserror 0.0
+} -returnCodes error -result {subrix: minimum needs a positive -abserror}
+
+puts "regress tests: the warm start of the junction law"
+
+# Give a junction law with a bend that no law fits
+#
+# The first set's law at the fitted biases, with the capacitances moved by
+# up to 0.2 %, so that the sum of squares has a true minimum above zero.
+proc regress_bent_law {} {
+    set capacitances {}
+    foreach capacitance [regress_law 9.49e-15 0.46 0.23 $::regress_biases] factor {1.0 1.001 0.999 1.002 0.998 1.0005} {
+        lappend capacitances [expr {$capacitance * $factor}]
+    }
+    return $capacitances
+}
+
+# Count the secant steps that a warm start from a guess needs
+#
+# Gives the least step limit at which the refinement keeps the warm result,
+# or 0 when none up to 20 does.
+proc regress_refine_steps {guess} {
+    set saved $::subrix::regress::refine_most
+    set steps 0
+    try {
+        for {set most 1} {$most <= 20} {incr most} {
+            set ::subrix::regress::refine_most $most
+            set law [::subrix::regress::junction_law $::regress_biases [regress_bent_law] -guess $guess]
+            if {[dict get $law search] eq "warm"} {
+                set steps $most
+                break
+            }
+        }
+    } finally {
+        set ::subrix::regress::refine_most $saved
+    }
+    return $steps
+}
+
+test regress-7.1 {a warm start near the minimum gives the law of the full search} -body {
+    set full [::subrix::regress::junction_law $regress_biases [regress_bent_law]]
+    set warm [::subrix::regress::junction_law $regress_biases [regress_bent_law] -guess 0.47]
+    list [dict get $full search] [dict get $warm search] \
+        [regress_near [dict get $warm vds] [dict get $full vds] 1e-7] \
+        [regress_near [dict get $warm zs] [dict get $full zs] 1e-7] \
+        [regress_near [dict get $warm cjs] [dict get $full cjs] 1e-7]
+} -result {full warm 1 1 1}
+
+test regress-7.2 {a warm start returns an exact law to 1e-9} -body {
+    set law [::subrix::regress::junction_law $regress_biases [regress_law 1.3e-15 0.55 0.31 $regress_biases] \
+        -guess 0.8 -tolerance 1e-9]
+    list [dict get $law search] [regress_near [dict get $law vds] 0.55 1e-9] \
+        [regress_near [dict get $law zs] 0.31 1e-9] [regress_near [dict get $law cjs] 1.3e-15 1e-9]
+} -result {warm 1 1 1}
+
+test regress-7.3 {a warm start far from the minimum falls back to the full search} -body {
+    set full [::subrix::regress::junction_law $regress_biases [regress_bent_law]]
+    set far [::subrix::regress::junction_law $regress_biases [regress_bent_law] -guess 5.0]
+    list [dict get $far search] [expr {[dict get $far vds] == [dict get $full vds]}]
+} -result {full 1}
+
+test regress-7.4 {a guess outside the range falls back to the full search} -body {
+    set full [::subrix::regress::junction_law $regress_biases [regress_bent_law]]
+    set outside [::subrix::regress::junction_law $regress_biases [regress_bent_law] -guess 25.0]
+    list [dict get $outside search] [expr {[dict get $outside vds] == [dict get $full vds]}]
+} -result {full 1}
+
+test regress-7.5 {a warm start whose minimum lies beyond the range falls back to the edge} -body {
+    set law [::subrix::regress::junction_law $regress_biases [regress_bent_law] -guess 0.29 -vds_high 0.3]
+    list [dict get $law search] [regress_near [dict get $law vds] 0.3 1e-9]
+} -result {full 1}
+
+test regress-7.6 {a refinement one step short of its need falls back, and one with it stays warm} -body {
+    set steps [regress_refine_steps 0.6]
+    set ::subrix::regress::refine_most [expr {$steps - 1}]
+    try {
+        set short [::subrix::regress::junction_law $regress_biases [regress_bent_law] -guess 0.6]
+    } finally {
+        set ::subrix::regress::refine_most 20
+    }
+    puts "regress tests: the warm start from 0.6 V takes $steps secant steps"
+    list [expr {$steps > 2}] [dict get $short search]
+} -result {1 full}
+
+test regress-7.7 {junction_law fails on a guess of 0 and names it} -body {
+    ::subrix::regress::junction_law {0.0 -1.0 -2.0} {2e-15 1.5e-15 1.2e-15} -guess 0.0
+} -returnCodes error -result {subrix: junction_law option -guess '0.0' is not a positive number}
+
+test regress-7.8 {junction_law fails on a garbled tolerance and names it} -body {
+    ::subrix::regress::junction_law {0.0 -1.0 -2.0} {2e-15 1.5e-15 1.2e-15} -tolerance tight
+} -returnCodes error -result {subrix: junction_law option -tolerance 'tight' is not a positive number}
+
+test regress-7.9 {junction_law fails on three equal voltages} -body {
+    ::subrix::regress::junction_law {-1.0 -1.0 -1.0} {2e-15 1.5e-15 1.2e-15}
+} -returnCodes error -result {subrix: junction law needs two different voltages or more, got 3 at -1.0 V}
+
 cleanupTests

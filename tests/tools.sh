@@ -18,6 +18,19 @@ if [ $need_install -eq 1 ]; then
     fi
 fi
 
+# Install tcllib's compiled accelerators when missing
+#
+# Without them SHA-256 runs in pure Tcl at about 350 kB/s, and every trial
+# deck of a model hashes its card and its inputs.
+if ! echo 'package require sha256; exit [expr {!$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then
+    echo "setup: installing tcllib-critcl with apt-get"
+    if [ "$(id -u)" -eq 0 ]; then
+        apt-get update -q && apt-get install -y -q tcllib-critcl
+    else
+        sudo apt-get update -q && sudo apt-get install -y -q tcllib-critcl
+    fi
+fi
+
 # Install the Debian venv package when python3 lacks it
 #
 # Debian's python3 has no ensurepip without python3-venv, so python3 -m venv
@@ -59,4 +72,4 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.l
     echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1
 fi
-echo "setup: tclsh, tcllib, ngspice, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"
+echo "setup: tclsh, tcllib with its accelerators, ngspice, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"

@@ -262,8 +262,17 @@ proc write_stopped_state {} {
         compliance [dict create flags {0 {} -0.5 {}} problem {}] \
         extraction [dict create status nonphysical reason {cycle 1: Rsux = -1277.4 (Rsux <= 0)} \
             cycles [list $cycle $failed] least_rsux -1277.4 converged 0]]
+    dict set model times [dict create method_cpu_s 0.25 process_cpu_s 0.5 ngspice_s 0.125 \
+        decks 1 simulated 1 wall_s 0.75]
     return [dict create corner typ section hbt_typ temperature 27 fitted {0 -0.5} unseen {-0.25} \
-        library {1} left_out {} leak_worst 7e-15 models [dict create npn13g2_nx1 $model]]
+        library {1} left_out {} leak_worst 7e-15 models [dict create npn13g2_nx1 $model] \
+        timing [write_timing 1.0]]
+}
+
+# Give the run record of a run with the given wall time
+proc write_timing {wall} {
+    return [dict create command {bin/subrix flows/bench.tcl 1 10} build build/bench jobs 8 \
+        workers 2 share 4 nproc 8 commit {abc1234} sha256 {tcllib critcl accelerator} wall_s $wall]
 }
 
 test write-6.1 {report sections render a model that stopped in its first cycle} -body {
@@ -271,7 +280,7 @@ test write-6.1 {report sections render a model that stopped in its first cycle} 
     set text [join $sections \n]
     list [llength $sections] [string match "*not extracted: cycle 1: Rsux = -1277.4*" $text] \
         [string match "*not written*" $text] [string match "*| npn13g2_nx1 | 2 | failed |*" $text]
-} -result {6 1 1 1}
+} -result {7 1 1 1}
 
 test write-6.2 {the cycle log says how a stopped model ended and that it ran no full model} -body {
     set text [join [::subrix::write::report_sections npn13g2 [write_stopped_state]] \n]
@@ -294,6 +303,76 @@ test write-6.4 {the compliance section says why a basis was not judged} -body {
     set text [join [::subrix::write::report_sections npn13g2 $state] \n]
     string match "*| npn13g2_nx1 | all | not judged: compliance curve at 7.943e+10 Hz has Re(Y) = -1e-6 S*" $text
 } -result 1
+
+puts "write tests: the run time section"
+
+# Give the times of one model
+proc write_times {method process ngspice decks simulated wall} {
+    return [dict create method_cpu_s $method process_cpu_s $process ngspice_s $ngspice \
+        decks $decks simulated $simulated wall_s $wall]
+}
+
+# Build a state of two models with the given times
+proc write_timed_state {first second wall} {
+    set state [write_stopped_state]
+    dict set state models npn13g2_nx10 [dict get $state models npn13g2_nx1]
+    dict set state models npn13g2_nx1 times $first
+    dict set state models npn13g2_nx10 times $second
+    dict set state timing [write_timing $wall]
+    return $state
+}
+
+# Give a copy of a dict with one entry set
+proc write_with {state args} {
+    dict set state {*}$args
+    return $state
+}
+
+test write-8.1 {run_time_section names the run and gives each model's times and ratio} -body {
+    set text [::subrix::write::run_time_section [write_timed_state \
+        [write_times 2.5 2.75 0.5 27 27 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]]
+    list [string match "## Run time*" $text] \
+        [string match "*| command | `bin/subrix flows/bench.tcl 1 10` |*" $text] \
+        [string match "*| build folder | build/bench |*" $text] \
+        [string match "*| workers | 2 workers at once, each with up to 4 ngspice runs at once (jobs 8) |*" $text] \
+        [string match "*| nproc | 8 |*" $text] [string match "*| commit | abc1234 |*" $text] \
+        [string match "*| SHA-256 | tcllib critcl accelerator |*" $text] \
+        [string match "*| npn13g2_nx1 | 2.50 | 2.75 | 0.50 | 27 (27) | 5 | 3.25 |*" $text] \
+        [string match "*| npn13g2_nx10 | 0.50 | 0.62 | 4.00 | 10 (0) | 0.125 | 4.50 |*" $text]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test write-8.2 {run_time_section adds the models' times and gives the speed-up over the wall time} -body {
+    set text [::subrix::write::run_time_section [write_timed_state \
+        [write_times 2.5 2.75 0.5 27 27 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]]
+    list [string match "*| wall time of char_substrate | 4.00 s |*" $text] \
+        [string match "*| sum of the models' times, method Tcl CPU plus ngspice | 7.50 s |*" $text] \
+        [string match "*| sum of the workers' wall times | 7.75 s |*" $text] \
+        [string match "*| speed-up, the models' times over the wall time | 1.88 |*" $text]
+} -result {1 1 1 1}
+
+test write-8.3 {run_time_section says so where a model has no ngspice time} -body {
+    set text [::subrix::write::run_time_section [write_timed_state \
+        [write_times 2.5 2.75 0.0 1 0 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]]
+    string match "*| npn13g2_nx1 | 2.50 | 2.75 | 0.00 | 1 (0) | no ngspice time | 3.25 |*" $text
+} -result 1
+
+test write-8.4 {run_time_section fails without run times, on a garbled time and on a wall time of 0} -body {
+    set state [write_timed_state [write_times 2.5 2.75 0.5 27 27 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]
+    list [write_failure {::subrix::write::run_time_section [dict remove $state timing]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state timing [dict remove [write_timing 1.0] commit]]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state timing [dict remove [write_timing 1.0] sha256]]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state timing wall_s 0]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx10 times ngspice_s NaN]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx10 times ngspice_s -0.5]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx1 times decks many]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx1 [dict remove \
+            [dict get $state models npn13g2_nx1] times]]}]
+} -result {{subrix: the run holds no run times} {subrix: the run times lack 'commit'} {subrix: the run times lack 'sha256'} {subrix: the wall time of the run '0' is not a positive number} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time decks of model npn13g2_nx1 is not a number of 0 or more} {subrix: model npn13g2_nx1 holds no run times}}
+
+test write-8.5 {the report ends with the run time section} -body {
+    set sections [::subrix::write::report_sections npn13g2 [write_stopped_state]]
+    list [llength $sections] [string range [lindex $sections end] 0 10]
+} -result {7 {## Run time}}
 
 puts "write tests: views of earlier runs"
 

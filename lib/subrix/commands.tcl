@@ -40,7 +40,31 @@ namespace eval ::subrix::commands {
 
     # Commands of a flow and of the prompt
     variable exported {set_var define_device define_bench char_substrate write_device
-        report_substrate check_compliance}
+        report_substrate report_run_time check_compliance}
+
+    # Worker that extracts one model from its job file
+    variable worker_program [file join $::subrix::home bin extract_model]
+
+    # Command line of the run, as the run time section names it
+    variable run_command {}
+
+    # Lines that say keeps in a model worker
+    variable capture 0
+    variable captured {}
+
+    # Cache folders of the trial runs of a worker's model
+    variable trial_folders {}
+
+    # Files in the folder of each model worker
+    variable worker_files [dict create job model_job.txt result model_result.txt \
+        log model_worker.log status model_exit_status]
+
+    # Keys of a model job
+    variable job_keys {token model device nx bench vars devices benches data card options
+        kit_folder kit_simulated digests includes result}
+
+    # Run times that a model's result carries
+    variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
 }
 
 # Read the lines of a text file
@@ -55,7 +79,15 @@ proc ::subrix::commands::read_lines {path what} {
 }
 
 # Print a progress line
+#
+# A model worker also keeps its lines, so that char_substrate can print them
+# in the order of the geometries once every model has returned.
 proc ::subrix::commands::say {text} {
+    variable capture
+    variable captured
+    if {$capture} {
+        lappend captured $text
+    }
     puts "subrix: $text"
     flush stdout
 }
@@ -365,15 +397,25 @@ proc ::subrix::commands::run_kit {bench geometries biases} {
 }
 
 # Form a basis at every bias of a cold run
-proc ::subrix::commands::bases {run biases name} {
+proc ::subrix::commands::bases {run biases name {parity {}}} {
+    if {$parity ni {{} 0 1}} {
+        error "subrix: bases takes a parity of 0 or 1, or none, not '$parity'"
+    }
     set result {}
     foreach bias $biases {
         set key [lsearch -inline -exact [dict keys [dict get $run y]] $bias]
         if {$key eq {}} {
             error "subrix: cold run has no results at Vsc = $bias V"
         }
-        set y [dict get $run y $key]
-        dict set result $bias [::subrix::ydata::basis $name [dict get $y y11] [dict get $y y12]]
+        set y11 [dict get $run y $key y11]
+        set y12 [dict get $run y $key y12]
+
+        # Pick the fitted points before the basis
+        if {$parity ne {}} {
+            set y11 [::subrix::ydata::pick $y11 $parity]
+            set y12 [::subrix::ydata::pick $y12 $parity]
+        }
+        dict set result $bias [::subrix::ydata::basis $name $y11 $y12]
     }
     return $result
 }
@@ -402,13 +444,23 @@ proc ::subrix::commands::model_name {device nx} {
     return ${device}_nx$nx
 }
 
+# Give the work folder of one model
+#
+# The model's worker owns it, with its job, result and log, and the trial
+# cards of its runs.
+proc ::subrix::commands::model_folder {name} {
+    variable vars
+    return [file normalize [file join [dict get $vars build] work [dict get $vars corner] $name]]
+}
+
 # Simulate trial parameter sets of one model on the full card
 proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count sets} {
     variable devices
+    variable trial_folders
     variable vars
     set subckt [dict get $devices $device definition]
     set name [model_name $device $nx]
-    set folder [file normalize [file join [dict get $vars build] work [dict get $vars corner] $name]]
+    set folder [model_folder $name]
 
     # Write one trial card for each set
     set jobs {}
@@ -427,6 +479,9 @@ proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count s
 
     # Run them and keep basis B at the fitted points
     set folders [run_decks $jobs]
+    dict for {job folder} $folders {
+        dict set trial_folders $folder 1
+    }
     set results {}
     set index 0
     foreach parameters $sets {
@@ -434,11 +489,7 @@ proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count s
         if {[dict get $run stopped]} {
             error "subrix: trial card $index of $name leaks [dict get $run leak_max_A] A, so it is not cold"
         }
-        set basis {}
-        dict for {bias points} [bases $run $biases y11_jimy12] {
-            dict set basis $bias [::subrix::ydata::pick $points 0]
-        }
-        lappend results $basis
+        lappend results [bases $run $biases y11_jimy12 0]
         incr index
     }
     return $results
@@ -467,6 +518,10 @@ proc ::subrix::commands::device_bench {command words known} {
 }
 
 # Characterise the substrate network of a device
+#
+# The kit's cold bench runs in this process. Each model is then extracted by
+# a worker of its own, and every model returns before its lines and the
+# figures are printed, in the order of the geometries.
 proc ::subrix::commands::char_substrate {args} {
     variable devices
     variable benches
@@ -478,13 +533,19 @@ proc ::subrix::commands::char_substrate {args} {
         error "subrix: char_substrate: the method works on basis y11_jimy12 only,\
             got '[dict get $options basis]'"
     }
+    set started [clock milliseconds]
     set corner [dict get $vars corner]
     set temperature [dict get $vars temperature]
     set biases [dict get $benches $bench vsc]
     lassign [bias_sets $biases] fitted unseen
     set section [read_corner_section]
     set multipliers [dict get $section params]
-    set subckt [dict get $devices $device definition]
+
+    # Forget an earlier characterisation of the device
+    #
+    # A run that stops on a crashed worker must not leave the results of an
+    # earlier run for write_device to take.
+    dict unset results $device
 
     # Gather the library and the models left out of it
     set library [dict get $devices $device nx]
@@ -516,121 +577,551 @@ proc ::subrix::commands::char_substrate {args} {
         }
         say $line
     }
-    figure cold_leak_na [expr {1e9 * $leak_worst}]
     set stopped [list]
     foreach nx $geometries {
         if {[dict get $kit_runs $nx stopped]} {
             lappend stopped $nx
         }
     }
-    dict set results $device [dict create corner $corner temperature $temperature \
+    set state [dict create corner $corner temperature $temperature \
         section [dict get $section name] library $library left_out $left_out bench $bench \
         fitted $fitted unseen $unseen leak_worst $leak_worst models {}]
     if {[llength $stopped] > 0} {
-        dict set results $device leaky $stopped
+        figure cold_leak_na [expr {1e9 * $leak_worst}]
+        dict set state leaky $stopped
+        dict set results $device $state
         say "the device is not cold at Nx [join $stopped { }], so nothing is extracted"
         return
     }
 
-    # Extract each model
-    set least_rsux Inf
-    set ctot_errors {}
+    # Share the cores between the model workers
+    set jobs [dict get $vars jobs]
+    if {$jobs eq {}} {
+        set jobs [::subrix::deck::processor_count]
+    }
+    lassign [worker_share $jobs [llength $geometries]] workers share
+
+    # Prepare each model and its job
+    set token "[pid]-[clock microseconds]"
+    set prepared {}
+    set model_jobs {}
     foreach nx $geometries {
         set name [model_name $device $nx]
-        set run [dict get $kit_runs $nx]
-        set frequencies [dict get $run freq]
-        set basis_a [bases $run $biases y11_plus_y12]
-        set basis_b [bases $run $biases y11_jimy12]
-
-        # Flag the non-positive-real points
-        set flags {}
-        set flags_b {}
-        foreach bias $biases {
-            dict set flags $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_a $bias]]
-            dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
-        }
-
-        # Flag distributed points on the raw basis B
-        #
-        # A basis with a non-positive point has no compliance curve in
-        # logarithms, so the report says why instead of stopping the model.
-        set compliance [dict create flags {} problem {}]
-        if {[catch {
-            foreach bias $biases {
-                dict set compliance flags $bias [::subrix::compliance::flag $frequencies [dict get $basis_b $bias]]
-            }
-        } message options]} {
-            if {[lrange [dict get $options -errorcode] 0 1] ne {SUBRIX UNJUDGED}} {
-                return -options $options $message
-            }
-            dict set compliance problem [regsub {^subrix: } $message {}]
-            say "$name: compliance flag not judged: [dict get $compliance problem]"
-        } else {
-            set count 0
-            dict for {bias flagged} [dict get $compliance flags] {
-                incr count [llength $flagged]
-            }
-            say "$name: compliance flag on basis B: $count of\
-                [expr {[llength $biases] * [llength $frequencies]}] points flagged"
-        }
-
-        # Compare Ctot at the lowest frequency with the card
-        set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
-        set zero [lsearch -inline -exact $biases 0]
-        if {$zero eq {}} {
-            error "subrix: bench $bench has no bias at 0 V for the Ctot check"
-        }
-        set total_zero [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
-            [lrange [dict get $basis_b $zero] 0 0]] 0]
-        set ctot_error {}
-        if {$temperature == 27} {
-            set ctot_error [expr {100.0 * abs($total_zero / [dict get $card cjs] - 1.0)}]
-            dict set ctot_errors $name $ctot_error
-        }
-        say "$name: Ctot at [format %.4g [lindex $frequencies 0]] Hz and 0 V is\
-            [format %.6g [expr {1e15 * $total_zero}]] fF, card cjcp [format %.6g [expr {1e15 * [dict get $card cjs]}]] fF"
-
-        # Extract from basis B at the fitted points
-        set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
-        set data [dict create freq $fitted_frequencies biases $fitted Rcx [dict get $card Rcx]]
-        foreach bias $fitted {
-            dict set data basis $bias [::subrix::ydata::pick [dict get $basis_b $bias] 0]
-        }
-        say "$name: extracting from [llength $fitted] biases and [llength $fitted_frequencies] frequencies"
-        set extraction [::subrix::substrate::extract $data -simulate \
-            [list ::subrix::commands::simulate_sets $device $nx $bench $fitted [llength $fitted_frequencies]]]
-        set least_rsux [expr {min($least_rsux, [dict get $extraction least_rsux])}]
-        foreach cycle [dict get $extraction cycles] {
-            if {[dict exists $cycle parameters Rsux]} {
-                say "$name: cycle [dict get $cycle cycle]: Rsux [format %.6g [dict get $cycle parameters Rsux]] ohm,\
-                    [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
-            }
-        }
-        say "$name: [::subrix::substrate::cycle_summary $extraction]"
-        if {[dict exists $extraction settle]} {
-            say "$name: [::subrix::substrate::settle_summary $extraction]"
-        }
-        if {[dict get $extraction status] ne "ok"} {
-            say "$name: extraction stopped: [dict get $extraction reason]"
-        } else {
-            set parameters [dict get $extraction parameters]
-            say "$name: cjs [format %.6g [expr {1e15 * [dict get $parameters cjs]}]] fF,\
-                vds [format %.6g [dict get $parameters vds]] V, zs [format %.6g [dict get $parameters zs]],\
-                Rsu [format %.6g [dict get $parameters Rsu]] ohm, Csu [format %.6g [expr {1e15 * [dict get $parameters Csu]}]] fF,\
-                Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
-        }
-        dict set results $device models $name [dict create nx $nx card $card \
-            extraction $extraction flags $flags flags_b $flags_b compliance $compliance \
-            total_zero $total_zero \
-            ctot_error $ctot_error kit_run $run library [expr {$nx in $library}] \
-            frequencies $frequencies]
+        lassign [prepare_model $device $nx $bench $biases $fitted [dict get $kit_runs $nx] \
+            $multipliers $temperature [expr {$nx in $library}]] model lines data
+        dict set prepared $name [dict create model $model lines $lines]
+        lappend model_jobs [list $name [model_job $token $device $nx $bench $data \
+            [dict get $model card] [dict get $folders "kit nx$nx"] $share]]
     }
 
-    # Print the figures of the extraction
+    # Extract every model before anything is printed
+    say "extracting [::subrix::write::counted [llength $geometries] model] on\
+        [::subrix::write::counted $workers worker] at once, each with up to\
+        [::subrix::write::counted $share {ngspice run}] at once (jobs $jobs)"
+    set returned [run_models $model_jobs $workers]
+
+    # Print each model's lines in the order of the geometries
+    foreach nx $geometries {
+        set name [model_name $device $nx]
+        foreach line [concat [dict get $prepared $name lines] [dict get $returned $name lines]] {
+            say $line
+        }
+        set model [dict get $prepared $name model]
+        dict set model extraction [dict get $returned $name extraction]
+        dict set model times [dict get $returned $name times]
+        dict set state models $name $model
+    }
+    dict set state timing [dict create command [run_description] build [dict get $vars build] \
+        jobs $jobs workers $workers share $share nproc [::subrix::deck::processor_count] \
+        commit [source_commit] sha256 [::subrix::deck::hash_implementation] \
+        wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict set results $device $state
+    extraction_figures $device
+    return
+}
+
+# Prepare one model for its worker
+#
+# Flags the kit's bases, checks Ctot against the card and picks the fitted
+# points. Gives the model's entry of the results, its lines and the data of
+# its extraction.
+proc ::subrix::commands::prepare_model {device nx bench biases fitted run multipliers temperature library} {
+    variable devices
+    set subckt [dict get $devices $device definition]
+    set name [model_name $device $nx]
+    set lines {}
+    set frequencies [dict get $run freq]
+    set basis_a [bases $run $biases y11_plus_y12]
+    set basis_b [bases $run $biases y11_jimy12]
+
+    # Flag the non-positive-real points
+    set flags {}
+    set flags_b {}
+    foreach bias $biases {
+        dict set flags $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_a $bias]]
+        dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
+    }
+
+    # Flag distributed points on the raw basis B
+    #
+    # A basis with a non-positive point has no compliance curve in
+    # logarithms, so the report says why instead of stopping the model.
+    set compliance [dict create flags {} problem {}]
+    if {[catch {
+        foreach bias $biases {
+            dict set compliance flags $bias [::subrix::compliance::flag $frequencies [dict get $basis_b $bias]]
+        }
+    } message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {SUBRIX UNJUDGED}} {
+            return -options $options $message
+        }
+        dict set compliance problem [regsub {^subrix: } $message {}]
+        lappend lines "$name: compliance flag not judged: [dict get $compliance problem]"
+    } else {
+        set count 0
+        dict for {bias flagged} [dict get $compliance flags] {
+            incr count [llength $flagged]
+        }
+        lappend lines "$name: compliance flag on basis B: $count of\
+            [expr {[llength $biases] * [llength $frequencies]}] points flagged"
+    }
+
+    # Compare Ctot at the lowest frequency with the card
+    set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
+    set zero [lsearch -inline -exact $biases 0]
+    if {$zero eq {}} {
+        error "subrix: bench $bench has no bias at 0 V for the Ctot check"
+    }
+    set total_zero [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
+        [lrange [dict get $basis_b $zero] 0 0]] 0]
+    set ctot_error {}
+    if {$temperature == 27} {
+        set ctot_error [expr {100.0 * abs($total_zero / [dict get $card cjs] - 1.0)}]
+    }
+    lappend lines "$name: Ctot at [format %.4g [lindex $frequencies 0]] Hz and 0 V is\
+        [format %.6g [expr {1e15 * $total_zero}]] fF, card cjcp [format %.6g [expr {1e15 * [dict get $card cjs]}]] fF"
+
+    # Pick basis B at the fitted points
+    set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
+    set data [dict create freq $fitted_frequencies biases $fitted]
+    foreach bias $fitted {
+        dict set data basis $bias [::subrix::ydata::pick [dict get $basis_b $bias] 0]
+    }
+    set model [dict create nx $nx card $card flags $flags flags_b $flags_b compliance $compliance \
+        total_zero $total_zero ctot_error $ctot_error kit_run $run library $library \
+        frequencies $frequencies]
+    return [list $model $lines $data]
+}
+
+# Write down the job of one model worker
+#
+# The job holds the run variables with the worker's share of the ngspice
+# runs, the device and bench definitions, the model's data and card, its
+# kit run and the digests and include lists of the kit's files, so that the
+# worker need not read them again.
+proc ::subrix::commands::model_job {token device nx bench data card kit_folder share} {
+    variable vars
+    variable devices
+    variable benches
+    variable worker_files
+    set name [model_name $device $nx]
+    return [dict create token $token model $name device $device nx $nx bench $bench \
+        vars [dict replace $vars jobs $share] devices [dict create $device [dict get $devices $device]] \
+        benches [dict create $bench [dict get $benches $bench]] data $data card $card options {} \
+        kit_folder $kit_folder kit_simulated [dict exists $::subrix::deck::simulated $kit_folder] \
+        digests $::subrix::deck::digest_memory includes $::subrix::deck::include_memory \
+        result [file join [model_folder $name] [dict get $worker_files result]]]
+}
+
+# Share the cores between model workers
+#
+# Takes the cap on busy processes and the count of models. Gives the count
+# of workers that run at once and the ngspice runs that each worker may
+# start at once, so that workers times runs never exceeds the cap.
+proc ::subrix::commands::worker_share {jobs models} {
+    foreach {what value} [list jobs $jobs models $models] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "subrix: worker_share: $what '$value' is not a positive integer"
+        }
+    }
+    set workers [expr {min($jobs, $models)}]
+    set share [expr {max(1, $jobs / $workers)}]
+    return [list $workers $share]
+}
+
+# Describe the command that runs
+proc ::subrix::commands::run_description {} {
+    variable run_command
+    if {$run_command ne {}} {
+        return $run_command
+    }
+    if {![info exists ::argv0]} {
+        return [info nameofexecutable]
+    }
+    return [join [concat [list [info nameofexecutable] $::argv0] $::argv]]
+}
+
+# Name the commit of the code that runs
+#
+# Gives the short hash, with a note when tracked files differ from it, or
+# says that git cannot tell.
+proc ::subrix::commands::source_commit {} {
+    if {[auto_execok git] eq {}
+            || [catch {exec git -C $::subrix::home rev-parse --short HEAD 2>/dev/null} hash]} {
+        return "unknown, git cannot tell"
+    }
+    if {[catch {exec git -C $::subrix::home status --porcelain --untracked-files=no 2>/dev/null} changes]} {
+        return "$hash, git cannot tell whether files changed"
+    }
+    if {$changes ne {}} {
+        return "$hash with uncommitted changes"
+    }
+    return $hash
+}
+
+# Run the model workers and collect their results
+#
+# Takes a list of {name job} pairs and the count of workers that run at
+# once. Each job goes to a file in the model's own folder, and each worker
+# writes a result file there. A worker that exits with an error, leaves no
+# result or one that does not parse stops the run, and then no result of
+# the pool is taken. Gives a dict from each name to its result.
+proc ::subrix::commands::run_models {jobs workers} {
+    variable vars
+    variable worker_files
+    variable worker_program
+    if {[llength $jobs] == 0} {
+        error "subrix: run_models has no model to extract"
+    }
+    set names {}
+    foreach pair $jobs {
+        if {[catch {llength $pair} size] || $size != 2} {
+            error "subrix: run_models job '$pair' is not a {name job} pair"
+        }
+        lassign $pair name job
+        if {$name in $names} {
+            error "subrix: run_models model $name appears twice"
+        }
+        check_job $job
+        if {[dict get $job model] ne $name} {
+            error "subrix: run_models job of $name is for model [dict get $job model]"
+        }
+        lappend names $name
+    }
+
+    # Write each job into its worker's folder
+    set tclsh [info nameofexecutable]
+    set here [pwd]
+    set commands {}
+    set paths {}
+    foreach pair $jobs {
+        lassign $pair name job
+
+        # Clear the worker's folder of an earlier run
+        set folder [file dirname [dict get $job result]]
+        set files [dict create]
+        dict for {kind file} $worker_files {
+            dict set files $kind [file join $folder $file]
+        }
+        dict set files result [dict get $job result]
+        dict for {kind path} $files {
+            file delete -force $path
+        }
+        ::subrix::write::text_file [dict get $files job] "$job\n"
+        dict set paths $name $files
+        lappend commands [join [list \
+            "cd [::subrix::deck::shell_quote $here] || exit 1;" \
+            "[::subrix::deck::shell_quote $tclsh] [::subrix::deck::shell_quote $worker_program]" \
+            "[::subrix::deck::shell_quote [dict get $files job]]" \
+            ">[::subrix::deck::shell_quote [dict get $files log]] 2>&1;" \
+            "echo \$? >[::subrix::deck::shell_quote [dict get $files status]]"]]
+    }
+
+    # Run the pool
+    set job_list [file join [dict get $vars build] work [dict get $vars corner] \
+        models-[pid]-[incr ::subrix::deck::job_serial].txt]
+    set pool_problem [::subrix::deck::run_job_list [file normalize $job_list] $commands $workers]
+
+    # Take the results in the order of the jobs
+    set returned [dict create]
+    set failures {}
+    foreach pair $jobs {
+        lassign $pair name job
+        set files [dict get $paths $name]
+        if {[catch {worker_result $files [dict get $job token] $name} result]} {
+            lappend failures $name [regsub {^subrix: } $result {}]
+        } else {
+            dict set returned $name $result
+        }
+    }
+    if {[llength $failures] > 0} {
+        lassign $failures name problem
+        set message "subrix: model $name: $problem"
+        if {[llength $failures] > 2} {
+            set others {}
+            foreach {other reason} [lrange $failures 2 end] {
+                lappend others $other
+            }
+            append message " ([llength $others] more model workers failed: [join $others {, }])"
+        }
+        error $message
+    }
+    if {$pool_problem ne ""} {
+        error "subrix: $pool_problem"
+    }
+    file delete [file normalize $job_list]
+    return $returned
+}
+
+# Read what one model worker left
+#
+# A worker that exited with an error is named with the last line of its log,
+# which holds its message. Gives the result dict.
+proc ::subrix::commands::worker_result {files token name} {
+    set log [dict get $files log]
+    set status_path [dict get $files status]
+    if {![file isfile $status_path]} {
+        error "subrix: the worker left no exit status in $status_path (log $log)"
+    }
+    set status [string trim [::subrix::deck::read_text $status_path]]
+    if {$status ne "0"} {
+        set last {}
+        if {[file isfile $log]} {
+            foreach line [split [::subrix::deck::read_text $log] \n] {
+                if {[string trim $line] ne {}} {
+                    set last [string trim $line]
+                }
+            }
+        }
+        if {$last eq {}} {
+            error "subrix: the worker exited with status $status, and its log is empty (log $log)"
+        }
+        error "subrix: the worker exited with status $status: [regsub {^subrix: } $last {}] (log $log)"
+    }
+    set path [dict get $files result]
+    if {![file isfile $path]} {
+        error "subrix: the worker exited cleanly but left no result file $path (log $log)"
+    }
+    if {[catch {check_result [::subrix::deck::read_text $path] $token $name} problem]} {
+        error "subrix: the worker's result file $path does not parse:\
+            [regsub {^subrix: } $problem {}] (log $log)"
+    }
+    return [::subrix::deck::read_text $path]
+}
+
+# Check a model job
+proc ::subrix::commands::check_job {job} {
+    variable job_keys
+    if {[catch {dict size $job}]} {
+        error "subrix: the model job is not a dict"
+    }
+    foreach key $job_keys {
+        if {![dict exists $job $key]} {
+            error "subrix: the model job lacks '$key'"
+        }
+    }
+    set extra [lsearch -all -inline -not -regexp [dict keys $job] "^([join $job_keys |])\$"]
+    if {[llength $extra] > 0} {
+        error "subrix: the model job holds unknown keys: [join $extra {, }]"
+    }
+    if {[dict get $job model] ne [model_name [dict get $job device] [dict get $job nx]]} {
+        error "subrix: the model job names [dict get $job model], not a model of\
+            [dict get $job device] at Nx [dict get $job nx]"
+    }
+    foreach key {vars devices benches data card options digests includes} {
+        if {[catch {dict size [dict get $job $key]}]} {
+            error "subrix: the model job's $key is not a dict"
+        }
+    }
+    if {![dict exists $job devices [dict get $job device]] || ![dict exists $job benches [dict get $job bench]]} {
+        error "subrix: the model job lacks the definition of its device or its bench"
+    }
+    if {[dict get $job kit_simulated] ni {0 1}} {
+        error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
+    }
+}
+
+# Check the text of a model's result
+proc ::subrix::commands::check_result {text token name} {
+    variable time_keys
+    if {[catch {dict size $text}]} {
+        error "subrix: the result is not a dict"
+    }
+    foreach key {token model extraction lines times} {
+        if {![dict exists $text $key]} {
+            error "subrix: the result lacks '$key'"
+        }
+    }
+    if {[dict get $text token] ne $token} {
+        error "subrix: the result carries token '[dict get $text token]' of another run, not '$token'"
+    }
+    if {[dict get $text model] ne $name} {
+        error "subrix: the result is for model '[dict get $text model]'"
+    }
+    if {[catch {llength [dict get $text lines]}]} {
+        error "subrix: the result's lines are not a list"
+    }
+
+    # Check the extraction
+    set extraction [dict get $text extraction]
+    if {[catch {dict get $extraction status} status] || $status ni {ok failed nonphysical}} {
+        error "subrix: the extraction has no status of ok, failed or nonphysical"
+    }
+    if {[catch {dict get $extraction least_rsux} least]
+            || ![string is double -strict $least] || $least != $least} {
+        error "subrix: the extraction's least Rsux is not a number"
+    }
+    ::subrix::substrate::cycle_summary $extraction
+    if {$status eq "ok"} {
+        foreach key {cjs vds zs Rsu Csu Cscp Rsux} {
+            if {[catch {dict get $extraction parameters $key} value]
+                    || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "subrix: the extracted $key is not a finite number"
+            }
+        }
+    } elseif {[catch {dict get $extraction reason}]} {
+        error "subrix: the stopped extraction gives no reason"
+    }
+
+    # Check the run times
+    set times [dict get $text times]
+    foreach key $time_keys {
+        if {[catch {dict get $times $key} value]
+                || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
+            error "subrix: the run time $key is not a number of 0 or more"
+        }
+    }
+    foreach key {decks simulated} {
+        if {![string is integer -strict [dict get $times $key]]} {
+            error "subrix: the run time $key is not a whole number"
+        }
+    }
+    if {[dict get $times decks] < 1 || [dict get $times simulated] > [dict get $times decks]} {
+        error "subrix: the result counts [dict get $times simulated] simulated of\
+            [dict get $times decks] decks"
+    }
+}
+
+# Extract one model from its job file
+#
+# This is the body of the worker bin/extract_model. It rebuilds the command
+# state from the job, extracts the model with its own trial runs and writes
+# the result file, which carries the extraction, the lines to print and the
+# run times.
+proc ::subrix::commands::extract_job {path} {
+    variable vars
+    variable devices
+    variable benches
+    variable results
+    variable figures
+    variable capture
+    variable captured
+    variable trial_folders
+    set started [clock milliseconds]
+
+    # Read the job
+    if {![file isfile $path]} {
+        error "subrix: model job $path does not exist"
+    }
+    set job [::subrix::deck::read_text $path]
+    if {[catch {check_job $job} problem]} {
+        error "subrix: model job $path does not parse: [regsub {^subrix: } $problem {}]"
+    }
+
+    # Rebuild the command state
+    set vars [dict get $job vars]
+    set devices [dict get $job devices]
+    set benches [dict get $job benches]
+    set results {}
+    set figures {}
+    set capture 1
+    set captured {}
+    set trial_folders {}
+    set ::subrix::deck::build_dir [dict get $vars build]
+    set ::subrix::deck::digest_memory [dict get $job digests]
+    set ::subrix::deck::include_memory [dict get $job includes]
+    set device [dict get $job device]
+    set nx [dict get $job nx]
+    set name [dict get $job model]
+
+    # Extract with the model's own trial runs
+    set data [dict get $job data]
+    dict set data Rcx [dict get $job card Rcx]
+    set frequencies [dict get $data freq]
+    say "$name: extracting from [llength [dict get $data biases]] biases and [llength $frequencies] frequencies"
+    set before [::subrix::deck::process_cpu_seconds]
+    set extraction [::subrix::substrate::extract $data -simulate \
+        [list ::subrix::commands::simulate_sets $device $nx [dict get $job bench] \
+            [dict get $data biases] [llength $frequencies]] {*}[dict get $job options]]
+    set method_cpu [expr {[::subrix::deck::process_cpu_seconds] - $before}]
+    foreach line [extraction_lines $name $extraction] {
+        say $line
+    }
+
+    # Add up the ngspice time of every deck the model used
+    set ngspice [::subrix::deck::run_time [dict get $job kit_folder]]
+    set decks 1
+    set simulated [dict get $job kit_simulated]
+    foreach folder [dict keys $trial_folders] {
+        set ngspice [expr {$ngspice + [::subrix::deck::run_time $folder]}]
+        incr decks
+        if {[dict exists $::subrix::deck::simulated $folder]} {
+            incr simulated
+        }
+    }
+    set times [dict create method_cpu_s $method_cpu \
+        process_cpu_s [::subrix::deck::process_cpu_seconds] ngspice_s $ngspice \
+        decks $decks simulated $simulated wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
+    ::subrix::write::text_file [dict get $job result] "[dict create token [dict get $job token] \
+        model $name extraction $extraction lines $captured times $times]\n"
+    return
+}
+
+# Give the lines that say how one extraction went
+proc ::subrix::commands::extraction_lines {name extraction} {
+    set lines {}
+    foreach cycle [dict get $extraction cycles] {
+        if {[dict exists $cycle parameters Rsux]} {
+            lappend lines "$name: cycle [dict get $cycle cycle]: Rsux [format %.6g [dict get $cycle parameters Rsux]] ohm,\
+                [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
+        }
+    }
+    lappend lines "$name: [::subrix::substrate::cycle_summary $extraction]"
+    if {[dict exists $extraction settle]} {
+        lappend lines "$name: [::subrix::substrate::settle_summary $extraction]"
+    }
+    if {[dict get $extraction status] ne "ok"} {
+        lappend lines "$name: extraction stopped: [dict get $extraction reason]"
+    } else {
+        set parameters [dict get $extraction parameters]
+        lappend lines "$name: cjs [format %.6g [expr {1e15 * [dict get $parameters cjs]}]] fF,\
+            vds [format %.6g [dict get $parameters vds]] V, zs [format %.6g [dict get $parameters zs]],\
+            Rsu [format %.6g [dict get $parameters Rsu]] ohm, Csu [format %.6g [expr {1e15 * [dict get $parameters Csu]}]] fF,\
+            Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
+    }
+    return $lines
+}
+
+# Print the figures of an extraction
+#
+# Every model has returned by now, and the models are taken in the order
+# of the geometries, so the figures do not depend on the worker count.
+proc ::subrix::commands::extraction_figures {device} {
+    variable results
+    set state [dict get $results $device]
+    figure cold_leak_na [expr {1e9 * [dict get $state leak_worst]}]
+    set ctot_errors {}
+    set least_rsux Inf
+    dict for {name model} [dict get $state models] {
+        if {[dict get $model ctot_error] ne {}} {
+            dict set ctot_errors $name [dict get $model ctot_error]
+        }
+        set least_rsux [expr {min($least_rsux, [dict get $model extraction least_rsux])}]
+    }
     if {[dict size $ctot_errors] > 0} {
         figure ctot_card_err_pct [lindex [::subrix::write::worst_entry $ctot_errors] 1]
     } else {
-        say "ctot_card is checked at 27 C only, and this run is at $temperature C"
+        say "ctot_card is checked at 27 C only, and this run is at [dict get $state temperature] C"
     }
     if {$least_rsux == Inf} {
         say "rsux_min has no value: no cycle of any model reached the Ctot-tau_js regression"
@@ -639,7 +1130,18 @@ proc ::subrix::commands::char_substrate {args} {
     }
     misfit_figure $device
     card_figure $device
-    return
+}
+
+# Print the run time section of a device
+#
+# None of these times is a sign-off figure, and nothing gates on them.
+proc ::subrix::commands::report_run_time {device} {
+    variable results
+    if {![dict exists $results $device]} {
+        error "subrix: report_run_time: device '$device' has not been characterised"
+    }
+    puts [::subrix::write::run_time_section [dict get $results $device]]
+    flush stdout
 }
 
 # Print the full model's misfit over the library

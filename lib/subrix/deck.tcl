@@ -29,8 +29,21 @@ namespace eval ::subrix::deck {
     variable stop_columns 4
     variable y_columns 12
 
-    # Digests of files outside the build folder
+    # Digests and include lists of files outside the build folder
     variable digest_memory {}
+    variable include_memory {}
+
+    # Version lines of the simulator
+    variable version_memory {}
+
+    # Expectations of the deck texts read lately
+    variable expectation_memory {}
+
+    # Rows of the tables read lately, by column count and then by text
+    variable table_memory {}
+
+    # Texts that each memory of recent reads keeps before it is emptied
+    variable memory_size 64
 
     # Marker written last into a finished cache entry
     #
@@ -54,6 +67,18 @@ namespace eval ::subrix::deck {
     # Runs started and job lists written by this process
     variable run_count 0
     variable job_serial 0
+
+    # Cache folders whose decks this process simulated
+    variable simulated {}
+
+    # Wall time of the ngspice process, in whole nanoseconds
+    #
+    # The job's shell command writes it beside exit_status, so the entry's
+    # digests cover it and a warm run still knows the simulator's share.
+    variable run_time_file run_time_ns
+
+    # Clock ticks a second of /proc/self/stat
+    variable clock_ticks {}
 
     # Log lines that mark a failed or damaged ngspice run
     #
@@ -113,33 +138,48 @@ proc ::subrix::deck::text_key {text} {
     return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
 }
 
-# Give the SHA-256 of a file
+# Give the memory key of a file
 #
-# Digests of files outside the build folder, such as the kit's model files,
-# are kept for the life of the process, keyed by path, size and time. The
-# pure-Tcl SHA-256 takes about a second for a corner header's 34 files, and
-# those files never change during a run. Files under the build folder are
-# read again each time, because the flow rewrites them.
-proc ::subrix::deck::file_digest {path} {
+# Files outside the build folder, such as the kit's model files, never
+# change during a run, so their digests and include lists are kept for the
+# life of the process, keyed by path, size and time. Files under the build
+# folder get an empty key and are read again each time, because the flow
+# rewrites them. So does a file changed within the last two seconds, because
+# a file rewritten within the second of its last change keeps its time stamp.
+proc ::subrix::deck::memory_key {path} {
     variable build_dir
-    variable digest_memory
     set absolute [file normalize $path]
     set build [file normalize $build_dir]
     if {[string first $build/ $absolute] == 0} {
-        return [::sha2::sha256 -hex -filename $path]
+        return {}
     }
     set time [file mtime $path]
-    set key [list $absolute [file size $path] $time]
-    if {[dict exists $digest_memory $key]} {
+    if {[clock seconds] <= $time + 1} {
+        return {}
+    }
+    return [list $absolute [file size $path] $time]
+}
+
+# Name the SHA-256 code that this process runs
+#
+# Without tcllib's compiled accelerators every digest runs in pure Tcl,
+# which slows each trial deck, so the run time report names it.
+proc ::subrix::deck::hash_implementation {} {
+    if {[info exists ::sha2::accel(critcl)] && $::sha2::accel(critcl)} {
+        return "tcllib critcl accelerator"
+    }
+    return "pure Tcl"
+}
+
+# Give the SHA-256 of a file
+proc ::subrix::deck::file_digest {path} {
+    variable digest_memory
+    set key [memory_key $path]
+    if {$key ne {} && [dict exists $digest_memory $key]} {
         return [dict get $digest_memory $key]
     }
-
-    # Keep only digests of files untouched for two seconds
-    #
-    # A file rewritten within the second of its last change keeps its time
-    # stamp, so a younger file is hashed every time.
     set digest [::sha2::sha256 -hex -filename $path]
-    if {[clock seconds] > $time + 1} {
+    if {$key ne {}} {
         dict set digest_memory $key $digest
     }
     return $digest
@@ -207,9 +247,24 @@ proc ::subrix::deck::ngspice_path {} {
 # Give the simulator's version line
 #
 # ngspice -v opens with a row of stars, so the first line that names
-# ngspice is taken.
+# ngspice is taken. The line is kept by the program's memory key, because
+# every trial deck names it and one call takes about 5 ms.
 proc ::subrix::deck::ngspice_version {} {
+    variable version_memory
     set program [ngspice_path]
+    set key [memory_key $program]
+    if {$key ne {} && [dict exists $version_memory $key]} {
+        return [dict get $version_memory $key]
+    }
+    set line [run_version $program]
+    if {$key ne {}} {
+        dict set version_memory $key $line
+    }
+    return $line
+}
+
+# Ask the simulator for its version line
+proc ::subrix::deck::run_version {program} {
     if {[catch {exec $program -v} output]} {
         error "subrix: '$program -v' failed: $output"
     }
@@ -227,6 +282,20 @@ proc ::subrix::deck::ngspice_version {} {
 # Gives pairs of line number and path as written. A .lib line with one word
 # opens a section and pulls in nothing.
 proc ::subrix::deck::included_files {path} {
+    variable include_memory
+    set key [memory_key $path]
+    if {$key ne {} && [dict exists $include_memory $key]} {
+        return [dict get $include_memory $key]
+    }
+    set found [scan_includes $path]
+    if {$key ne {}} {
+        dict set include_memory $key $found
+    }
+    return $found
+}
+
+# Read the include cards of one file
+proc ::subrix::deck::scan_includes {path} {
     set found {}
     set number 0
     foreach line [split [read_text $path] \n] {
@@ -464,8 +533,23 @@ proc ::subrix::deck::cold_deck {args} {
 # Read the expectation lines of a deck
 #
 # Gives a dict with leak (file, rows, columns, stop file, stop columns, or
-# empty) and expect (a list of file, rows and columns).
+# empty) and expect (a list of file, rows and columns). A fresh run's deck
+# is read when the run is checked and again for its results, so the lines
+# of the latest texts are kept.
 proc ::subrix::deck::expectations {text where} {
+    variable expectation_memory
+    variable memory_size
+    if {![dict exists $expectation_memory $text]} {
+        if {[dict size $expectation_memory] >= $memory_size} {
+            set expectation_memory {}
+        }
+        dict set expectation_memory $text [read_expectations $text $where]
+    }
+    return [dict get $expectation_memory $text]
+}
+
+# Parse the expectation lines of a deck
+proc ::subrix::deck::read_expectations {text where} {
     set leak {}
     set expect {}
     set number 0
@@ -504,10 +588,69 @@ proc ::subrix::deck::expectations {text where} {
 # Every row must hold the given number of fields, and each field must be a
 # finite decimal number. Gives the rows as lists of the fields as written.
 proc ::subrix::deck::read_table {path columns} {
+    variable table_memory
+    variable memory_size
+    if {![string is integer -strict $columns] || $columns < 1} {
+        error "subrix: read_table needs a positive count of columns, not '$columns'"
+    }
     if {![file isfile $path]} {
         error "subrix: $path does not exist"
     }
-    set lines [split [read_text $path] \n]
+    set text [read_text $path]
+    if {[dict exists $table_memory $columns $text]} {
+        return [dict get $table_memory $columns $text]
+    }
+    set rows [table_rows $path $text $columns]
+
+    # Keep the rows of the latest texts
+    #
+    # A fresh run's tables are checked before the run is cached and read
+    # again for its results, so the rows are kept by text. The memory is
+    # emptied when it holds memory_size texts, which bounds it.
+    if {[dict exists $table_memory $columns]
+            && [dict size [dict get $table_memory $columns]] >= $memory_size} {
+        dict unset table_memory $columns
+    }
+    dict set table_memory $columns $text $rows
+    return $rows
+}
+
+# Split the text of a table into checked rows
+#
+# One expression judges the whole text, because Tcl's exact parse of a
+# 16-digit number takes about 2 us and a trial run's tables hold some 4400
+# of them. The numbers are parsed later where they are used. A text that
+# fails, or that holds a field which may lie past the largest double, is
+# taken apart line by line and field by field.
+proc ::subrix::deck::table_rows {path text columns} {
+    set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set blank {[ \t\r]}
+    set line_pattern "${blank}*${number_pattern}"
+    if {$columns > 1} {
+        append line_pattern "(?:${blank}+${number_pattern}){[expr {$columns - 1}]}"
+    }
+    append line_pattern "${blank}*\n"
+    set body $text
+    if {[string index $body end] ne "\n"} {
+        append body \n
+    }
+
+    # Take the whole text at once
+    #
+    # A field with an exponent of three digits or a run of 255 digits may
+    # lie past the largest double, which Tcl reads as infinite, so such a
+    # text goes to the field check.
+    if {![regexp {[eE][-+]?[0-9]{3}|[0-9]{255}} $body]
+            && [regexp "^(?:$line_pattern)+\$" $body]} {
+        set rows {}
+        foreach line [split [string range $body 0 end-1] \n] {
+            lappend rows [string trim $line]
+        }
+        return $rows
+    }
+
+    # Check each line and field
+    set lines [split $text \n]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
@@ -518,26 +661,40 @@ proc ::subrix::deck::read_table {path columns} {
     set number 0
     foreach line $lines {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            error "subrix: $path line $number is blank"
+        table_fields $path $number $line $columns
+        if {![regexp "^$line_pattern\$" "$line\n"]} {
+            error "subrix: $path line $number does not parse as a row of $columns numbers"
         }
-        if {[llength $fields] != $columns} {
-            error "subrix: $path line $number has [llength $fields] columns, expected $columns"
-        }
-        set column 0
-        foreach field $fields {
-            incr column
-            if {[regexp -nocase {nan|inf} $field]} {
-                error "subrix: $path line $number column $column is not finite ($field)"
-            }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "subrix: $path line $number column $column is not a number ($field)"
-            }
-        }
-        lappend rows $fields
+        lappend rows [string trim $line]
     }
     return $rows
+}
+
+# Check the fields of one line of a table
+#
+# Gives the fields, or stops with the first problem of the line.
+proc ::subrix::deck::table_fields {path number line columns} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} {
+        error "subrix: $path line $number is blank"
+    }
+    if {[llength $fields] != $columns} {
+        error "subrix: $path line $number has [llength $fields] columns, expected $columns"
+    }
+    set column 0
+    foreach field $fields {
+        incr column
+        if {[regexp -nocase {nan|inf} $field]} {
+            error "subrix: $path line $number column $column is not finite ($field)"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            error "subrix: $path line $number column $column is not a number ($field)"
+        }
+        if {abs(double($field)) == Inf} {
+            error "subrix: $path line $number column $column is not finite ($field)"
+        }
+    }
+    return $fields
 }
 
 # Read one wrdata file of complex vectors
@@ -552,20 +709,27 @@ proc ::subrix::deck::read_wrdata {path ncomplex} {
 
     # Split the rows into vectors
     set scale {}
-    set vectors [lrepeat $ncomplex {}]
+    for {set vector 0} {$vector < $ncomplex} {incr vector} {
+        set points($vector) {}
+    }
     set number 0
     foreach row $rows {
         incr number
         set first [lindex $row 0]
-        for {set vector 0} {$vector < $ncomplex} {incr vector} {
-            lassign [lrange $row [expr {3 * $vector}] [expr {3 * $vector + 2}]] point re im
+        set vector 0
+        foreach {point re im} $row {
             if {$point ne $first} {
                 error "subrix: $path line $number has scale $point for vector\
                     [expr {$vector + 1}] against $first for vector 1"
             }
-            lset vectors $vector [concat [lindex $vectors $vector] [list [list $re $im]]]
+            lappend points($vector) [list $re $im]
+            incr vector
         }
         lappend scale $first
+    }
+    set vectors {}
+    for {set vector 0} {$vector < $ncomplex} {incr vector} {
+        lappend vectors $points($vector)
     }
     return [dict create scale $scale vectors $vectors]
 }
@@ -685,6 +849,11 @@ proc ::subrix::deck::check_run {folder} {
     if {$log_problem ne ""} {
         lappend problems $log_problem
     }
+
+    # Read the run time
+    if {[catch {run_time $folder} problem]} {
+        lappend problems [regsub {^subrix: } $problem {}]
+    }
     if {[llength $problems] > 0} {
         return [join $problems {, and }]
     }
@@ -783,6 +952,7 @@ proc ::subrix::deck::write_marker {folder} {
 proc ::subrix::deck::check_entry {folder} {
     variable marker_file
     variable entry_name_pattern
+    variable run_time_file
     set remove "(remove the folder and run again)"
     set marker [file join $folder $marker_file]
     if {![file isfile $marker]} {
@@ -849,13 +1019,26 @@ proc ::subrix::deck::check_entry {folder} {
         error "subrix: cache folder $folder no longer matches its digests:\
             [join [lsort $problems] {, }] $remove"
     }
+
+    # Refuse an entry without a run time
+    #
+    # Entries stored before run times were kept lack the file, and a warm run
+    # would then give the simulator no share at all.
+    if {![dict exists $listed $run_time_file]} {
+        error "subrix: cache folder $folder holds no ngspice run time ($run_time_file),\
+            so an older release stored it $remove"
+    }
+    if {[catch {run_time $folder} problem]} {
+        error "subrix: cache folder $folder has a run time that does not parse:\
+            [regsub {^subrix: } $problem {}] $remove"
+    }
 }
 
-# Copy a good run into the cache
+# Move a good run into the cache
 #
-# The copy goes to a temporary folder that is renamed once complete, so a
-# crash never leaves a half entry under the key. The marker, written last,
-# lists the SHA-256 of every file.
+# The run folder is renamed to a temporary folder, which is renamed again
+# once its marker is written, so a crash never leaves a half entry under the
+# key. The marker, written last, lists the SHA-256 of every file.
 proc ::subrix::deck::store_run {folder cache_folder} {
     variable entry_name_pattern
     variable marker_file
@@ -868,17 +1051,20 @@ proc ::subrix::deck::store_run {folder cache_folder} {
             error "subrix: run folder $folder holds a file named $marker_file, which\
                 the cache's completion marker would overwrite"
         }
+        if {[file type [file join $folder $name]] ne "file"} {
+            error "subrix: run folder $folder holds '$name', which is not a plain file"
+        }
     }
     set temporary $cache_folder.tmp.[pid]
     file delete -force $temporary
-    file mkdir $temporary
-    set files [concat \
-        [glob -nocomplain -types f -directory $folder *] \
-        [glob -nocomplain -types {f hidden} -directory $folder *]]
-    foreach path $files {
-        file copy $path $temporary
+    file rename $folder $temporary
+
+    # Give the run folder back when the marker cannot be written
+    if {[catch {write_marker $temporary} message options]} {
+        file delete -force [file join $temporary $marker_file]
+        file rename $temporary $folder
+        return -options $options $message
     }
-    write_marker $temporary
 
     # Keep an entry another process finished first
     if {[file isdirectory $cache_folder]} {
@@ -886,7 +1072,6 @@ proc ::subrix::deck::store_run {folder cache_folder} {
     } else {
         file rename $temporary $cache_folder
     }
-    file delete -force $folder
 }
 
 # Give the processor count
@@ -895,6 +1080,84 @@ proc ::subrix::deck::processor_count {} {
         error "subrix: nproc failed, so the worker count is unknown: $count"
     }
     return [string trim $count]
+}
+
+# Give the CPU time of this process in seconds
+#
+# Only utime and stime of /proc/self/stat are summed, so ngspice, xargs and
+# every other child is left out.
+proc ::subrix::deck::process_cpu_seconds {} {
+    variable clock_ticks
+    if {$clock_ticks eq {}} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict [string trim $ticks]]
+                || [string trim $ticks] < 1} {
+            error "subrix: getconf CLK_TCK failed, so the CPU time of the process is unknown: $ticks"
+        }
+        set clock_ticks [string trim $ticks]
+    }
+    if {[catch {read_text /proc/self/stat} text]} {
+        error "subrix: /proc/self/stat cannot be read, so the CPU time of the process is unknown: $text"
+    }
+    return [stat_cpu_seconds $text $clock_ticks]
+}
+
+# Read the CPU time from the text of a stat file
+#
+# The command name in field 2 may hold blanks and parentheses, so the fields
+# are counted from its last closing parenthesis. utime and stime are fields
+# 14 and 15.
+proc ::subrix::deck::stat_cpu_seconds {text ticks} {
+    set end [string last ")" $text]
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$end + 1}] end]]
+    lassign [lrange $fields 11 12] user system
+    if {$end < 0 || ![regexp {^[0-9]+$} $user] || ![regexp {^[0-9]+$} $system]} {
+        error "subrix: the stat line '[name_text [string range $text 0 79]]' has no CPU times\
+            in fields 14 and 15"
+    }
+    return [expr {(double([scan $user %lld]) + [scan $system %lld]) / $ticks}]
+}
+
+# Read the ngspice run time of a run folder or a cache folder
+#
+# Gives the wall time of the ngspice process in seconds.
+proc ::subrix::deck::run_time {folder} {
+    variable run_time_file
+    set path [file join $folder $run_time_file]
+    if {![file isfile $path]} {
+        error "subrix: $path does not exist, so the ngspice run time of the deck is unknown"
+    }
+    set text [read_text $path]
+    if {![regexp {^(0|[1-9][0-9]{0,17})\n?$} $text -> nanoseconds]} {
+        error "subrix: $path holds '[name_text [string range $text 0 39]]', not a whole\
+            number of nanoseconds"
+    }
+    return [expr {[scan $nanoseconds %lld] / 1e9}]
+}
+
+# Run a job list through a pool of processes
+#
+# Each command is written as one line of the list, a complete shell command,
+# so xargs, GNU parallel or a Slurm array can run the same file. At most
+# workers commands run at once. Gives an empty string when the pool ran
+# cleanly, or what went wrong.
+proc ::subrix::deck::run_job_list {path commands workers} {
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "subrix: run_job_list: worker count '$workers' is not a positive integer"
+    }
+    if {[llength $commands] == 0} {
+        error "subrix: run_job_list: job list $path would be empty"
+    }
+    foreach command $commands {
+        if {[string trim $command] eq "" || [regexp {[\n\r]} $command]} {
+            error "subrix: run_job_list: a job must be one non-empty line, got '[name_text $command]'"
+        }
+    }
+    file mkdir [file dirname $path]
+    write_text $path "[join $commands \n]\n"
+    if {[catch {exec xargs -d {\n} -n 1 -P $workers sh -c < $path 2>@1} output]} {
+        return "job list $path failed under xargs: $output"
+    }
+    return ""
 }
 
 # Run decks through the cache
@@ -906,6 +1169,8 @@ proc ::subrix::deck::run_batch {jobs args} {
     variable kit_name
     variable run_count
     variable job_serial
+    variable simulated
+    variable run_time_file
 
     # Read the options
     set workers ""
@@ -991,23 +1256,18 @@ proc ::subrix::deck::run_batch {jobs args} {
         file copy $init [file join $folder .spiceinit]
         lappend commands [join [list \
             "cd [shell_quote $folder] || exit 1;" \
+            "start=\$(date +%s%N);" \
             "env PDK=[shell_quote $kit_name] OMP_NUM_THREADS=1 PDK_ROOT=[shell_quote $pdk_root]" \
             "[shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
-            "echo \$? >exit_status"]]
+            "status=\$?; end=\$(date +%s%N);" \
+            "echo \$status >exit_status;" \
+            "echo \$((end - start)) >$run_time_file"]]
     }
 
-    # Write the job list
-    #
-    # Each line is a complete shell command, so xargs, GNU parallel or a
-    # Slurm array can run the same file.
-    set job_list [file join $runs jobs-[pid]-[incr job_serial].txt]
-    write_text $job_list "[join $commands \n]\n"
-
     # Run the pool
+    set job_list [file join $runs jobs-[pid]-[incr job_serial].txt]
     incr run_count [dict size $misses]
-    set pool_failed [catch {
-        exec xargs -d {\n} -n 1 -P $workers sh -c < $job_list 2>@1
-    } pool_output]
+    set pool_problem [run_job_list $job_list $commands $workers]
 
     # Check every run and cache the good ones
     set failures {}
@@ -1016,6 +1276,7 @@ proc ::subrix::deck::run_batch {jobs args} {
         set problem [check_run $folder]
         if {$problem eq ""} {
             store_run $folder [file join $cache $key]
+            dict set simulated [file join $cache $key] 1
         } else {
             lappend failures "ngspice run of [file join $folder deck.sp] failed: $problem"
         }
@@ -1027,8 +1288,8 @@ proc ::subrix::deck::run_batch {jobs args} {
         }
         error $message
     }
-    if {$pool_failed} {
-        error "subrix: job list $job_list failed under xargs: $pool_output"
+    if {$pool_problem ne ""} {
+        error "subrix: $pool_problem"
     }
     file delete $job_list
     return $result

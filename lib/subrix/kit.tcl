@@ -33,6 +33,15 @@ namespace eval ::subrix::kit {
     # The view writes Nx with 15 digits and an instance may give it as an
     # expression, so an exact comparison could refuse the view's own value.
     variable guard_tolerance 1e-9
+
+    # Parsed subcircuits, keyed by their lines, file and first line number
+    variable parse_memory {}
+
+    # Parsed name = value pairs of the latest texts, and the written card
+    # lines that hold no replaced entry, each emptied at the size below
+    variable assignment_memory {}
+    variable card_line_memory {}
+    variable assignment_memory_size 4096
 }
 
 # Find the kit folder
@@ -311,7 +320,26 @@ proc ::subrix::kit::take_value {text} {
 }
 
 # Parse name = value pairs
+#
+# Each trial card parses the same card lines again, so the pairs of the
+# latest texts are kept. The memory is emptied when it holds
+# assignment_memory_size texts, which bounds it.
 proc ::subrix::kit::parse_assignments {text} {
+    variable assignment_memory
+    variable assignment_memory_size
+    if {[dict exists $assignment_memory $text]} {
+        return [dict get $assignment_memory $text]
+    }
+    set assignments [split_assignments $text]
+    if {[dict size $assignment_memory] >= $assignment_memory_size} {
+        set assignment_memory {}
+    }
+    dict set assignment_memory $text $assignments
+    return $assignments
+}
+
+# Split name = value pairs
+proc ::subrix::kit::split_assignments {text} {
     set assignments {}
     set rest [string trim $text]
     while {$rest ne ""} {
@@ -397,7 +425,20 @@ proc ::subrix::kit::split_instance {text} {
 }
 
 # Parse the lines of one subcircuit
+#
+# Every trial card of a model patches the same subcircuit, so the parse is
+# kept for the life of the process.
 proc ::subrix::kit::parse_subckt {lines path first_number} {
+    variable parse_memory
+    set key [list $lines $path $first_number]
+    if {![dict exists $parse_memory $key]} {
+        dict set parse_memory $key [parse_statements $lines $path $first_number]
+    }
+    return [dict get $parse_memory $key]
+}
+
+# Parse the statements of one subcircuit
+proc ::subrix::kit::parse_statements {lines path first_number} {
     set statements [group_statements $lines $path $first_number]
     set result [dict create name "" ports {} params {} instance "" model_name "" \
         model_type "" card {} elements {}]
@@ -982,6 +1023,8 @@ proc ::subrix::kit::check_value {values name test meaning} {
 
 # Write the device view of one subcircuit
 proc ::subrix::kit::patch_device {subckt nx values name args} {
+    variable card_line_memory
+    variable assignment_memory_size
     variable view_temperature
     variable guard_prefix
     variable guard_node
@@ -1126,6 +1169,17 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                 set first 1
                 foreach index $indexes {
                     set line [lindex $lines $index]
+
+                    # Reuse a card line that holds no replaced entry
+                    #
+                    # Such a line depends only on Nx, and every trial card
+                    # of a model writes it again.
+                    set memory_key [list $line $first $nx_text]
+                    if {[dict exists $card_line_memory $memory_key]} {
+                        lappend body [dict get $card_line_memory $memory_key]
+                        set first 0
+                        continue
+                    }
                     set text [string trim $line]
                     if {$first} {
                         regexp -nocase {^(\.model\s+\S+\s+[A-Za-z]+)(.*)$} $text -> head text
@@ -1135,6 +1189,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                     }
                     set first 0
                     set changed 0
+                    set constant 1
                     set written {}
                     foreach assignment [parse_assignments $text] {
                         lassign $assignment key value raw
@@ -1142,6 +1197,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                         if {[dict exists $card_new $lower]} {
                             set new [dict get $card_new $lower]
                             lappend replaced "$lower $raw by $new"
+                            set constant 0
                         } else {
                             set new [fix_identifier $raw nx $nx_text]
                         }
@@ -1150,10 +1206,16 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                         }
                         lappend written "$key = $new"
                     }
+                    set output $line
                     if {$changed} {
-                        lappend body [string trim "$head [join $written]"]
-                    } else {
-                        lappend body $line
+                        set output [string trim "$head [join $written]"]
+                    }
+                    lappend body $output
+                    if {$constant} {
+                        if {[dict size $card_line_memory] >= $assignment_memory_size} {
+                            set card_line_memory {}
+                        }
+                        dict set card_line_memory $memory_key $output
                     }
                 }
             }

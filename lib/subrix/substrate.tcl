@@ -10,11 +10,35 @@ namespace eval ::subrix::substrate {
         -branch_fraction 2e-3 \
         -branch_least 6 \
         -secant_most 40 \
-        -secant_tolerance 1e-12 \
         -settle_most 8 \
         -settle_halvings 6 \
         -settle_step 1e-4 \
         -simulate {}]
+
+    # Stop the secant at a relative step of 1e-9
+    #
+    # The cycles and the settling stop when no parameter moves by 0.1 %, and
+    # exact data must return to 1e-6, so 1e-9 in Rsu Csu lies a millionth
+    # below the one and a thousandth below the other. The secant converges
+    # faster than linearly, so the error after its last step is far smaller.
+    dict set settings -secant_tolerance 1e-9
+
+    # Stop the Cscp search at 1e-9 of its bracket
+    #
+    # The bracket ends at the least Ctot, within a factor of two of Ctot at
+    # 0 V, against which the stop rule measures Cscp. Where Cscp is 1/190 of
+    # Ctot, a search a hundred times looser leaves it 4e-6 off and misses
+    # the 1e-6 of exact data (test substrate-13.4).
+    dict set settings -search_tolerance 1e-9
+
+    # Stop the junction search at 1e-9 in ln vds
+    #
+    # This holds vds a millionth below the stop rule. A looser 1e-6 leaves
+    # the settled Cscp of exact data 5e-7 off, half its bound.
+    dict set settings -junction_tolerance 1e-9
+
+    # Product Rsu Csu and vds of the last candidate of the Cscp search
+    variable warm {}
 
     # Physical range of each parameter
     variable vds_low 0.1
@@ -63,7 +87,8 @@ proc ::subrix::substrate::check_options {options} {
             error "subrix: extract option $key '$value' is not a count"
         }
     }
-    foreach key {-tolerance -branch_fraction -secant_tolerance -settle_step} {
+    foreach key {-tolerance -branch_fraction -secant_tolerance -search_tolerance
+            -junction_tolerance -settle_step} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
             error "subrix: extract option $key '$value' is not a positive number"
@@ -129,14 +154,106 @@ proc ::subrix::substrate::bias_fit {frequencies points k c count} {
         worst [expr {[dict get $fit worst] / abs($Ctot)}]]
 }
 
+# Give the point values of one bias line
+#
+# Gives three lists over the points, p = w^2, x = Re(Y) and y = Im(Y)/w.
+proc ::subrix::substrate::line_points {frequencies points} {
+    set squares {}
+    set reals {}
+    set capacitances {}
+    foreach frequency $frequencies point $points {
+        set omega [::subrix::ydata::omega $frequency]
+        lappend squares [expr {$omega * $omega}]
+        lappend reals [lindex $point 0]
+        lappend capacitances [expr {[lindex $point 1] / $omega}]
+    }
+    return [list $squares $reals $capacitances]
+}
+
+# Sum the products of one bias line over every branch length
+#
+# Gives a dict from each count of points, from least up to all of them, to
+# the sums over the first count points of 1, p, q, p p, p q, q q, x, x p,
+# x q, x x, y, y p, y q and x y, in that order, followed by the reference y0.
+# Every corrected fit of the line is a polynomial in k and c over these
+# fixed sums. The sums take y - y0 for y, with y0 the first point's y, and
+# q = p (y - y0), so that the sums hold the line's slope and not its level.
+proc ::subrix::substrate::prefix_sums {values least} {
+    lassign $values squares reals capacitances
+    set reference [lindex $capacitances 0]
+    set sums [lrepeat 14 0.0]
+    set prefix {}
+    set count 0
+    foreach p $squares x $reals y $capacitances {
+        set y [expr {$y - $reference}]
+        set q [expr {$p * $y}]
+        lassign $sums n sp sq spp spq sqq sx sxp sxq sxx sy syp syq sxy
+        set sums [list [expr {$n + 1.0}] [expr {$sp + $p}] [expr {$sq + $q}] \
+            [expr {$spp + $p * $p}] [expr {$spq + $p * $q}] [expr {$sqq + $q * $q}] \
+            [expr {$sx + $x}] [expr {$sxp + $x * $p}] [expr {$sxq + $x * $q}] [expr {$sxx + $x * $x}] \
+            [expr {$sy + $y}] [expr {$syp + $y * $p}] [expr {$syq + $y * $q}] [expr {$sxy + $x * $y}]]
+        incr count
+        if {$count >= $least} {
+            dict set prefix $count [linsert $sums end $reference]
+        }
+    }
+    return $prefix
+}
+
+# Give the sums of one bias line at a trench capacitance
+#
+# With u = p (y - c), gives n, the sums of u, u u, x, u x, x x, y, u y and
+# x y over the branch, each a polynomial in c over the fixed sums, then
+# c - y0 and y0. The y of the sums is y - y0.
+proc ::subrix::substrate::trench_sums {sums c} {
+    lassign $sums n sp sq spp spq sqq sx sxp sxq sxx sy syp syq sxy reference
+    set c [expr {$c - $reference}]
+    return [list $n [expr {$sq - $c * $sp}] [expr {$sqq - $c * (2.0 * $spq - $c * $spp)}] \
+        $sx [expr {$sxq - $c * $sxp}] $sxx $sy [expr {$syq - $c * $syp}] $sxy $c $reference]
+}
+
+# Fit one corrected bias line from its sums
+#
+# Solves the normal equations of y + k c u = Ctot (1 + k u) - tau_js x,
+# whose sums are polynomials in k over the trench sums, and gives Ctot and
+# tau_js. With y and c taken against y0 the relation keeps its form for
+# Ctot - y0, which is small, so the normal equations lose no more than a
+# digit against an SVD solve.
+proc ::subrix::substrate::sums_fit {trench k} {
+    lassign $trench n su suu sx sux sxx sy suy sxy c reference
+    set aa [expr {$n + $k * (2.0 * $su + $k * $suu)}]
+    set ab [expr {-($sx + $k * $sux)}]
+    set at [expr {$sy + $k * ($c * $su + $suy + $k * $c * $suu)}]
+    set bt [expr {-($sxy + $k * $c * $sux)}]
+    set determinant [expr {$aa * $sxx - $ab * $ab}]
+    if {!($determinant > 0)} {
+        return -code error -errorcode {SUBRIX INFEASIBLE} \
+            "subrix: the corrected bias line at k = $k and c = [expr {$c + $reference}] F is singular"
+    }
+    return [list [expr {$reference + ($sxx * $at - $ab * $bt) / $determinant}] \
+        [expr {($aa * $bt - $ab * $at) / $determinant}]]
+}
+
+# Give the worst residual of a corrected line against Ctot
+proc ::subrix::substrate::line_worst {values count k c Ctot tau_js} {
+    lassign $values squares reals capacitances
+    set residuals [lmap p [lrange $squares 0 $count-1] x [lrange $reals 0 $count-1] \
+        y [lrange $capacitances 0 $count-1] {
+        expr {$y + $k * ($c - $Ctot) * $p * ($y - $c) - $Ctot + $tau_js * $x}
+    }]
+    return [expr {[::subrix::regress::largest $residuals] / abs($Ctot)}]
+}
+
 # Choose the lumped branch of one bias
 #
 # The branch is the longest run of points from the lowest frequency whose
 # residuals all stay within the fraction of Ctot.
 proc ::subrix::substrate::branch {frequencies points k c fraction least} {
+    set values [line_points $frequencies $points]
+    set prefix [prefix_sums $values $least]
     for {set count [llength $frequencies]} {$count >= $least} {incr count -1} {
-        set fit [bias_fit $frequencies $points $k $c $count]
-        if {[dict get $fit Ctot] > 0 && [dict get $fit worst] <= $fraction} {
+        lassign [sums_fit [trench_sums [dict get $prefix $count] $c] $k] Ctot tau_js
+        if {$Ctot > 0 && [line_worst $values $count $k $c $Ctot $tau_js] <= $fraction} {
             return $count
         }
     }
@@ -161,24 +278,101 @@ proc ::subrix::substrate::regressions {frequencies biases data branches k c} {
         least_total [tcl::mathfunc::min {*}$totals]]
 }
 
+# Regress every bias line from its sums and then Ctot against tau_js
+#
+# Trench holds the trench sums of each bias at c. A call costs a few
+# operations a bias, whatever the number of points.
+proc ::subrix::substrate::sums_regressions {trench biases k c} {
+    set totals {}
+    set taus {}
+    foreach bias $biases {
+        lassign [sums_fit [dict get $trench $bias] $k] Ctot tau_js
+        lappend totals $Ctot
+        lappend taus $tau_js
+    }
+
+    # Fit Ctot against tau_js about their means
+    set count [llength $biases]
+    set mean_tau [expr {[tcl::mathop::+ {*}$taus] / $count}]
+    set mean_total [expr {[tcl::mathop::+ {*}$totals] / $count}]
+    set spread 0.0
+    set product 0.0
+    foreach tau_js $taus Ctot $totals {
+        set tau_js [expr {$tau_js - $mean_tau}]
+        set spread [expr {$spread + $tau_js * $tau_js}]
+        set product [expr {$product + $tau_js * ($Ctot - $mean_total)}]
+    }
+    if {!($spread > 0)} {
+        return -code error -errorcode {SUBRIX INFEASIBLE} \
+            "subrix: tau_js takes one value at every bias at c = $c F"
+    }
+    set slope [expr {$product / $spread}]
+    set Rsux [expr {$slope != 0 ? 1.0 / $slope : Inf}]
+    return [dict create totals $totals taus $taus Rsux $Rsux Cz [expr {$mean_total - $slope * $mean_tau}] \
+        least_total [tcl::mathfunc::min {*}$totals]]
+}
+
 # Make the correction term consistent with one trench capacitance
 #
 # Rsu Csu = Rsux (c - Cz) follows from the regressions, which in turn depend
 # on Rsu Csu through the correction term. A secant iteration on that product
-# settles in a few steps, where plain substitution converges slowly.
-proc ::subrix::substrate::consistent {frequencies biases data branches Rcx c start options} {
+# settles in a few steps, where plain substitution converges slowly. Starts
+# is a list of products to start from, a warm start first. A start that
+# fails in any way hands over to the next one, and the last one's failure
+# refuses the trench capacitance.
+proc ::subrix::substrate::consistent {sums biases Rcx c starts options} {
     set most [dict get $options -secant_most]
     set tolerance [dict get $options -secant_tolerance]
+    set trench {}
+    dict for {bias fixed} $sums {
+        dict set trench $bias [trench_sums $fixed $c]
+    }
+    set last [expr {[llength $starts] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set start [lindex $starts $index]
+        if {$index < $last} {
+            if {[catch {secant $trench $biases $Rcx $c $start $most $tolerance} solution]
+                    || $solution eq {}} {
+                continue
+            }
+        } else {
+            set solution [secant $trench $biases $Rcx $c $start $most $tolerance]
+            if {$solution eq {}} {
+                break
+            }
+        }
+        dict set solution restarts $index
+        return $solution
+    }
+    return -code error -errorcode {SUBRIX INFEASIBLE} \
+        "subrix: the correction term did not settle in $most secant steps at Cscp = $c F"
+}
+
+# Give the starts of the secant, a warm one first
+proc ::subrix::substrate::starts {warm start} {
+    if {$warm == $start} {
+        return [list $start]
+    }
+    return [list $warm $start]
+}
+
+# Run the secant iteration of the correction term from one start
+#
+# Gives the regressions with tau_su, the count of iterations and the last
+# relative step, or an empty result when the product does not settle within
+# the allowed steps.
+proc ::subrix::substrate::secant {trench biases Rcx c start most tolerance} {
     set previous_tau $start
-    set solution [regressions $frequencies $biases $data $branches [expr {$Rcx * $start}] $c]
+    set solution [sums_regressions $trench $biases [expr {$Rcx * $start}] $c]
     set previous_step [expr {[dict get $solution Rsux] * ($c - [dict get $solution Cz]) - $start}]
     set tau [expr {$start + $previous_step}]
     for {set iteration 1} {$iteration <= $most} {incr iteration} {
-        set solution [regressions $frequencies $biases $data $branches [expr {$Rcx * $tau}] $c]
+        set solution [sums_regressions $trench $biases [expr {$Rcx * $tau}] $c]
         set step [expr {[dict get $solution Rsux] * ($c - [dict get $solution Cz]) - $tau}]
         if {abs($step) <= $tolerance * abs($tau)} {
             dict set solution tau_su $tau
             dict set solution iterations $iteration
+            dict set solution step [expr {abs($step / $tau)}]
             return $solution
         }
 
@@ -193,42 +387,47 @@ proc ::subrix::substrate::consistent {frequencies biases data branches Rcx c sta
         set previous_step $step
         set tau $next
     }
-    return -code error -errorcode {SUBRIX INFEASIBLE} \
-        "subrix: the correction term did not settle in $most secant steps at Cscp = $c F"
+    return {}
 }
 
 # Build the network for one trench capacitance
-proc ::subrix::substrate::candidate {solution biases Rcx Cscp} {
+#
+# Guess is the vds of a nearby candidate, which lets the junction law search
+# only near it, or empty for a search of the whole range.
+proc ::subrix::substrate::candidate {solution biases Rcx Cscp options {guess {}}} {
     set Rsux [dict get $solution Rsux]
     set Cz [dict get $solution Cz]
     set Rsu [expr {$Rsux - $Rcx}]
     set Csu [expr {($Cscp - $Cz) * $Rsux / $Rsu}]
     set junction {}
-    foreach bias $biases {
-        set capacitance [expr {[dict get $solution lines $bias Ctot] - $Cscp}]
+    foreach bias $biases total [dict get $solution totals] {
+        set capacitance [expr {$total - $Cscp}]
         if {!($capacitance > 0)} {
             return -code error -errorcode {SUBRIX INFEASIBLE} \
                 "subrix: Cscp = $Cscp F leaves no junction capacitance at Vsc = $bias V"
         }
         lappend junction $capacitance
     }
-    set law [::subrix::regress::junction_law $biases $junction]
+    set search [list -tolerance [dict get $options -junction_tolerance]]
+    if {$guess ne {}} {
+        lappend search -guess $guess
+    }
+    set law [::subrix::regress::junction_law $biases $junction {*}$search]
     return [dict create cjs [dict get $law cjs] vds [dict get $law vds] zs [dict get $law zs] \
         Rsu $Rsu Csu $Csu Cscp $Cscp Rcx $Rcx Rsux $Rsux Cz $Cz \
         junction_rms [dict get $law rms]]
 }
 
 # Sum the squared relative errors of a network at the fitted points
-proc ::subrix::substrate::network_cost {frequencies biases data parameters} {
+#
+# Constants holds the point constants of each bias from
+# ::subrix::network::point_constants.
+proc ::subrix::substrate::network_cost {constants biases parameters} {
     set sum 0.0
     foreach bias $biases {
         set capacitance [::subrix::network::junction $parameters $bias]
-        foreach frequency $frequencies point [dict get $data $bias] {
-            lassign [::subrix::network::admittance_at $parameters $capacitance $frequency] real imaginary
-            lassign $point data_real data_imaginary
-            set sum [expr {$sum + (($real - $data_real) / $data_real) ** 2 \
-                + (($imaginary - $data_imaginary) / $data_imaginary) ** 2}]
-        }
+        set sum [expr {$sum + [::subrix::network::squared_errors $parameters $capacitance \
+            [dict get $constants $bias]]}]
     }
     return $sum
 }
@@ -237,19 +436,38 @@ proc ::subrix::substrate::network_cost {frequencies biases data parameters} {
 #
 # A candidate whose junction law or Csu is out of the physical range is
 # refused, so that the search never prefers an unphysical split that happens
-# to fit a cycle's data more closely.
+# to fit a cycle's data more closely. The product Rsu Csu and vds of the last
+# solved candidate start the next one, because the search moves in small
+# steps once its grid is done.
 proc ::subrix::substrate::candidate_cost {context Cscp} {
+    variable warm
     dict with context {}
     if {$corrected} {
-        set solution [consistent $frequencies $biases $data $branches $Rcx $Cscp $start $options]
+        set solution [consistent $sums $biases $Rcx $Cscp [starts [dict get $warm tau_su] $start] $options]
+        dict set warm tau_su [dict get $solution tau_su]
     }
-    set parameters [candidate $solution $biases $Rcx $Cscp]
+    set parameters [candidate $solution $biases $Rcx $Cscp $options [dict get $warm vds]]
+    dict set warm vds [dict get $parameters vds]
     set fault [nonphysical $parameters]
     if {$fault ne {}} {
         return -code error -errorcode {SUBRIX INFEASIBLE} \
             "subrix: Cscp = $Cscp F gives [lindex $fault 2]"
     }
-    return [network_cost $frequencies $biases $data $parameters]
+    return [network_cost $constants $biases $parameters]
+}
+
+# Record the bias lines of a solution
+#
+# Gives each bias its Ctot, tau_js, branch length and worst residual against
+# Ctot at the solution's k and c.
+proc ::subrix::substrate::line_records {values branches biases solution k c} {
+    set lines {}
+    foreach bias $biases Ctot [dict get $solution totals] tau_js [dict get $solution taus] {
+        set count [dict get $branches $bias]
+        dict set lines $bias [dict create Ctot $Ctot tau_js $tau_js branch $count \
+            worst [line_worst [dict get $values $bias] $count $k $c $Ctot $tau_js]]
+    }
+    return $lines
 }
 
 # Solve the regressions and the trench search of one cycle
@@ -258,6 +476,7 @@ proc ::subrix::substrate::candidate_cost {context Cscp} {
 # consistent with each trench capacitance that the search tries, so no
 # iteration of the correction is left between cycles.
 proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous options} {
+    variable warm
     set corrected [expr {$previous ne {}}]
     set k 0.0
     set c 0.0
@@ -275,16 +494,34 @@ proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous opti
             [dict get $options -branch_fraction] [dict get $options -branch_least]]
     }
 
+    # Form the sums and point constants of each bias once
+    set values {}
+    set sums {}
+    set constants {}
+    foreach bias $biases {
+        set points [dict get $data $bias]
+        dict set values $bias [line_points $frequencies $points]
+        set count [dict get $branches $bias]
+        dict set sums $bias [dict get [prefix_sums [dict get $values $bias] $count] $count]
+        dict set constants $bias [::subrix::network::point_constants $frequencies $points]
+    }
+
     # Regress at the starting point
     if {$corrected} {
-        set solution [consistent $frequencies $biases $data $branches $Rcx $c $start $options]
+        set solution [consistent $sums $biases $Rcx $c [list $start] $options]
+        set k [expr {$Rcx * [dict get $solution tau_su]}]
     } else {
-        set solution [regressions $frequencies $biases $data $branches 0.0 0.0]
+        set trench {}
+        dict for {bias fixed} $sums {
+            dict set trench $bias [trench_sums $fixed 0.0]
+        }
+        set solution [sums_regressions $trench $biases 0.0 0.0]
     }
     set Rsux [dict get $solution Rsux]
     if {!($Rsux > $Rcx)} {
-        return [dict create lines [dict get $solution lines] branches $branches \
-            least_rsux $Rsux parameters [dict create Rsux $Rsux Rsu [expr {$Rsux - $Rcx}] \
+        return [dict create lines [line_records $values $branches $biases $solution $k $c] \
+            branches $branches least_rsux $Rsux \
+            parameters [dict create Rsux $Rsux Rsu [expr {$Rsux - $Rcx}] \
                 Cz [dict get $solution Cz] Rcx $Rcx]]
     }
 
@@ -296,25 +533,29 @@ proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous opti
     if {!($least_total > 0)} {
         error "subrix: least Ctot is $least_total F, not positive"
     }
-    set context [dict create frequencies $frequencies biases $biases data $data \
-        branches $branches Rcx $Rcx corrected $corrected solution $solution \
-        start 0.0 options $options]
+    set context [dict create biases $biases Rcx $Rcx corrected $corrected solution $solution \
+        sums $sums constants $constants start 0.0 options $options]
+    set warm [dict create tau_su 0.0 vds {}]
     if {$corrected} {
         dict set context start [dict get $solution tau_su]
+        dict set warm tau_su [dict get $solution tau_su]
     }
     lassign [::subrix::regress::minimum [list ::subrix::substrate::candidate_cost $context] \
-        0.0 [expr {0.999 * $least_total}]] Cscp cost
+        0.0 [expr {0.999 * $least_total}] -relerror 0.0 \
+        -abserror [dict get $options -search_tolerance]] Cscp cost
 
     # Rebuild the winner
     if {$corrected} {
-        set solution [consistent $frequencies $biases $data $branches $Rcx $Cscp \
-            [dict get $solution tau_su] $options]
+        set solution [consistent $sums $biases $Rcx $Cscp \
+            [starts [dict get $warm tau_su] [dict get $context start]] $options]
+        set k [expr {$Rcx * [dict get $solution tau_su]}]
+        set c $Cscp
     }
-    set parameters [candidate $solution $biases $Rcx $Cscp]
+    set parameters [candidate $solution $biases $Rcx $Cscp $options [dict get $warm vds]]
     dict set parameters cost $cost
     set iterations [expr {$corrected ? [dict get $solution iterations] : 0}]
-    return [dict create lines [dict get $solution lines] branches $branches \
-        least_rsux [expr {min($Rsux, [dict get $solution Rsux])}] \
+    return [dict create lines [line_records $values $branches $biases $solution $k $c] \
+        branches $branches least_rsux [expr {min($Rsux, [dict get $solution Rsux])}] \
         parameters $parameters iterations $iterations]
 }
 
@@ -431,19 +672,32 @@ proc ::subrix::substrate::squares {values} {
 # Build a settled parameter set from Rsu, Csu and Cscp
 #
 # The junction law is fitted again to Ctot(V) - Cscp, with Ctot(V) kept from
-# the last cycle's regressions.
-proc ::subrix::substrate::settled_set {lines biases Rcx coordinates reference} {
+# the last cycle's regressions. Laws names a dict of the laws fitted so far,
+# keyed by Cscp. A set that shares its Cscp with an earlier one takes that
+# law unchanged, so a step in Rsu or Csu alone moves no junction parameter.
+# A new Cscp starts its search from the vds of the last law.
+proc ::subrix::substrate::settled_set {lines biases Rcx coordinates reference options lawsVar} {
+    upvar 1 $lawsVar laws
     lassign $coordinates log_rsu log_csu share
     set Cscp [expr {max(0.0, $share) * $reference}]
-    set junction {}
-    foreach bias $biases {
-        set capacitance [expr {[dict get $lines $bias Ctot] - $Cscp}]
-        if {!($capacitance > 0)} {
-            error "subrix: Cscp = $Cscp F leaves no junction capacitance at Vsc = $bias V"
+    if {[dict exists $laws $Cscp]} {
+        set law [dict get $laws $Cscp]
+    } else {
+        set junction {}
+        foreach bias $biases {
+            set capacitance [expr {[dict get $lines $bias Ctot] - $Cscp}]
+            if {!($capacitance > 0)} {
+                error "subrix: Cscp = $Cscp F leaves no junction capacitance at Vsc = $bias V"
+            }
+            lappend junction $capacitance
         }
-        lappend junction $capacitance
+        set search [list -tolerance [dict get $options -junction_tolerance]]
+        if {[dict size $laws] > 0} {
+            lappend search -guess [dict get [lindex [dict values $laws] end] vds]
+        }
+        set law [::subrix::regress::junction_law $biases $junction {*}$search]
+        dict set laws $Cscp $law
     }
-    set law [::subrix::regress::junction_law $biases $junction]
     set Rsu [expr {exp($log_rsu)}]
     return [dict create cjs [dict get $law cjs] vds [dict get $law vds] zs [dict get $law zs] \
         Rsu $Rsu Csu [expr {exp($log_csu)}] Cscp $Cscp Rcx $Rcx Rsux [expr {$Rsu + $Rcx}] \
@@ -463,7 +717,8 @@ proc ::subrix::substrate::settle {frequencies biases measured lines Rcx start op
     set step_size [dict get $options -settle_step]
     set count [llength $frequencies]
 
-    set parameters [settled_set $lines $biases $Rcx $coordinates $reference]
+    set laws {}
+    set parameters [settled_set $lines $biases $Rcx $coordinates $reference $options laws]
     set errors [misfit $biases $measured [lindex [run_model $options $biases $count [list $parameters]] 0]]
     set sum [squares $errors]
     set steps [list [dict create step 0 parameters $parameters \
@@ -476,7 +731,7 @@ proc ::subrix::substrate::settle {frequencies biases measured lines Rcx start op
         for {set index 0} {$index < 3} {incr index} {
             set shifted $coordinates
             lset shifted $index [expr {[lindex $coordinates $index] + $step_size}]
-            lappend sets [settled_set $lines $biases $Rcx $shifted $reference]
+            lappend sets [settled_set $lines $biases $Rcx $shifted $reference $options laws]
         }
         set columns {}
         foreach result [run_model $options $biases $count $sets] {
@@ -492,7 +747,7 @@ proc ::subrix::substrate::settle {frequencies biases measured lines Rcx start op
         foreach error $errors {
             lappend target [expr {-$error}]
         }
-        set delta [dict get [::subrix::regress::linear $columns $target] coefficients]
+        set delta [dict get [::subrix::regress::linear $columns $target householder] coefficients]
         set largest [tcl::mathfunc::max {*}[lmap value $delta {expr {abs($value)}}]]
         if {$largest > 1.0} {
             set delta [lmap value $delta {expr {$value / $largest}}]
@@ -505,7 +760,7 @@ proc ::subrix::substrate::settle {frequencies biases measured lines Rcx start op
             if {[lindex $trial 2] < 0} {
                 lset trial 2 0.0
             }
-            set candidate [settled_set $lines $biases $Rcx $trial $reference]
+            set candidate [settled_set $lines $biases $Rcx $trial $reference $options laws]
             set trial_errors [misfit $biases $measured \
                 [lindex [run_model $options $biases $count [list $candidate]] 0]]
             set trial_sum [squares $trial_errors]
@@ -566,6 +821,7 @@ proc ::subrix::substrate::extract {data args} {
     set Rcx [dict get $data Rcx]
     set measured [dict get $data basis]
     set count [llength $frequencies]
+    set omegas [lmap frequency $frequencies {::subrix::ydata::omega $frequency}]
 
     set cycles {}
     set least_rsux Inf
@@ -640,7 +896,8 @@ proc ::subrix::substrate::extract {data args} {
             dict set record model_rms [expr {sqrt([squares $errors] / [llength $errors])}]
             foreach bias $biases {
                 dict set residual $bias [::subrix::ydata::subtract [dict get $simulated $bias] \
-                    [::subrix::network::sweep $parameters $frequencies $bias]]
+                    [::subrix::network::fast_sweep $parameters \
+                        [::subrix::network::junction $parameters $bias] $omegas]]
             }
         }
         lappend cycles $record

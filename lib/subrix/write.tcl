@@ -328,5 +328,96 @@ proc ::subrix::write::report_sections {device state} {
     lappend sections "## Playback\n\nThe gated band is the odd frequencies up to 50 GHz at the unseen biases.\
         The report band is every frequency to 100 GHz at the same biases and gates nothing.\
         Errors and bounds are in fF for Im(Y)/omega and in uS for Re(Y).\n\n[table {model set figure {worst ratio} Vsc GHz error bound} $rows]"
+    lappend sections [run_time_section $state]
     return $sections
+}
+
+# Write a count with its noun
+proc ::subrix::write::counted {count noun} {
+    return "$count $noun[expr {$count == 1 ? {} : {s}}]"
+}
+
+# Format a time in seconds
+proc ::subrix::write::seconds {value} {
+    return [format %.2f $value]
+}
+
+# Build the run time section of a device
+#
+# A model's Tcl time is the CPU time of its worker's process during the
+# extraction, and its ngspice time adds the recorded wall time of every
+# deck it used, its kit run and cache hits included. None of these times is
+# a sign-off figure.
+proc ::subrix::write::run_time_section {state} {
+    if {![dict exists $state timing]} {
+        error "subrix: the run holds no run times"
+    }
+    set timing [dict get $state timing]
+    foreach key {command build jobs workers share nproc commit sha256 wall_s} {
+        if {![dict exists $timing $key]} {
+            error "subrix: the run times lack '$key'"
+        }
+    }
+    set wall [dict get $timing wall_s]
+    if {![string is double -strict $wall] || !($wall > 0) || $wall == Inf} {
+        error "subrix: the wall time of the run '$wall' is not a positive number"
+    }
+
+    # Name the run that made the times
+    set rows {}
+    lappend rows [list command "`[dict get $timing command]`"]
+    lappend rows [list "build folder" [dict get $timing build]]
+    lappend rows [list workers "[counted [dict get $timing workers] worker] at once,\
+        each with up to [counted [dict get $timing share] {ngspice run}] at once\
+        (jobs [dict get $timing jobs])"]
+    lappend rows [list nproc [dict get $timing nproc]]
+    lappend rows [list commit [dict get $timing commit]]
+    lappend rows [list SHA-256 [dict get $timing sha256]]
+    set text "## Run time\n\nThese times were measured on the run below. None of them is a\
+        sign-off figure, and nothing gates on them.\n\n[table {run value} $rows]\n\n"
+
+    # Give each model's times
+    set rows {}
+    set work 0.0
+    set worker_wall 0.0
+    dict for {name model} [dict get $state models] {
+        if {![dict exists $model times]} {
+            error "subrix: model $name holds no run times"
+        }
+        set times [dict get $model times]
+        foreach key {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s} {
+            if {[catch {dict get $times $key} value]
+                    || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
+                error "subrix: run time $key of model $name is not a number of 0 or more"
+            }
+        }
+        lassign [lmap key {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s} {
+            dict get $times $key
+        }] method_cpu_s process_cpu_s ngspice_s decks simulated wall_s
+        if {$ngspice_s > 0} {
+            set ratio [format %.3g [expr {$method_cpu_s / $ngspice_s}]]
+        } else {
+            set ratio "no ngspice time"
+        }
+        lappend rows [list $name [seconds $method_cpu_s] [seconds $process_cpu_s] \
+            [seconds $ngspice_s] "$decks ($simulated)" $ratio [seconds $wall_s]]
+        set work [expr {$work + $method_cpu_s + $ngspice_s}]
+        set worker_wall [expr {$worker_wall + $wall_s}]
+    }
+    append text "The method's Tcl time is the CPU time of the model's worker during the extraction\
+        and the worker's Tcl time that of its whole process, neither counting ngspice. The ngspice\
+        time adds the recorded wall time of every deck the model used, its kit run and cache hits\
+        included, and the decks column gives their count with the count simulated by this run in\
+        brackets.\n\n"
+    append text [table {model {method Tcl CPU s} {worker Tcl CPU s} {ngspice s} {decks (simulated)}\
+        {Tcl/ngspice} {worker wall s}} $rows] "\n\n"
+
+    # Compare the wall time with the models' times
+    set rows {}
+    lappend rows [list "wall time of char_substrate" "[seconds $wall] s"]
+    lappend rows [list "sum of the models' times, method Tcl CPU plus ngspice" "[seconds $work] s"]
+    lappend rows [list "sum of the workers' wall times" "[seconds $worker_wall] s"]
+    lappend rows [list "speed-up, the models' times over the wall time" [format %.3g [expr {$work / $wall}]]]
+    append text [table {figure value} $rows]
+    return $text
 }

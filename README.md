@@ -15,14 +15,16 @@ The tool is a Tcl command set. You drive it with a flow file, as you would a pro
 
 ## Commands
 
-You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, python3 and the `signoff` command on the path. Tcl, tcllib and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
+You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, python3 and the `signoff` command on the path. Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner into `build/models/typ/` and writes `build/report/typ.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
-`make check` is what CI runs, through `.ci/run`.
+`make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
+
+`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that the whole run keeps busy, and empty means `nproc`.
 
 ## Outputs
 
@@ -30,7 +32,7 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, 
 |---|---|
 | `build/models/typ/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device` (ports c b e bn): the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
 | `build/models/typ/params.csv` | one row per model, the card's values beside the extracted ones |
-| `build/report/typ.md` | PR flags, compliance flags, card comparison, cycle log and playback errors |
+| `build/report/typ.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path.
 

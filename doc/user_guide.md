@@ -59,10 +59,11 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 |---|---|
 | `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
+| `make bench` | extracts Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench` and prints the run time table of section 2, "The run-time bench". It gates nothing |
 
-Both commands first run `make setup`. It installs Tcl, tcllib and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
+Both commands first run `make setup`. It installs Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
 
-`make models` took 26 s from an empty cache on this machine, which has 8 cores (the run of section 7).
+`make models` took 3.1 s from an empty cache on this machine, which has 8 cores (the run of section 7). The same command took 26 s before the method's inner tolerances were set from its stop rules and the models were extracted in parallel.
 
 ### A flow file
 
@@ -99,9 +100,10 @@ A `return` at the top level ends the flow early with status 0, as it does in a s
 | `set_var NAME VALUE` | one name and one value | sets a run variable and prints `set NAME to 'VALUE'` |
 | `define_device NAME -subckt SUBCKT -geometry {Nx {VALUES}}` | both options required | reads the subcircuit from the corner's model files and records its geometries |
 | `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | `-vbe` and `-vsc` required | checks the biases and the sweep, and records a cold bench |
-| `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model and prints the extraction figures |
+| `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model in a worker of its own and prints the extraction figures |
 | `write_device DEVICE FOLDER` | none | writes the device views and `params.csv`, plays the views back and prints the playback figures |
 | `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
+| `report_run_time DEVICE` | none | prints the run time section of the report, which `make bench` shows |
 | `check_compliance DEVICE -bench NAME -sections N -r R -c C` | all required | runs an RC ladder of N sections with total r and c and the kit device at every geometry, judges the compliance flag on both and prints `ladder_misflagged` (section 4) |
 
 `set_var` knows the variables below. Any other name is an error that lists the known ones.
@@ -115,7 +117,7 @@ A `return` at the top level ends the flow early with status 0, as it does in a s
 | header | empty | a file. It must load exactly one section of the kit's `cornerHBT.lib`, the one of the corner |
 | netlist | `cells/npn13g2_dut.sp` | a file |
 | cell | npn13g2_dut | the wrapper subcircuit whose parameter nx selects Nx |
-| jobs | empty | a positive integer, the number of ngspice runs at once (empty means `nproc`) |
+| jobs | empty | a positive integer, the most processes that the run keeps busy at once, ngspice runs and model workers together (empty means `nproc`) |
 | pending | `signoff/pending` | a file, read for the models left out of the library |
 
 The commands refuse wrong input with a message that names the command, the option and the value. A message raised deep inside a step gets the command that you called in front of it. The table lists the refusals that you will meet most.
@@ -153,36 +155,38 @@ subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 10, l
 subrix: running the kit's cold bench for 2 geometries
 subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
 subrix: npn13g2_nx10: largest DC current 6.918e-05 nA
-cold_leak_na = 6.91808e-05
+subrix: extracting 2 models on 2 workers at once, each with up to 4 ngspice runs at once (jobs 8)
 subrix: npn13g2_nx1: compliance flag on basis B: 0 of 671 points flagged
 subrix: npn13g2_nx1: Ctot at 1e+08 Hz and 0 V is 1.50424 fF, card cjcp 1.50424 fF
 subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
 subrix: npn13g2_nx1: cycle 1: Rsux 1381.55 ohm, ok
 ...
-subrix: npn13g2_nx1: cycle 6: Rsux 2870.25 ohm, ok, change 0.000401
-subrix: npn13g2_nx1: cycles converged at 6, last change 0.0401 % (Csu)
-subrix: npn13g2_nx1: settling settled at step 5, last change 0.0725 % (Csu), rms 0.000319
+subrix: npn13g2_nx1: cycle 6: Rsux 2870.25 ohm, ok, change 0.000404
+subrix: npn13g2_nx1: cycles converged at 6, last change 0.0404 % (Csu)
+subrix: npn13g2_nx1: settling settled at step 5, last change 0.0723 % (Csu), rms 0.000319
 subrix: npn13g2_nx1: cjs 1.50398 fF, vds 0.460708 V, zs 0.230223, Rsu 400.937 ohm, Csu 21.5063 fF, Cscp 0 fF
 ...
+cold_leak_na = 6.91808e-05
 ctot_card_err_pct = 0.0111912
-rsux_min_ohm = 466.175
+rsux_min_ohm = 466.168
 subrix: npn13g2_nx1: full-model misfit rms 0.0003185 at the fitted points, settling step 5
-subrix: npn13g2_nx10: full-model misfit rms 4.587e-07 at the fitted points, settling step 1
-model_misfit_rms = 0.000318506
+subrix: npn13g2_nx10: full-model misfit rms 4.585e-07 at the fitted points, settling step 1
+model_misfit_rms = 0.000318509
 subrix: npn13g2_nx1: worst card error 0.154 % on vds
 subrix: npn13g2_nx10: worst card error 4.9e-05 % on cjs
-card_param_err_pct = 0.153843
+card_param_err_pct = 0.153842
 subrix: npn13g2_nx1: wrote /work/main/build/models/typ/npn13g2_nx1_device.sp
 ...
 subrix: playing back 2 written views at Vsc -0.25 -0.75 -1.25 -1.75 -2.25 V
 subrix: npn13g2_nx1: playback Im worst ratio 0.00277 at Vsc -2.25 V, 1.122e+08 Hz
 ...
-playback_im_ratio = 0.0027704
-playback_re_ratio = 0.00701909
+playback_im_ratio = 0.00277039
+playback_re_ratio = 0.00701904
+nx_guard_misses = 0
 subrix: wrote build/report/typ.md
 ```
 
-The cycle lines show Rsux after each correction cycle. The line after them says how the cycles ended. It reads "converged" when a cycle met the stop rule, and "exhausted" when the last allowed cycle did not, for example `cycles exhausted at 6, last change 2.8 % (Csu)`. The settling line says how the settling stage ended. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
+Each model's lines come after every model has returned, in the order of the geometries, and the figures follow them (section 2, "Models in parallel"). The cycle lines show Rsux after each correction cycle. The line after them says how the cycles ended. It reads "converged" when a cycle met the stop rule, and "exhausted" when the last allowed cycle did not, for example `cycles exhausted at 6, last change 2.8 % (Csu)`. The settling line says how the settling stage ended. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
 
 When `write_device` finds views in the corner's folder that this run did not write, it removes them and prints one line for each.
 
@@ -214,7 +218,72 @@ Each cache folder ends with a marker file `complete`, written last, that lists t
 subrix: flows/extract.tcl line 26: char_substrate: cache folder /work/main/build/cache/63e5...440b no longer matches its digests: cold_y_3.txt changed (remove the folder and run again)
 ```
 
-You can check a folder by hand with `cd build/cache/KEY && sha256sum -c complete`, which also warns about the marker's first line. Subrix hashes the cache with coreutils `sha256sum`, one call a folder, because the pure-Tcl SHA-256 reads about 350 kB/s. One check of a cold run folder takes about 8 ms. A cache written by a release without digests is refused on its first hit, so remove `build/cache` once after you upgrade.
+You can check a folder by hand with `cd build/cache/KEY && sha256sum -c complete`, which also warns about the marker's first line. Subrix hashes the cache with coreutils `sha256sum`, one call a folder. One check of a cold run folder takes about 8 ms. A cache written by a release without digests is refused on its first hit, so remove `build/cache` once after you upgrade.
+
+Each job's shell command times its ngspice process with `date +%s%N` and writes the wall time in whole nanoseconds to `run_time_ns` beside `exit_status`. The marker's digests cover it, so a run from a warm cache still knows what each deck cost the simulator. A fresh run without that file, or with a garbled one, fails and is not cached. A cache folder stored by a release that kept no run times is refused on its first hit with the message below, so remove `build/cache` once after you upgrade to this release.
+
+```text
+subrix: cache folder /work/main/build/cache/63e5...440b holds no ngspice run time (run_time_ns), so an older release stored it (remove the folder and run again)
+```
+
+A deck hashes its inputs, and a trial deck also hashes its card. Subrix uses tcllib's SHA-256, which `make setup` speeds up with the compiled accelerators of the Debian package tcllib-critcl. Without them it reads about 350 kB/s and every trial deck slows down. The report's run time section says which one ran.
+
+### Models in parallel
+
+`char_substrate` runs the kit's cold bench for every geometry in one batch. It then extracts each model in a worker process of its own, `bin/extract_model`, which reads a job file and writes its result beside it in the model's folder `build/work/CORNER/MODEL/`. The job file holds the run variables, the device and bench definitions, the model's data and card, and the digests of the kit's files, as Tcl lists and dicts, which keep every double to the last digit. The workers run from a job list of one shell command a line through `xargs -P`, the same kind of list as the ngspice runs, so GNU parallel or a Slurm array could run the same file.
+
+The workers share the cores with their own ngspice runs. With J the value of `set_var jobs` (empty means `nproc`) and M models, Subrix runs min(M, J) workers at once, and each worker's own ngspice batches start at most floor(J / workers) decks at once, never fewer than one. The run therefore never keeps more than J processes busy, and `set_var jobs 1` runs one thing at a time.
+
+| jobs J | models M | workers at once | ngspice runs of each worker at once |
+|---|---|---|---|
+| 8 | 2 | 2 | 4 |
+| 8 | 10 | 8 | 1 |
+| 3 | 2 | 2 | 1 |
+| 1 | any | 1 | 1 |
+
+The flow prints the share before the workers start.
+
+```text
+subrix: extracting 2 models on 2 workers at once, each with up to 4 ngspice runs at once (jobs 8)
+```
+
+Every model returns before anything of it is printed. Each model's lines then follow in the order of the geometry list, and the figures come last, so `ctot_card`, the least Rsux and `model_misfit` take their values from every model in the same order whatever the worker count. A parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2).
+
+A model whose extraction stops is a result, not a failure of the run. It carries its status, the cycle and the value, and the figures still take it into account. The synthetic model of test pool-2.1 prints the line below.
+
+```text
+subrix: npn13g2_nx1: extraction stopped: cycle 1: Rsux = -1333.3333333333342 (Rsux <= 0)
+```
+
+Only two things stop the run.
+
+| Event | What you see |
+|---|---|
+| a worker that exits with an error, is killed, or leaves no result, a garbled one or one of another run | `subrix: model NAME:` and the cause, with the path of the worker's log and a count of any other failed workers |
+| an ngspice run inside a worker that fails | the same, with the deck's path and the log line that failed, as in `subrix: model npn13g2_nx10: the worker exited with status 1: ngspice run of .../deck.sp failed: ngspice exited with status 1, and ngspice.log line 1 reports an error: ...` |
+
+A failed worker never counts as a result, and nothing of its run is cached, because a failed ngspice run never is. `char_substrate` forgets the results of an earlier characterisation of the device before it starts, so `write_device` never takes a stale model after a failed run.
+
+### The run-time bench
+
+`make bench` removes `build/bench` and runs `bin/subrix flows/bench.tcl` with the geometries of `BENCH_NX`, Nx 1 and 10 by default. Every deck is then simulated once, so every time is this run's own. You can give other geometries.
+
+```text
+make bench BENCH_NX="1 2 3 4 5 6 7 8 9 10"
+```
+
+The bench prints the run time section that `report_substrate` also writes into the report. It first names the run: the command, the build folder, the workers and their share, `nproc`, the git commit and the SHA-256 code in use. It then gives, for each model, the columns below, and last the wall time of `char_substrate` against the sum of the models' times.
+
+| Column | Meaning |
+|---|---|
+| method Tcl CPU s | user and system CPU time of the model's worker during the extraction, trial cards, deck checks and result reading included, from `/proc/self/stat`. ngspice and other children are not counted |
+| worker Tcl CPU s | the same for the worker's whole process, start-up and result file included |
+| ngspice s | the recorded wall time of every deck that the model used, its kit run and every trial card, cache hits included |
+| decks (simulated) | the count of those decks, and in brackets the count that this run simulated |
+| Tcl/ngspice | method Tcl CPU over ngspice time |
+| worker wall s | wall time of the worker |
+
+None of these times is a sign-off figure, and nothing gates on them. CPU time counts in clock ticks of 10 ms. A deck used twice by one model counts once.
 
 ## 3. Outputs
 
@@ -224,6 +293,7 @@ You can check a folder by hand with `cd build/cache/KEY && sha256sum -c complete
 | `build/models/typ/params.csv` | `write_device` | one row per library model, card beside extracted |
 | `build/report/typ.md` | `report_substrate` | report of the run |
 | `build/work/typ/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
+| `build/work/typ/MODEL/` | `char_substrate` | the model worker's `model_job.txt`, `model_result.txt`, `model_worker.log` and `model_exit_status`, and the trial cards of its runs |
 
 Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, in the corner's folder and in the left-out folder, and prints each path it removes. When no library model is written, it also removes an old `params.csv`. Other files in the folders stay.
 
@@ -248,13 +318,13 @@ Capacitances are written in fF with an explicit `f` suffix and 15 significant di
 * npn13g2_nx1_device, device view generated by subrix 0.1, do not edit
 * Source /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, subcircuit npn13G2 at line 41, Nx 1 fixed inside, corner typ, temperature 27 C
 * The view refuses any Nx other than 1, and ngspice stops on element Rnx_must_be_1
-* Replaced cjcp '4.56E-15*(Nx*0.25)**0.8*vbic_cjcp' by 1.50397502402876f
-* Replaced ps 0.46 by 0.460707676441857
-* Replaced ms 0.23 by 0.230222869377615
-* Replaced Rsub '300+100*Nx' by 399.936796923588
-* Replaced Csub '2.30E-14-(1.50E-15*Nx)' by 21.5062571031271f
+* Replaced cjcp '4.56E-15*(Nx*0.25)**0.8*vbic_cjcp' by 1.50397502428031f
+* Replaced ps 0.46 by 0.460707674213774
+* Replaced ms 0.23 by 0.230222868766074
+* Replaced Rsub '300+100*Nx' by 399.936791437714
+* Replaced Csub '2.30E-14-(1.50E-15*Nx)' by 21.5062570973267f
 * Added Cscp 0f between c and bn
-* Rsub is Rsu 400.936796923588 ohm less the card's rs of 1 ohm
+* Rsub is Rsu 400.936791437714 ohm less the card's rs of 1 ohm
 .subckt npn13g2_nx1_device c b e bn
 .param Nx=1 dtemp=0
 ```
@@ -311,6 +381,7 @@ The file starts with a title line and a header row. Each library model has one r
 | Card comparison | for every model, the card's value, the last correction cycle's value (column method), the settled value (column extracted) and the error in % |
 | Cycle log | how the cycles and the settling of each model ended (converged or exhausted, with the last change) and the full model's misfit of the last kept set, then every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, and every settling step with its rms error and the settling status |
 | Playback | for every model, the worst ratio of Im(Y)/ω and of Re(Y) in the gated band and in the report band, with the bias, the frequency, the error and the bound |
+| Run time | the run that made the times, each model's Tcl CPU time, ngspice time, deck count and their ratio, and the wall time against the sum of the models' times (section 2, "The run-time bench") |
 
 If the cold bench finds a leaky device, the report holds the Run section and a Leakage section and nothing else. A model that stopped shows "not extracted" with its reason in the card comparison and "not written" in the playback table.
 
@@ -346,8 +417,8 @@ The extraction sees only the fitted points. The playback judges only points that
 1. For each fitted bias, Subrix fits the line Im(Y)/ω = Ctot − τjs·Re(Y) over the lumped branch. The intercept is Ctot(V) and the slope is −τjs(V).
 2. The lumped branch is the longest run of fitted points from 0.1 GHz whose residuals from the line all stay within 0.2 % of Ctot, with at least 6 points and a positive Ctot. If no such run exists, the model stops.
 3. Ctot is regressed against τjs over the fitted biases. The slope is 1/Rsux and the intercept is Cz. Then Rsu = Rsux − Rcx.
-4. Cscp is searched between 0 and 0.999 times the least Ctot. The search scans a grid of 24 cells, refines every local minimum of the grid with Brent's method from tcllib's math::optimize, with limits by count, and keeps the lowest. The bracket stops 0.1 % short of the least Ctot because the junction law has no logarithm at a junction capacitance of zero.
-5. For each candidate Cscp, Csu = (Cscp − Cz)·Rsux/Rsu and Cjs(V) = Ctot(V) − Cscp. The junction law is fitted to Cjs(V) by a one-dimensional search of vds from 0.01 V to 20 V on a log axis, with a linear fit of log Cjs against log(1 − V/vds) inside, which gives cjs and zs.
+4. Cscp is searched between 0 and 0.999 times the least Ctot. The search scans a grid of 24 cells, refines every local minimum of the grid with Brent's method from tcllib's math::optimize, with limits by count, and keeps the lowest. The bracket stops 0.1 % short of the least Ctot because the junction law has no logarithm at a junction capacitance of zero. A grid minimum on an end of the bracket is first probed one tolerance inside that end, and the end is kept when the probe is no lower.
+5. For each candidate Cscp, Csu = (Cscp − Cz)·Rsux/Rsu and Cjs(V) = Ctot(V) − Cscp. The junction law is fitted to Cjs(V) by a one-dimensional search of vds from 0.01 V to 20 V on a log axis, with a linear fit of log Cjs against log(1 − V/vds) inside, which gives cjs and zs. Each candidate starts from the vds of the one before it (below, "Inner tolerances and warm starts").
 6. The candidate wins whose network admittance best fits the cycle's data at every fitted point, by the sum of squared relative errors of Re(Y) and Im(Y). A candidate whose split is non-physical (limits below) is refused, so the search never prefers an unphysical split that happens to fit more closely.
 
 ### The correction term
@@ -364,9 +435,28 @@ With k = Rcx·Rsu·Csu and c = Cscp, τxs² = k·(Ctot − c), and the relation 
 y + k c u = Ctot (1 + k u) - tau_js x,    y = Im(Y)/w,  x = Re(Y),  u = w^2 (y - c)
 ```
 
-The product Rsu·Csu = Rsux·(c − Cz) comes out of the very regressions that depend on it through k. For each Cscp candidate, Subrix therefore solves for the product that reproduces itself, by a secant iteration of at most 40 steps that stops at a relative step of 1e-12. A candidate whose product does not settle within 40 steps is refused by the search. Plain substitution of the correction from the last cycle's parameters oscillated and settled at a wrong point on synthetic data in a probe run during development, where finite differences showed Cscp fed back with a gain of 1.5 to 4.3.
+The product Rsu·Csu = Rsux·(c − Cz) comes out of the very regressions that depend on it through k. For each Cscp candidate, Subrix therefore solves for the product that reproduces itself, by a secant iteration of at most 40 steps that stops at a relative step of 1e-9. A candidate whose product does not settle within 40 steps is refused by the search. Plain substitution of the correction from the last cycle's parameters oscillated and settled at a wrong point on synthetic data in a probe run during development, where finite differences showed Cscp fed back with a gain of 1.5 to 4.3.
 
 The lumped branch of each bias is chosen once per cycle, with the correction term of the previous cycle, and held for every candidate within the cycle. A branch chosen again on every pass would follow the error of the correction term and hide it.
+
+Because the branch is fixed within a cycle, each bias line is linear in a few sums over its branch points. Subrix forms 14 such sums for each bias once a cycle, taken against Im(Y)/ω of the first point so that they hold the line's slope rather than its level, and every candidate solves its corrected lines from them. A candidate then costs a few operations a bias instead of a pass over every point. On the synthetic data of the tests the sums agree with an exact fit to 5.6e-16, closer than the SVD path that they replaced (tests substrate-10.1, 10.2 and 10.7, the last against an exact fit in integer arithmetic).
+
+### Inner tolerances and warm starts
+
+The cycles and the settling stop when no parameter moves by 0.1 %, and exact synthetic data must return every parameter to 1e-6 of itself. Each inner search is set well below both, and no tighter, because every candidate of every cycle pays for it.
+
+| Setting | Value | Reason |
+|---|---|---|
+| secant of Rsu·Csu | stops at a relative step of 1e-9, at most 40 steps | a millionth of the 0.1 % stop rule and a thousandth of the 1e-6 of exact data. The secant converges faster than linearly, so the error after its last step is far smaller |
+| Cscp search | Brent stops at 1e-9 of its bracket | the bracket ends at the least Ctot, within a factor of two of Ctot at 0 V, against which the stop rule measures Cscp. A search a hundred times looser leaves Cscp 4e-6 off where it is 1/190 of Ctot, past the 1e-6 of exact data (test substrate-13.4) |
+| junction search | stops when ln vds is known to 1e-9 | holds vds a millionth below the stop rule. A looser 1e-6 leaves the settled Cscp of exact data 5e-7 off, half its bound |
+| search edge probe | one tolerance inside an end of the bracket | Brent's method would otherwise creep to an end, where Cscp of the kit sits, in some 50 golden-section steps that end in the same place |
+
+Each candidate of the Cscp search starts from its neighbour. The secant starts from the product Rsu·Csu of the candidate before it, and if that start fails in any way it runs again from the cycle's own start. The junction law starts a secant on the slope of its sum of squares from the previous vds, with a first step of 1e-3 in ln vds. It goes to the full search over 0.01 V to 20 V when a step leaves that range, when the curvature is not positive or when it needs more than 20 steps. A warm start settles in 4 to 6 steps, and the full search costs about as much as ten such refinements.
+
+The network cost of each candidate is evaluated in real arithmetic with constants of each point formed once a cycle, and it matches the complex formula of section 5 to 1e-13 (tests network-5.1 to 5.3). The settling stage reuses the junction law when Cscp has not changed and solves its Gauss–Newton step by Householder QR.
+
+The extracted parameters of Nx = 1 and Nx = 10 at typ lie within 1.4e-8 of those of the earlier, tighter settings (secant 1e-12, Brent 1e-11), the worst being Rsu at Nx = 1. Test pool-5.9 holds them within 0.01 % of the committed `tests/cases/method_reference/params_11e9a0f.csv`, which `make models` wrote at commit 11e9a0f.
 
 ### The correction cycles
 
@@ -598,11 +688,11 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 |---|---|---|---|
 | cold_leak | extract.cold_leak_na, the largest DC current of the cold bench over every bias and geometry | at most 1 nA | 6.91808e-05 nA |
 | ctot_card | extract.ctot_card_err_pct, Ctot at 0.1 GHz and 0 V against the card's cjcp at the corner's multiplier, 27 °C only | at most 1 % | 0.0111912 % |
-| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle or settling step of any model attempted | at least 0 Ω | 466.175 Ω |
-| card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153843 % |
-| playback_im | extract.playback_im_ratio | at most 1 | 0.0027704 |
-| playback_re | extract.playback_re_ratio | at most 1 | 0.00701909 |
-| model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318506 (Nx = 1, settling step 5) |
+| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle or settling step of any model attempted | at least 0 Ω | 466.168 Ω |
+| card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153842 % |
+| playback_im | extract.playback_im_ratio | at most 1 | 0.00277039 |
+| playback_re | extract.playback_re_ratio | at most 1 | 0.00701904 |
+| model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318509 (Nx = 1, settling step 5) |
 | nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 (Nx = 2 and Nx = 9 refused) |
 | ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 | 0 (the sign-off bench `compliance`) |
 
@@ -621,7 +711,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | bias sign flipped into forward bias | forward_bias.patch | cold_leak | cold_leak 930.656 nA |
 | basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω |
 | ω replaced by f | omega_as_f.patch | ctot_card | ctot_card 528.317 %, Ctot 2π times too large |
-| fF written with the pF suffix | pf_for_ff.patch | model_misfit | model_misfit 30890.6, from cycle 1 of Nx = 1 (1726 at Nx = 10). Both models then stop at cycle 2 with no lumped branch |
+| fF written with the pF suffix | pf_for_ff.patch | model_misfit | model_misfit 30890.4, from cycle 1 of Nx = 1 (1726 at Nx = 10). Both models then stop at cycle 2 with no lumped branch |
 | Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | nx_guard 2, both library views ran with a wrong Nx |
 
 The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
@@ -635,7 +725,7 @@ The fault with the area and perimeter vectors exchanged waits for geometry scali
 | lumped branch of each fitted bias, and the two branch settings | equal |
 | Ctot and τjs of each fitted bias, Rsux, Cz, cjs, vds and zs | within 1 % of each other |
 
-The script first checks itself on short cases, with values 0.99 % and 1.01 % apart in both orders and a garbled case file, and it fails on any line of the Tcl output that it cannot read. On the committed case all 25 figures agree, and the worst difference is 4.16e-07 % on vds (a `make fit` run on this machine). The lumped branch at −0.5 V is the closest call. Its worst residual is 0.196 % of Ctot against the rule's 0.2 %.
+The script first checks itself on short cases, with values 0.99 % and 1.01 % apart in both orders and a garbled case file, and it fails on any line of the Tcl output that it cannot read. On the committed case all 25 figures agree, and the worst difference is 4.96e-07 % on vds (the `make fit` step of a `make check` run on this machine). The lumped branch at −0.5 V is the closest call. Its worst residual is 0.196 % of Ctot against the rule's 0.2 %.
 
 ### The pending list
 
@@ -651,7 +741,7 @@ A model that misses leaves `[vars] geometries` in the same commit that adds its 
 
 ## 7. Results
 
-All values in this section come from `make models` on this machine with ngspice 45, at the typical corner and 27 °C. The run writes `build/report/typ.md` and `build/models/typ/params.csv`. Two runs gave identical files, one with the project's cache and one from an empty cache in a fresh copy of the repository.
+All values in this section come from `make models` on this machine with ngspice 45, at the typical corner and 27 °C, run from an empty cache. The run writes `build/report/typ.md` and `build/models/typ/params.csv`. The run times come from `make bench` (subsection Run time).
 
 ### Extracted values against the card
 
@@ -663,7 +753,7 @@ The column after cycle 6 (cycle 5 at Nx = 10) is the last correction cycle, befo
 | Nx = 1 | vds | 0.46 V | 0.935787 V | 0.460708 V | 0.154 |
 | Nx = 1 | zs | 0.23 | 0.734238 | 0.230223 | 0.0969 |
 | Nx = 1 | Rsu | 401 Ω | 2796.25 Ω | 400.937 Ω | 0.0158 |
-| Nx = 1 | Csu | 21.5 fF | 1.51096 fF | 21.5063 fF | 0.0291 |
+| Nx = 1 | Csu | 21.5 fF | 1.51097 fF | 21.5063 fF | 0.0291 |
 | Nx = 1 | Cscp | 0 | 0.656072 fF | 0 | 0 |
 | Nx = 10 | cjs | 9.49111 fF | 9.4911 fF | 9.4911 fF | 4.9e-05 |
 | Nx = 10 | vds | 0.46 V | 0.46 V | 0.46 V | 2.59e-06 |
@@ -678,14 +768,14 @@ The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 
 | Model | Stage | Rsu | Csu | Cscp | Change or rms |
 |---|---|---|---|---|---|
-| Nx = 1 | cycle 1, plain regressions | 1307.55 Ω | 2.29536 fF | 0.334153 fF | |
-| Nx = 1 | cycle 6, converged | 2796.25 Ω | 1.51096 fF | 0.656072 fF | change 0.000401 |
-| Nx = 1 | settle, start | 2796.25 Ω | 1.51096 fF | 0.656072 fF | rms 0.218 |
-| Nx = 1 | settle, step 4 | 401.01 Ω | 21.5219 fF | 0 | rms 0.000334 |
+| Nx = 1 | cycle 1, plain regressions | 1307.55 Ω | 2.29536 fF | 0.334155 fF | |
+| Nx = 1 | cycle 6, converged | 2796.25 Ω | 1.51097 fF | 0.656072 fF | change 0.000404 |
+| Nx = 1 | settle, start | 2796.25 Ω | 1.51097 fF | 0.656072 fF | rms 0.218 |
+| Nx = 1 | settle, step 4 | 401.01 Ω | 21.5218 fF | 0 | rms 0.000334 |
 | Nx = 1 | settle, step 5, settled | 400.937 Ω | 21.5063 fF | 0 | rms 0.000319 |
-| Nx = 10 | cycle 1, plain regressions | 1354.49 Ω | 6.60476 fF | 3.0e-12 fF | |
+| Nx = 10 | cycle 1, plain regressions | 1354.49 Ω | 6.60476 fF | 0 | |
 | Nx = 10 | cycle 5, converged | 1301 Ω | 8.00003 fF | 0 | change 0.000832 |
-| Nx = 10 | settle, step 1, settled | 1301 Ω | 8 fF | 0 | rms 4.59e-07 |
+| Nx = 10 | settle, step 1, settled | 1301 Ω | 8 fF | 0 | rms 4.58e-07 |
 
 ### Figures
 
@@ -693,13 +783,13 @@ The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 |---|---|---|
 | cold_leak_na | 6.91808e-05 | Nx = 10 |
 | ctot_card_err_pct | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
-| rsux_min_ohm | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
-| model_misfit_rms | 0.000318506 | Nx = 1, settling step 5 (4.587e-07 at Nx = 10, settling step 1) |
-| card_param_err_pct | 0.153843 | Nx = 1, vds |
-| playback_im_ratio | 0.0027704 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
-| playback_re_ratio | 0.00701909 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
+| rsux_min_ohm | 466.168 | Nx = 1, settling step 3 (Rsu 392.168 Ω plus Rcx 74 Ω) |
+| model_misfit_rms | 0.000318509 | Nx = 1, settling step 5 (4.585e-07 at Nx = 10, settling step 1) |
+| card_param_err_pct | 0.153842 | Nx = 1, vds |
+| playback_im_ratio | 0.00277039 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
+| playback_re_ratio | 0.00701904 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
 
-At Nx = 10 the worst playback ratios are 9.065e-06 for Im(Y)/ω and 1.415e-05 for Re(Y), both at −0.25 V.
+At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 for Re(Y), both at −0.25 V.
 
 ### PR flags of basis A
 
@@ -726,4 +816,7 @@ No point of basis B is flagged, at any bias of either model (report section Comp
 - The compliance thresholds were chosen on the bench's band of 0.1 to 100 GHz and hold there only. Beyond it the card network at typ and Nx = 1 turns toward 1/Rcx and is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
 - The cold bench of the bcs corner does not run. At Nx = 1, ngspice prints "Warning: singular matrix: check node q.xdut.x1.qnpn13g2#baseBI" during the gmin stepping of an operating point and then completes, and the run's log check refuses every warning of that kind. Until that is judged, the compliance margins of the table in section 4 cover typ and wcs only (`unbuilt:corner_bcs`).
 - The Tcl half of the independent fit reads the case with the project's readers, which do not know the bench's grid, so it accepts a case with one frequency left out at every bias. Only the Python half refuses such a case.
-- The network subcircuit, the admittance table and its check, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms, models extracted in parallel, the `make bench` budget run and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
+- The recorded ngspice time of a deck is the wall time of the run that stored it, under whatever load that run had, and a warm run reports it again. The bench therefore runs in a fresh build folder. CPU time counts in clock ticks of 10 ms, and a deck used twice by one model counts once.
+- Two flows that share one build folder stop each other. The result token refuses a worker's result from another run, so the run ends in an error rather than with a wrong result.
+- A model worker's log and job stay in `build/work/CORNER/MODEL/` after the run, and a later run overwrites them.
+- The network subcircuit, the admittance table and its check, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
