@@ -294,14 +294,14 @@ test pool-2.7 {an ngspice run that fails in a worker stops the pool, names the m
 test pool-2.8 {run_models refuses a bad job list before any worker starts} -setup pool_define -body {
     file delete -force [file join $pool_scratch build work typ]
     set job [pool_job 1 [pool_stop_data 1]]
-    set lacking [dict remove $job digests]
+    set lacking [dict remove $job memories]
     list [pool_failure {::subrix::commands::run_models {} 1}] \
         [pool_failure {::subrix::commands::run_models [list [list npn13g2_nx1 $lacking]] 1}] \
         [pool_failure {::subrix::commands::run_models [list [list npn13g2_nx10 $job]] 1}] \
         [pool_failure {::subrix::commands::run_models [list [list npn13g2_nx1 $job] [list npn13g2_nx1 $job]] 1}] \
         [pool_failure {::subrix::commands::run_models [list [list npn13g2_nx1 [dict set job colour red]]] 1}] \
         [glob -nocomplain -directory [file join $pool_scratch build work typ] *]
-} -result {{subrix: run_models has no model to extract} {subrix: the model job lacks 'digests'} {subrix: run_models job of npn13g2_nx10 is for model npn13g2_nx1} {subrix: run_models model npn13g2_nx1 appears twice} {subrix: the model job holds unknown keys: colour} {}}
+} -result {{subrix: run_models has no model to extract} {subrix: the model job lacks 'memories'} {subrix: run_models job of npn13g2_nx10 is for model npn13g2_nx1} {subrix: run_models model npn13g2_nx1 appears twice} {subrix: the model job holds unknown keys: colour} {}}
 
 test pool-2.9 {the worker refuses a missing or garbled job file and exits with status 1} -body {
     set garbled [pool_write [file join $pool_scratch garbled_job.txt] "token \{half a job\n"]
@@ -358,12 +358,21 @@ test pool-2.11 {check_job refuses a job whose model, nx and device disagree, or 
         [::subrix::commands::check_job $job]
 } -result {{subrix: the model job names npn13g2_nx1, not a model of npn13g2 at Nx 2} {subrix: the model job's vars is not a dict} {subrix: the model job lacks the definition of its device or its bench} {subrix: the model job's kit_simulated 'yes' is not 0 or 1} {}}
 
-test pool-2.12 {check_job refuses a job without the include lists of the kit or with garbled ones} -setup pool_define -body {
+test pool-2.12 {check_job refuses a job without each memory of the kit's files or with a garbled one} -setup pool_define -body {
     set job [pool_job 1 [pool_stop_data 1]]
-    list [pool_failure {::subrix::commands::check_job [dict remove $job includes]}] \
-        [pool_failure {::subrix::commands::check_job [dict replace $job includes "\{"]}] \
-        [::subrix::commands::check_job [dict replace $job includes {}]]
-} -result {{subrix: the model job lacks 'includes'} {subrix: the model job's includes is not a dict} {}}
+    set found {}
+    foreach key {digests includes versions parses} {
+        set memories [dict get $job memories]
+        lappend found [pool_failure {::subrix::commands::check_job [dict replace $job memories [dict remove $memories $key]]}] \
+            [pool_failure {::subrix::commands::check_job [dict replace $job memories [dict replace $memories $key "\{"]]}]
+    }
+    lappend found [pool_failure {::subrix::commands::check_job [dict replace $job memories "\{"]}] \
+        [::subrix::commands::check_job [dict replace $job memories [dict create digests {} includes {} versions {} parses {}]]]
+} -result {{subrix: the model job's memories lack 'digests'} {subrix: the model job's memory of digests is not a dict}\
+    {subrix: the model job's memories lack 'includes'} {subrix: the model job's memory of includes is not a dict}\
+    {subrix: the model job's memories lack 'versions'} {subrix: the model job's memory of versions is not a dict}\
+    {subrix: the model job's memories lack 'parses'} {subrix: the model job's memory of parses is not a dict}\
+    {subrix: the model job's memories is not a dict} {}}
 
 puts "pool tests: figures of models that stopped"
 

@@ -61,7 +61,7 @@ namespace eval ::subrix::commands {
 
     # Keys of a model job
     variable job_keys {token model device nx bench vars devices benches data card options
-        kit_folder kit_simulated digests includes result}
+        kit_folder kit_simulated memories result}
 
     # Run times that a model's result carries
     variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
@@ -717,8 +717,9 @@ proc ::subrix::commands::prepare_model {device nx bench biases fitted run multip
 #
 # The job holds the run variables with the worker's share of the ngspice
 # runs, the device and bench definitions, the model's data and card, its
-# kit run and the digests and include lists of the kit's files, so that the
-# worker need not read them again.
+# kit run and what this process keeps of the kit's files (their digests and
+# include lists, the simulator's version line and the parsed subcircuits),
+# so that the worker need not read them again.
 proc ::subrix::commands::model_job {token device nx bench data card kit_folder share} {
     variable vars
     variable devices
@@ -729,7 +730,9 @@ proc ::subrix::commands::model_job {token device nx bench data card kit_folder s
         vars [dict replace $vars jobs $share] devices [dict create $device [dict get $devices $device]] \
         benches [dict create $bench [dict get $benches $bench]] data $data card $card options {} \
         kit_folder $kit_folder kit_simulated [dict exists $::subrix::deck::simulated $kit_folder] \
-        digests $::subrix::deck::digest_memory includes $::subrix::deck::include_memory \
+        memories [dict create digests $::subrix::deck::digest_memory \
+            includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
+            parses $::subrix::kit::parse_memory] \
         result [file join [model_folder $name] [dict get $worker_files result]]]
 }
 
@@ -928,7 +931,7 @@ proc ::subrix::commands::check_job {job} {
         error "subrix: the model job names [dict get $job model], not a model of\
             [dict get $job device] at Nx [dict get $job nx]"
     }
-    foreach key {vars devices benches data card options digests includes} {
+    foreach key {vars devices benches data card options memories} {
         if {[catch {dict size [dict get $job $key]}]} {
             error "subrix: the model job's $key is not a dict"
         }
@@ -938,6 +941,16 @@ proc ::subrix::commands::check_job {job} {
     }
     if {[dict get $job kit_simulated] ni {0 1}} {
         error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
+    }
+
+    # Check what the job keeps of the kit's files
+    foreach key {digests includes versions parses} {
+        if {![dict exists $job memories $key]} {
+            error "subrix: the model job's memories lack '$key'"
+        }
+        if {[catch {dict size [dict get $job memories $key]}]} {
+            error "subrix: the model job's memory of $key is not a dict"
+        }
     }
 }
 
@@ -1038,8 +1051,11 @@ proc ::subrix::commands::extract_job {path} {
     set captured {}
     set trial_folders {}
     set ::subrix::deck::build_dir [dict get $vars build]
-    set ::subrix::deck::digest_memory [dict get $job digests]
-    set ::subrix::deck::include_memory [dict get $job includes]
+    set memories [dict get $job memories]
+    set ::subrix::deck::digest_memory [dict get $memories digests]
+    set ::subrix::deck::include_memory [dict get $memories includes]
+    set ::subrix::deck::version_memory [dict get $memories versions]
+    set ::subrix::kit::parse_memory [dict get $memories parses]
     set device [dict get $job device]
     set nx [dict get $job nx]
     set name [dict get $job model]

@@ -112,20 +112,30 @@ proc ::subrix::substrate::nonphysical {parameters} {
     variable vds_low
     variable vds_high
     dict with parameters {}
-    if {!($Rsux > 0)} {
-        return [list Rsux $Rsux "Rsux <= 0"]
-    }
-    if {!($Rsu > 0)} {
-        return [list Rsu $Rsu "Rsu <= 0"]
-    }
-    if {!($Csu > 0)} {
-        return [list Csu $Csu "Csu <= 0"]
+    set fault [substrate_fault $parameters]
+    if {$fault ne {}} {
+        return $fault
     }
     if {!($zs > 0) || !($zs < 1)} {
         return [list zs $zs "zs outside 0 to 1"]
     }
     if {!($vds >= $vds_low) || !($vds <= $vds_high)} {
         return [list vds $vds "vds outside $vds_low V to $vds_high V"]
+    }
+    return {}
+}
+
+# Check the substrate branch of a split
+#
+# Gives the first of Rsux, Rsu and Csu that is not positive, with its value
+# and reason, or an empty list. A later key is read only when the earlier
+# ones pass, as a stopped cycle gives Rsux alone.
+proc ::subrix::substrate::substrate_fault {parameters} {
+    foreach key {Rsux Rsu Csu} {
+        set value [dict get $parameters $key]
+        if {!($value > 0)} {
+            return [list $key $value "$key <= 0"]
+        }
     }
     return {}
 }
@@ -445,6 +455,22 @@ proc ::subrix::substrate::candidate_cost {context Cscp} {
     if {$corrected} {
         set solution [consistent $sums $biases $Rcx $Cscp [starts [dict get $warm tau_su] $start] $options]
         dict set warm tau_su [dict get $solution tau_su]
+    }
+
+    # Refuse a split without a positive substrate before the junction law
+    #
+    # Rsux, Rsu and Csu follow from the regressions alone, and nonphysical
+    # checks them first, so the refusal is the one it would give.
+    set Rsux [dict get $solution Rsux]
+    set Rsu [expr {$Rsux - $Rcx}]
+    set Csu 0.0
+    if {$Rsux > 0 && $Rsu > 0} {
+        set Csu [expr {($Cscp - [dict get $solution Cz]) * $Rsux / $Rsu}]
+    }
+    set fault [substrate_fault [dict create Rsux $Rsux Rsu $Rsu Csu $Csu]]
+    if {$fault ne {}} {
+        return -code error -errorcode {SUBRIX INFEASIBLE} \
+            "subrix: Cscp = $Cscp F gives [lindex $fault 2]"
     }
     set parameters [candidate $solution $biases $Rcx $Cscp $options [dict get $warm vds]]
     dict set warm vds [dict get $parameters vds]
