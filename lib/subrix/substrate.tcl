@@ -37,6 +37,15 @@ namespace eval ::subrix::substrate {
     # the settled Cscp of exact data 5e-7 off, half its bound.
     dict set settings -junction_tolerance 1e-9
 
+    # Search Cscp near the last cycle's once the cycles move by less than 1 %
+    #
+    # A change ten times the stop rule no longer moves the cost's wells, so
+    # the search scans 4 cells of the two full-grid cells around the last
+    # Cscp instead of all 24, and falls back to all 24 when its minimum lies
+    # on an inner end of that window.
+    dict set settings -local_change 1e-2
+    dict set settings -local_grid 4
+
     # Product Rsu Csu and vds of the last candidate of the Cscp search
     variable warm {}
 
@@ -81,14 +90,15 @@ proc ::subrix::substrate::check_data {data} {
 
 # Check the options of an extraction
 proc ::subrix::substrate::check_options {options} {
-    foreach key {-cycles_least -cycles_most -branch_least -secant_most -settle_most -settle_halvings} {
+    foreach key {-cycles_least -cycles_most -branch_least -secant_most -settle_most -settle_halvings
+            -local_grid} {
         set value [dict get $options $key]
         if {![string is integer -strict $value] || $value < 0} {
             error "subrix: extract option $key '$value' is not a count"
         }
     }
     foreach key {-tolerance -branch_fraction -secant_tolerance -search_tolerance
-            -junction_tolerance -settle_step} {
+            -junction_tolerance -settle_step -local_change} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
             error "subrix: extract option $key '$value' is not a positive number"
@@ -101,6 +111,9 @@ proc ::subrix::substrate::check_options {options} {
     }
     if {[dict get $options -branch_least] < 3} {
         error "subrix: extract option -branch_least must be 3 or more"
+    }
+    if {[dict get $options -local_grid] < 2} {
+        error "subrix: extract option -local_grid must be 2 or more"
     }
 }
 
@@ -566,9 +579,8 @@ proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous opti
         dict set context start [dict get $solution tau_su]
         dict set warm tau_su [dict get $solution tau_su]
     }
-    lassign [::subrix::regress::minimum [list ::subrix::substrate::candidate_cost $context] \
-        0.0 [expr {0.999 * $least_total}] -relerror 0.0 \
-        -abserror [dict get $options -search_tolerance]] Cscp cost
+    set high [expr {0.999 * $least_total}]
+    lassign [search_trench $context $previous $high $options] Cscp cost search
 
     # Rebuild the winner
     if {$corrected} {
@@ -582,7 +594,46 @@ proc ::subrix::substrate::solve_cycle {frequencies biases data Rcx previous opti
     set iterations [expr {$corrected ? [dict get $solution iterations] : 0}]
     return [dict create lines [line_records $values $branches $biases $solution $k $c] \
         branches $branches least_rsux [expr {min($Rsux, [dict get $solution Rsux])}] \
-        parameters $parameters iterations $iterations]
+        parameters $parameters iterations $iterations search $search]
+}
+
+# Search the trench capacitance of one cycle
+#
+# Scans the whole bracket from 0 to high, unless the last cycle moved every
+# parameter by less than -local_change. The search then scans the grid
+# cells on either side of the last cycle's Cscp only, and goes back to the
+# whole bracket when its minimum lies on an end of that window that is not
+# an end of the bracket, or when the window holds no feasible point. Gives
+# Cscp, its cost and the search taken, local or full.
+proc ::subrix::substrate::search_trench {context previous high options} {
+    set cost_function [list ::subrix::substrate::candidate_cost $context]
+    set tolerance [dict get $options -search_tolerance]
+    if {$previous ne {} && [dict exists $previous change]
+            && [dict get $previous change] < [dict get $options -local_change]} {
+
+        # Place a window of one cell on either side of the last Cscp
+        set cell [expr {$high / double($::subrix::regress::search_grid)}]
+        set last [dict get $previous parameters Cscp]
+        set low_end [expr {max(0.0, $last - $cell)}]
+        set high_end [expr {min($high, $last + $cell)}]
+
+        # Hold the full search's step in farads
+        set width [expr {$high_end - $low_end}]
+        if {$width > 0 && ![catch {::subrix::regress::minimum $cost_function $low_end $high_end \
+                -grid [dict get $options -local_grid] -relerror 0.0 \
+                -abserror [expr {$tolerance * $high / $width}]} found]} {
+            lassign $found Cscp cost
+            set step [expr {$tolerance * $high}]
+            set on_low [expr {$low_end > 0 && $Cscp - $low_end <= $step}]
+            set on_high [expr {$high_end < $high && $high_end - $Cscp <= $step}]
+            if {!$on_low && !$on_high} {
+                return [list $Cscp $cost local]
+            }
+        }
+    }
+    lassign [::subrix::regress::minimum $cost_function 0.0 $high -relerror 0.0 \
+        -abserror $tolerance] Cscp cost
+    return [list $Cscp $cost full]
 }
 
 # Measure the largest relative change between two parameter sets
@@ -903,8 +954,10 @@ proc ::subrix::substrate::extract {data args} {
             lassign [change [dict get $previous parameters] $parameters $reference] step name
             dict set record change $step
             dict set record change_parameter $name
+            dict set solution change $step
         }
         dict set record status ok
+        dict set record search [dict get $solution search]
         set previous $solution
         set decision [stop_rule $cycle [expr {[dict exists $record change] ? [dict get $record change] : {}}] $options]
         dict set record decision $decision

@@ -230,7 +230,7 @@ A deck hashes its inputs, and a trial deck also hashes its card. Subrix uses tcl
 
 ### Models in parallel
 
-`char_substrate` runs the kit's cold bench for every geometry in one batch. It then extracts each model in a worker process of its own, `bin/extract_model`, which reads a job file and writes its result beside it in the model's folder `build/work/CORNER/MODEL/`. The job file holds the run variables, the device and bench definitions, the model's data and card, and the digests of the kit's files, as Tcl lists and dicts, which keep every double to the last digit. The workers run from a job list of one shell command a line through `xargs -P`, the same kind of list as the ngspice runs, so GNU parallel or a Slurm array could run the same file.
+`char_substrate` runs the kit's cold bench for every geometry in one batch. It then extracts each model in a worker process of its own, `bin/extract_model`, which reads a job file and writes its result beside it in the model's folder `build/work/CORNER/MODEL/`. The job file holds the run variables, the device and bench definitions, the model's data and card, and what the main process keeps of the kit's files (their digests and include lists, the simulator's version line and the parsed subcircuit), as Tcl lists and dicts, which keep every double to the last digit. The workers run from a job list of one shell command a line through `xargs -P`, the same kind of list as the ngspice runs, so GNU parallel or a Slurm array could run the same file.
 
 The workers share the cores with their own ngspice runs. With J the value of `set_var jobs` (empty means `nproc`) and M models, Subrix runs min(M, J) workers at once, and each worker's own ngspice batches start at most floor(J / workers) decks at once, never fewer than one. The run therefore never keeps more than J processes busy, and `set_var jobs 1` runs one thing at a time.
 
@@ -451,6 +451,9 @@ The cycles and the settling stop when no parameter moves by 0.1 %, and exact syn
 | Cscp search | Brent stops at 1e-9 of its bracket | the bracket ends at the least Ctot, within a factor of two of Ctot at 0 V, against which the stop rule measures Cscp. A search a hundred times looser leaves Cscp 4e-6 off where it is 1/190 of Ctot, past the 1e-6 of exact data (test substrate-13.4) |
 | junction search | stops when ln vds is known to 1e-9 | holds vds a millionth below the stop rule. A looser 1e-6 leaves the settled Cscp of exact data 5e-7 off, half its bound |
 | search edge probe | one tolerance inside an end of the bracket | Brent's method would otherwise creep to an end, where Cscp of the kit sits, in some 50 golden-section steps that end in the same place |
+| search window | after a cycle that moved every parameter by less than 1 %, the two full-grid cells around the last Cscp, scanned in 4 cells | a change ten times the stop rule no longer moves the wells of the cost, so the 24-cell scan of the whole bracket would find the same well |
+
+The window search goes back to the whole bracket when its minimum lies on an end of the window that is not an end of the bracket, or when no point of the window is feasible (tests substrate-15.1 to 15.4). In a comparison run of the extraction at typ and wcs over Nx 1 to 10, the window changed no parameter by more than 5.2e-9 (Csu at Nx = 1, typ), and no model's trial runs failed. It saves the 20 grid points of every cycle after the cycles have settled to 1 %, which are cycles 4 and 5 at Nx = 10 and cycle 6 at Nx = 1.
 
 Each candidate of the Cscp search starts from its neighbour. The secant starts from the product Rsu·Csu of the candidate before it, and if that start fails in any way it runs again from the cycle's own start. The junction law starts a secant on the slope of its sum of squares from the previous vds, with a first step of 1e-3 in ln vds. It goes to the full search over 0.01 V to 20 V when a step leaves that range, when the curvature is not positive or when it needs more than 20 steps. A warm start settles in 4 to 6 steps, and the full search costs about as much as ten such refinements.
 
