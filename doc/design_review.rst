@@ -122,5 +122,5 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 8
      - The omega_as_f and pf_for_ff faults were caught only because a figure was missing.
      - omega_as_f names the ctot_card row. The new row model_misfit reads the full model's misfit of the last simulated set of each library model and names pf_for_ff.
-     - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.4 under pf_for_ff, 0.000318509 clean. substrate-9.6 checks the figure against a hand calculation
+     - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.4 under pf_for_ff, 0.000318508 clean. substrate-9.6 checks the figure against a hand calculation
 
