@@ -807,6 +807,26 @@ At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 fo
 
 No point of basis B is flagged, at any bias of either model (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` at typ flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, so `ladder_misflagged` was 0. Section 4 gives the margins.
 
+### Run time
+
+`make bench` ran ten times at commit deca064 on this machine, which has 8 cores. Each run extracted Nx = 1 and Nx = 10 on 2 workers with up to 4 ngspice runs each. The table gives the fifth run as printed, and the range of the ten runs.
+
+| Model | Method Tcl CPU | ngspice | Decks | Tcl/ngspice, fifth run | Tcl/ngspice, ten runs |
+|---|---|---|---|---|---|
+| Nx = 1 | 0.90 s | 1.33 s | 27, all simulated | 0.676 | 0.582 to 0.716, median 0.645 |
+| Nx = 10 | 0.33 s | 0.38 s | 10, all simulated | 0.877 | 0.667 to 0.903, median 0.851 |
+
+The Tcl time of each model stays below its ngspice time in every run, so the target of a ratio of 1 or less is met. The aim of 0.1 is not. In a profile run most of the Tcl time went to the handling of the trial runs, about 15 to 20 ms a deck for writing the card and the deck, checking the run and reading its tables, against some 40 ms of ngspice. The same bench with the method files of commit dbec195 gave ratios of 8.59 at Nx = 1 and 29 at Nx = 10.
+
+`make bench BENCH_NX="1 2 3 4 5 6 7 8 9 10"` at the same commit extracted the ten geometries on 8 workers with one ngspice run each.
+
+| Figure | Value |
+|---|---|
+| wall time of `char_substrate` | 3.50 s |
+| sum of the models' times, method Tcl CPU plus ngspice | 13.66 s |
+| wall time over the sum | 0.256, below a third |
+| Tcl/ngspice of the ten models | 0.642 (Nx = 1) to 0.962 (Nx = 9) |
+
 ## 8. Limits and known weaknesses
 
 - The release runs at 27 °C only. The device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
@@ -819,6 +839,7 @@ No point of basis B is flagged, at any bias of either model (report section Comp
 - The compliance thresholds were chosen on the bench's band of 0.1 to 100 GHz and hold there only. Beyond it the card network at typ and Nx = 1 turns toward 1/Rcx and is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
 - The cold bench of the bcs corner does not run. At Nx = 1, ngspice prints "Warning: singular matrix: check node q.xdut.x1.qnpn13g2#baseBI" during the gmin stepping of an operating point and then completes, and the run's log check refuses every warning of that kind. Until that is judged, the compliance margins of the table in section 4 cover typ and wcs only (`unbuilt:corner_bcs`).
 - The Tcl half of the independent fit reads the case with the project's readers, which do not know the bench's grid, so it accepts a case with one frequency left out at every bias. Only the Python half refuses such a case.
+- The Tcl/ngspice ratio leaves a margin of only about 10 % at Nx = 10 and 4 % at Nx = 9, and the CPU time of a model varies by some 20 % from run to run on this machine. A slower Tcl or a faster ngspice can push it past 1.
 - The recorded ngspice time of a deck is the wall time of the run that stored it, under whatever load that run had, and a warm run reports it again. The bench therefore runs in a fresh build folder. CPU time counts in clock ticks of 10 ms, and a deck used twice by one model counts once.
 - Two flows that share one build folder stop each other. The result token refuses a worker's result from another run, so the run ends in an error rather than with a wrong result.
 - A model worker's log and job stay in `build/work/CORNER/MODEL/` after the run, and a later run overwrites them.
