@@ -171,18 +171,26 @@ proc ::subrix::deck::hash_implementation {} {
     return "pure Tcl"
 }
 
+# Give what a command makes of a file, from memory where it may be kept
+#
+# Memory names one of the memories of this namespace, and the command takes
+# the path as its last word.
+proc ::subrix::deck::remembered {memory path command} {
+    variable $memory
+    set key [memory_key $path]
+    if {$key ne {} && [dict exists [set $memory] $key]} {
+        return [dict get [set $memory] $key]
+    }
+    set value [{*}$command $path]
+    if {$key ne {}} {
+        dict set $memory $key $value
+    }
+    return $value
+}
+
 # Give the SHA-256 of a file
 proc ::subrix::deck::file_digest {path} {
-    variable digest_memory
-    set key [memory_key $path]
-    if {$key ne {} && [dict exists $digest_memory $key]} {
-        return [dict get $digest_memory $key]
-    }
-    set digest [::sha2::sha256 -hex -filename $path]
-    if {$key ne {}} {
-        dict set digest_memory $key $digest
-    }
-    return $digest
+    return [remembered digest_memory $path {::sha2::sha256 -hex -filename}]
 }
 
 # Quote a word for sh
@@ -250,17 +258,7 @@ proc ::subrix::deck::ngspice_path {} {
 # ngspice is taken. The line is kept by the program's memory key, because
 # every trial deck names it and one call takes about 5 ms.
 proc ::subrix::deck::ngspice_version {} {
-    variable version_memory
-    set program [ngspice_path]
-    set key [memory_key $program]
-    if {$key ne {} && [dict exists $version_memory $key]} {
-        return [dict get $version_memory $key]
-    }
-    set line [run_version $program]
-    if {$key ne {}} {
-        dict set version_memory $key $line
-    }
-    return $line
+    return [remembered version_memory [ngspice_path] ::subrix::deck::run_version]
 }
 
 # Ask the simulator for its version line
@@ -282,16 +280,7 @@ proc ::subrix::deck::run_version {program} {
 # Gives pairs of line number and path as written. A .lib line with one word
 # opens a section and pulls in nothing.
 proc ::subrix::deck::included_files {path} {
-    variable include_memory
-    set key [memory_key $path]
-    if {$key ne {} && [dict exists $include_memory $key]} {
-        return [dict get $include_memory $key]
-    }
-    set found [scan_includes $path]
-    if {$key ne {}} {
-        dict set include_memory $key $found
-    }
-    return $found
+    return [remembered include_memory $path ::subrix::deck::scan_includes]
 }
 
 # Read the include cards of one file

@@ -479,12 +479,11 @@ proc ::subrix::regress::junction_refine {voltages centred guess low high toleran
     return {}
 }
 
-# Give the slope of the junction sum of squares in ln vds
+# Fit the best line through the centred logarithms at one ln vds
 #
-# At the best line through ln C against x = ln(1 - V/vds), the slope is
-# -2 zs' sum r dx/d(ln vds) with dx/d(ln vds) = (V/vds) / (1 - V/vds), where
-# zs' is the line's slope and r its residuals. The factor 2 is left out.
-proc ::subrix::regress::junction_slope {voltages centred log_vds} {
+# Gives the ratios V/vds, x = ln(1 - V/vds), the mean of x and the slope
+# of the line through the centred points.
+proc ::subrix::regress::junction_line {voltages centred log_vds} {
     set vds [expr {exp($log_vds)}]
     set ratios [lmap voltage $voltages {expr {$voltage / $vds}}]
     set x [lmap ratio $ratios {expr {log(1.0 - $ratio)}}]
@@ -496,7 +495,16 @@ proc ::subrix::regress::junction_slope {voltages centred log_vds} {
         set spread [expr {$spread + $u * $u}]
         set product [expr {$product + $u * $v}]
     }
-    set line_slope [expr {$product / $spread}]
+    return [list $ratios $x $mean [expr {$product / $spread}]]
+}
+
+# Give the slope of the junction sum of squares in ln vds
+#
+# At the best line through ln C against x = ln(1 - V/vds), the slope is
+# -2 zs' sum r dx/d(ln vds) with dx/d(ln vds) = (V/vds) / (1 - V/vds), where
+# zs' is the line's slope and r its residuals. The factor 2 is left out.
+proc ::subrix::regress::junction_slope {voltages centred log_vds} {
+    lassign [junction_line $voltages $centred $log_vds] ratios x mean line_slope
     set sum 0.0
     foreach u $x v $centred ratio $ratios {
         set sum [expr {$sum + ($v - $line_slope * ($u - $mean)) * $ratio / (1.0 - $ratio)}]
@@ -526,17 +534,7 @@ proc ::subrix::regress::junction_fit {voltages logs vds} {
 # logarithms of the capacitances less their mean, which the fitted line
 # passes through.
 proc ::subrix::regress::junction_squares {voltages centred log_vds} {
-    set vds [expr {exp($log_vds)}]
-    set x [lmap voltage $voltages {expr {log(1.0 - $voltage / $vds)}}]
-    set mean [expr {[tcl::mathop::+ {*}$x] / double([llength $x])}]
-    set spread 0.0
-    set product 0.0
-    foreach u $x v $centred {
-        set u [expr {$u - $mean}]
-        set spread [expr {$spread + $u * $u}]
-        set product [expr {$product + $u * $v}]
-    }
-    set slope [expr {$product / $spread}]
+    lassign [junction_line $voltages $centred $log_vds] ratios x mean slope
     set squares 0.0
     foreach u $x v $centred {
         set squares [expr {$squares + ($v - $slope * ($u - $mean)) ** 2}]

@@ -315,23 +315,14 @@ proc ::subrix::substrate::sums_regressions {trench biases k c} {
     }
 
     # Fit Ctot against tau_js about their means
-    set count [llength $biases]
-    set mean_tau [expr {[tcl::mathop::+ {*}$taus] / $count}]
-    set mean_total [expr {[tcl::mathop::+ {*}$totals] / $count}]
-    set spread 0.0
-    set product 0.0
-    foreach tau_js $taus Ctot $totals {
-        set tau_js [expr {$tau_js - $mean_tau}]
-        set spread [expr {$spread + $tau_js * $tau_js}]
-        set product [expr {$product + $tau_js * ($Ctot - $mean_total)}]
-    }
-    if {!($spread > 0)} {
+    set fit [::subrix::regress::centred_line $taus $totals]
+    if {$fit eq {} || [dict get $fit slope] != [dict get $fit slope]} {
         return -code error -errorcode {SUBRIX INFEASIBLE} \
             "subrix: tau_js takes one value at every bias at c = $c F"
     }
-    set slope [expr {$product / $spread}]
+    set slope [dict get $fit slope]
     set Rsux [expr {$slope != 0 ? 1.0 / $slope : Inf}]
-    return [dict create totals $totals taus $taus Rsux $Rsux Cz [expr {$mean_total - $slope * $mean_tau}] \
+    return [dict create totals $totals taus $taus Rsux $Rsux Cz [dict get $fit intercept] \
         least_total [tcl::mathfunc::min {*}$totals]]
 }
 
