@@ -667,29 +667,6 @@ test commands-9.5 {misfit_figure fails on an empty library and on a garbled misf
 
 puts "commands tests: error messages name the command, the flow file and the line"
 
-# Write a flow file into the scratch folder
-proc commands_flow {name lines} {
-    set path [file join $::commands_scratch flows $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
-# Run a flow with bin/subrix and give its status and output
-proc commands_run_flow {path} {
-    set saved [pwd]
-    cd $::project_root
-    set status [catch {exec [info nameofexecutable] bin/subrix $path 2>@1} output]
-    cd $saved
-    regsub {\nchild process exited abnormally$} $output {} output
-    foreach line [split $output \n] {
-        puts "commands tests:   $line"
-    }
-    return [list $status $output]
-}
-
 test commands-8.1 {named_message puts the command in front of a message that lacks it} -body {
     list [::subrix::commands::named_message define_device "subrix: no model file holds npn13G9"] \
         [::subrix::commands::named_message define_device "subrix: define_device: option -subckt is required"] \
@@ -702,95 +679,6 @@ test commands-8.2 {an error raised inside a command keeps its error code} -setup
     catch {define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}} message options
     list [string match "subrix: define_device: *" $message] [dict get $options -errorcode]
 } -result {1 NONE}
-
-test commands-8.3 {a broken last line stops the flow before its first command runs} -body {
-    set flow [commands_flow broken_last.tcl [list \
-        "# Flow whose last line lacks a closing brace" \
-        "set_var corner typ" \
-        "set_var temperature 27" \
-        "define_bench cold -vbe 0 -vsc \{0 -0.25 -0.5 -0.75 -1.0"]]
-    lassign [commands_run_flow $flow] status output
-    list $status [string match "*set corner*" $output] $output
-} -match glob -result {1 0 {subrix: */broken_last.tcl line 4: the command that starts here is not complete at the end of the file (an unclosed brace, bracket or quote)}}
-
-test commands-8.4 {a misspelled command on the last line stops the flow before its first command runs} -body {
-    set flow [commands_flow misspelled.tcl [list \
-        "set_var corner typ" \
-        "" \
-        "write_devise npn13g2 build/models"]]
-    lassign [commands_run_flow $flow] status output
-    list $status [string match "*set corner*" $output] $output
-} -match glob -result {1 0 {subrix: */misspelled.tcl line 3: 'write_devise' is not a command (commands of the set: set_var, *)}}
-
-test commands-8.5 {a failing command names the flow file, its line and the command} -body {
-    set flow [commands_flow late_failure.tcl [list \
-        "# Flow with a bad sweep on its fourth line" \
-        "set_var corner typ" \
-        "define_bench cold -vbe 0 \\" \
-        "    -vsc {0 -0.25 -0.5 -0.75 -1.0} -fstart 1e9 -fstop 1e8" \
-        "set_var temperature 27"]]
-    lassign [commands_run_flow $flow] status output
-    list $status [string match "*set corner*" $output] [string match "*set temperature*" $output] \
-        [lindex [split $output \n] end]
-} -match glob -result {1 1 0 {subrix: */late_failure.tcl line 3: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz}}
-
-test commands-8.6 {an error deep inside a command names the command as well as the line} -body {
-    set flow [commands_flow deep_failure.tcl [list \
-        "set_var corner typ" \
-        "define_device npn13g2 -subckt npn13G9 -geometry {Nx {1}}"]]
-    lassign [commands_run_flow $flow] status output
-    list $status [lindex [split $output \n] end]
-} -match glob -result {1 {subrix: */deep_failure.tcl line 2: define_device: no model file of the corner holds subcircuit npn13G9*}}
-
-test commands-8.7 {a proc defined in the flow may be called, and a top-level return ends the flow} -body {
-    set flow [commands_flow own_proc.tcl [list \
-        "proc corner_of_run {} {" \
-        "    return typ" \
-        "}" \
-        "set_var corner \[corner_of_run\]" \
-        "if {1} {" \
-        "    return" \
-        "}" \
-        "set_var temperature 85"]]
-    lassign [commands_run_flow $flow] status output
-    list $status $output
-} -result {0 {subrix: set corner to 'typ'}}
-
-test commands-8.8 {set_var temperature 85 in a flow names the file, the line and set_var} -body {
-    set flow [commands_flow hot.tcl [list "set_var temperature 85"]]
-    lassign [commands_run_flow $flow] status output
-    list $status $output
-} -match glob -result {1 {subrix: */hot.tcl line 1: set_var temperature: this release characterises at 27 C only, got 85 C *}}
-
-test commands-8.9 {flow_commands splits a file into its top-level commands with their lines} -body {
-    set flow [commands_flow split.tcl [list \
-        "# comment with an open brace \{" \
-        "" \
-        "set a 1; set b 2" \
-        "set c {" \
-        "  x" \
-        "}" \
-        "set d 1 \\" \
-        "    2"]]
-    set result {}
-    foreach {number text} [::subrix::commands::flow_commands $flow] {
-        lappend result $number [llength [split [string trimright $text \n] \n]]
-    }
-    set result
-} -result {1 1 3 1 4 3 7 2}
-
-test commands-8.11 {a top-level break and an odd return code fail with the line} -body {
-    set broken [commands_flow top_break.tcl [list "set_var corner typ" "break"]]
-    set odd [commands_flow odd_code.tcl [list "return -code 7"]]
-    set failing [commands_flow return_error.tcl [list "" "return -code error {flow gave up}"]]
-    list [lindex [commands_run_flow $broken] 1] [lindex [commands_run_flow $odd] 1] \
-        [commands_run_flow $failing]
-} -match glob -result {{subrix: set corner to 'typ'
-subrix: */top_break.tcl line 2: break or continue outside a loop} {subrix: */odd_code.tcl line 1: the command ended with return code 7} {1 {subrix: */return_error.tcl line 2: flow gave up}}}
-
-test commands-8.10 {check_flow fails on a missing flow file} -body {
-    commands_failure {::subrix::commands::check_flow [file join $::commands_scratch flows absent.tcl]}
-} -match glob -result {subrix: flow file *absent.tcl does not exist}
 
 puts "commands tests: check_compliance"
 

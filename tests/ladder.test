@@ -22,8 +22,8 @@ if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
 set scratch [file join $scratch_root subrix-ladder-test-[pid]]
 file delete -force $scratch
 file mkdir $scratch
-set saved_build_dir $::subrix::deck::build_dir
-set ::subrix::deck::build_dir [file join $scratch build]
+set saved_build_dir $::subrix::pool::build_dir
+set ::subrix::pool::build_dir [file join $scratch build]
 puts "ladder tests: scratch folder $scratch"
 
 # Write a scratch file
@@ -522,12 +522,12 @@ test ladder-5.7 {y12 of the run is negligible against y11} -body {
 } -result 1
 
 test ladder-5.8 {a second run of the deck comes from the cache, which is keyed on the simulator} -body {
-    set before $::subrix::deck::run_count
+    set before $::subrix::pool::run_count
     set again [::subrix::ladder::simulate $committed_text]
-    set folder [file join $::subrix::deck::build_dir cache]
+    set folder [file join $::subrix::pool::build_dir cache]
     set decks [glob -directory $folder */deck.sp]
     set lines [split [::subrix::deck::read_text [lindex $decks 0]] \n]
-    list [expr {$::subrix::deck::run_count - $before}] [expr {$again eq $run}] \
+    list [expr {$::subrix::pool::run_count - $before}] [expr {$again eq $run}] \
         [llength $decks] [string match "* simulator ngspice-*" [lindex $lines 1]] \
         [string match "* sha256 * */.spiceinit" [lindex $lines 2]]
 } -result {0 1 1 1 1}
@@ -709,7 +709,7 @@ test ladder-7.2 {keyed puts the lines after a bare title and keeps a final line 
 } -result {3 {Bare title} 1 5 {Short deck} {.end {}}}
 
 test ladder-7.3 {simulate runs the keyed text, so the cached deck equals it} -body {
-    set decks [glob -directory [file join $::subrix::deck::build_dir cache] */deck.sp]
+    set decks [glob -directory [file join $::subrix::pool::build_dir cache] */deck.sp]
     set found 0
     foreach deck $decks {
         if {[::subrix::deck::read_text $deck] eq [::subrix::ladder::keyed $committed_text]} {
@@ -737,6 +737,6 @@ test ladder-7.4 {keyed fails on an empty text, a missing init file and a missing
 
 # Remove the scratch folder
 file delete -force $scratch
-set ::subrix::deck::build_dir $saved_build_dir
+set ::subrix::pool::build_dir $saved_build_dir
 
 cleanupTests

@@ -42,9 +42,6 @@ namespace eval ::subrix::commands {
     variable exported {set_var define_device define_bench char_substrate write_device
         report_substrate report_run_time check_compliance}
 
-    # Worker that extracts one model from its job file
-    variable worker_program [file join $::subrix::home bin extract_model]
-
     # Command line of the run, as the run time section names it
     variable run_command {}
 
@@ -54,17 +51,6 @@ namespace eval ::subrix::commands {
 
     # Cache folders of the trial runs of a worker's model
     variable trial_folders {}
-
-    # Files in the folder of each model worker
-    variable worker_files [dict create job model_job.txt result model_result.txt \
-        log model_worker.log status model_exit_status]
-
-    # Keys of a model job
-    variable job_keys {token model device nx bench vars devices benches data card options
-        kit_folder kit_simulated memories result}
-
-    # Run times that a model's result carries
-    variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
 }
 
 # Read the lines of a text file
@@ -364,12 +350,12 @@ proc ::subrix::commands::bias_sets {biases} {
 # Run cold decks through the cache
 proc ::subrix::commands::run_decks {jobs} {
     variable vars
-    set ::subrix::deck::build_dir [dict get $vars build]
+    set ::subrix::pool::build_dir [dict get $vars build]
     set arguments {}
     if {[dict get $vars jobs] ne {}} {
         lappend arguments -jobs [dict get $vars jobs]
     }
-    return [::subrix::deck::run_batch $jobs {*}$arguments]
+    return [::subrix::pool::run_batch $jobs {*}$arguments]
 }
 
 # Build the cold deck of one device line
@@ -597,9 +583,9 @@ proc ::subrix::commands::char_substrate {args} {
     # Share the cores between the model workers
     set jobs [dict get $vars jobs]
     if {$jobs eq {}} {
-        set jobs [::subrix::deck::processor_count]
+        set jobs [::subrix::pool::processor_count]
     }
-    lassign [worker_share $jobs [llength $geometries]] workers share
+    lassign [::subrix::pool::worker_share $jobs [llength $geometries]] workers share
 
     # Prepare each model and its job
     set token "[pid]-[clock microseconds]"
@@ -610,7 +596,7 @@ proc ::subrix::commands::char_substrate {args} {
         lassign [prepare_model $device $nx $bench $biases $fitted [dict get $kit_runs $nx] \
             $multipliers $temperature [expr {$nx in $library}]] model lines data
         dict set prepared $name [dict create model $model lines $lines]
-        lappend model_jobs [list $name [model_job $token $device $nx $bench $data \
+        lappend model_jobs [list $name [::subrix::pool::model_job $token $device $nx $bench $data \
             [dict get $model card] [dict get $folders "kit nx$nx"] $share]]
     }
 
@@ -618,7 +604,7 @@ proc ::subrix::commands::char_substrate {args} {
     say "extracting [::subrix::write::counted [llength $geometries] model] on\
         [::subrix::write::counted $workers worker] at once, each with up to\
         [::subrix::write::counted $share {ngspice run}] at once (jobs $jobs)"
-    set returned [run_models $model_jobs $workers]
+    set returned [::subrix::pool::run_models $model_jobs $workers]
 
     # Print each model's lines in the order of the geometries
     foreach nx $geometries {
@@ -632,7 +618,7 @@ proc ::subrix::commands::char_substrate {args} {
         dict set state models $name $model
     }
     dict set state timing [dict create command [run_description] build [dict get $vars build] \
-        jobs $jobs workers $workers share $share nproc [::subrix::deck::processor_count] \
+        jobs $jobs workers $workers share $share nproc [::subrix::pool::processor_count] \
         commit [source_commit] sha256 [::subrix::deck::hash_implementation] \
         wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
     dict set results $device $state
@@ -713,45 +699,6 @@ proc ::subrix::commands::prepare_model {device nx bench biases fitted run multip
     return [list $model $lines $data]
 }
 
-# Write down the job of one model worker
-#
-# The job holds the run variables with the worker's share of the ngspice
-# runs, the device and bench definitions, the model's data and card, its
-# kit run and what this process keeps of the kit's files (their digests and
-# include lists, the simulator's version line and the parsed subcircuits),
-# so that the worker need not read them again.
-proc ::subrix::commands::model_job {token device nx bench data card kit_folder share} {
-    variable vars
-    variable devices
-    variable benches
-    variable worker_files
-    set name [model_name $device $nx]
-    return [dict create token $token model $name device $device nx $nx bench $bench \
-        vars [dict replace $vars jobs $share] devices [dict create $device [dict get $devices $device]] \
-        benches [dict create $bench [dict get $benches $bench]] data $data card $card options {} \
-        kit_folder $kit_folder kit_simulated [dict exists $::subrix::deck::simulated $kit_folder] \
-        memories [dict create digests $::subrix::deck::digest_memory \
-            includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
-            parses $::subrix::kit::parse_memory] \
-        result [file join [model_folder $name] [dict get $worker_files result]]]
-}
-
-# Share the cores between model workers
-#
-# Takes the cap on busy processes and the count of models. Gives the count
-# of workers that run at once and the ngspice runs that each worker may
-# start at once, so that workers times runs never exceeds the cap.
-proc ::subrix::commands::worker_share {jobs models} {
-    foreach {what value} [list jobs $jobs models $models] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "subrix: worker_share: $what '$value' is not a positive integer"
-        }
-    }
-    set workers [expr {min($jobs, $models)}]
-    set share [expr {max(1, $jobs / $workers)}]
-    return [list $workers $share]
-}
-
 # Describe the command that runs
 proc ::subrix::commands::run_description {} {
     variable run_command
@@ -780,317 +727,6 @@ proc ::subrix::commands::source_commit {} {
         return "$hash with uncommitted changes"
     }
     return $hash
-}
-
-# Run the model workers and collect their results
-#
-# Takes a list of {name job} pairs and the count of workers that run at
-# once. Each job goes to a file in the model's own folder, and each worker
-# writes a result file there. A worker that exits with an error, leaves no
-# result or one that does not parse stops the run, and then no result of
-# the pool is taken. Gives a dict from each name to its result.
-proc ::subrix::commands::run_models {jobs workers} {
-    variable vars
-    variable worker_files
-    variable worker_program
-    if {[llength $jobs] == 0} {
-        error "subrix: run_models has no model to extract"
-    }
-    set names {}
-    foreach pair $jobs {
-        if {[catch {llength $pair} size] || $size != 2} {
-            error "subrix: run_models job '$pair' is not a {name job} pair"
-        }
-        lassign $pair name job
-        if {$name in $names} {
-            error "subrix: run_models model $name appears twice"
-        }
-        check_job $job
-        if {[dict get $job model] ne $name} {
-            error "subrix: run_models job of $name is for model [dict get $job model]"
-        }
-        lappend names $name
-    }
-
-    # Write each job into its worker's folder
-    set tclsh [info nameofexecutable]
-    set here [pwd]
-    set commands {}
-    set paths {}
-    foreach pair $jobs {
-        lassign $pair name job
-
-        # Clear the worker's folder of an earlier run
-        set folder [file dirname [dict get $job result]]
-        set files [dict create]
-        dict for {kind file} $worker_files {
-            dict set files $kind [file join $folder $file]
-        }
-        dict set files result [dict get $job result]
-        dict for {kind path} $files {
-            file delete -force $path
-        }
-        ::subrix::write::text_file [dict get $files job] "$job\n"
-        dict set paths $name $files
-        lappend commands [join [list \
-            "cd [::subrix::deck::shell_quote $here] || exit 1;" \
-            "[::subrix::deck::shell_quote $tclsh] [::subrix::deck::shell_quote $worker_program]" \
-            "[::subrix::deck::shell_quote [dict get $files job]]" \
-            ">[::subrix::deck::shell_quote [dict get $files log]] 2>&1;" \
-            "echo \$? >[::subrix::deck::shell_quote [dict get $files status]]"]]
-    }
-
-    # Run the pool
-    set job_list [file join [dict get $vars build] work [dict get $vars corner] \
-        models-[pid]-[incr ::subrix::deck::job_serial].txt]
-    set pool_problem [::subrix::deck::run_job_list [file normalize $job_list] $commands $workers]
-
-    # Take the results in the order of the jobs
-    set returned [dict create]
-    set failures {}
-    foreach pair $jobs {
-        lassign $pair name job
-        set files [dict get $paths $name]
-        if {[catch {worker_result $files [dict get $job token] $name} result]} {
-            lappend failures $name [regsub {^subrix: } $result {}]
-        } else {
-            dict set returned $name $result
-        }
-    }
-    if {[llength $failures] > 0} {
-        lassign $failures name problem
-        set message "subrix: model $name: $problem"
-        if {[llength $failures] > 2} {
-            set others {}
-            foreach {other reason} [lrange $failures 2 end] {
-                lappend others $other
-            }
-            append message " ([llength $others] more model workers failed: [join $others {, }])"
-        }
-        error $message
-    }
-    if {$pool_problem ne ""} {
-        error "subrix: $pool_problem"
-    }
-    file delete [file normalize $job_list]
-    return $returned
-}
-
-# Read what one model worker left
-#
-# A worker that exited with an error is named with the last line of its log,
-# which holds its message. Gives the result dict.
-proc ::subrix::commands::worker_result {files token name} {
-    set log [dict get $files log]
-    set status_path [dict get $files status]
-    if {![file isfile $status_path]} {
-        error "subrix: the worker left no exit status in $status_path (log $log)"
-    }
-    set status [string trim [::subrix::deck::read_text $status_path]]
-    if {$status ne "0"} {
-        set last {}
-        if {[file isfile $log]} {
-            foreach line [split [::subrix::deck::read_text $log] \n] {
-                if {[string trim $line] ne {}} {
-                    set last [string trim $line]
-                }
-            }
-        }
-        if {$last eq {}} {
-            error "subrix: the worker exited with status $status, and its log is empty (log $log)"
-        }
-        error "subrix: the worker exited with status $status: [regsub {^subrix: } $last {}] (log $log)"
-    }
-    set path [dict get $files result]
-    if {![file isfile $path]} {
-        error "subrix: the worker exited cleanly but left no result file $path (log $log)"
-    }
-    if {[catch {check_result [::subrix::deck::read_text $path] $token $name} problem]} {
-        error "subrix: the worker's result file $path does not parse:\
-            [regsub {^subrix: } $problem {}] (log $log)"
-    }
-    return [::subrix::deck::read_text $path]
-}
-
-# Check a model job
-proc ::subrix::commands::check_job {job} {
-    variable job_keys
-    if {[catch {dict size $job}]} {
-        error "subrix: the model job is not a dict"
-    }
-    foreach key $job_keys {
-        if {![dict exists $job $key]} {
-            error "subrix: the model job lacks '$key'"
-        }
-    }
-    set extra [lsearch -all -inline -not -regexp [dict keys $job] "^([join $job_keys |])\$"]
-    if {[llength $extra] > 0} {
-        error "subrix: the model job holds unknown keys: [join $extra {, }]"
-    }
-    if {[dict get $job model] ne [model_name [dict get $job device] [dict get $job nx]]} {
-        error "subrix: the model job names [dict get $job model], not a model of\
-            [dict get $job device] at Nx [dict get $job nx]"
-    }
-    foreach key {vars devices benches data card options memories} {
-        if {[catch {dict size [dict get $job $key]}]} {
-            error "subrix: the model job's $key is not a dict"
-        }
-    }
-    if {![dict exists $job devices [dict get $job device]] || ![dict exists $job benches [dict get $job bench]]} {
-        error "subrix: the model job lacks the definition of its device or its bench"
-    }
-    if {[dict get $job kit_simulated] ni {0 1}} {
-        error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
-    }
-
-    # Check what the job keeps of the kit's files
-    foreach key {digests includes versions parses} {
-        if {![dict exists $job memories $key]} {
-            error "subrix: the model job's memories lack '$key'"
-        }
-        if {[catch {dict size [dict get $job memories $key]}]} {
-            error "subrix: the model job's memory of $key is not a dict"
-        }
-    }
-}
-
-# Check the text of a model's result
-proc ::subrix::commands::check_result {text token name} {
-    variable time_keys
-    if {[catch {dict size $text}]} {
-        error "subrix: the result is not a dict"
-    }
-    foreach key {token model extraction lines times} {
-        if {![dict exists $text $key]} {
-            error "subrix: the result lacks '$key'"
-        }
-    }
-    if {[dict get $text token] ne $token} {
-        error "subrix: the result carries token '[dict get $text token]' of another run, not '$token'"
-    }
-    if {[dict get $text model] ne $name} {
-        error "subrix: the result is for model '[dict get $text model]'"
-    }
-    if {[catch {llength [dict get $text lines]}]} {
-        error "subrix: the result's lines are not a list"
-    }
-
-    # Check the extraction
-    set extraction [dict get $text extraction]
-    if {[catch {dict get $extraction status} status] || $status ni {ok failed nonphysical}} {
-        error "subrix: the extraction has no status of ok, failed or nonphysical"
-    }
-    if {[catch {dict get $extraction least_rsux} least]
-            || ![string is double -strict $least] || $least != $least} {
-        error "subrix: the extraction's least Rsux is not a number"
-    }
-    ::subrix::substrate::cycle_summary $extraction
-    if {$status eq "ok"} {
-        foreach key {cjs vds zs Rsu Csu Cscp Rsux} {
-            if {[catch {dict get $extraction parameters $key} value]
-                    || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "subrix: the extracted $key is not a finite number"
-            }
-        }
-    } elseif {[catch {dict get $extraction reason}]} {
-        error "subrix: the stopped extraction gives no reason"
-    }
-
-    # Check the run times
-    set times [dict get $text times]
-    foreach key $time_keys {
-        if {[catch {dict get $times $key} value]
-                || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
-            error "subrix: the run time $key is not a number of 0 or more"
-        }
-    }
-    foreach key {decks simulated} {
-        if {![string is integer -strict [dict get $times $key]]} {
-            error "subrix: the run time $key is not a whole number"
-        }
-    }
-    if {[dict get $times decks] < 1 || [dict get $times simulated] > [dict get $times decks]} {
-        error "subrix: the result counts [dict get $times simulated] simulated of\
-            [dict get $times decks] decks"
-    }
-}
-
-# Extract one model from its job file
-#
-# This is the body of the worker bin/extract_model. It rebuilds the command
-# state from the job, extracts the model with its own trial runs and writes
-# the result file, which carries the extraction, the lines to print and the
-# run times.
-proc ::subrix::commands::extract_job {path} {
-    variable vars
-    variable devices
-    variable benches
-    variable results
-    variable figures
-    variable capture
-    variable captured
-    variable trial_folders
-    set started [clock milliseconds]
-
-    # Read the job
-    if {![file isfile $path]} {
-        error "subrix: model job $path does not exist"
-    }
-    set job [::subrix::deck::read_text $path]
-    if {[catch {check_job $job} problem]} {
-        error "subrix: model job $path does not parse: [regsub {^subrix: } $problem {}]"
-    }
-
-    # Rebuild the command state
-    set vars [dict get $job vars]
-    set devices [dict get $job devices]
-    set benches [dict get $job benches]
-    set results {}
-    set figures {}
-    set capture 1
-    set captured {}
-    set trial_folders {}
-    set ::subrix::deck::build_dir [dict get $vars build]
-    set memories [dict get $job memories]
-    set ::subrix::deck::digest_memory [dict get $memories digests]
-    set ::subrix::deck::include_memory [dict get $memories includes]
-    set ::subrix::deck::version_memory [dict get $memories versions]
-    set ::subrix::kit::parse_memory [dict get $memories parses]
-    set device [dict get $job device]
-    set nx [dict get $job nx]
-    set name [dict get $job model]
-
-    # Extract with the model's own trial runs
-    set data [dict get $job data]
-    dict set data Rcx [dict get $job card Rcx]
-    set frequencies [dict get $data freq]
-    say "$name: extracting from [llength [dict get $data biases]] biases and [llength $frequencies] frequencies"
-    set before [::subrix::deck::process_cpu_seconds]
-    set extraction [::subrix::substrate::extract $data -simulate \
-        [list ::subrix::commands::simulate_sets $device $nx [dict get $job bench] \
-            [dict get $data biases] [llength $frequencies]] {*}[dict get $job options]]
-    set method_cpu [expr {[::subrix::deck::process_cpu_seconds] - $before}]
-    foreach line [extraction_lines $name $extraction] {
-        say $line
-    }
-
-    # Add up the ngspice time of every deck the model used
-    set ngspice [::subrix::deck::run_time [dict get $job kit_folder]]
-    set decks 1
-    set simulated [dict get $job kit_simulated]
-    foreach folder [dict keys $trial_folders] {
-        set ngspice [expr {$ngspice + [::subrix::deck::run_time $folder]}]
-        incr decks
-        if {[dict exists $::subrix::deck::simulated $folder]} {
-            incr simulated
-        }
-    }
-    set times [dict create method_cpu_s $method_cpu \
-        process_cpu_s [::subrix::deck::process_cpu_seconds] ngspice_s $ngspice \
-        decks $decks simulated $simulated wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
-    ::subrix::write::text_file [dict get $job result] "[dict create token [dict get $job token] \
-        model $name extraction $extraction lines $captured times $times]\n"
-    return
 }
 
 # Give the lines that say how one extraction went
@@ -1603,132 +1239,6 @@ proc ::subrix::commands::call {command args} {
     } on error {message options} {
         return -code error -errorcode [dict get $options -errorcode] [named_message $command $message]
     }
-}
-
-# Split a flow file into its top-level commands
-#
-# Gives pairs of the first line number and the text of each command. A
-# command that is not complete at the end of the file, such as one with an
-# unclosed brace, bracket or quote, is an error that names its first line.
-proc ::subrix::commands::flow_commands {path} {
-    set lines [read_lines $path "flow file"]
-    set commands {}
-    set text {}
-    set start 0
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$text eq {}} {
-            if {[string trim $line] eq {}} {
-                continue
-            }
-            set start $number
-        }
-        append text $line \n
-        if {[info complete $text]} {
-            lappend commands $start $text
-            set text {}
-        }
-    }
-    if {$text ne {}} {
-        error "subrix: $path line $start: the command that starts here is not complete\
-            at the end of the file (an unclosed brace, bracket or quote)"
-    }
-    return $commands
-}
-
-# Give the command name that a flow command calls
-#
-# Comment lines are skipped. A name made by substitution gives an empty
-# string, because it cannot be known before the flow runs.
-proc ::subrix::commands::called_name {text} {
-    foreach line [split $text \n] {
-        set line [string trimleft $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^([^\s;{}\[\]$"\\]+)(\s|;|$)} $line -> name]} {
-            return $name
-        }
-        return {}
-    }
-    return {}
-}
-
-# Check a flow file before any of it runs
-#
-# Each top-level command must be complete and must call a command that
-# exists or that a proc earlier in the flow defines. Gives the commands of
-# the flow as flow_commands does.
-proc ::subrix::commands::check_flow {path} {
-    set commands [flow_commands $path]
-    set defined {}
-    foreach {number text} $commands {
-        set name [called_name $text]
-        if {$name eq {}} {
-            continue
-        }
-        if {$name eq "proc" && ![catch {lindex $text 1} defined_name]} {
-            lappend defined [string trimleft $defined_name :]
-        }
-        if {[string trimleft $name :] in $defined} {
-            continue
-        }
-        if {[llength [namespace eval :: [list info commands $name]]] == 0} {
-            error "subrix: $path line $number: '$name' is not a command\
-                (commands of the set: [join $::subrix::commands::exported {, }])"
-        }
-    }
-    return $commands
-}
-
-# Run a flow file
-#
-# The whole file is checked first, so that a broken last line stops the
-# flow before any simulation. An error then names the file and the line of
-# the top-level command that failed. A return at the top level ends the
-# flow early, as it does for source.
-proc ::subrix::commands::run_flow {path} {
-    set commands [check_flow $path]
-    set script [info script]
-    info script $path
-    try {
-        foreach {number text} $commands {
-            set code [catch {uplevel #0 $text} result options]
-
-            # Take the code that a top-level return carries, as source does
-            if {$code == 2 && [dict get $options -level] == 1} {
-                set code [dict get $options -code]
-                if {$code == 0} {
-                    set code 2
-                }
-            }
-            switch -- $code {
-                0 {}
-                1 {
-                    set message $result
-                    regexp {^subrix: (.*)$} $result -> message
-                    set errorcode NONE
-                    if {[dict exists $options -errorcode]} {
-                        set errorcode [dict get $options -errorcode]
-                    }
-                    return -code error -errorcode $errorcode "subrix: $path line $number: $message"
-                }
-                2 {
-                    return
-                }
-                3 - 4 {
-                    error "subrix: $path line $number: break or continue outside a loop"
-                }
-                default {
-                    error "subrix: $path line $number: the command ended with return code $code"
-                }
-            }
-        }
-    } finally {
-        info script $script
-    }
-    return
 }
 
 # Make the commands visible at the prompt and in flows

@@ -308,6 +308,6 @@ proc ::subrix::ladder::simulate {text} {
     }
 
     # Run through the cache
-    set folders [::subrix::deck::run_batch [list [list ladder [keyed $text]]]]
+    set folders [::subrix::pool::run_batch [list [list ladder [keyed $text]]]]
     return [read [dict get $folders ladder]]
 }

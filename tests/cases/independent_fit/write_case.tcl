@@ -44,10 +44,10 @@ set text [::subrix::commands::cold_deck cold [list $netlist] "$cell nx=$nx" $bia
 # Run the deck through the cache
 puts "write_case: running the kit's cold bench, $cell nx=$nx, corner $corner ($section), $temperature C"
 flush stdout
-set runs_before $::subrix::deck::run_count
+set runs_before $::subrix::pool::run_count
 set folders [::subrix::commands::run_decks [list [list "kit nx$nx" $text]]]
 set folder [dict get $folders "kit nx$nx"]
-if {$::subrix::deck::run_count > $runs_before} {
+if {$::subrix::pool::run_count > $runs_before} {
     puts "write_case: ngspice ran [file join $folder deck.sp]"
 } else {
     puts "write_case: the cache held the run of [file join $folder deck.sp]"

@@ -1,0 +1,831 @@
+# Job pool of ngspice runs and model workers
+
+package require cmdline
+
+namespace eval ::subrix::pool {
+    # Build folder that holds the cache and the run folders
+    variable build_dir build
+
+    # Marker written last into a finished cache entry
+    #
+    # Its first line is "complete", and each further line gives the SHA-256
+    # of one file of the entry as sha256sum writes it, so sha256sum -c
+    # reads the marker.
+    variable marker_file complete
+
+    # Program that hashes the files of a cache entry
+    #
+    # The pure-Tcl SHA-256 reads about 350 kB/s, and a warm run checks
+    # about 60 entries of 100 kB, so coreutils hashes them.
+    variable sha256sum sha256sum
+
+    # File names that a cache entry may hold
+    #
+    # Names are passed to sha256sum and written one a line, so a name with a
+    # line break, a blank or a leading dash is refused.
+    variable entry_name_pattern {^[A-Za-z0-9_.][A-Za-z0-9_.+=,-]*$}
+
+    # Runs started and job lists written by this process
+    variable run_count 0
+    variable job_serial 0
+
+    # Cache folders whose decks this process simulated
+    variable simulated {}
+
+    # Wall time of the ngspice process, in whole nanoseconds
+    #
+    # The job's shell command writes it beside exit_status, so the entry's
+    # digests cover it and a warm run still knows the simulator's share.
+    variable run_time_file run_time_ns
+
+    # Clock ticks a second of /proc/self/stat
+    variable clock_ticks {}
+
+    # Worker that extracts one model from its job file
+    variable worker_program [file join $::subrix::home bin extract_model]
+
+    # Files in the folder of each model worker
+    variable worker_files [dict create job model_job.txt result model_result.txt \
+        log model_worker.log status model_exit_status]
+
+    # Keys of a model job
+    variable job_keys {token model device nx bench vars devices benches data card options
+        kit_folder kit_simulated memories result}
+
+    # Run times that a model's result carries
+    variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
+}
+
+# Find the program that hashes cache entries
+proc ::subrix::pool::sha256sum_path {} {
+    variable sha256sum
+    set found [auto_execok $sha256sum]
+    if {$found eq ""} {
+        error "subrix: '$sha256sum' is not on PATH, so the digests of the cache\
+            cannot be written or checked"
+    }
+    return [lindex $found 0]
+}
+
+# List the names in a folder
+#
+# Gives every entry, hidden ones too, whatever its type, except . and ..
+proc ::subrix::pool::folder_names {folder} {
+    set names {}
+    foreach name [concat \
+            [glob -nocomplain -tails -directory $folder *] \
+            [glob -nocomplain -tails -types hidden -directory $folder *]] {
+        if {$name ni {. ..} && $name ni $names} {
+            lappend names $name
+        }
+    }
+    return [lsort $names]
+}
+
+# Give the SHA-256 of files in one folder
+#
+# One sha256sum call hashes every named file. It prints one line a file in
+# the order given, each opening with the digest (after a backslash when it
+# escapes the path), so the lines are matched to the names by order and the
+# paths it prints are never read. Gives a dict from name to digest.
+proc ::subrix::pool::folder_digests {folder names} {
+    set program [sha256sum_path]
+    if {[llength $names] == 0} {
+        return [dict create]
+    }
+    set folder [file normalize $folder]
+    set paths {}
+    foreach name $names {
+        lappend paths [file join $folder $name]
+    }
+    if {[catch {exec -- $program -- {*}$paths} output]} {
+        error "subrix: '$program' failed on folder $folder: $output"
+    }
+    set lines [split [string trimright $output \n] \n]
+    if {[llength $lines] != [llength $names]} {
+        error "subrix: '$program' printed [llength $lines] lines for the\
+            [llength $names] files of folder $folder"
+    }
+    set digests [dict create]
+    foreach name $names line $lines {
+        if {![regexp {^\\?([0-9a-f]{64}) } $line -> digest]} {
+            error "subrix: '$program' printed '$line' for [file join $folder $name]"
+        }
+        dict set digests $name $digest
+    }
+    return $digests
+}
+
+# Write the completion marker of a cache entry
+#
+# Lists every file of the folder but the marker with its SHA-256.
+proc ::subrix::pool::write_marker {folder} {
+    variable marker_file
+    set names [folder_names $folder]
+    set names [lsearch -all -inline -exact -not $names $marker_file]
+    set lines [list complete]
+    dict for {name digest} [folder_digests $folder $names] {
+        lappend lines "$digest  $name"
+    }
+    ::subrix::deck::write_text [file join $folder $marker_file] "[join $lines \n]\n"
+}
+
+# Check a cache entry against its completion marker
+#
+# Fails unless the folder holds exactly the files that its marker lists,
+# each with its listed SHA-256.
+proc ::subrix::pool::check_entry {folder} {
+    variable marker_file
+    variable entry_name_pattern
+    variable run_time_file
+    set remove "(remove the folder and run again)"
+    set marker [file join $folder $marker_file]
+    if {![file isfile $marker]} {
+        error "subrix: cache folder $folder has no completion marker\
+            (remove it and run again)"
+    }
+
+    # Read the marker
+    set lines [split [::subrix::deck::read_text $marker] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[lindex $lines 0] ne "complete"} {
+        error "subrix: cache folder $folder has a completion marker whose line 1\
+            does not parse $remove"
+    }
+    if {[llength $lines] == 1} {
+        error "subrix: cache folder $folder has a completion marker written without\
+            digests $remove"
+    }
+    set listed [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> digest name]
+                || ![regexp $entry_name_pattern $name] || $name eq $marker_file
+                || [dict exists $listed $name]} {
+            error "subrix: cache folder $folder has a completion marker whose line\
+                $number does not parse $remove"
+        }
+        dict set listed $name $digest
+    }
+
+    # Match the folder's names to the list
+    set problems {}
+    set present {}
+    set names [lsearch -all -inline -exact -not [folder_names $folder] $marker_file]
+    foreach name $names {
+        if {![regexp $entry_name_pattern $name]} {
+            error "subrix: cache folder $folder holds a file with an odd name\
+                '[::subrix::deck::name_text $name]' $remove"
+        }
+        if {![dict exists $listed $name]} {
+            lappend problems "$name is not listed"
+        } elseif {[file type [file join $folder $name]] ne "file"} {
+            lappend problems "$name is not a plain file"
+        } else {
+            lappend present $name
+        }
+    }
+    foreach name [dict keys $listed] {
+        if {$name ni $names} {
+            lappend problems "$name is missing"
+        }
+    }
+
+    # Hash the files that are there
+    dict for {name digest} [folder_digests $folder $present] {
+        if {$digest ne [dict get $listed $name]} {
+            lappend problems "$name changed"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "subrix: cache folder $folder no longer matches its digests:\
+            [join [lsort $problems] {, }] $remove"
+    }
+
+    # Refuse an entry without a run time
+    #
+    # Entries stored before run times were kept lack the file, and a warm run
+    # would then give the simulator no share at all.
+    if {![dict exists $listed $run_time_file]} {
+        error "subrix: cache folder $folder holds no ngspice run time ($run_time_file),\
+            so an older release stored it $remove"
+    }
+    if {[catch {run_time $folder} problem]} {
+        error "subrix: cache folder $folder has a run time that does not parse:\
+            [regsub {^subrix: } $problem {}] $remove"
+    }
+}
+
+# Move a good run into the cache
+#
+# The run folder is renamed to a temporary folder, which is renamed again
+# once its marker is written, so a crash never leaves a half entry under the
+# key. The marker, written last, lists the SHA-256 of every file.
+proc ::subrix::pool::store_run {folder cache_folder} {
+    variable entry_name_pattern
+    variable marker_file
+    foreach name [folder_names $folder] {
+        if {![regexp $entry_name_pattern $name]} {
+            error "subrix: run folder $folder holds a file with an odd name\
+                '[::subrix::deck::name_text $name]', which the cache cannot list"
+        }
+        if {$name eq $marker_file} {
+            error "subrix: run folder $folder holds a file named $marker_file, which\
+                the cache's completion marker would overwrite"
+        }
+        if {[file type [file join $folder $name]] ne "file"} {
+            error "subrix: run folder $folder holds '$name', which is not a plain file"
+        }
+    }
+    set temporary $cache_folder.tmp.[pid]
+    file delete -force $temporary
+    file rename $folder $temporary
+
+    # Give the run folder back when the marker cannot be written
+    if {[catch {write_marker $temporary} message options]} {
+        file delete -force [file join $temporary $marker_file]
+        file rename $temporary $folder
+        return -options $options $message
+    }
+
+    # Keep an entry another process finished first
+    if {[file isdirectory $cache_folder]} {
+        file delete -force $temporary
+    } else {
+        file rename $temporary $cache_folder
+    }
+}
+
+# Give the processor count
+proc ::subrix::pool::processor_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]} {
+        error "subrix: nproc failed, so the worker count is unknown: $count"
+    }
+    return [string trim $count]
+}
+
+# Give the CPU time of this process in seconds
+#
+# Only utime and stime of /proc/self/stat are summed, so ngspice, xargs and
+# every other child is left out.
+proc ::subrix::pool::process_cpu_seconds {} {
+    variable clock_ticks
+    if {$clock_ticks eq {}} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict [string trim $ticks]]
+                || [string trim $ticks] < 1} {
+            error "subrix: getconf CLK_TCK failed, so the CPU time of the process is unknown: $ticks"
+        }
+        set clock_ticks [string trim $ticks]
+    }
+    if {[catch {::subrix::deck::read_text /proc/self/stat} text]} {
+        error "subrix: /proc/self/stat cannot be read, so the CPU time of the process is unknown: $text"
+    }
+    return [stat_cpu_seconds $text $clock_ticks]
+}
+
+# Read the CPU time from the text of a stat file
+#
+# The command name in field 2 may hold blanks and parentheses, so the fields
+# are counted from its last closing parenthesis. utime and stime are fields
+# 14 and 15.
+proc ::subrix::pool::stat_cpu_seconds {text ticks} {
+    set end [string last ")" $text]
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$end + 1}] end]]
+    lassign [lrange $fields 11 12] user system
+    if {$end < 0 || ![regexp {^[0-9]+$} $user] || ![regexp {^[0-9]+$} $system]} {
+        error "subrix: the stat line '[::subrix::deck::name_text [string range $text 0 79]]' has no CPU times\
+            in fields 14 and 15"
+    }
+    return [expr {(double([scan $user %lld]) + [scan $system %lld]) / $ticks}]
+}
+
+# Read the ngspice run time of a run folder or a cache folder
+#
+# Gives the wall time of the ngspice process in seconds.
+proc ::subrix::pool::run_time {folder} {
+    variable run_time_file
+    set path [file join $folder $run_time_file]
+    if {![file isfile $path]} {
+        error "subrix: $path does not exist, so the ngspice run time of the deck is unknown"
+    }
+    set text [::subrix::deck::read_text $path]
+    if {![regexp {^(0|[1-9][0-9]{0,17})\n?$} $text -> nanoseconds]} {
+        error "subrix: $path holds '[::subrix::deck::name_text [string range $text 0 39]]', not a whole\
+            number of nanoseconds"
+    }
+    return [expr {[scan $nanoseconds %lld] / 1e9}]
+}
+
+# Run a job list through a pool of processes
+#
+# Each command is written as one line of the list, a complete shell command,
+# so xargs, GNU parallel or a Slurm array can run the same file. At most
+# workers commands run at once. Gives an empty string when the pool ran
+# cleanly, or what went wrong.
+proc ::subrix::pool::run_job_list {path commands workers} {
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "subrix: run_job_list: worker count '$workers' is not a positive integer"
+    }
+    if {[llength $commands] == 0} {
+        error "subrix: run_job_list: job list $path would be empty"
+    }
+    foreach command $commands {
+        if {[string trim $command] eq "" || [regexp {[\n\r]} $command]} {
+            error "subrix: run_job_list: a job must be one non-empty line, got '[::subrix::deck::name_text $command]'"
+        }
+    }
+    file mkdir [file dirname $path]
+    ::subrix::deck::write_text $path "[join $commands \n]\n"
+    if {[catch {exec xargs -d {\n} -n 1 -P $workers sh -c < $path 2>@1} output]} {
+        return "job list $path failed under xargs: $output"
+    }
+    return ""
+}
+
+# Run decks through the cache
+#
+# Takes a list of {name deck_text} pairs and gives a dict from each name to
+# its cache folder, which holds deck.sp, ngspice.log and the result files.
+proc ::subrix::pool::run_batch {jobs args} {
+    variable build_dir
+    upvar #0 ::subrix::deck::kit_name kit_name
+    variable run_count
+    variable job_serial
+    variable simulated
+    variable run_time_file
+
+    # Read the options
+    set workers ""
+    while {[set status [cmdline::getopt args {jobs.arg} option value]] != 0} {
+        if {$status < 0} {
+            error "subrix: run_batch: $value"
+        }
+        set workers $value
+    }
+    if {[llength $args] > 0} {
+        error "subrix: run_batch has stray arguments '$args'"
+    }
+    if {$workers eq ""} {
+        set workers [processor_count]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "subrix: run_batch -jobs '$workers' is not a positive integer"
+    }
+
+    # Sort the jobs into hits and misses
+    set build [file normalize $build_dir]
+    set cache [file join $build cache]
+    set runs [file join $build run]
+    set result [dict create]
+    set misses [dict create]
+    set checked [dict create]
+    set refused {}
+    set number 0
+    sha256sum_path
+    foreach job $jobs {
+        incr number
+        if {[catch {llength $job} size] || $size != 2} {
+            error "subrix: run_batch job $number is not a {name deck_text} pair"
+        }
+        lassign $job name text
+        if {[dict exists $result $name]} {
+            error "subrix: run_batch job name '$name' appears twice"
+        }
+        set key [::subrix::deck::text_key $text]
+        set cache_folder [file join $cache $key]
+        dict set result $name $cache_folder
+        if {[file isdirectory $cache_folder]} {
+            if {![dict exists $checked $key]} {
+                if {[catch {check_entry $cache_folder} message]} {
+                    lappend refused $message
+                }
+                dict set checked $key 1
+            }
+            continue
+        }
+        if {![dict exists $misses $key]} {
+            ::subrix::deck::check_digests $text $name
+        }
+        dict set misses $key $text
+    }
+
+    # Refuse damaged hits all at once
+    #
+    # A cache written before the digests fails on every hit, so the count
+    # of the others is given with the first.
+    if {[llength $refused] > 0} {
+        set message [lindex $refused 0]
+        if {[llength $refused] > 1} {
+            append message " ([expr {[llength $refused] - 1}] more cache folders were refused)"
+        }
+        error $message
+    }
+    if {[dict size $misses] == 0} {
+        return $result
+    }
+
+    # Prepare one run folder a deck
+    set program [::subrix::deck::ngspice_path]
+    set init [::subrix::deck::spiceinit_path]
+    set pdk_root $::env(PDK_ROOT)
+    file mkdir $cache $runs
+    set commands {}
+    dict for {key text} $misses {
+        set folder [file join $runs $key]
+        file delete -force $folder
+        file mkdir $folder
+        ::subrix::deck::write_text [file join $folder deck.sp] $text
+        file copy $init [file join $folder .spiceinit]
+        lappend commands [join [list \
+            "cd [::subrix::deck::shell_quote $folder] || exit 1;" \
+            "start=\$(date +%s%N);" \
+            "env PDK=[::subrix::deck::shell_quote $kit_name] OMP_NUM_THREADS=1 PDK_ROOT=[::subrix::deck::shell_quote $pdk_root]" \
+            "[::subrix::deck::shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
+            "status=\$?; end=\$(date +%s%N);" \
+            "echo \$status >exit_status;" \
+            "echo \$((end - start)) >$run_time_file"]]
+    }
+
+    # Run the pool
+    set job_list [file join $runs jobs-[pid]-[incr job_serial].txt]
+    incr run_count [dict size $misses]
+    set pool_problem [run_job_list $job_list $commands $workers]
+
+    # Check every run and cache the good ones
+    set failures {}
+    dict for {key text} $misses {
+        set folder [file join $runs $key]
+        set problem [::subrix::deck::check_run $folder]
+        if {$problem eq ""} {
+            store_run $folder [file join $cache $key]
+            dict set simulated [file join $cache $key] 1
+        } else {
+            lappend failures "ngspice run of [file join $folder deck.sp] failed: $problem"
+        }
+    }
+    if {[llength $failures] > 0} {
+        set message "subrix: [lindex $failures 0]"
+        if {[llength $failures] > 1} {
+            append message " ([expr {[llength $failures] - 1}] more runs failed)"
+        }
+        error $message
+    }
+    if {$pool_problem ne ""} {
+        error "subrix: $pool_problem"
+    }
+    file delete $job_list
+    return $result
+}
+
+# Write down the job of one model worker
+#
+# The job holds the run variables with the worker's share of the ngspice
+# runs, the device and bench definitions, the model's data and card, its
+# kit run and what this process keeps of the kit's files (their digests and
+# include lists, the simulator's version line and the parsed subcircuits),
+# so that the worker need not read them again.
+proc ::subrix::pool::model_job {token device nx bench data card kit_folder share} {
+    namespace upvar ::subrix::commands vars vars
+    namespace upvar ::subrix::commands devices devices
+    namespace upvar ::subrix::commands benches benches
+    variable worker_files
+    set name [::subrix::commands::model_name $device $nx]
+    return [dict create token $token model $name device $device nx $nx bench $bench \
+        vars [dict replace $vars jobs $share] devices [dict create $device [dict get $devices $device]] \
+        benches [dict create $bench [dict get $benches $bench]] data $data card $card options {} \
+        kit_folder $kit_folder kit_simulated [dict exists $::subrix::pool::simulated $kit_folder] \
+        memories [dict create digests $::subrix::deck::digest_memory \
+            includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
+            parses $::subrix::kit::parse_memory] \
+        result [file join [::subrix::commands::model_folder $name] [dict get $worker_files result]]]
+}
+
+# Share the cores between model workers
+#
+# Takes the cap on busy processes and the count of models. Gives the count
+# of workers that run at once and the ngspice runs that each worker may
+# start at once, so that workers times runs never exceeds the cap.
+proc ::subrix::pool::worker_share {jobs models} {
+    foreach {what value} [list jobs $jobs models $models] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "subrix: worker_share: $what '$value' is not a positive integer"
+        }
+    }
+    set workers [expr {min($jobs, $models)}]
+    set share [expr {max(1, $jobs / $workers)}]
+    return [list $workers $share]
+}
+
+# Run the model workers and collect their results
+#
+# Takes a list of {name job} pairs and the count of workers that run at
+# once. Each job goes to a file in the model's own folder, and each worker
+# writes a result file there. A worker that exits with an error, leaves no
+# result or one that does not parse stops the run, and then no result of
+# the pool is taken. Gives a dict from each name to its result.
+proc ::subrix::pool::run_models {jobs workers} {
+    namespace upvar ::subrix::commands vars vars
+    variable worker_files
+    variable worker_program
+    if {[llength $jobs] == 0} {
+        error "subrix: run_models has no model to extract"
+    }
+    set names {}
+    foreach pair $jobs {
+        if {[catch {llength $pair} size] || $size != 2} {
+            error "subrix: run_models job '$pair' is not a {name job} pair"
+        }
+        lassign $pair name job
+        if {$name in $names} {
+            error "subrix: run_models model $name appears twice"
+        }
+        check_job $job
+        if {[dict get $job model] ne $name} {
+            error "subrix: run_models job of $name is for model [dict get $job model]"
+        }
+        lappend names $name
+    }
+
+    # Write each job into its worker's folder
+    set tclsh [info nameofexecutable]
+    set here [pwd]
+    set commands {}
+    set paths {}
+    foreach pair $jobs {
+        lassign $pair name job
+
+        # Clear the worker's folder of an earlier run
+        set folder [file dirname [dict get $job result]]
+        set files [dict create]
+        dict for {kind file} $worker_files {
+            dict set files $kind [file join $folder $file]
+        }
+        dict set files result [dict get $job result]
+        dict for {kind path} $files {
+            file delete -force $path
+        }
+        ::subrix::write::text_file [dict get $files job] "$job\n"
+        dict set paths $name $files
+        lappend commands [join [list \
+            "cd [::subrix::deck::shell_quote $here] || exit 1;" \
+            "[::subrix::deck::shell_quote $tclsh] [::subrix::deck::shell_quote $worker_program]" \
+            "[::subrix::deck::shell_quote [dict get $files job]]" \
+            ">[::subrix::deck::shell_quote [dict get $files log]] 2>&1;" \
+            "echo \$? >[::subrix::deck::shell_quote [dict get $files status]]"]]
+    }
+
+    # Run the pool
+    set job_list [file join [dict get $vars build] work [dict get $vars corner] \
+        models-[pid]-[incr ::subrix::pool::job_serial].txt]
+    set pool_problem [::subrix::pool::run_job_list [file normalize $job_list] $commands $workers]
+
+    # Take the results in the order of the jobs
+    set returned [dict create]
+    set failures {}
+    foreach pair $jobs {
+        lassign $pair name job
+        set files [dict get $paths $name]
+        if {[catch {worker_result $files [dict get $job token] $name} result]} {
+            lappend failures $name [regsub {^subrix: } $result {}]
+        } else {
+            dict set returned $name $result
+        }
+    }
+    if {[llength $failures] > 0} {
+        lassign $failures name problem
+        set message "subrix: model $name: $problem"
+        if {[llength $failures] > 2} {
+            set others {}
+            foreach {other reason} [lrange $failures 2 end] {
+                lappend others $other
+            }
+            append message " ([llength $others] more model workers failed: [join $others {, }])"
+        }
+        error $message
+    }
+    if {$pool_problem ne ""} {
+        error "subrix: $pool_problem"
+    }
+    file delete [file normalize $job_list]
+    return $returned
+}
+
+# Read what one model worker left
+#
+# A worker that exited with an error is named with the last line of its log,
+# which holds its message. Gives the result dict.
+proc ::subrix::pool::worker_result {files token name} {
+    set log [dict get $files log]
+    set status_path [dict get $files status]
+    if {![file isfile $status_path]} {
+        error "subrix: the worker left no exit status in $status_path (log $log)"
+    }
+    set status [string trim [::subrix::deck::read_text $status_path]]
+    if {$status ne "0"} {
+        set last {}
+        if {[file isfile $log]} {
+            foreach line [split [::subrix::deck::read_text $log] \n] {
+                if {[string trim $line] ne {}} {
+                    set last [string trim $line]
+                }
+            }
+        }
+        if {$last eq {}} {
+            error "subrix: the worker exited with status $status, and its log is empty (log $log)"
+        }
+        error "subrix: the worker exited with status $status: [regsub {^subrix: } $last {}] (log $log)"
+    }
+    set path [dict get $files result]
+    if {![file isfile $path]} {
+        error "subrix: the worker exited cleanly but left no result file $path (log $log)"
+    }
+    if {[catch {check_result [::subrix::deck::read_text $path] $token $name} problem]} {
+        error "subrix: the worker's result file $path does not parse:\
+            [regsub {^subrix: } $problem {}] (log $log)"
+    }
+    return [::subrix::deck::read_text $path]
+}
+
+# Check a model job
+proc ::subrix::pool::check_job {job} {
+    variable job_keys
+    if {[catch {dict size $job}]} {
+        error "subrix: the model job is not a dict"
+    }
+    foreach key $job_keys {
+        if {![dict exists $job $key]} {
+            error "subrix: the model job lacks '$key'"
+        }
+    }
+    set extra [lsearch -all -inline -not -regexp [dict keys $job] "^([join $job_keys |])\$"]
+    if {[llength $extra] > 0} {
+        error "subrix: the model job holds unknown keys: [join $extra {, }]"
+    }
+    if {[dict get $job model] ne [::subrix::commands::model_name [dict get $job device] [dict get $job nx]]} {
+        error "subrix: the model job names [dict get $job model], not a model of\
+            [dict get $job device] at Nx [dict get $job nx]"
+    }
+    foreach key {vars devices benches data card options memories} {
+        if {[catch {dict size [dict get $job $key]}]} {
+            error "subrix: the model job's $key is not a dict"
+        }
+    }
+    if {![dict exists $job devices [dict get $job device]] || ![dict exists $job benches [dict get $job bench]]} {
+        error "subrix: the model job lacks the definition of its device or its bench"
+    }
+    if {[dict get $job kit_simulated] ni {0 1}} {
+        error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
+    }
+
+    # Check what the job keeps of the kit's files
+    foreach key {digests includes versions parses} {
+        if {![dict exists $job memories $key]} {
+            error "subrix: the model job's memories lack '$key'"
+        }
+        if {[catch {dict size [dict get $job memories $key]}]} {
+            error "subrix: the model job's memory of $key is not a dict"
+        }
+    }
+}
+
+# Check the text of a model's result
+proc ::subrix::pool::check_result {text token name} {
+    variable time_keys
+    if {[catch {dict size $text}]} {
+        error "subrix: the result is not a dict"
+    }
+    foreach key {token model extraction lines times} {
+        if {![dict exists $text $key]} {
+            error "subrix: the result lacks '$key'"
+        }
+    }
+    if {[dict get $text token] ne $token} {
+        error "subrix: the result carries token '[dict get $text token]' of another run, not '$token'"
+    }
+    if {[dict get $text model] ne $name} {
+        error "subrix: the result is for model '[dict get $text model]'"
+    }
+    if {[catch {llength [dict get $text lines]}]} {
+        error "subrix: the result's lines are not a list"
+    }
+
+    # Check the extraction
+    set extraction [dict get $text extraction]
+    if {[catch {dict get $extraction status} status] || $status ni {ok failed nonphysical}} {
+        error "subrix: the extraction has no status of ok, failed or nonphysical"
+    }
+    if {[catch {dict get $extraction least_rsux} least]
+            || ![string is double -strict $least] || $least != $least} {
+        error "subrix: the extraction's least Rsux is not a number"
+    }
+    ::subrix::substrate::cycle_summary $extraction
+    if {$status eq "ok"} {
+        foreach key {cjs vds zs Rsu Csu Cscp Rsux} {
+            if {[catch {dict get $extraction parameters $key} value]
+                    || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "subrix: the extracted $key is not a finite number"
+            }
+        }
+    } elseif {[catch {dict get $extraction reason}]} {
+        error "subrix: the stopped extraction gives no reason"
+    }
+
+    # Check the run times
+    set times [dict get $text times]
+    foreach key $time_keys {
+        if {[catch {dict get $times $key} value]
+                || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
+            error "subrix: the run time $key is not a number of 0 or more"
+        }
+    }
+    foreach key {decks simulated} {
+        if {![string is integer -strict [dict get $times $key]]} {
+            error "subrix: the run time $key is not a whole number"
+        }
+    }
+    if {[dict get $times decks] < 1 || [dict get $times simulated] > [dict get $times decks]} {
+        error "subrix: the result counts [dict get $times simulated] simulated of\
+            [dict get $times decks] decks"
+    }
+}
+
+# Extract one model from its job file
+#
+# This is the body of the worker bin/extract_model. It rebuilds the command
+# state from the job, extracts the model with its own trial runs and writes
+# the result file, which carries the extraction, the lines to print and the
+# run times.
+proc ::subrix::pool::extract_job {path} {
+    namespace upvar ::subrix::commands vars vars
+    namespace upvar ::subrix::commands devices devices
+    namespace upvar ::subrix::commands benches benches
+    namespace upvar ::subrix::commands results results
+    namespace upvar ::subrix::commands figures figures
+    namespace upvar ::subrix::commands capture capture
+    namespace upvar ::subrix::commands captured captured
+    namespace upvar ::subrix::commands trial_folders trial_folders
+    set started [clock milliseconds]
+
+    # Read the job
+    if {![file isfile $path]} {
+        error "subrix: model job $path does not exist"
+    }
+    set job [::subrix::deck::read_text $path]
+    if {[catch {check_job $job} problem]} {
+        error "subrix: model job $path does not parse: [regsub {^subrix: } $problem {}]"
+    }
+
+    # Rebuild the command state
+    set vars [dict get $job vars]
+    set devices [dict get $job devices]
+    set benches [dict get $job benches]
+    set results {}
+    set figures {}
+    set capture 1
+    set captured {}
+    set trial_folders {}
+    set ::subrix::pool::build_dir [dict get $vars build]
+    set memories [dict get $job memories]
+    set ::subrix::deck::digest_memory [dict get $memories digests]
+    set ::subrix::deck::include_memory [dict get $memories includes]
+    set ::subrix::deck::version_memory [dict get $memories versions]
+    set ::subrix::kit::parse_memory [dict get $memories parses]
+    set device [dict get $job device]
+    set nx [dict get $job nx]
+    set name [dict get $job model]
+
+    # Extract with the model's own trial runs
+    set data [dict get $job data]
+    dict set data Rcx [dict get $job card Rcx]
+    set frequencies [dict get $data freq]
+    ::subrix::commands::say "$name: extracting from [llength [dict get $data biases]] biases and [llength $frequencies] frequencies"
+    set before [::subrix::pool::process_cpu_seconds]
+    set extraction [::subrix::substrate::extract $data -simulate \
+        [list ::subrix::commands::simulate_sets $device $nx [dict get $job bench] \
+            [dict get $data biases] [llength $frequencies]] {*}[dict get $job options]]
+    set method_cpu [expr {[::subrix::pool::process_cpu_seconds] - $before}]
+    foreach line [::subrix::commands::extraction_lines $name $extraction] {
+        ::subrix::commands::say $line
+    }
+
+    # Add up the ngspice time of every deck the model used
+    set ngspice [::subrix::pool::run_time [dict get $job kit_folder]]
+    set decks 1
+    set simulated [dict get $job kit_simulated]
+    foreach folder [dict keys $trial_folders] {
+        set ngspice [expr {$ngspice + [::subrix::pool::run_time $folder]}]
+        incr decks
+        if {[dict exists $::subrix::pool::simulated $folder]} {
+            incr simulated
+        }
+    }
+    set times [dict create method_cpu_s $method_cpu \
+        process_cpu_s [::subrix::pool::process_cpu_seconds] ngspice_s $ngspice \
+        decks $decks simulated $simulated wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
+    ::subrix::write::text_file [dict get $job result] "[dict create token [dict get $job token] \
+        model $name extraction $extraction lines $captured times $times]\n"
+    return
+}
