@@ -172,16 +172,28 @@ test compliance-3.2 {the card network is not flagged at any geometry and bias at
     set count
 } -result 0
 
-test compliance-3.4 {beyond the bench's band the card network at typ and Nx 1 is flagged where it turns toward 1/Rcx} -body {
-    # This is a limit of the thresholds, which were chosen on the band to 100 GHz only.
+# Give frequencies over whole decades from low Hz, 20 points a decade
+proc compliance_decades {low decades} {
+    set frequencies {}
+    for {set index 0} {$index <= 20 * $decades} {incr index} {
+        lappend frequencies [expr {$low * pow(10.0, $index / 20.0)}]
+    }
+    return $frequencies
+}
+
+test compliance-3.4 {beyond the band of the thresholds the card network at typ and Nx 1 passes both where it turns toward 1/Rcx} -body {
+    # Apply the thresholds by hand, because the flag refuses a sweep past 100 GHz.
     set typ [::subrix::kit::read_section $compliance_corner_lib hbt_typ]
     set network [compliance_card_network 1 $typ]
-    set frequencies {}
-    for {set index 0} {$index <= 100} {incr index} {
-        lappend frequencies [expr {1e9 * pow(10.0, $index / 20.0)}]
-    }
+    set frequencies [compliance_decades 1e9 5]
     set values [::subrix::network::sweep $network $frequencies 0]
-    set flagged [::subrix::compliance::flag $frequencies $values]
+    set flagged {}
+    foreach frequency $frequencies pair [::subrix::compliance::local_slopes $frequencies $values] {
+        lassign $pair rise slope
+        if {$slope < $compliance_slope && $rise > $compliance_rise} {
+            lappend flagged $frequency
+        }
+    }
     list [expr {[lindex $flagged 0] > 1e11}] [format %.3g [lindex $flagged 0]] [format %.3g [lindex $flagged end]]
 } -result {1 1.58e+12 3.16e+12}
 
@@ -270,6 +282,19 @@ test compliance-5.8 {a garbled ladder result fails before any point is judged} -
     lindex [compliance_failure {::subrix::compliance::flag $compliance_frequencies $values}] 0
 } -result {SUBRIX UNJUDGED}
 
+test compliance-5.9 {two equal frequencies fail with their message, at the start, inside and at the end} -body {
+    set values {{1e-6 1e-6} {2e-6 2e-6} {3e-6 3e-6} {4e-6 4e-6}}
+    list [compliance_failure {::subrix::compliance::local_slopes {1e9 1e9 2e9 3e9} $values}] \
+        [compliance_failure {::subrix::compliance::local_slopes {1e9 2e9 2e9 3e9} $values}] \
+        [compliance_failure {::subrix::compliance::flag {1e9 2e9 3e9 3e9} $values}]
+} -result {{NONE {subrix: compliance frequency '1e9' is not a positive number above the one before}} {NONE {subrix: compliance frequency '2e9' is not a positive number above the one before}} {NONE {subrix: compliance frequency '3e9' is not a positive number above the one before}}}
+
+test compliance-5.10 {a zero or negative first frequency fails with its message} -body {
+    set values {{1e-6 1e-6} {2e-6 2e-6} {3e-6 3e-6}}
+    list [compliance_failure {::subrix::compliance::local_slopes {0 1e9 2e9} $values}] \
+        [compliance_failure {::subrix::compliance::local_slopes {-1e9 1e9 2e9} $values}]
+} -result {{NONE {subrix: compliance frequency '0' is not a positive number above the one before}} {NONE {subrix: compliance frequency '-1e9' is not a positive number above the one before}}}
+
 puts "compliance tests: margins"
 
 # Build a curve from chosen rises and slopes between its points
@@ -332,6 +357,75 @@ test compliance-6.5 {extremes fail on a band with no point} -body {
     compliance_failure {::subrix::compliance::extremes $compliance_frequencies \
         [compliance_power $compliance_frequencies 0.5 -1.0] 2e11 3e11}
 } -result {NONE {subrix: no point of the curve lies between 2e+11 Hz and 3e+11 Hz}}
+
+puts "compliance tests: band of the thresholds"
+
+set compliance_band_text "subrix: the compliance flag's thresholds were chosen on 0.1 GHz to 100 GHz"
+
+test compliance-7.1 {check_band accepts the band itself and a span inside it} -body {
+    list [compliance_failure {::subrix::compliance::check_band 1e8 1e11}] \
+        [compliance_failure {::subrix::compliance::check_band 0.1e9 100e9}] \
+        [compliance_failure {::subrix::compliance::check_band 1e9 5e10}] \
+        $::subrix::compliance::band
+} -result {{no error} {no error} {no error} {1e8 1e11}}
+
+test compliance-7.2 {check_band refuses a span just past the low end} -body {
+    list [compliance_failure {::subrix::compliance::check_band 0.99e8 1e11}] \
+        [compliance_failure {::subrix::compliance::check_band 1e7 1e9}]
+} -result [list [list NONE "$compliance_band_text, and the bench sweeps 0.99e8 Hz to 1e11 Hz"] \
+    [list NONE "$compliance_band_text, and the bench sweeps 1e7 Hz to 1e9 Hz"]]
+
+test compliance-7.3 {check_band refuses a span just past the high end and the bench to 1e13 Hz} -body {
+    list [compliance_failure {::subrix::compliance::check_band 1e8 1.01e11}] \
+        [compliance_failure {::subrix::compliance::check_band 1e8 1e13}]
+} -result [list [list NONE "$compliance_band_text, and the bench sweeps 1e8 Hz to 1.01e11 Hz"] \
+    [list NONE "$compliance_band_text, and the bench sweeps 1e8 Hz to 1e13 Hz"]]
+
+test compliance-7.4 {the band ends take a relative slack of 1e-9, and twice that is refused} -body {
+    set result {}
+    foreach {fstart fstop} [list [expr {1e8 * (1 - 5e-10)}] 1e11 1e8 [expr {1e11 * (1 + 5e-10)}] \
+            [expr {1e8 * (1 - 2e-9)}] 1e11 1e8 [expr {1e11 * (1 + 2e-9)}]] {
+        lappend result [expr {[catch {::subrix::compliance::check_band $fstart $fstop}] ? "refused" : "accepted"}]
+    }
+    set result
+} -result {accepted accepted refused refused}
+
+test compliance-7.5 {check_band refuses a missing, garbled or reversed bound} -body {
+    list [compliance_failure {::subrix::compliance::check_band {} 1e11}] \
+        [compliance_failure {::subrix::compliance::check_band 1e8 {}}] \
+        [compliance_failure {::subrix::compliance::check_band 1e8 100GHz}] \
+        [compliance_failure {::subrix::compliance::check_band NaN 1e11}] \
+        [compliance_failure {::subrix::compliance::check_band 1e8 Inf}] \
+        [compliance_failure {::subrix::compliance::check_band 0 1e11}] \
+        [compliance_failure {::subrix::compliance::check_band 1e11 1e8}] \
+        [compliance_failure {::subrix::compliance::check_band 1e9 1e9}] \
+        [lindex [compliance_failure {::subrix::compliance::check_band 1e8}] 1]
+} -result {{NONE {subrix: the bench's sweep start '' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep stop '' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep stop '100GHz' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep start 'NaN' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep stop 'Inf' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep start '0' is not a positive frequency in Hz}} {NONE {subrix: the bench's sweep stop 1e8 Hz is not above its start 1e11 Hz}} {NONE {subrix: the bench's sweep stop 1e9 Hz is not above its start 1e9 Hz}} {wrong # args: should be "::subrix::compliance::check_band fstart fstop"}}
+
+test compliance-7.6 {the flag does not judge the card network on a curve to 1e13 Hz} -body {
+    set typ [::subrix::kit::read_section $compliance_corner_lib hbt_typ]
+    set frequencies [compliance_decades 1e9 4]
+    set values [::subrix::network::sweep [compliance_card_network 1 $typ] $frequencies 0]
+    compliance_failure {::subrix::compliance::flag $frequencies $values}
+} -result [list {SUBRIX UNJUDGED} "$compliance_band_text, and the curve runs from 1e+09 Hz to 1e+13 Hz"]
+
+test compliance-7.7 {the flag does not judge a curve that starts just below the band or ends just above it} -body {
+    set low [compliance_decades 0.99e8 1]
+    set high [compliance_decades 1.01e10 1]
+    list [compliance_failure {::subrix::compliance::flag $low [compliance_power $low 0.5 -1.0]}] \
+        [compliance_failure {::subrix::compliance::flag $high [compliance_power $high 0.5 -1.0]}]
+} -result [list [list {SUBRIX UNJUDGED} "$compliance_band_text, and the curve runs from 9.9e+07 Hz to 9.9e+08 Hz"] \
+    [list {SUBRIX UNJUDGED} "$compliance_band_text, and the curve runs from 1.01e+10 Hz to 1.01e+11 Hz"]]
+
+test compliance-7.8 {the flag judges a sweep whose ends carry the round-off of ngspice} -body {
+    # Take the ends as ngspice wrote them in a ladder run and one step above each.
+    set frequencies [lreplace $compliance_frequencies end end 9.999999999999948e+10]
+    set above [lreplace $compliance_frequencies end end 1.0000000000000002e+11]
+    set below [lreplace $compliance_frequencies 0 0 9.999999999999999e+07]
+    list [llength [::subrix::compliance::flag $frequencies [compliance_power $frequencies 0.5 -1.0]]] \
+        [llength [::subrix::compliance::flag $above [compliance_power $above 0.5 -1.0]]] \
+        [llength [::subrix::compliance::flag $below [compliance_power $below 0.5 -1.0]]]
+} -result {61 61 61}
 
 file delete -force $compliance_scratch
 cleanupTests

@@ -13,6 +13,59 @@ namespace eval ::subrix::compliance {
     # Ladder bands judged by the ladder row, as multiples of the breakpoint
     variable distributed_above 3.0
     variable lumped_below [expr {1.0 / 3.0}]
+
+    # Band of the thresholds in Hz
+    #
+    # The thresholds were chosen from curves between 0.1 GHz and 100 GHz
+    # only. Past 100 GHz the card's own network turns toward 1/Rcx and is
+    # flagged, so no point outside this band is judged.
+    variable band {1e8 1e11}
+
+    # Admit round-off at the band ends
+    #
+    # Allow a relative 1e-9 at each end, because ngspice writes the points of
+    # a dec sweep with round-off (100 GHz has come back as
+    # 9.999999999999948e+10) and another run may land just above. A sweep
+    # that truly leaves the band lies orders of magnitude farther out.
+    variable band_slack 1e-9
+}
+
+# Name the band of the thresholds
+proc ::subrix::compliance::band_text {} {
+    variable band
+    lassign $band low high
+    return "the compliance flag's thresholds were chosen on [format %.4g [expr {$low / 1e9}]] GHz\
+        to [format %.4g [expr {$high / 1e9}]] GHz"
+}
+
+# Tell whether a frequency lies within the band of the thresholds
+proc ::subrix::compliance::within_band {frequency} {
+    variable band
+    variable band_slack
+    lassign $band low high
+    return [expr {$frequency >= $low * (1.0 - $band_slack) && $frequency <= $high * (1.0 + $band_slack)}]
+}
+
+# Check that a bench's sweep lies within the band of the thresholds
+#
+# The bounds are the bench's -fstart and -fstop. A bench that reaches
+# outside the band is refused before any run, because its flag could not
+# be judged.
+proc ::subrix::compliance::check_band {fstart fstop} {
+    # Check the bounds
+    foreach {name value} [list start $fstart stop $fstop] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || !($value > 0)} {
+            error "subrix: the bench's sweep $name '$value' is not a positive frequency in Hz"
+        }
+    }
+    if {!($fstop > $fstart)} {
+        error "subrix: the bench's sweep stop $fstop Hz is not above its start $fstart Hz"
+    }
+
+    # Compare both ends with the band
+    if {![within_band $fstart] || ![within_band $fstop]} {
+        error "subrix: [band_text], and the bench sweeps $fstart Hz to $fstop Hz"
+    }
 }
 
 # Check a compliance curve
@@ -108,13 +161,25 @@ proc ::subrix::compliance::limits {words} {
 # Gives the frequencies where the curve falls more steeply than the slope
 # limit while Re(Y) still rises faster than the rise limit. The second
 # condition keeps the steep end of a lumped network, where Re(Y)
-# saturates, out of the flag.
+# saturates, out of the flag. A curve that reaches outside the band of the
+# thresholds is not judged and carries the error code {SUBRIX UNJUDGED}.
 proc ::subrix::compliance::flag {frequencies values args} {
     set limits [limits $args]
     set slope_limit [dict get $limits -slope]
     set rise_limit [dict get $limits -rise]
+    set slopes [local_slopes $frequencies $values]
+
+    # Refuse a curve that leaves the band
+    #
+    # The frequencies rise, so the first and last points are the ends.
+    if {![within_band [lindex $frequencies 0]] || ![within_band [lindex $frequencies end]]} {
+        return -code error -errorcode {SUBRIX UNJUDGED} "subrix: [band_text], and the curve runs\
+            from [format %.6g [lindex $frequencies 0]] Hz to [format %.6g [lindex $frequencies end]] Hz"
+    }
+
+    # Mark the points past both thresholds
     set flagged {}
-    foreach frequency $frequencies pair [local_slopes $frequencies $values] {
+    foreach frequency $frequencies pair $slopes {
         lassign $pair rise slope
         if {$slope < $slope_limit && $rise > $rise_limit} {
             lappend flagged $frequency
