@@ -5,6 +5,13 @@ SIGNOFF ?= signoff
 VENV_PYTHON ?= build/venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 
+# Cap on the processes of each flow, empty for nproc
+#
+# The flows read it as SUBRIX_JOBS, which signoff passes on to the flows
+# it runs because it keeps the environment.
+JOBS ?=
+export SUBRIX_JOBS = $(JOBS)
+
 .PHONY: models check setup unit fit pending left-out signoff bench clean
 
 # Characterise the configured library at the typical corner

@@ -1,9 +1,19 @@
 # Run-time bench of the extraction
 
+# Cap the processes at make's JOBS
+#
+# make exports JOBS as SUBRIX_JOBS. An empty or absent value leaves the cap
+# at nproc.
+if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
+    set_var jobs $::env(SUBRIX_JOBS)
+}
+
 # Take the geometries from the command line
 #
 # The bench gates nothing. Run it in a fresh build folder, as make bench
 # does, so that every deck is simulated once and its time is this run's.
+# define_device reads each Nx as a decimal integer, so 010 stops the run
+# before any simulation.
 set geometries $argv
 if {[llength $geometries] == 0} {
     set geometries {1 10}

@@ -1,5 +1,13 @@
 # Compliance flag on the RC ladder and the kit devices
 
+# Cap the processes at make's JOBS
+#
+# make exports JOBS as SUBRIX_JOBS. An empty or absent value leaves the cap
+# at nproc.
+if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
+    set_var jobs $::env(SUBRIX_JOBS)
+}
+
 # Take the corner from signoff when it runs this flow
 set corner typ
 set temperature 27

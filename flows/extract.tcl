@@ -1,5 +1,13 @@
 # Cold-mode substrate extraction of the npn13G2 library
 
+# Cap the processes at make's JOBS
+#
+# make exports JOBS as SUBRIX_JOBS. An empty or absent value leaves the cap
+# at nproc.
+if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
+    set_var jobs $::env(SUBRIX_JOBS)
+}
+
 # Read the configured library
 set configuration signoff/subrix.toml
 set geometries [::subrix::commands::library_geometries $configuration]

@@ -1,5 +1,13 @@
 # Re-measure the models left out of the library
 
+# Cap the processes at make's JOBS
+#
+# make exports JOBS as SUBRIX_JOBS. An empty or absent value leaves the cap
+# at nproc.
+if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
+    set_var jobs $::env(SUBRIX_JOBS)
+}
+
 # Find the left-out models of the typical corner
 set models [::subrix::commands::pending_models npn13g2 typ]
 if {[llength $models] == 0} {

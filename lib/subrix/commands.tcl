@@ -126,6 +126,77 @@ proc ::subrix::commands::options {command words known} {
     return $result
 }
 
+# Read a decimal number
+#
+# Every integer and real that a command, a flow or a make variable gives
+# is read here, so that Tcl and ngspice see one value. An integer is an
+# optional sign and plain digits with no leading zero, within Tcl's wide
+# integers from -9223372036854775808 to 9223372036854775807. A real is such
+# an integer part, where 0 alone may lead, then an optional fraction of one
+# or more digits and an optional exponent. So 0, 10, -0.25, 0.5, 1e8 and
+# 2.5e-3 pass, while 010, +07, 010.5, .5, 5., 0x4, 0b11, 0o7, NaN and Inf
+# fail. The leading zero is refused because Tcl reads the integer 010 as the
+# octal 8, where ngspice reads 10. The exponent may carry zeros, as in 1e08,
+# since Tcl and ngspice both read it as decimal. Gives the value with a plus
+# sign dropped, and an integer -0 as 0.
+proc ::subrix::commands::decimal {kind what value} {
+    switch -- $kind {
+        integer {
+            set noun "decimal integer"
+            set pattern {^([+-]?)([0-9]+)()$}
+            set hint "write plain digits, such as 10"
+        }
+        real {
+            set noun "decimal number"
+            set pattern {^([+-]?)([0-9]+)((?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?)$}
+            set hint "write plain digits with an optional fraction and exponent, such as 2.5e-3"
+        }
+        default {
+            error "subrix: decimal reads an integer or a real, not '$kind'"
+        }
+    }
+
+    # Find what is wrong
+    set problem {}
+    set matched [regexp $pattern $value -> sign digits rest]
+    if {[regexp -nocase {^[+-]?0[xbo]} $value]} {
+        set problem "hexadecimal, binary and octal forms such as 0x4, 0b11 and 0o7 are refused"
+    } elseif {[regexp -nocase {^[+-]?(nan|inf)} $value]} {
+        set problem "NaN and Inf are refused"
+    } elseif {!$matched} {
+        set problem $hint
+    } elseif {[string length $digits] > 1 && [string index $digits 0] eq "0"} {
+        set problem "a leading zero is refused, because Tcl reads 010 as the octal 8 and ngspice as 10"
+    } elseif {$kind eq "integer"} {
+        set limit [expr {$sign eq "-" ? "9223372036854775808" : "9223372036854775807"}]
+        if {[string length $digits] > [string length $limit]
+                || ([string length $digits] == [string length $limit] && [string compare $digits $limit] > 0)} {
+            set problem "it lies outside the integers from -9223372036854775808 to 9223372036854775807"
+        }
+    } elseif {abs(double($value)) == Inf} {
+        set problem "it is past the largest double"
+    }
+    if {$problem ne {}} {
+        error "subrix: $what '$value' is not a $noun ($problem)"
+    }
+
+    # Drop a needless sign
+    if {$sign eq "+" || ($kind eq "integer" && $digits eq "0")} {
+        set sign {}
+    }
+    return $sign$digits$rest
+}
+
+# Read a decimal integer
+proc ::subrix::commands::decimal_integer {what value} {
+    return [decimal integer $what $value]
+}
+
+# Read a decimal real
+proc ::subrix::commands::decimal_real {what value} {
+    return [decimal real $what $value]
+}
+
 # Set a run variable
 proc ::subrix::commands::set_var {args} {
     variable vars
@@ -145,9 +216,7 @@ proc ::subrix::commands::set_var {args} {
             ::subrix::kit::section_name $value
         }
         temperature {
-            if {![string is double -strict $value]} {
-                error "subrix: set_var temperature '$value' is not a number"
-            }
+            set value [decimal_real "set_var temperature" $value]
             if {$value != $release_temperature} {
                 error "subrix: set_var temperature: this release characterises at\
                     $release_temperature C only, got $value C (the device view at another\
@@ -156,8 +225,11 @@ proc ::subrix::commands::set_var {args} {
             }
         }
         jobs {
-            if {$value ne {} && (![string is integer -strict $value] || $value < 1)} {
-                error "subrix: set_var jobs '$value' is not a positive integer"
+            if {$value ne {}} {
+                set value [decimal_integer "set_var jobs" $value]
+                if {$value < 1} {
+                    error "subrix: set_var jobs '$value' is not a positive integer"
+                }
             }
         }
         header - netlist - pending {
@@ -184,14 +256,18 @@ proc ::subrix::commands::define_device {args} {
     if {[llength $geometry] != 2 || [lindex $geometry 0] ne "Nx"} {
         error "subrix: define_device $name: -geometry must be {Nx {values}}, got '$geometry'"
     }
-    set values [lindex $geometry 1]
-    if {[llength $values] == 0} {
+    if {[llength [lindex $geometry 1]] == 0} {
         error "subrix: define_device $name: the geometry list is empty"
     }
-    foreach nx $values {
-        if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
+
+    # Read each Nx
+    set values {}
+    foreach nx [lindex $geometry 1] {
+        set nx [decimal_integer "define_device $name: -geometry Nx" $nx]
+        if {$nx < 1 || $nx > 10} {
             error "subrix: define_device $name: Nx '$nx' is not an integer from 1 to 10"
         }
+        lappend values $nx
     }
     if {[llength [lsort -unique $values]] != [llength $values]} {
         error "subrix: define_device $name: Nx list '$values' repeats a value"
@@ -263,44 +339,49 @@ proc ::subrix::commands::define_bench {args} {
     set name [lindex $args 0]
     set options [options define_bench [lrange $args 1 end] \
         [dict create vbe {} vsc {} fstart 1e8 fstop 1e11 ppd 20]]
-    if {[dict get $options vbe] != 0} {
-        error "subrix: define_bench $name: the cold bench runs at Vbe = 0 only, got [dict get $options vbe]"
+    set vbe [decimal_real "define_bench $name: -vbe" [dict get $options vbe]]
+    if {$vbe != 0} {
+        error "subrix: define_bench $name: the cold bench runs at Vbe = 0 only, got $vbe"
     }
-    set biases [dict get $options vsc]
-    if {[llength $biases] < 5 || [llength $biases] % 2 == 0} {
+    if {[llength [dict get $options vsc]] < 5 || [llength [dict get $options vsc]] % 2 == 0} {
         error "subrix: define_bench $name: -vsc needs an odd count of 5 or more biases\
-            (fitted and unseen alternate), got [llength $biases]"
+            (fitted and unseen alternate), got [llength [dict get $options vsc]]"
     }
-    set seen {}
-    foreach bias $biases {
-        if {![string is double -strict $bias] || [regexp -nocase {nan|inf} $bias] || $bias > 0} {
+
+    # Read each bias
+    set biases {}
+    foreach bias [dict get $options vsc] {
+        set bias [decimal_real "define_bench $name: -vsc" $bias]
+        if {$bias > 0} {
             error "subrix: define_bench $name: Vsc '$bias' is not a reverse bias (0 V or below)"
         }
-        foreach earlier $seen {
+        foreach earlier $biases {
             if {$earlier == $bias} {
                 error "subrix: define_bench $name: Vsc $bias V appears twice in -vsc"
             }
         }
-        lappend seen $bias
+        lappend biases $bias
     }
     if {[lsearch -exact $biases 0] < 0} {
         error "subrix: define_bench $name: -vsc needs a bias written as 0 for the Ctot check"
     }
 
     # Check the frequency sweep now rather than when the first deck is built
-    dict with options {}
+    set fstart [decimal_real "define_bench $name: -fstart" [dict get $options fstart]]
+    set fstop [decimal_real "define_bench $name: -fstop" [dict get $options fstop]]
+    set ppd [decimal_integer "define_bench $name: -ppd" [dict get $options ppd]]
     foreach key {fstart fstop} {
-        set value [set $key]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || !($value > 0)} {
-            error "subrix: define_bench $name: -$key '$value' is not a positive frequency in Hz"
+        if {!([set $key] > 0)} {
+            error "subrix: define_bench $name: -$key '[set $key]' is not a positive frequency in Hz"
         }
     }
     if {!($fstop > $fstart)} {
         error "subrix: define_bench $name: -fstop $fstop Hz is not above -fstart $fstart Hz"
     }
-    if {![string is integer -strict $ppd] || $ppd < 1} {
+    if {$ppd < 1} {
         error "subrix: define_bench $name: -ppd '$ppd' is not a positive whole number of points a decade"
     }
+    set options [dict replace $options vbe $vbe vsc $biases fstart $fstart fstop $fstop ppd $ppd]
     if {[catch {::subrix::deck::sweep_rows $fstart $fstop $ppd} rows]} {
         error "subrix: define_bench $name: $rows"
     }
@@ -419,7 +500,7 @@ proc ::subrix::commands::pending_models {device corner} {
     }
     foreach row [pending_rows $path] {
         if {[regexp "^model:${device}_nx(\[0-9\]+)_${corner}\$" [lindex $row 0] -> nx]} {
-            lappend models $nx
+            lappend models [decimal_integer "$path: [lindex $row 0] Nx" $nx]
         }
     }
     return $models
@@ -894,7 +975,28 @@ proc ::subrix::commands::write_device {args} {
     set bench [dict get $state bench]
     set unseen [dict get $state unseen]
     set library_folder [file join $folder $corner]
+    set left_out_folder [file join [dict get $vars build] work $corner left_out]
     set rows {}
+
+    # Place the view of every extracted model
+    set targets {}
+    dict for {name model} [dict get $state models] {
+        if {[dict get $model extraction status] ne "ok"} {
+            continue
+        }
+        if {[dict get $model library]} {
+            set path [file join $library_folder ${name}_device.sp]
+        } else {
+            set path [file join $left_out_folder ${name}_device.sp]
+        }
+        dict set targets $name [file normalize $path]
+    }
+
+    # Check every file that the run would overwrite or remove
+    #
+    # A file under a view's name that Subrix did not write is the user's, so
+    # the run stops before any view or params.csv is written.
+    ::subrix::write::check_views [list $library_folder $left_out_folder] $device [dict values $targets]
 
     # Write every extracted model
     set jobs {}
@@ -907,12 +1009,7 @@ proc ::subrix::commands::write_device {args} {
         }
         set nx [dict get $model nx]
         set view ${name}_device
-        if {[dict get $model library]} {
-            set path [file join $library_folder $view.sp]
-        } else {
-            set path [file join [dict get $vars build] work $corner left_out $view.sp]
-        }
-        set path [file normalize $path]
+        set path [dict get $targets $name]
         ::subrix::write::device $path $subckt $nx [dict get $extraction parameters] $view $corner $temperature
         say "$name: wrote $path"
         dict set results $device models $name view $path
@@ -940,7 +1037,7 @@ proc ::subrix::commands::write_device {args} {
     foreach name $written {
         lappend kept [dict get $results $device models $name view]
     }
-    foreach stale_folder [list $library_folder [file join [dict get $vars build] work $corner left_out]] {
+    foreach stale_folder [list $library_folder $left_out_folder] {
         foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
             say "write_device: removed [file normalize $path], a view that this run did not write"
         }
@@ -1029,6 +1126,12 @@ proc ::subrix::commands::check_compliance {args} {
     lassign [device_bench check_compliance $args [dict create bench {} sections {} r {} c {}]] \
         device options
     dict with options {}
+    set sections [decimal_integer "check_compliance $device: -sections" $sections]
+    set r [decimal_real "check_compliance $device: -r" $r]
+    set c [decimal_real "check_compliance $device: -c" $c]
+
+    # Refuse a bench outside the band of the thresholds
+    ::subrix::compliance::check_band [dict get $benches $bench fstart] [dict get $benches $bench fstop]
     say "compliance flag: slope below $::subrix::compliance::slope_limit while the rise of Re(Y)\
         is above $::subrix::compliance::rise_limit"
 
