@@ -25,9 +25,19 @@ namespace eval ::subrix::pool {
     # line break, a blank or a leading dash is refused.
     variable entry_name_pattern {^[A-Za-z0-9_.][A-Za-z0-9_.+=,-]*$}
 
-    # Runs started and job lists written by this process
+    # Runs started and private names made by this process
     variable run_count 0
     variable job_serial 0
+
+    # Run folders already cleared of the folders of ended processes
+    variable swept {}
+
+    # Environment variable that names the process owning a run
+    #
+    # It holds the PID and the start time of the main process, in clock
+    # ticks after boot as /proc/PID/stat gives them, so a PID used again by
+    # a later process is not taken for the owner. Model workers inherit it.
+    variable owner_variable SUBRIX_OWNER
 
     # Cache folders whose decks this process simulated
     variable simulated {}
@@ -221,9 +231,10 @@ proc ::subrix::pool::check_entry {folder} {
 
 # Move a good run into the cache
 #
-# The run folder is renamed to a temporary folder, which is renamed again
-# once its marker is written, so a crash never leaves a half entry under the
-# key. The marker, written last, lists the SHA-256 of every file.
+# The marker, which lists the SHA-256 of every file, is written into the
+# private run folder, and the folder then becomes the entry by one
+# rename(2). Gives "stored", or "present" when another process published
+# the key first, in which case that entry is checked and this copy dropped.
 proc ::subrix::pool::store_run {folder cache_folder} {
     variable entry_name_pattern
     variable marker_file
@@ -240,23 +251,32 @@ proc ::subrix::pool::store_run {folder cache_folder} {
             error "subrix: run folder $folder holds '$name', which is not a plain file"
         }
     }
-    set temporary $cache_folder.tmp.[pid]
-    file delete -force $temporary
-    file rename $folder $temporary
 
-    # Give the run folder back when the marker cannot be written
-    if {[catch {write_marker $temporary} message options]} {
-        file delete -force [file join $temporary $marker_file]
-        file rename $temporary $folder
+    # Seal the run folder
+    if {[catch {write_marker $folder} message options]} {
+        file delete -force [file join $folder $marker_file]
         return -options $options $message
     }
 
-    # Keep an entry another process finished first
-    if {[file isdirectory $cache_folder]} {
-        file delete -force $temporary
-    } else {
-        file rename $temporary $cache_folder
+    # Publish it by one rename
+    #
+    # Tcl's file rename would move the folder into an entry that exists as
+    # KEY/KEY.PID.N instead of failing, so mv -T does the rename(2).
+    if {![catch {exec mv -T -- $folder $cache_folder 2>@1} message]} {
+        return stored
     }
+    if {![file isdirectory $cache_folder]} {
+        file delete -force [file join $folder $marker_file]
+        error "subrix: run folder $folder could not be moved to $cache_folder: $message"
+    }
+
+    # Keep the entry that another process published first
+    if {[catch {check_entry $cache_folder} problem]} {
+        error "subrix: run folder $folder found $cache_folder published by another\
+            process, and that entry does not check: [regsub {^subrix: } $problem {}]"
+    }
+    file delete -force $folder
+    return present
 }
 
 # Give the processor count
@@ -319,6 +339,119 @@ proc ::subrix::pool::run_time {folder} {
     return [expr {[scan $nanoseconds %lld] / 1e9}]
 }
 
+# Give the start time of a process
+#
+# Field 22 of /proc/PID/stat, counted after the last closing parenthesis
+# because the command name in field 2 may hold blanks. Gives an empty
+# string when the process does not run, a zombie that its parent has not
+# reaped included.
+proc ::subrix::pool::start_time {pid} {
+    if {[catch {::subrix::deck::read_text /proc/$pid/stat} text]} {
+        return {}
+    }
+    set end [string last ")" $text]
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$end + 1}] end]]
+    lassign $fields state
+    set start [lindex $fields 19]
+    if {$end < 0 || ![regexp {^[A-Za-z]$} $state] || ![regexp {^[0-9]+$} $start]} {
+        error "subrix: /proc/$pid/stat has no state in field 3 or no start time in field 22"
+    }
+    if {$state in {Z X x}} {
+        return {}
+    }
+    return $start
+}
+
+# Make this process the owner of the runs it starts
+#
+# bin/subrix takes the ownership whatever it inherited, so a flow started
+# by another Subrix process still ends with its own main process. A model
+# worker or a library caller keeps an owner it inherited.
+proc ::subrix::pool::claim_owner {{force 0}} {
+    variable owner_variable
+    if {!$force && [info exists ::env($owner_variable)] && $::env($owner_variable) ne {}} {
+        return $::env($owner_variable)
+    }
+    set ::env($owner_variable) "[pid] [start_time [pid]]"
+    return $::env($owner_variable)
+}
+
+# Read the owner of the runs
+proc ::subrix::pool::owner {} {
+    variable owner_variable
+    set mark [claim_owner]
+    if {![regexp {^([1-9][0-9]*) ([0-9]+)$} $mark -> pid start]} {
+        error "subrix: $owner_variable holds '[::subrix::deck::name_text $mark]', not a PID and\
+            a start time"
+    }
+    return [list $pid $start]
+}
+
+# Tell whether the owner of the runs still runs
+proc ::subrix::pool::owner_alive {} {
+    lassign [owner] pid start
+    return [expr {[start_time $pid] eq $start}]
+}
+
+# Give the shell test that opens every job line
+#
+# A job starts only while the owner runs, and a zombie owner, state Z,
+# has ended. Exit status 255 makes xargs start
+# no further line, so a killed main process leaves only the runs that had
+# started, and each ends with its own deck.
+proc ::subrix::pool::owner_guard {} {
+    lassign [owner] pid start
+    return [join [list \
+        "owner=\$(sed 's/.*) //' /proc/$pid/stat 2>/dev/null | cut -d' ' -f1,20);" \
+        "\[ \"\${owner#\[!ZXx\] }\" = $start \] || exit 255;"]]
+}
+
+# Give a name private to this process
+#
+# Run folders, job lists and worker folders take the form BASE.PID.N, so
+# no other live process can use the same name.
+proc ::subrix::pool::private_name {base} {
+    variable job_serial
+    return $base.[pid].[incr job_serial]
+}
+
+# Make a private folder
+#
+# A folder of that name can only be left by an ended process whose PID
+# this one now has, so it is cleared first.
+proc ::subrix::pool::private_folder {parent base} {
+    set folder [file join $parent [private_name $base]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Remove the run folders of ended processes
+#
+# Runs once a process for each run folder. Only names of the form
+# BASE.PID.N or BASE.PID.N.txt are touched, and only when no process of
+# that PID runs, so the folders of live flows stay. None is ever read.
+proc ::subrix::pool::sweep_runs {runs} {
+    variable swept
+    set runs [file normalize $runs]
+    if {[dict exists $swept $runs]} {
+        return
+    }
+    dict set swept $runs 1
+    set removed 0
+    foreach name [folder_names $runs] {
+        if {![regexp {^.+\.([1-9][0-9]*)\.[1-9][0-9]*(\.txt)?$} $name -> pid]} {
+            continue
+        }
+        if {$pid == [pid] || [catch {start_time $pid} start] || $start ne {}} {
+            continue
+        }
+        file delete -force [file join $runs $name]
+        incr removed
+    }
+    return $removed
+}
+
 # Run a job list through a pool of processes
 #
 # Each command is written as one line of the list, a complete shell command,
@@ -326,9 +459,10 @@ proc ::subrix::pool::run_time {folder} {
 # workers commands run at once. Gives an empty string when the pool ran
 # cleanly, or what went wrong.
 proc ::subrix::pool::run_job_list {path commands workers} {
-    if {![string is integer -strict $workers] || $workers < 1} {
+    if {[catch {::subrix::commands::decimal_integer run_job_list $workers} count] || $count < 1} {
         error "subrix: run_job_list: worker count '$workers' is not a positive integer"
     }
+    set workers $count
     if {[llength $commands] == 0} {
         error "subrix: run_job_list: job list $path would be empty"
     }
@@ -337,8 +471,17 @@ proc ::subrix::pool::run_job_list {path commands workers} {
             error "subrix: run_job_list: a job must be one non-empty line, got '[::subrix::deck::name_text $command]'"
         }
     }
+    if {![owner_alive]} {
+        error "subrix: run_job_list: the process that owns this run ([lindex [owner] 0]) has ended,\
+            so job list $path is not started"
+    }
+    set guard [owner_guard]
+    set lines {}
+    foreach command $commands {
+        lappend lines "$guard $command"
+    }
     file mkdir [file dirname $path]
-    ::subrix::deck::write_text $path "[join $commands \n]\n"
+    ::subrix::deck::write_text $path "[join $lines \n]\n"
     if {[catch {exec xargs -d {\n} -n 1 -P $workers sh -c < $path 2>@1} output]} {
         return "job list $path failed under xargs: $output"
     }
@@ -371,9 +514,10 @@ proc ::subrix::pool::run_batch {jobs args} {
     if {$workers eq ""} {
         set workers [processor_count]
     }
-    if {![string is integer -strict $workers] || $workers < 1} {
+    if {[catch {::subrix::commands::decimal_integer run_batch $workers} count] || $count < 1} {
         error "subrix: run_batch -jobs '$workers' is not a positive integer"
     }
+    set workers $count
 
     # Sort the jobs into hits and misses
     set build [file normalize $build_dir]
@@ -432,11 +576,12 @@ proc ::subrix::pool::run_batch {jobs args} {
     set init [::subrix::deck::spiceinit_path]
     set pdk_root $::env(PDK_ROOT)
     file mkdir $cache $runs
+    sweep_runs $runs
     set commands {}
+    set folders [dict create]
     dict for {key text} $misses {
-        set folder [file join $runs $key]
-        file delete -force $folder
-        file mkdir $folder
+        set folder [private_folder $runs $key]
+        dict set folders $key $folder
         ::subrix::deck::write_text [file join $folder deck.sp] $text
         file copy $init [file join $folder .spiceinit]
         lappend commands [join [list \
@@ -450,14 +595,14 @@ proc ::subrix::pool::run_batch {jobs args} {
     }
 
     # Run the pool
-    set job_list [file join $runs jobs-[pid]-[incr job_serial].txt]
+    set job_list [file join $runs [private_name jobs].txt]
     incr run_count [dict size $misses]
     set pool_problem [run_job_list $job_list $commands $workers]
 
     # Check every run and cache the good ones
     set failures {}
     dict for {key text} $misses {
-        set folder [file join $runs $key]
+        set folder [dict get $folders $key]
         set problem [::subrix::deck::check_run $folder]
         if {$problem eq ""} {
             store_run $folder [file join $cache $key]
@@ -500,7 +645,20 @@ proc ::subrix::pool::model_job {token device nx bench data card kit_folder share
         memories [dict create digests $::subrix::deck::digest_memory \
             includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
             parses $::subrix::kit::parse_memory] \
-        result [file join [::subrix::commands::model_folder $name] [dict get $worker_files result]]]
+        result [file join [worker_folder $name] [dict get $worker_files result]]]
+}
+
+# Make the private folder of one model worker
+#
+# It holds the worker's job, result, log and exit status under the run
+# folder of the build, while the model's trial cards stay in its work
+# folder, whose paths the cached decks name.
+proc ::subrix::pool::worker_folder {name} {
+    namespace upvar ::subrix::commands vars vars
+    set runs [file normalize [file join [dict get $vars build] run]]
+    file mkdir $runs
+    sweep_runs $runs
+    return [private_folder $runs $name]
 }
 
 # Share the cores between model workers
@@ -510,7 +668,7 @@ proc ::subrix::pool::model_job {token device nx bench data card kit_folder share
 # start at once, so that workers times runs never exceeds the cap.
 proc ::subrix::pool::worker_share {jobs models} {
     foreach {what value} [list jobs $jobs models $models] {
-        if {![string is integer -strict $value] || $value < 1} {
+        if {[catch {::subrix::commands::decimal_integer worker_share $value} count] || $count < 1} {
             error "subrix: worker_share: $what '$value' is not a positive integer"
         }
     }
@@ -578,9 +736,8 @@ proc ::subrix::pool::run_models {jobs workers} {
     }
 
     # Run the pool
-    set job_list [file join [dict get $vars build] work [dict get $vars corner] \
-        models-[pid]-[incr ::subrix::pool::job_serial].txt]
-    set pool_problem [::subrix::pool::run_job_list [file normalize $job_list] $commands $workers]
+    set job_list [file join [dict get $vars build] run [private_name models].txt]
+    set pool_problem [run_job_list [file normalize $job_list] $commands $workers]
 
     # Take the results in the order of the jobs
     set returned [dict create]
@@ -608,6 +765,14 @@ proc ::subrix::pool::run_models {jobs workers} {
     }
     if {$pool_problem ne ""} {
         error "subrix: $pool_problem"
+    }
+
+    # Remove the workers' folders of a clean pool
+    #
+    # A failed pool keeps them for their logs until a later flow finds the
+    # process ended.
+    foreach pair $jobs {
+        file delete -force [file dirname [dict get [lindex $pair 1] result]]
     }
     file delete [file normalize $job_list]
     return $returned
