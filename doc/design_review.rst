@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1, R3-4 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -81,7 +81,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - From a warm cache every deck is a hit, so the ngspice time of a model is 0 and the Tcl/ngspice ratio is undefined.
      - medium
      - Fixed. ``make bench`` runs in the fresh build folder ``build/bench``, and every cache entry records the wall time of its ngspice run in ``run_time_ns``, which its digests cover. A cache entry without it, or with a garbled one, is refused.
-     - ``make bench`` (user guide, section 7, Run time), deck-9.1 to deck-9.7 (run times written, read back, missing and garbled), pool-5.6 and pool-5.7 (a fresh run simulates every deck it uses, and a warm run reads back the times that the fresh run recorded)
+     - ``make bench`` (user guide, section 7, Run time), pool-7.1 to pool-7.7 (run times written, read back, missing and garbled), pool-5.6 and pool-5.7 (a fresh run simulates every deck it uses, and a warm run reads back the times that the fresh run recorded)
 
 .. list-table:: Findings of the first review of the landed tree and their cover
    :header-rows: 1
@@ -98,7 +98,7 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 2
      - A cached result file cut by three bytes was read without a word.
      - The completion marker lists the SHA-256 of every file of a cache folder, and every cache hit is checked against it. A mismatch names the folder and tells you to remove it.
-     - deck-7.1 to deck-7.11 (the three-byte cut, a changed byte, a stray file, a missing file, a garbled marker, a marker without digests, odd names, a missing ``sha256sum``)
+     - pool-6.1 to pool-6.11 (the three-byte cut, a changed byte, a stray file, a missing file, a garbled marker, a marker without digests, odd names, a missing ``sha256sum``)
    * - 3
      - Cycles that reached their last allowed cycle without meeting the stop rule were reported as ok, with nothing in the flow's output or the report.
      - The flow prints how the cycles and the settling of each model ended, such as ``cycles exhausted at 6, last change 2.8 % (Csu)``, and the report's cycle log carries the same line.
@@ -106,7 +106,7 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 4
      - ``define_bench`` took an ``-fstop`` below ``-fstart`` and ``-ppd 0``, ``set_var`` took 85 °C, a broken last line of a flow was found after the whole extraction, and errors named internal procedures.
      - ``define_bench`` checks the sweep, ``set_var`` takes 27 °C only, ``bin/subrix`` checks the whole flow before it runs any of it, and every error names the command called and, in a flow, the file and line.
-     - commands-1.30 to commands-1.36, commands-8.1 to commands-8.10
+     - commands-1.30 to commands-1.36, commands-8.1, commands-8.2, flow-1.1 to flow-1.9
    * - 5
      - Four mutants survived the tests (the ``continue`` of ``check_log``, an index in ``check_signs``, the field range of ``accuracy_rows`` and ``set target {}`` in ``settle``).
      - Each has a test that fails under the mutant, checked on a copy with the mutant applied.
@@ -124,3 +124,51 @@ The first table follows the findings of the design review of Subrix, numbered as
      - omega_as_f names the ctot_card row. The new row model_misfit reads the full model's misfit of the last simulated set of each library model and names pf_for_ff.
      - ``signoff run signoff/subrix.toml``: ctot_card 528.317 % under omega_as_f, model_misfit 30890.4 under pf_for_ff, 0.000318508 clean. substrate-9.6 checks the figure against a hand calculation
 
+.. list-table:: Findings of the third review and their cover
+   :header-rows: 1
+   :widths: 10 32 30 28
+
+   * - No. or case
+     - Finding
+     - Fix
+     - Test, run or pending row
+   * - R3-1, shared build folder
+     - With the corners bcs and wcs included, ``signoff`` ran the three corners' flows side by side in one build folder, and the compliance bench failed at all three with "ngspice left no exit status". Two flows started on one build folder within 1.5 s of each other failed on a missing ``run_time_ns`` or on another run's progress line.
+     - Every run folder, job list and model worker folder is private to its process (``build/run/KEY.PID.N``). A finished run enters the cache by one rename, and the second publisher checks the entry and drops its copy. At its first run a flow removes the run folders of processes that no longer run.
+     - pool-10.1 (two processes render one deck at once, both give the same entry, the cache holds one entry with its own files only), pool-10.5 (only names of ended processes are removed), pool-2.13 (a clean pool removes its worker folders). ``signoff run`` on a copy with ``signoff/subrix.corners.toml`` included gave ``ladder_misflagged = 0`` at typ and at wcs, with the three corners side by side. bcs stopped on the singular-matrix warning of R3-2, which the corners issue answers. Two ``bin/subrix flows/extract.tcl`` runs started 1 s apart on one fresh build folder both exited 0 with the same figures.
+   * - R3-4
+     - Tcl's ``file rename`` moves a folder into an existing entry as ``KEY/KEY.PID.N`` instead of failing, so the second publisher never saw the entry.
+     - ``store_run`` publishes with ``mv -T``, which fails with "Directory not empty". It then checks the entry and drops its own copy, or fails when the entry does not check.
+     - pool-10.1 and pool-10.2 (the entry holds only its result files), pool-10.3 (a damaged entry fails and names both folders), pool-10.4 (a failed rename keeps the run folder unsealed)
+   * - R3-7
+     - A configuration that includes a path under ``../shared`` stops ``signoff validate`` in a checkout without that folder, as CI is.
+     - ``signoff/subrix.toml`` includes the project's copy ``signoff/subrix.limits.toml`` by its project path. The copy ``signoff/subrix.corners.toml`` is in the tree and is included by the corners issue.
+     - ``signoff lock`` (LOCK PASS with both copies), ``.ci/run`` on a clean clone
+   * - Leading zeros
+     - ``define_device`` with Nx ``010`` read octal 8 while ngspice simulated Nx = 10, and wrote a view of mixed geometries. ``"1 01"`` passed the repeat check, ``set_var jobs 010`` ran 8 jobs and ``-ppd 020`` became 16.
+     - One reader, ``decimal``, reads every integer and real of the commands, the flows and the make variables. A leading zero, a hexadecimal, binary or octal form and a value past the largest integer are refused with the command, the option and the value. The repeat check runs on the values read.
+     - commands-13.1 to commands-13.16, commands-13.18 (``flows/bench.tcl`` refuses 010 from its arguments). ``make bench BENCH_NX="010"`` stops with "define_device npn13g2: -geometry Nx '010' is not a decimal integer".
+   * - Numbers xargs refuses
+     - ``set_var jobs 0x4`` was taken, and ``xargs`` refused it with a message that blamed ngspice, after the views were rewritten.
+     - ``set_var`` reads jobs through the same reader, and ``run_batch``, ``run_job_list`` and ``worker_share`` read their counts through it too.
+     - commands-13.10, commands-13.11, commands-13.17 (every flow refuses a garbled ``SUBRIX_JOBS`` first), pool-1.7. ``make models JOBS=0x4`` stops at the flow's first command.
+   * - A user's file deleted
+     - A hand-written ``npn13g2_nx4_device.sp`` in the models folder was deleted as a stale view.
+     - ``write_device`` checks every file under a view's name before it writes anything. Only a file whose first line says that Subrix wrote it as that view is replaced or removed, and any other stops the run with the file's name.
+     - commands-14.1 to commands-14.3, write-7.6 to write-7.14 (the file is kept byte for byte, a Subrix view of an earlier version is still removed). ``bin/subrix flows/extract.tcl`` with a hand-written ``npn13g2_nx4_device.sp`` stopped in ``write_device``, kept the file and left ``params.csv`` unchanged.
+   * - Orphans
+     - ``kill -9`` of ``bin/subrix`` left ``xargs``, the model workers and their ngspice runs running.
+     - ``bin/subrix`` names itself in ``SUBRIX_OWNER`` by PID and start time. Every job line tests that the owner still runs and exits with status 255 otherwise, which stops ``xargs``. The runs that are going end with their own deck.
+     - pool-10.6 to pool-10.8, pool-10.9 (a killed run leaves no entry, and the next run simulates again and removes the killed run's folders), pool-10.10 (after SIGKILL of ``bin/subrix`` no new run starts and no process of the run remains after the longest deck). A ``bin/subrix flows/extract.tcl`` killed with SIGKILL during its extraction had 6 processes of its run before and none 3 s after.
+   * - Out-of-band compliance
+     - ``check_compliance`` on a bench to 1e13 Hz ran and reported 1558 misflagged points, while the flag's thresholds were chosen on 0.1 GHz to 100 GHz.
+     - ``check_compliance`` refuses such a bench before any run and names the band. ``flag`` refuses a curve outside the band as not judged, so the report says why.
+     - commands-11.3, compliance-7.1 to compliance-7.8. The 1558 points were not measured again here.
+   * - Surviving mutants
+     - Three mutants of the mutation run survived: ``lindex $texts 0`` to 1 in the kit reader, ``< 1`` to ``<= 1`` in the CLK_TCK check, and ``>`` to ``>=`` in the compliance curve check.
+     - A test for each, shown to fail under its mutant on a copy.
+     - kit-4.22, pool-7.14, compliance-5.9 and compliance-5.10
+   * - README
+     - The README did not give the view's ports, the sign of Vsc, what the listed misses and pending rows mean for a release, or how to cap the processes of a run.
+     - The README gives the ports in a table, the sign of Vsc, the meaning of the ``FAILED`` lines and of the pending rows, and ``set_var jobs`` with the ``JOBS`` make variable.
+     - README, sections "Commands", "Unit tests, misses and releases" and "Using a device view"

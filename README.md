@@ -24,19 +24,38 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, 
 
 `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
 
-`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that the whole run keeps busy, and empty means `nproc`.
+`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, every flow under `flows/` passes it to `set_var jobs`, and `signoff` hands it on to the flows that it runs. The cap holds for each flow, and `signoff` may run the flows of several corners at once. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
+
+When you kill a run, even with SIGKILL, no new ngspice run or model worker starts, and the runs that are going end with their own deck. Two flows may share one build folder. Each run works in a folder of its own, `build/run/KEY.PID.N`, and a finished run enters the cache `build/cache/KEY` by a single rename.
+
+## Unit tests, misses and releases
+
+`make check` prints a `FAILED` line for each unit test that fails, and then says whether the tests pass. A test that fails and stands on `signoff/pending` under a `test:` row is a listed miss. The tests still pass with it, and its row says why it fails. Any other failure fails the tests.
+
+A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means that the design is not complete. `SIGNOFF PASS` then signs off what is built and judged, but no release is cut until the file is empty.
 
 ## Outputs
 
 | File | Contents |
 |---|---|
-| `build/models/typ/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device` (ports c b e bn): the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
+| `build/models/typ/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
 | `build/models/typ/params.csv` | one row per model, the card's values beside the extracted ones |
 | `build/report/typ.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
 
-The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path.
+The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
 
 ## Using a device view
+
+A view has the kit device's four ports, in the kit's order.
+
+| Port | Node |
+|---|---|
+| c | collector |
+| b | base |
+| e | emitter |
+| bn | substrate |
+
+The bench gives the reverse bias as Vsc, the voltage of the substrate against the collector. Vsc = −1 V puts the collector at +1 V, with b, e and bn at 0 V. The biases run from 0 V to −2.5 V, so the collector–substrate junction is never forward biased.
 
 A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. Give the instance no Nx, or the Nx of its name. Any other Nx stops ngspice on the view's guard element `Rnx_must_be_N`.
 

@@ -135,8 +135,12 @@ The commands refuse wrong input with a message that names the command, the optio
 | `define_bench` | `-fstop` at or below `-fstart` | `subrix: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz` |
 | `define_bench` | `-ppd` that is not a positive whole number | `subrix: define_bench cold: -ppd '0' is not a positive whole number of points a decade` |
 | `define_bench` | a sweep that does not end on a grid point | `subrix: define_bench cold: the sweep from 1e8 to 5e10 Hz at 20 points a decade does not end on a grid point (53.9794 steps)` |
+| `define_device`, `define_bench`, `set_var`, `check_compliance` | a number with a leading zero, such as 010 | `subrix: define_device npn13g2: -geometry Nx '010' is not a decimal integer (a leading zero is refused, because Tcl reads 010 as the octal 8 and ngspice as 10)` |
+| the same commands | a hexadecimal, binary or octal form | `subrix: set_var jobs '0x4' is not a decimal integer (hexadecimal, binary and octal forms such as 0x4, 0b11 and 0o7 are refused)` |
+| `check_compliance` | a bench that reaches past 0.1 GHz to 100 GHz | `subrix: check_compliance: the compliance flag's thresholds were chosen on 0.1 GHz to 100 GHz, and the bench sweeps 1e8 Hz to 1e13 Hz` |
 | `define_device` | a subcircuit that the corner's model files lack | `subrix: define_device: no model file of the corner holds subcircuit npn13G9 (...)` |
 | `char_substrate` | any basis but y11_jimy12 | `subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'` |
+| `write_device` | a file under a view's name that Subrix did not write | `subrix: write_device: build/models/typ/npn13g2_nx4_device.sp stands under the name of a device view, but its first line does not say that Subrix wrote it as npn13g2_nx4_device, so nothing is written (move the file away to go on)` |
 | `write_device`, `report_substrate` | a device not characterised | `subrix: write_device: device 'npn13g2' has not been characterised` |
 
 The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. `define_bench` refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off. It prints the number of frequencies of the sweep.
@@ -210,7 +214,11 @@ npn13g2
 
 ### Runs and the cache
 
-Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` in its environment and one thread. A pool of `jobs` workers runs the decks through `xargs`, from a job list of one shell command a line. A run is keyed by the SHA-256 of its deck text, and the deck carries the SHA-256 of every file that it includes as comment lines, so a changed kit file or netlist gives a new key. Good runs are kept under `build/cache/KEY/`. A run that fails, prints an ngspice error, or writes a NaN or a short file is never cached and stops the flow with the deck's path in the message.
+Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` in its environment and one thread. A pool of `jobs` workers runs the decks through `xargs`, from a job list of one shell command a line.
+
+Run folders, job lists and the folders of model workers are private to the process that made them, and are named `build/run/KEY.PID.N`. A finished run is sealed in its own folder and then enters the cache by one rename, with `mv -T`. That rename fails when `build/cache/KEY` exists, and the run then checks that entry and drops its own copy. So two flows on one build folder, such as the corners that `signoff` runs side by side, may render and run the same deck at the same time. Tcl's `file rename` is not used for this step, because it moves a folder into an existing one instead of failing. At its first run a flow removes the run folders of processes that no longer run, and it never reads one as a result.
+
+Every job line starts with a test that the main process of the run still runs. `bin/subrix` names itself in the environment variable `SUBRIX_OWNER` by its PID and start time, and the model workers inherit it. When the main process ends, by any signal, each later line exits with status 255, which makes `xargs` start no further line. The ngspice runs that are going end with their own deck. A run is keyed by the SHA-256 of its deck text, and the deck carries the SHA-256 of every file that it includes as comment lines, so a changed kit file or netlist gives a new key. Good runs are kept under `build/cache/KEY/`. A run that fails, prints an ngspice error, or writes a NaN or a short file is never cached and stops the flow with the deck's path in the message.
 
 Each cache folder ends with a marker file `complete`, written last, that lists the SHA-256 of every other file of the folder in the format that `sha256sum -c` reads. On every cache hit Subrix checks the folder against its marker. It refuses the run when a file changed, is missing or is not listed, or when the marker is damaged or was written without digests, and the message names the folder and tells you to remove it.
 
@@ -293,9 +301,10 @@ None of these times is a sign-off figure, and nothing gates on them. CPU time co
 | `build/models/typ/params.csv` | `write_device` | one row per library model, card beside extracted |
 | `build/report/typ.md` | `report_substrate` | report of the run |
 | `build/work/typ/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
-| `build/work/typ/MODEL/` | `char_substrate` | the model worker's `model_job.txt`, `model_result.txt`, `model_worker.log` and `model_exit_status`, and the trial cards of its runs |
+| `build/work/typ/MODEL/` | `char_substrate` | the trial cards of the model's runs |
+| `build/run/MODEL.PID.N/` | `char_substrate` | the model worker's `model_job.txt`, `model_result.txt`, `model_worker.log` and `model_exit_status`, private to the run and removed when every worker of the pool succeeded |
 
-Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, in the corner's folder and in the left-out folder, and prints each path it removes. When no library model is written, it also removes an old `params.csv`. Other files in the folders stay.
+Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, in the corner's folder and in the left-out folder, and prints each path it removes. When no library model is written, it also removes an old `params.csv`. Other files in the folders stay. `write_device` replaces or removes a file under a view's name only when its first line says that Subrix wrote it as that view. Any other file there, such as a view written by hand, stops the run before any view or `params.csv` is written, and the message names the file.
 
 ### The device view
 
