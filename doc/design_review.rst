@@ -141,7 +141,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - ``store_run`` publishes with ``mv -T``, which fails with "Directory not empty". It then checks the entry and drops its own copy, or fails when the entry does not check.
      - pool-10.1 and pool-10.2 (the entry holds only its result files), pool-10.3 (a damaged entry fails and names both folders), pool-10.4 (a failed rename keeps the run folder unsealed)
    * - R3-7
-     - A configuration that includes a path under ``../shared`` stops ``signoff validate`` in a checkout without that folder, as CI is.
+     - A configuration that includes the lock folder beside the project, rather than the project's own copy, stops ``signoff validate`` in a checkout without that folder, as CI is.
      - ``signoff/subrix.toml`` includes the project's copy ``signoff/subrix.limits.toml`` by its project path. The copy ``signoff/subrix.corners.toml`` is in the tree and is included by the corners issue.
      - ``signoff lock`` (LOCK PASS with both copies), ``.ci/run`` on a clean clone
    * - Leading zeros
