@@ -14,9 +14,12 @@ export SUBRIX_JOBS = $(JOBS)
 
 .PHONY: models check setup unit fit pending left-out signoff bench clean
 
-# Characterise the configured library at the typical corner
+# Corners of make models and make left-out
+CORNERS ?= typ bcs wcs
+
+# Characterise the configured library at every corner, side by side
 models: setup
-	bin/subrix flows/extract.tcl
+	bin/corners flows/extract.tcl $(CORNERS)
 
 # Run every test and end with the sign-off
 check: setup unit fit pending left-out signoff
@@ -39,7 +42,7 @@ pending:
 
 # Re-measure the models left out of the library, gating nothing
 left-out:
-	-bin/subrix flows/left_out.tcl
+	-bin/corners flows/left_out.tcl $(CORNERS)
 
 # Run the sign-off, whole
 signoff:

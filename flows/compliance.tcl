@@ -8,20 +8,11 @@ if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
     set_var jobs $::env(SUBRIX_JOBS)
 }
 
-# Take the corner from signoff when it runs this flow
-set corner typ
-set temperature 27
-if {[info exists ::env(SIGNOFF_HEADER)]} {
-    set_var header $::env(SIGNOFF_HEADER)
-    set_var netlist $::env(SIGNOFF_NETLIST)
-    set corner $::env(SIGNOFF_CORNER)
-    set temperature $::env(SIGNOFF_TEMP)
-}
+# Take the corner from signoff or from the command line
+set_var kit ihp-sg13g2
+::subrix::flow::take_corner $argv
 
 # Set up the run
-set_var kit ihp-sg13g2
-set_var corner $corner
-set_var temperature $temperature
 define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 2 3 4 5 6 7 8 9 10}}
 define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
     -fstart 1e8 -fstop 1e11 -ppd 20

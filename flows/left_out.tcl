@@ -8,20 +8,21 @@ if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
     set_var jobs $::env(SUBRIX_JOBS)
 }
 
-# Find the left-out models of the typical corner
-set models [::subrix::commands::pending_models npn13g2 typ]
+# Take the corner from the command line
+set_var kit ihp-sg13g2
+set corner [::subrix::flow::take_corner $argv]
+
+# Find the left-out models of the corner
+set models [::subrix::commands::pending_models npn13g2 $corner]
 if {[llength $models] == 0} {
-    puts "subrix: no model of npn13g2 at typ stands on signoff/pending, so there is nothing to re-measure"
+    puts "subrix: no model of npn13g2 at $corner stands on signoff/pending, so there is nothing to re-measure"
     return
 }
-puts "subrix: re-measuring left-out models at Nx [join $models { }]; this gates nothing"
+puts "subrix: re-measuring left-out models at $corner and Nx [join $models { }]; this gates nothing"
 
 # Characterise them as a library of their own in a separate build folder
 set_var pending {}
 set_var build build/left_out
-set_var kit ihp-sg13g2
-set_var corner typ
-set_var temperature 27
 define_device npn13g2 -subckt npn13G2 -geometry [list Nx $models]
 define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
     -fstart 1e8 -fstop 1e11 -ppd 20

@@ -135,6 +135,106 @@ test flow-1.9 {check_flow fails on a missing flow file} -body {
     flow_failure {::subrix::flow::check_flow [file join $::flow_scratch flows absent.tcl]}
 } -match glob -result {subrix: flow file *absent.tcl does not exist}
 
+puts "flow tests: the corner of a flow and the corner runner"
+
+# Run take_corner with a set environment
+#
+# Saves and restores the run settings and the signoff variables around it.
+proc flow_corner {environment words} {
+    set names {SIGNOFF_HEADER SIGNOFF_CORNER SIGNOFF_NETLIST SIGNOFF_TEMP}
+    set saved [dict create]
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set vars $::subrix::commands::vars
+    dict for {name value} $environment {
+        set ::env($name) $value
+    }
+    try {
+        set status [catch {::subrix::flow::take_corner $words} result]
+        set chosen [dict get $::subrix::commands::vars corner]
+        set header [dict get $::subrix::commands::vars header]
+        set temperature [dict get $::subrix::commands::vars temperature]
+    } finally {
+        foreach name $names {
+            unset -nocomplain ::env($name)
+        }
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+        set ::subrix::commands::vars $vars
+    }
+    if {$status} {
+        return $result
+    }
+    return [list $result $chosen $header $temperature]
+}
+
+set flow_header [file join $flow_scratch header.sp]
+close [open $flow_header w]
+set flow_signoff [dict create SIGNOFF_HEADER $flow_header SIGNOFF_CORNER bcs \
+    SIGNOFF_NETLIST cells/npn13g2_dut.sp SIGNOFF_TEMP 27]
+
+test flow-2.1 {a flow without a corner runs at typ, and one corner word is taken} -body {
+    list [flow_corner {} {}] [flow_corner {} bcs] [flow_corner {} wcs]
+} -result {{typ typ {} 27} {bcs bcs {} 27} {wcs wcs {} 27}}
+
+test flow-2.2 {an unknown corner and two corner words are refused} -body {
+    list [flow_corner {} nokit_corner] [flow_corner {} {typ bcs}]
+} -result {{subrix: unknown corner 'nokit_corner' (known corners: typ, bcs, wcs)} {subrix: a flow takes at most one corner, got 'typ bcs'}}
+
+test flow-2.3 {under signoff the flow takes its corner, header and temperature} -body {
+    list [flow_corner $flow_signoff {}] [flow_corner $flow_signoff bcs]
+} -result [list [list bcs bcs $flow_header 27] [list bcs bcs $flow_header 27]]
+
+test flow-2.4 {a corner word other than signoff's is refused in both orders} -body {
+    list [flow_corner $flow_signoff typ] \
+        [flow_corner [dict replace $flow_signoff SIGNOFF_CORNER typ] bcs]
+} -result {{subrix: the command line names corner 'typ', but signoff runs corner 'bcs'} {subrix: the command line names corner 'bcs', but signoff runs corner 'typ'}}
+
+test flow-2.5 {a signoff header without the corner or the temperature is refused} -body {
+    list [flow_corner [dict remove $flow_signoff SIGNOFF_CORNER] {}] \
+        [flow_corner [dict replace $flow_signoff SIGNOFF_TEMP {}] {}]
+} -result {{subrix: SIGNOFF_HEADER is set, but SIGNOFF_CORNER is not} {subrix: SIGNOFF_HEADER is set, but SIGNOFF_TEMP is not}}
+
+# Run bin/corners in the scratch folder and give its status and output
+proc flow_corners {args} {
+    set saved [pwd]
+    cd $::flow_scratch
+    set status [catch {exec sh [file join $::project_root bin corners] {*}$args 2>@1} output]
+    cd $saved
+    regsub {\nchild process exited abnormally$} $output {} output
+    foreach line [split $output \n] {
+        puts "flow tests:   $line"
+    }
+    return [list $status $output]
+}
+
+set corner_flow [flow_file corner_probe.tcl [list \
+    "# Flow that prints its corner" \
+    "puts \"corner of this flow: \[::subrix::flow::take_corner \$argv\]\""]]
+
+test flow-2.6 {bin/corners runs one flow a corner and prints each log under its corner} -body {
+    lassign [flow_corners $corner_flow typ bcs wcs] status output
+    list $status [lsearch -all -inline [split $output \n] {\[*\] corner of this flow: *}] \
+        [lsort [glob -tails -directory [file join $flow_scratch build log] *]]
+} -result {0 {{[typ] corner of this flow: typ} {[bcs] corner of this flow: bcs} {[wcs] corner of this flow: wcs}} {corner_probe.bcs.txt corner_probe.typ.txt corner_probe.wcs.txt}}
+
+test flow-2.7 {bin/corners fails when the flow fails at one corner} -body {
+    lassign [flow_corners $corner_flow typ nokit_corner] status output
+    list $status [regexp {corner of this flow: typ} $output] \
+        [regexp {failed\n\[nokit_corner\] subrix: [^\n]*unknown corner 'nokit_corner'} $output]
+} -result {1 1 1}
+
+test flow-2.8 {bin/corners refuses a missing flow, no corner and a corner name with a path} -body {
+    list [lindex [flow_corners [file join $flow_scratch flows absent.tcl] typ] 1] \
+        [flow_corners $corner_flow] \
+        [lindex [flow_corners $corner_flow ../typ] 1]
+} -match glob -result {{subrix: flow file '*absent.tcl' does not exist} {1 {usage: bin/corners FLOW CORNER...}} {subrix: corner '../typ' is not a name of lower-case letters, digits and underscores}}
+
 # Remove the scratch folder
 file delete -force $flow_scratch
 

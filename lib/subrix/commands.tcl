@@ -324,6 +324,31 @@ proc ::subrix::commands::read_corner_section {} {
         if {$name ne $section} {
             error "subrix: header $header loads section $name, but corner [dict get $vars corner] is $section"
         }
+
+        # Match the header's temperature with the run's
+        #
+        # ngspice simulates at the header's .temp, or at 27 C without one,
+        # while the card values are worked out at the run temperature.
+        set temperatures {}
+        foreach line [read_lines $header header] {
+            if {[regexp -nocase {^\s*\.temp\M(.*)$} $line -> value]} {
+                lappend temperatures [string trim $value]
+            }
+        }
+        if {[llength $temperatures] > 1} {
+            error "subrix: header $header sets .temp [llength $temperatures] times"
+        }
+        set simulated 27
+        if {[llength $temperatures] == 1} {
+            set simulated [lindex $temperatures 0]
+        }
+        if {[catch {decimal_real header $simulated} number]} {
+            error "subrix: header $header sets .temp '$simulated', not one decimal number"
+        }
+        if {$number != [dict get $vars temperature]} {
+            error "subrix: header $header simulates at $simulated C, but the run temperature is\
+                [dict get $vars temperature] C"
+        }
     }
     set result [::subrix::kit::read_section $corner_file $section]
     dict set result name $section

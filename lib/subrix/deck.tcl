@@ -737,12 +737,29 @@ proc ::subrix::deck::check_results {folder expected} {
     return ""
 }
 
-# Check the log of a run
-proc ::subrix::deck::check_log {path} {
+# Scan the log of a run
+#
+# Gives a dict with problem (empty for a clean log) and accepted, a list of
+# {warning start end} line numbers, one for each singular-matrix warning
+# that the log may hold.
+#
+# A singular-matrix warning is accepted only inside a block of dynamic gmin
+# stepping that ngspice reports completed, with no other warning or error in
+# it. At hbt_bcs one step of that homotopy meets a singular matrix at the
+# internal base node before the stepping completes, and the op is then
+# judged by its result as every run is. A block's lines go to stderr and
+# may share a line with unflushed stdout, so they are matched at the end.
+proc ::subrix::deck::scan_log {path} {
     variable log_patterns
+    set result [dict create problem {} accepted {}]
     if {![file isfile $path]} {
-        return "ngspice left no log at $path"
+        dict set result problem "ngspice left no log at $path"
+        return $result
     }
+    set name [file tail $path]
+    set block 0
+    set warning 0
+    set accepted {}
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
@@ -751,13 +768,75 @@ proc ::subrix::deck::check_log {path} {
         if {[string match "Circuit: *" $line]} {
             continue
         }
+
+        # Open a stepping block
+        if {[regexp {Note: Starting dynamic gmin stepping\s*$} $line]} {
+            if {$block} {
+                dict set result problem "$name line $number starts dynamic gmin stepping\
+                    inside the block of line $block"
+                return $result
+            }
+            set block $number
+            set warning 0
+            continue
+        }
+
+        # Close a completed block
+        if {[regexp {Note: Dynamic gmin stepping completed\s*$} $line]} {
+            if {!$block} {
+                dict set result problem "$name line $number ends dynamic gmin stepping\
+                    that never started"
+                return $result
+            }
+            if {$warning} {
+                lappend accepted [list $warning $block $number]
+            }
+            set block 0
+            continue
+        }
+
+        # Keep the first singular matrix of a block
+        if {$block && !$warning && [regexp -nocase {^\s*warning: singular matrix\M} $line]} {
+            set warning $number
+            continue
+        }
+
+        # Refuse a failed block, and any other warning or error inside one
+        if {$block && [regexp -nocase {\m(warning|error)\M} $line]} {
+            if {[regexp {Dynamic gmin stepping failed\s*$} $line]} {
+                dict set result problem "$name line $number reports that the gmin stepping block\
+                    of line $block failed: [string trim $line]"
+            } elseif {$warning} {
+                dict set result problem "$name line $number reports a second warning in the\
+                    gmin stepping block of line $block: [string trim $line]"
+            } else {
+                dict set result problem "$name line $number reports an error in the gmin\
+                    stepping block of line $block: [string trim $line]"
+            }
+            return $result
+        }
+
+        # Match the error lines
         foreach pattern $log_patterns {
             if {[regexp -nocase -- $pattern $line]} {
-                return "[file tail $path] line $number reports an error: [string trim $line]"
+                dict set result problem "$name line $number reports an error: [string trim $line]"
+                return $result
             }
         }
     }
-    return ""
+
+    # Refuse a block that never ends
+    if {$block} {
+        dict set result problem "$name line $block starts dynamic gmin stepping that never completes"
+        return $result
+    }
+    dict set result accepted $accepted
+    return $result
+}
+
+# Check the log of a run
+proc ::subrix::deck::check_log {path} {
+    return [dict get [scan_log $path] problem]
 }
 
 # Check a deck's inputs against its digest lines

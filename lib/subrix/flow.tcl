@@ -127,3 +127,41 @@ proc ::subrix::flow::run_flow {path} {
     }
     return
 }
+
+# Set the corner of a flow
+#
+# Under signoff the corner, its header, the cell netlist and the temperature
+# come from the environment, and a corner named on the command line must be
+# the same one. Otherwise the corner is the one word on the command line, or
+# typ when there is none. Gives the corner.
+proc ::subrix::flow::take_corner {words} {
+    if {[llength $words] > 1} {
+        error "subrix: a flow takes at most one corner, got '$words'"
+    }
+    set named [lindex $words 0]
+
+    # Follow signoff
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        foreach name {SIGNOFF_CORNER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+            if {![info exists ::env($name)] || $::env($name) eq {}} {
+                error "subrix: SIGNOFF_HEADER is set, but $name is not"
+            }
+        }
+        set corner $::env(SIGNOFF_CORNER)
+        if {$named ne {} && $named ne $corner} {
+            error "subrix: the command line names corner '$named', but signoff runs corner '$corner'"
+        }
+        ::subrix::commands::set_var header $::env(SIGNOFF_HEADER)
+        ::subrix::commands::set_var netlist $::env(SIGNOFF_NETLIST)
+        ::subrix::commands::set_var corner $corner
+        ::subrix::commands::set_var temperature $::env(SIGNOFF_TEMP)
+        return $corner
+    }
+
+    # Take the named corner
+    if {$named eq {}} {
+        set named typ
+    }
+    ::subrix::commands::set_var corner $named
+    return $named
+}

@@ -488,17 +488,38 @@ proc ::subrix::pool::run_job_list {path commands workers} {
     return ""
 }
 
+# Prepare a run folder and give its job line
+#
+# Writes the deck and the kit's .spiceinit into the folder, which it makes
+# where it is missing. The line runs
+# ngspice there on one thread and leaves ngspice.log, exit_status and the
+# run time.
+proc ::subrix::pool::run_command {folder text} {
+    upvar #0 ::subrix::deck::kit_name kit_name
+    variable run_time_file
+    set program [::subrix::deck::ngspice_path]
+    set pdk_root $::env(PDK_ROOT)
+    file mkdir $folder
+    ::subrix::deck::write_text [file join $folder deck.sp] $text
+    file copy -force [::subrix::deck::spiceinit_path] [file join $folder .spiceinit]
+    return [join [list \
+        "cd [::subrix::deck::shell_quote $folder] || exit 1;" \
+        "start=\$(date +%s%N);" \
+        "env PDK=[::subrix::deck::shell_quote $kit_name] OMP_NUM_THREADS=1 PDK_ROOT=[::subrix::deck::shell_quote $pdk_root]" \
+        "[::subrix::deck::shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
+        "status=\$?; end=\$(date +%s%N);" \
+        "echo \$status >exit_status;" \
+        "echo \$((end - start)) >$run_time_file"]]
+}
+
 # Run decks through the cache
 #
 # Takes a list of {name deck_text} pairs and gives a dict from each name to
 # its cache folder, which holds deck.sp, ngspice.log and the result files.
 proc ::subrix::pool::run_batch {jobs args} {
     variable build_dir
-    upvar #0 ::subrix::deck::kit_name kit_name
     variable run_count
-    variable job_serial
     variable simulated
-    variable run_time_file
 
     # Read the options
     set workers ""
@@ -572,9 +593,6 @@ proc ::subrix::pool::run_batch {jobs args} {
     }
 
     # Prepare one run folder a deck
-    set program [::subrix::deck::ngspice_path]
-    set init [::subrix::deck::spiceinit_path]
-    set pdk_root $::env(PDK_ROOT)
     file mkdir $cache $runs
     sweep_runs $runs
     set commands {}
@@ -582,16 +600,7 @@ proc ::subrix::pool::run_batch {jobs args} {
     dict for {key text} $misses {
         set folder [private_folder $runs $key]
         dict set folders $key $folder
-        ::subrix::deck::write_text [file join $folder deck.sp] $text
-        file copy $init [file join $folder .spiceinit]
-        lappend commands [join [list \
-            "cd [::subrix::deck::shell_quote $folder] || exit 1;" \
-            "start=\$(date +%s%N);" \
-            "env PDK=[::subrix::deck::shell_quote $kit_name] OMP_NUM_THREADS=1 PDK_ROOT=[::subrix::deck::shell_quote $pdk_root]" \
-            "[::subrix::deck::shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
-            "status=\$?; end=\$(date +%s%N);" \
-            "echo \$status >exit_status;" \
-            "echo \$((end - start)) >$run_time_file"]]
+        lappend commands [run_command $folder $text]
     }
 
     # Run the pool

@@ -19,12 +19,12 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, 
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner into `build/models/typ/` and writes `build/report/typ.md` |
+| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, into `build/models/CORNER/` and writes `build/report/CORNER.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
-`make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
+`make models CORNERS=bcs` characterises one corner, and `CORNERS="typ wcs"` two. Each flow's output goes to `build/log/extract.CORNER.txt`, which `make models` prints under the corner's name once the flow ends. `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
 
-`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, every flow under `flows/` passes it to `set_var jobs`, and `signoff` hands it on to the flows that it runs. The cap holds for each flow, and `signoff` may run the flows of several corners at once. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
+`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, every flow under `flows/` passes it to `set_var jobs`, and `signoff` hands it on to the flows that it runs. The cap holds for each flow. Without `JOBS`, `make models` gives each corner's flow an equal share of `nproc`, and `signoff` runs the flows of its three corners at once, each with `nproc`. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
 
 When you kill a run, even with SIGKILL, no new ngspice run or model worker starts, and the runs that are going end with their own deck. Two flows may share one build folder. Each run works in a folder of its own, `build/run/KEY.PID.N`, and a finished run enters the cache `build/cache/KEY` by a single rename.
 
@@ -38,9 +38,9 @@ A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means th
 
 | File | Contents |
 |---|---|
-| `build/models/typ/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
-| `build/models/typ/params.csv` | one row per model, the card's values beside the extracted ones |
-| `build/report/typ.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
+| `build/models/CORNER/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
+| `build/models/CORNER/params.csv` | one row per model, the card's values beside the extracted ones |
+| `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
 
@@ -72,7 +72,7 @@ Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in 
 
 The project's sign-off is the `signoff` tool on this machine, configured in `signoff/subrix.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. That file also lists every part of the design that is not built yet, so no release is cut while it holds a row.
 
-The limits of the specification are locked in `signoff/subrix.limits.toml`, a copy of the project's lock that `signoff/subrix.toml` includes. The project's own rows and the planted faults stand in `signoff/subrix.toml`.
+The limits of the specification and its corner typ are locked in `signoff/subrix.limits.toml`, and the corners bcs and wcs in `signoff/subrix.corners.toml`. Both are copies of the project's lock that `signoff/subrix.toml` includes. Every row must hold at typ, bcs and wcs, and every planted fault must be caught at each of them. The project's own rows and the planted faults stand in `signoff/subrix.toml`.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
