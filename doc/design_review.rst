@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1, R3-4 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at the typical corner and 27 °C, which wrote ``build/report/typ.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -50,8 +50,8 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 8
      - ctot_card compared Ctot with cjcp·(Nx/4)^0.8, which holds only at 27 °C and at the typical multiplier. The kit's Ctot differs from it at −40 °C, 125 °C, bcs and wcs.
      - medium
-     - The reference takes the card's cjcp at the corner's multiplier vbic_cjcp, and the row is printed at 27 °C only. This release characterises typ only.
-     - ctot_card at typ in ``make models``, 0.0111912 %, kit-7.3 (the element table at bcs and wcs carries the cjcp multiplier), ``unbuilt:corner_bcs``, ``unbuilt:corner_wcs``, ``unbuilt:temperature_corners``
+     - The reference takes the card's cjcp at the corner's multiplier vbic_cjcp, and the row is printed at 27 °C only. The release characterises typ, bcs and wcs at 27 °C.
+     - ctot_card in ``make models``, 0.0111912 % at typ, 0.0093473 % at bcs and 0.0131906 % at wcs, kit-7.3 (the element table at bcs and wcs carries the cjcp multiplier), kit-7.7 (the reference at bcs and Nx = 10 against a hand calculation, to 1e-12), kit-3.19 and kit-7.6 (a section whose multipliers all differ), ``unbuilt:temperature_corners``
    * - 9
      - Below 20 µS the 1 µS floor governs the Re(Y) bound of the playback, so a card with Rsub 30 % high or Csu 10 % low still passes.
      - medium
@@ -135,14 +135,26 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - R3-1, shared build folder
      - With the corners bcs and wcs included, ``signoff`` ran the three corners' flows side by side in one build folder, and the compliance bench failed at all three with "ngspice left no exit status". Two flows started on one build folder within 1.5 s of each other failed on a missing ``run_time_ns`` or on another run's progress line.
      - Every run folder, job list and model worker folder is private to its process (``build/run/KEY.PID.N``). A finished run enters the cache by one rename, and the second publisher checks the entry and drops its copy. At its first run a flow removes the run folders of processes that no longer run.
-     - pool-10.1 (two processes render one deck at once, both give the same entry, the cache holds one entry with its own files only), pool-10.5 (only names of ended processes are removed), pool-2.13 (a clean pool removes its worker folders). ``signoff run`` on a copy with ``signoff/subrix.corners.toml`` included gave ``ladder_misflagged = 0`` at typ and at wcs, with the three corners side by side. bcs stopped on the singular-matrix warning of R3-2, which the corners issue answers. Two ``bin/subrix flows/extract.tcl`` runs started 1 s apart on one fresh build folder both exited 0 with the same figures.
+     - pool-10.1 (two processes render one deck at once, both give the same entry, the cache holds one entry with its own files only), pool-10.5 (only names of ended processes are removed), pool-2.13 (a clean pool removes its worker folders). ``signoff run`` on a copy with ``signoff/subrix.corners.toml`` included gave ``ladder_misflagged = 0`` at typ and at wcs, with the three corners side by side. bcs stopped on the singular-matrix warning of R3-2 at that time. With R3-3 answered, all three corners pass. Two ``bin/subrix flows/extract.tcl`` runs started 1 s apart on one fresh build folder both exited 0 with the same figures.
+   * - R3-2
+     - At hbt_bcs, Nx = 1 and Vsc = −2.5 V, the operating point's dynamic gmin stepping warns "singular matrix" at the internal base node, and the log check stopped the run.
+     - See R3-3.
+     - ``signoff run signoff/subrix.toml`` with the corners included, in the ``.ci/run`` of a clean clone of 0648ead: every row passed at bcs (cold_leak 6.96179e-05 nA, ctot_card 0.0093473 %, card_params 0.0354035 %, playback_im 0.00269861, playback_re 0.00358389). deck-6.3 (the bcs log of record is accepted)
+   * - R3-3
+     - The shunt ``.option rshunt=1e18`` removed the warning at 27 °C but moved it to seven geometry and corner pairs at 125 °C and made a homotopy at wcs, 100 °C and Nx = 1 fail. A 1e-18 S shunt is below what the matrix resolves.
+     - No shunt and no other option that changes the circuit. ``scan_log`` accepts a singular-matrix warning only inside a dynamic gmin stepping block that ngspice reports completed, with no other warning or error in it, and the operating point is judged by its result as every run is.
+     - deck-6.3 to deck-6.7 on logs of the project's own ngspice runs (a completed block passes, a failed block, a warning between blocks, a second warning and a further gmin increment are refused), deck-6.8 to deck-6.11 (an error in a block, unended, unopened and nested blocks, a block line after unflushed stdout, a missing log), deck-6.12 (the generator gives the logs again), deck-6.13 (the sweep of Nx = 1 to 10 at typ, bcs and wcs and −40, 27 and 125 °C accepts 88 runs and refuses hbt_bcs at 125 °C, Nx = 6 and 7, for a warning between blocks, which stands on ``unbuilt:temperature_corners``)
    * - R3-4
      - Tcl's ``file rename`` moves a folder into an existing entry as ``KEY/KEY.PID.N`` instead of failing, so the second publisher never saw the entry.
      - ``store_run`` publishes with ``mv -T``, which fails with "Directory not empty". It then checks the entry and drops its own copy, or fails when the entry does not check.
      - pool-10.1 and pool-10.2 (the entry holds only its result files), pool-10.3 (a damaged entry fails and names both folders), pool-10.4 (a failed rename keeps the run folder unsealed)
+   * - R3-6
+     - The plan's budget counted five faults and the first landing's Tcl rate, at which a round-off study inside the extraction bench, run again by each fault at three corners, would pass the 60-minute CI.
+     - The round-off study will be a bench of its own, so the extraction faults do not run it again. It is not built yet. The budget now holds the figures of 932b8a2 and counts seven faults at three corners.
+     - ``.ci/run`` on clean clones of 0648ead with an empty HOME, five faults at three corners: 2 min 22 s on this machine's 8 cores, and 2 min 38 s held to 2 cores with ``taskset -c 0,1``, against the budget of 20 min on 2 cores. ``unbuilt:roundoff_study``
    * - R3-7
      - A configuration that includes the lock folder beside the project, rather than the project's own copy, stops ``signoff validate`` in a checkout without that folder, as CI is.
-     - ``signoff/subrix.toml`` includes the project's copy ``signoff/subrix.limits.toml`` by its project path. The copy ``signoff/subrix.corners.toml`` is in the tree and is included by the corners issue.
+     - ``signoff/subrix.toml`` includes the project's copies ``signoff/subrix.limits.toml`` and ``signoff/subrix.corners.toml`` by their project paths.
      - ``signoff lock`` (LOCK PASS with both copies), ``.ci/run`` on a clean clone
    * - Leading zeros
      - ``define_device`` with Nx ``010`` read octal 8 while ngspice simulated Nx = 10, and wrote a view of mixed geometries. ``"1 01"`` passed the repeat check, ``set_var jobs 010`` ran 8 jobs and ``-ppd 020`` became 16.

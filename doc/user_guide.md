@@ -57,13 +57,15 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the typical corner, writes `build/models/typ/` and `build/report/typ.md` |
+| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, and writes `build/models/CORNER/` and `build/report/CORNER.md` for each |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 | `make bench` | extracts Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench` and prints the run time table of section 2, "The run-time bench". It gates nothing |
 
 Both commands first run `make setup`. It installs Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
 
-`make models` took 3.1 s from an empty cache on this machine, which has 8 cores (the run of section 7). The same command took 26 s before the method's inner tolerances were set from its stop rules and the models were extracted in parallel.
+`make models` runs `bin/corners flows/extract.tcl typ bcs wcs`. That script starts `bin/subrix flows/extract.tcl CORNER` for every corner at once and writes each flow's output to `build/log/extract.CORNER.txt`. As each flow ends, it prints the flow's log with the corner before every line, such as `[bcs] cold_leak_na = 6.96179e-05`. It exits with status 1 when any flow fails. Without `JOBS`, each flow gets `nproc` divided by the number of corners as its cap, and at least 1. Set `CORNERS` to narrow the list, as in `make models CORNERS=bcs`. `make left-out` takes the same variable.
+
+`make models` took 5.1 s from an empty cache on this machine, which has 8 cores, with the three corners side by side and 2 processes each (the run of section 7, on a clean clone of commit 0648ead). At the typical corner alone and 8 processes it took 3.1 s before this release, and 26 s before the method's inner tolerances were set from its stop rules and the models were extracted in parallel.
 
 ### A flow file
 
@@ -81,7 +83,14 @@ write_device npn13g2 build/models
 report_substrate npn13g2 build/report
 ```
 
-When `signoff` runs the flow, the flow takes the header, netlist, corner and temperature from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`.
+The flow takes its corner from its command line, as in `bin/subrix flows/extract.tcl bcs`, and runs at typ without one. When `signoff` runs the flow, it takes the header, netlist, corner and temperature from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`, and a corner on the command line must then be the same one. The header must load the corner's own section of `cornerHBT.lib` and set the run temperature with `.temp`. A header without `.temp` stands for 27 °C, which is ngspice's default. So a header of hbt_typ given to a run at bcs stops the flow, and so does one of hbt_bcs given to a run at typ.
+
+| Refusal | Message |
+|---|---|
+| an unknown corner | `subrix: flows/extract.tcl line 17: unknown corner 'nokit_corner' (known corners: typ, bcs, wcs)` |
+| a header of another corner | `subrix: header HEADER loads section hbt_typ, but corner bcs is hbt_bcs` |
+| a header at another temperature | `subrix: header HEADER simulates at 27.5 C, but the run temperature is 27 C` |
+| a corner other than signoff's | `subrix: the command line names corner 'typ', but signoff runs corner 'bcs'` |
 
 Every command prints what it runs and what it found on lines that start with `subrix:`. Measured figures go out as `name = value` lines, which `signoff` reads. A figure is printed once, and a second value under the same name is an error. `bin/subrix` exits with status 0 when the flow completes, with 1 when a command fails (the message goes to standard error) and with 2 when the flow file does not exist.
 
@@ -147,19 +156,19 @@ The biases of `-vsc` alternate between fitted and unseen ones. The first, third,
 
 ### What the commands print
 
-This is the output of `make models` on this machine (ngspice 45), shortened at the marks.
+This is the log of the typ flow of `make models` on this machine (ngspice 45), `build/log/extract.typ.txt`, shortened at the marks. `make models` prints it with `[typ] ` before every line.
 
 ```text
+subrix: set jobs to '2'
 subrix: set kit to 'ihp-sg13g2'
 subrix: set corner to 'typ'
-subrix: set temperature to '27'
 subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 1 10
 subrix: defined bench cold: Vbe 0 V, Vsc 0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5 V, 1e8 to 1e11 Hz, 20 points a decade, 61 frequencies
 subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 10, left out Nx none
 subrix: running the kit's cold bench for 2 geometries
 subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
 subrix: npn13g2_nx10: largest DC current 6.918e-05 nA
-subrix: extracting 2 models on 2 workers at once, each with up to 4 ngspice runs at once (jobs 8)
+subrix: extracting 2 models on 2 workers at once, each with up to 1 ngspice run at once (jobs 2)
 subrix: npn13g2_nx1: compliance flag on basis B: 0 of 671 points flagged
 subrix: npn13g2_nx1: Ctot at 1e+08 Hz and 0 V is 1.50424 fF, card cjcp 1.50424 fF
 subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
@@ -238,7 +247,7 @@ A deck hashes its inputs, and a trial deck also hashes its card. Subrix uses tcl
 
 ### Models in parallel
 
-`char_substrate` runs the kit's cold bench for every geometry in one batch. It then extracts each model in a worker process of its own, `bin/extract_model`, which reads a job file and writes its result beside it in the model's folder `build/work/CORNER/MODEL/`. The job file holds the run variables, the device and bench definitions, the model's data and card, and what the main process keeps of the kit's files (their digests and include lists, the simulator's version line and the parsed subcircuit), as Tcl lists and dicts, which keep every double to the last digit. The workers run from a job list of one shell command a line through `xargs -P`, the same kind of list as the ngspice runs, so GNU parallel or a Slurm array could run the same file.
+`char_substrate` runs the kit's cold bench for every geometry in one batch. It then extracts each model in a worker process of its own, `bin/extract_model`, which reads a job file and writes its result beside it in the worker's own folder `build/run/MODEL.PID.N`. The job file holds the run variables, the device and bench definitions, the model's data and card, and what the main process keeps of the kit's files (their digests and include lists, the simulator's version line and the parsed subcircuit), as Tcl lists and dicts, which keep every double to the last digit. The workers run from a job list of one shell command a line through `xargs -P`, the same kind of list as the ngspice runs, so GNU parallel or a Slurm array could run the same file.
 
 The workers share the cores with their own ngspice runs. With J the value of `set_var jobs` (empty means `nproc`) and M models, Subrix runs min(M, J) workers at once, and each worker's own ngspice batches start at most floor(J / workers) decks at once, never fewer than one. The run therefore never keeps more than J processes busy, and `set_var jobs 1` runs one thing at a time.
 
@@ -252,7 +261,7 @@ The workers share the cores with their own ngspice runs. With J the value of `se
 The flow prints the share before the workers start.
 
 ```text
-subrix: extracting 2 models on 2 workers at once, each with up to 4 ngspice runs at once (jobs 8)
+subrix: extracting 2 models on 2 workers at once, each with up to 1 ngspice run at once (jobs 2)
 ```
 
 Every model returns before anything of it is printed. Each model's lines then follow in the order of the geometry list, and the figures come last, so `ctot_card`, the least Rsux and `model_misfit` take their values from every model in the same order whatever the worker count. A parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2).
@@ -297,11 +306,12 @@ None of these times is a sign-off figure, and nothing gates on them. CPU time co
 
 | File | Written by | Contents |
 |---|---|---|
-| `build/models/typ/npn13g2_nxN_device.sp` | `write_device` | device view of each library model |
-| `build/models/typ/params.csv` | `write_device` | one row per library model, card beside extracted |
-| `build/report/typ.md` | `report_substrate` | report of the run |
-| `build/work/typ/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
-| `build/work/typ/MODEL/` | `char_substrate` | the trial cards of the model's runs |
+| `build/models/CORNER/npn13g2_nxN_device.sp` | `write_device` | device view of each library model |
+| `build/models/CORNER/params.csv` | `write_device` | one row per library model, card beside extracted |
+| `build/report/CORNER.md` | `report_substrate` | report of the run |
+| `build/log/extract.CORNER.txt` | `bin/corners` | the output of the corner's flow in `make models` |
+| `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
+| `build/work/CORNER/MODEL/` | `char_substrate` | the trial cards of the model's runs |
 | `build/run/MODEL.PID.N/` | `char_substrate` | the model worker's `model_job.txt`, `model_result.txt`, `model_worker.log` and `model_exit_status`, private to the run and removed when every worker of the pool succeeded |
 
 Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, in the corner's folder and in the left-out folder, and prints each path it removes. When no library model is written, it also removes an old `params.csv`. Other files in the folders stay. `write_device` replaces or removes a file under a view's name only when its first line says that Subrix wrote it as that view. Any other file there, such as a view written by hand, stops the run before any view or `params.csv` is written, and the message names the file.
@@ -409,6 +419,25 @@ The bench is the deck template `decks/cold_sp.sp`. It includes the corner header
 | 5 | otherwise runs `sp dec 20 1e8 1e11` at each bias and writes y11, y12, y21 and y22 |
 
 A stopped sweep is a measurement, not a failure. The flow prints `cold_leak_na`, extracts nothing, writes nothing and exits with status 0, so that the cold_leak row can judge the value.
+
+Subrix reads every run's log as well as its exit status, because ngspice 45 exits with status 0 after most errors. A line that reports an error, a failed solution or a singular matrix voids the run. There is one exception. When the first Newton solve of an operating point fails, ngspice falls back to dynamic gmin stepping, and at hbt_bcs one step of that homotopy meets a singular matrix at the internal base node before the stepping completes. A "singular matrix" warning is therefore accepted only inside a block that starts with `Note: Starting dynamic gmin stepping` and ends with `Note: Dynamic gmin stepping completed`, with no other warning or error in it. The warning outside such a block, a second warning inside one, and a block that ends with `Dynamic gmin stepping failed` or not at all still void the run. The operating point is then judged by its result, as every run is. It must converge, every current must stay under the leak limit and every file must hold finite data.
+
+| Log, from `tests/cases/deck/homotopy/` | Verdict | Test |
+|---|---|---|
+| hbt_bcs, 27 °C, Nx = 1, a singular matrix inside each of two completed blocks | accepted | deck-6.3 |
+| hbt_wcs, 100 °C, Nx = 1 with a 1e-18 S shunt, a singular matrix inside a block that fails | refused | deck-6.4 |
+| hbt_bcs, 125 °C, Nx = 6, a singular matrix between two blocks | refused | deck-6.5 |
+| the first log with its warning given twice, or with a further gmin increment after it | refused | deck-6.6, deck-6.7 |
+
+No option that changes the circuit is set to silence the warning. A shunt of 1e-18 S from every node (`.option rshunt=1e18`) removed it at hbt_bcs and 27 °C, but moved it to seven geometry and corner pairs at 125 °C, because such a shunt is below what the matrix resolves and changes only the rounding. The test deck-6.13 runs the cold deck of every geometry, Nx = 1 to 10, at typ, bcs and wcs and at −40, 27 and 125 °C, and prints each verdict with its reason.
+
+| Corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| typ | 10 accepted, no warning | 10 accepted, no warning | 10 accepted, Nx = 6 and Nx = 9 with 4 warnings each inside completed blocks |
+| bcs | 10 accepted, no warning | 10 accepted, Nx = 1 with 2 warnings inside completed blocks | 8 accepted, Nx = 6 and Nx = 7 refused for a warning between blocks |
+| wcs | 10 accepted, no warning | 10 accepted, no warning | 10 accepted, Nx = 1 with 4 and Nx = 3 with 2 warnings inside completed blocks |
+
+The largest current of any accepted run was 6.96e-14 A at 27 °C and 4.65e-10 A at 125 °C, against the limit of 1 nA.
 
 ### The grid
 
@@ -518,18 +547,28 @@ The flag runs on the raw basis B at all 61 frequencies of every bias. At each po
 
 A point is flagged only when both hold. A lumped network also steepens near its end, where Re(Y) saturates, so the slope alone would mark it. A point where Re(Y) or Im(Y) is not positive has no logarithm. `char_substrate` then reports the basis as not judged, with the point, and carries on with the extraction. `check_compliance` stops with an error, because its figure would decide nothing.
 
-The two thresholds were chosen from the curves below, all on the bench's grid of 0.1 to 100 GHz at 20 points a decade. The typ rows come from the sign-off bench `compliance` (`bin/subrix flows/compliance.tcl`), and the wcs rows from the same flow with its corner set to wcs. The card network is the lumped network of the paper with the card's own values at that corner (Cjs(V), Rsu, Csu and Rcx, Cscp = 0), evaluated by the network formula of section 5.
+The two thresholds were chosen from the curves below, all on the bench's grid of 0.1 to 100 GHz at 20 points a decade. The typ rows come from the sign-off bench `compliance` (`bin/subrix flows/compliance.tcl`), and the bcs and wcs rows from the same flow with the corner on its command line (`bin/subrix flows/compliance.tcl bcs`). The card network is the lumped network of the paper with the card's own values at that corner (Cjs(V), Rsu, Csu and Rcx, Cscp = 0), evaluated by the network formula of section 5.
 
 | Curve | Corner | Extreme | Rise there | Points flagged |
 |---|---|---|---|---|
 | ladder above 3·fb (35.8 GHz) | any | shallowest slope −0.955 at 79.4 GHz | least rise 0.404 at 39.8 GHz | 9 of 9 |
 | ladder below fb/3 (3.98 GHz) | any | steepest slope −0.104 at 3.55 GHz | 1.77 | 0 of 32 |
 | kit basis B, Nx = 1 to 10 | typ | steepest slope −0.556 (Nx = 10, 0 V, 12.6 GHz) | 0.603 | 0 of 6710 |
+| kit basis B, Nx = 1 to 10 | bcs | steepest slope −0.524 (Nx = 10, 0 V, 14.1 GHz) | 0.559 | 0 of 6710 |
 | kit basis B, Nx = 1 to 10 | wcs | steepest slope −0.582 (Nx = 10, 0 V, 12.6 GHz) | 0.597 | 0 of 6710 |
 | card network, Nx = 1 to 10 | typ | steepest slope −0.864 (Nx = 10, 0 V, 22.4 GHz) | 0.203 | 0 of 6710 |
+| card network, Nx = 1 to 10 | bcs | steepest slope −0.781 (Nx = 10, 0 V, 22.4 GHz) | 0.220 | 0 of 6710 |
 | card network, Nx = 1 to 10 | wcs | steepest slope −0.949 (Nx = 10, 0 V, 20.0 GHz) | 0.220, and at most 0.260 where steeper than −0.9 | 0 of 6710 |
 
-The slope threshold of −0.9 lies between the ladder's shallowest −0.955 and the kit's steepest basis B at −0.582. The card network at wcs is steeper than −0.9 at four points, so the rise threshold does the work there. It lies midway between the greatest rise of those points, 0.260, and the ladder's least rise above 3·fb, 0.404. The margins are thus 0.055 in slope and about 0.07 in rise on each side. The bcs corner is not in the table, because its cold bench does not run yet (section 8).
+The rule takes the ladder and the curves of every corner together. The slope threshold lies between the ladder's shallowest slope above 3·fb and the steepest basis B of the kit at any corner. The rise threshold lies midway between the greatest rise of the lumped points steeper than the slope threshold, at any corner, and the ladder's least rise above 3·fb. So the slope threshold of −0.9 lies between the ladder's −0.955 and the kit's −0.582 at wcs. The card network at wcs is steeper than −0.9 at four points, so the rise threshold does the work there. It lies midway between the greatest rise of those points, 0.260, and the ladder's 0.404, at 0.33. The bcs curves are shallower than those of typ, and none of their points is steeper than −0.9, so the rule gives the same thresholds with bcs included. No point of the kit or of the card network is flagged at any corner.
+
+| Corner | Slope margin of the kit's basis B | Slope margin of the card network | Rise margin of lumped points steeper than −0.9 |
+|---|---|---|---|
+| typ | 0.344 | 0.036 | none is steeper |
+| bcs | 0.376 | 0.119 | none is steeper |
+| wcs | 0.318 | four points are steeper, by up to 0.049 | 0.070 |
+
+A margin is the distance of a curve's extreme from its threshold, on the side where its points stay unflagged. The ladder, which is the same at every corner, is flagged above 3·fb with 0.055 to spare in slope and 0.074 in rise.
 
 The distributed line is a uniform RC ladder of N sections with total r and c and an open far end. `::subrix::ladder::netlist` generates its bench deck from the template `decks/ladder_sp.sp`. Each section is a T of r/(2N), c/N to ground and r/(2N), so the capacitors sit at the middle of their sections as in the midpoint rule of the line. The ladder then follows the line √(s·c/r)·tanh(√(s·r·c)) within 8e-4 over the whole sweep at N = 64 (test ladder-5.10), where a ladder with r/N first misses it by 2 % at fb. The `sp` analysis refuses a single port, so the deck has a dummy second port on a node of its own, and it sets gmin to 1e-20 like every deck of the project. The case of record, N = 64, r = 2 kΩ and c = 20 fF, has its breakpoint at fb = 3/(2π·r·c) = 11.94 GHz. Its generated deck is committed as `tests/cases/ladder/ladder_n64.sp` with its generator `tests/cases/ladder/generate.tcl`.
 
@@ -694,21 +733,39 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 
 ### The sign-off rows
 
-`signoff run signoff/subrix.toml` runs the flow and judges the figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The specification's limits (kind, kit, the typ corner and the first six rows below) stand in `signoff/subrix.limits.toml`, a copy of the project's lock that `signoff/subrix.toml` includes and that you never edit. `signoff lock` compares the copy with the lock. The project's own rows, the bench, the library and the planted faults stand in `signoff/subrix.toml`.
+`signoff run signoff/subrix.toml` runs the flows at the corners typ, bcs and wcs and judges the figures of each. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Every row must hold at every corner. The specification's limits (kind, kit, the typ corner and the first six rows below) stand in `signoff/subrix.limits.toml`, and the corners bcs and wcs, each at 2.5 V and 27 °C with `hbt` set to its corner, in `signoff/subrix.corners.toml`. Both are copies of the project's lock that `signoff/subrix.toml` includes and that you never edit. `signoff lock` compares the copies with the lock. The project's own rows, the bench, the library and the planted faults stand in `signoff/subrix.toml`.
 
-| Row | Figure | Limit | `make models` on this machine |
+| Row | Figure | Limit |
+|---|---|---|
+| cold_leak | extract.cold_leak_na, the largest DC current of the cold bench over every bias and geometry | at most 1 nA |
+| ctot_card | extract.ctot_card_err_pct, Ctot at 0.1 GHz and 0 V against the card's cjcp at the corner's multiplier, 27 °C only | at most 1 % |
+| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle or settling step of any model attempted | at least 0 Ω |
+| card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card at the corner's multipliers and Cscp against Ctot at 0 V, 27 °C only | at most 5 % |
+| playback_im | extract.playback_im_ratio | at most 1 |
+| playback_re | extract.playback_re_ratio | at most 1 |
+| model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % |
+| nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 |
+| ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 |
+
+The card rows compare with the card evaluated at the corner's own multipliers, such as `vbic_cjcp` = 0.89 at bcs and 1.11 at wcs. The test kit-7.7 computes the reference Ctot at bcs and Nx = 10 by hand from the card's law cjcp = 4.56 fF·(Nx/4)^0.8·vbic_cjcp and the section's multiplier, and the code's reference agrees with it to 1e-12. The tests kit-3.19 and kit-7.6 read a section whose 16 multipliers all differ, so a multiplier taken from the wrong entry would show.
+
+These are the figures of `make models` on this machine (section 7), one column a corner.
+
+| Row | typ | bcs | wcs |
 |---|---|---|---|
-| cold_leak | extract.cold_leak_na, the largest DC current of the cold bench over every bias and geometry | at most 1 nA | 6.91808e-05 nA |
-| ctot_card | extract.ctot_card_err_pct, Ctot at 0.1 GHz and 0 V against the card's cjcp at the corner's multiplier, 27 °C only | at most 1 % | 0.0111912 % |
-| rsux_positive | extract.rsux_min_ohm, the least Rsux of any cycle or settling step of any model attempted | at least 0 Ω | 466.175 Ω |
-| card_params | extract.card_param_err_pct, cjs, vds, zs, Rsu and Csu against the card and Cscp against Ctot at 0 V, 27 °C only | at most 5 % | 0.153842 % |
-| playback_im | extract.playback_im_ratio | at most 1 | 0.00277039 |
-| playback_re | extract.playback_re_ratio | at most 1 | 0.00701908 |
-| model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % | 0.000318508 (Nx = 1, settling step 5) |
-| nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 | 0 (Nx = 2 and Nx = 9 refused) |
-| ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 | 0 (the sign-off bench `compliance`) |
+| cold_leak | 6.91808e-05 nA | 6.96179e-05 nA | 6.91877e-05 nA |
+| ctot_card | 0.0111912 % | 0.0093473 % | 0.0131906 % |
+| rsux_positive | 466.175 Ω | 462.186 Ω | 484.958 Ω |
+| card_params | 0.153842 % | 0.0354035 % | 0.020215 % |
+| playback_im | 0.00277039 | 0.00269861 | 0.00282919 |
+| playback_re | 0.00701908 | 0.00358389 | 0.0034124 |
+| model_misfit | 0.000318508 | 0.000192655 | 0.000169958 |
+| nx_guard | 0 | 0 | 0 |
+| ladder | 0 | 0 | 0 |
 
-The model_misfit, nx_guard and ladder rows are the project's own. The ladder row's limit is the one that the design states (Subrix architecture, section Sign-off), and its bench `compliance` runs `bin/subrix flows/compliance.tcl` at every corner of the sign-off, which is typ in this release. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
+The ladder figures come from the sign-off bench `compliance`, run as `bin/subrix flows/compliance.tcl CORNER`. The nx_guard figure is 0 at each corner because ngspice refused Nx = 2 on the Nx = 1 view and Nx = 9 on the Nx = 10 view.
+
+The model_misfit, nx_guard and ladder rows are the project's own. The ladder row's limit is the one that the design states (Subrix architecture, section Sign-off), and its bench `compliance` runs `bin/subrix flows/compliance.tcl` at every corner of the sign-off. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
 
 The model_misfit row reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
@@ -716,15 +773,17 @@ The rows table_sim, scale_heldout and the four tie rows of the design (Subrix ar
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit. A row that fails only because no figure was printed does not count as a catch. The measured values are those of a `signoff run signoff/subrix.toml` on this machine, which passed every configured row, the ladder row included, caught all five faults by value and ended with `SIGNOFF PASS`.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit at every corner where the row runs. A row that fails only because no figure was printed does not count as a catch. The measured values come from `signoff run signoff/subrix.toml` in the `.ci/run` of a clean clone of commit 0648ead on this machine. It passed every configured row at typ, bcs and wcs, caught all five faults by value at all three corners and ended with `SIGNOFF PASS`.
 
-| Fault | Patch | Must fail | What the run measured |
-|---|---|---|---|
-| bias sign flipped into forward bias | forward_bias.patch | cold_leak | cold_leak 930.656 nA |
-| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | Rsux −1277.42 Ω |
-| ω replaced by f | omega_as_f.patch | ctot_card | ctot_card 528.317 %, Ctot 2π times too large |
-| fF written with the pF suffix | pf_for_ff.patch | model_misfit | model_misfit 30890.4, from cycle 1 of Nx = 1 (1726 at Nx = 10). Both models then stop at cycle 2 with no lumped branch |
-| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | nx_guard 2, both library views ran with a wrong Nx |
+| Fault | Patch | Must fail | typ | bcs | wcs |
+|---|---|---|---|---|---|
+| bias sign flipped into forward bias | forward_bias.patch | cold_leak | 930.656 nA | 937.066 nA | 924.247 nA |
+| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | −1277.42 Ω | −1366.74 Ω | −1577.46 Ω |
+| ω replaced by f | omega_as_f.patch | ctot_card | 528.317 % | 528.317 % | 528.317 % |
+| fF written with the pF suffix | pf_for_ff.patch | model_misfit | 30890.4 | 27180.7 | 29057.8 |
+| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | 2 | 2 | 2 |
+
+Under omega_as_f, Ctot comes out 2π times too large at every corner, which is 528.317 % whatever the card. Under pf_for_ff the value is that of cycle 1 of Nx = 1 (1726 at Nx = 10 at typ), and both models then stop at cycle 2 with no lumped branch. Under nx_guard_removed both library views ran with a wrong Nx at each corner.
 
 The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
 
@@ -745,7 +804,7 @@ The script first checks itself on short cases, with values 0.99 % and 1.01 % apa
 
 | Key | Meaning |
 |---|---|
-| `unbuilt:PART` | a part of the design that is not built yet, such as `unbuilt:network_view`, `unbuilt:table_check`, `unbuilt:cml_tie`, `unbuilt:corner_bcs` or `unbuilt:temperature_corners` |
+| `unbuilt:PART` | a part of the design that is not built yet, such as `unbuilt:network_view`, `unbuilt:table_check`, `unbuilt:cml_tie` or `unbuilt:temperature_corners` |
 | `test:NAME` | a test case that fails and stays in as a listed miss, with the reason. This release lists three. `test:kit-8.10` expects Y12 bit-identical when Cscp is added, and ngspice moves it by 7.8e-16 relative. `test:regress-1.3` expects a square least-squares system to be refused, which the code accepts so that a line through two points is exact. `test:substrate-2.2` asks for Cscp to 1e-4 of itself where Cscp is 0.5 % of Ctot, and the settling stops at 0.1 % of Ctot |
 | `model:DEVICE_nxN_CORNER` | a model taken out of the configured library, with its measured worst ratio, the point where it occurs and the error there |
 
@@ -753,11 +812,11 @@ A model that misses leaves `[vars] geometries` in the same commit that adds its 
 
 ## 7. Results
 
-All values in this section come from `make models` on this machine with ngspice 45, at the typical corner and 27 °C, run from an empty cache. The run writes `build/report/typ.md` and `build/models/typ/params.csv`. The run times come from `make bench` (subsection Run time).
+All values in this section come from `make models` on this machine with ngspice 45, at typ, bcs and wcs and 27 °C, run from an empty cache at commit 0648ead. The run writes `build/report/CORNER.md` and `build/models/CORNER/params.csv` for each corner. The typ values are the same as before the corners were added. The run times come from `make bench` (subsection Run time).
 
 ### Extracted values against the card
 
-The column after cycle 6 (cycle 5 at Nx = 10) is the last correction cycle, before settling.
+This table is the typ corner. The column after cycle 6 (cycle 5 at Nx = 10) is the last correction cycle, before settling.
 
 | Model | Parameter | Card | Last cycle | Settled | Error % |
 |---|---|---|---|---|---|
@@ -776,6 +835,15 @@ The column after cycle 6 (cycle 5 at Nx = 10) is the last correction cycle, befo
 
 The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 
+At bcs and wcs the card's cjs follows the corner's `vbic_cjcp`, and Rcx its `vbic_rcx` (63.08 Ω and 84.92 Ω at Nx = 1). The other substrate elements are those of typ. The table gives the settled values and their errors.
+
+| Corner | Model | cjs | vds | zs | Rsu | Csu | Cscp | Worst error % |
+|---|---|---|---|---|---|---|---|---|
+| bcs | Nx = 1 | 1.33846 fF (card 1.33877) | 0.460031 V | 0.229983 | 401.093 Ω | 21.4924 fF | 0 | 0.0354, Csu |
+| bcs | Nx = 10 | 8.44707 fF (card 8.44708) | 0.46 V | 0.23 | 1301 Ω | 8.00001 fF | 0 | 0.000229, cjs |
+| wcs | Nx = 1 | 1.66937 fF (card 1.66971) | 0.460039 V | 0.229984 | 401.06 Ω | 21.4957 fF | 0 | 0.0202, Csu |
+| wcs | Nx = 10 | 10.535 fF (card 10.5351) | 0.460001 V | 0.229999 | 1301 Ω | 8.00003 fF | 0 | 0.000843, cjs |
+
 ### Cycles and settling
 
 | Model | Stage | Rsu | Csu | Cscp | Change or rms |
@@ -789,19 +857,44 @@ The error of Cscp is taken against Ctot at 0 V, because the card's Cscp is 0.
 | Nx = 10 | cycle 5, converged | 1301 Ω | 8.00003 fF | 0 | change 0.000832 |
 | Nx = 10 | settle, step 1, settled | 1301 Ω | 8 fF | 0 | rms 4.58e-07 |
 
+At the other corners Nx = 1 ends differently, and the report's cycle log gives every step.
+
+| Corner | Model | Cycles | Settling |
+|---|---|---|---|
+| bcs | Nx = 1 | converged at 5, last change 0.0959 % (Rsu), Rsu 1855.66 Ω | stalled after step 4, no step lowered the misfit, rms 0.000193 |
+| bcs | Nx = 10 | converged at 5, last change 0.0215 % (Rsu) | settled at step 1, rms 3.01e-06 |
+| wcs | Nx = 1 | exhausted at 6, last change 41.1 % (Csu), Rsux swinging between 1492 Ω and 2505 Ω | stalled after step 4, no step lowered the misfit, rms 0.00017 |
+| wcs | Nx = 10 | converged at 6, last change 0.0945 % (Rsu) | settled at step 1, rms 8.32e-06 |
+
+A stalled settling stage keeps the step with the least misfit, and both stalled models land within 0.036 % of the card. The cycles at wcs and Nx = 1 do not converge. Their Rsux swings from cycle to cycle, and only the settling stage brings the model to the card.
+
 ### Figures
 
-| Figure | Value | Where |
-|---|---|---|
-| cold_leak_na | 6.91808e-05 | Nx = 10 |
-| ctot_card_err_pct | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
-| rsux_min_ohm | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
-| model_misfit_rms | 0.000318508 | Nx = 1, settling step 5 (4.585e-07 at Nx = 10, settling step 1) |
-| card_param_err_pct | 0.153842 | Nx = 1, vds |
-| playback_im_ratio | 0.00277039 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
-| playback_re_ratio | 0.00701908 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
+| Figure | Corner | Value | Where |
+|---|---|---|---|
+| cold_leak_na | typ | 6.91808e-05 | Nx = 10 |
+| cold_leak_na | bcs | 6.96179e-05 | Nx = 10 |
+| cold_leak_na | wcs | 6.91877e-05 | Nx = 10 |
+| ctot_card_err_pct | typ | 0.0111912 | Nx = 10, Ctot 9.49004 fF against 9.49111 fF |
+| ctot_card_err_pct | bcs | 0.0093473 | Nx = 10, Ctot 8.4463 fF against 8.44708 fF |
+| ctot_card_err_pct | wcs | 0.0131906 | Nx = 10, Ctot 10.5337 fF against 10.5351 fF |
+| rsux_min_ohm | typ | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
+| rsux_min_ohm | bcs | 462.186 | Nx = 1, settling step 3 (Rsu 399.106 Ω plus Rcx 63.08 Ω) |
+| rsux_min_ohm | wcs | 484.958 | Nx = 1, settling step 3 (Rsu 400.038 Ω plus Rcx 84.92 Ω) |
+| model_misfit_rms | typ | 0.000318508 | Nx = 1, settling step 5 (4.585e-07 at Nx = 10, settling step 1) |
+| model_misfit_rms | bcs | 0.000192655 | Nx = 1, settling step 4 (3.011e-06 at Nx = 10, settling step 1) |
+| model_misfit_rms | wcs | 0.000169958 | Nx = 1, settling step 4 (8.318e-06 at Nx = 10, settling step 1) |
+| card_param_err_pct | typ | 0.153842 | Nx = 1, vds |
+| card_param_err_pct | bcs | 0.0354035 | Nx = 1, Csu |
+| card_param_err_pct | wcs | 0.020215 | Nx = 1, Csu |
+| playback_im_ratio | typ | 0.00277039 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
+| playback_im_ratio | bcs | 0.00269861 | Nx = 1, Vsc −0.25 V, 0.112 GHz, error 0.000270 fF against a bound of 0.1 fF |
+| playback_im_ratio | wcs | 0.00282919 | Nx = 1, Vsc −0.25 V, 0.112 GHz, error 0.000283 fF against a bound of 0.1 fF |
+| playback_re_ratio | typ | 0.00701908 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
+| playback_re_ratio | bcs | 0.00358389 | Nx = 1, Vsc −0.25 V, 44.7 GHz, error 0.005606 µS against a bound of 1.564 µS |
+| playback_re_ratio | wcs | 0.0034124 | Nx = 1, Vsc −0.25 V, 22.4 GHz, error 0.003545 µS against a bound of 1.039 µS |
 
-At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 for Re(Y), both at −0.25 V.
+At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 for Re(Y) at typ, 4.472e-05 and 8.735e-05 at bcs, and 0.000155 and 0.0002674 at wcs, all at −0.25 V.
 
 ### PR flags of basis A
 
@@ -812,9 +905,11 @@ At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 fo
 | Nx = 10 | −0.25 to −1.0 V | 3 points, 79.4 to 100 GHz | none |
 | Nx = 10 | −1.25 to −2.5 V | 4 points, 70.8 to 100 GHz | none |
 
+The table is the typ corner. At bcs, where cjcp is 11 % lower, Nx = 10 has 1 to 3 negative points of basis A from 79.4 to 100 GHz, and at wcs 4 to 5 from 63.1 to 100 GHz. Nx = 1 has none at either corner, and basis B has none anywhere.
+
 ### Compliance flags
 
-No point of basis B is flagged, at any bias of either model (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` at typ flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, so `ladder_misflagged` was 0. Section 4 gives the margins.
+No point of basis B is flagged, at any bias of either model and at any corner (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, at typ, bcs and wcs alike, so `ladder_misflagged` was 0 at each corner. Section 4 gives the margins of every corner.
 
 ### Run time
 
@@ -839,17 +934,18 @@ The Tcl time of each model stays below its ngspice time in every run, so the tar
 ## 8. Limits and known weaknesses
 
 - The release runs at 27 °C only. The device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
-- Only the typical corner is characterised and signed off. `set_var corner` accepts bcs and wcs, but this release does not characterise or sign off those corners (`unbuilt:corner_bcs`, `unbuilt:corner_wcs`).
+- The corners are the plain sections hbt_typ, hbt_bcs and hbt_wcs at 27 °C. At 125 °C the cold bench of hbt_bcs at Nx = 6 and Nx = 7 prints a singular matrix between two gmin stepping blocks, where the log check refuses it, and the largest current of the other runs reaches 0.465 nA, nearly half the leak limit (test deck-6.13). Both stand with the temperature corners on the pending list.
+- At wcs and Nx = 1 the correction cycles do not converge. Rsux swings between 1492 Ω and 2505 Ω from cycle to cycle, the cycles end exhausted at 6, and only the settling stage brings the model within 0.02 % of the card. At bcs and wcs the settling of Nx = 1 ends stalled after step 4.
+- `read_corner_section` compares the section name in the header with the corner's as written, so a header that loads `HBT_BCS` in upper case is refused although ngspice would read it.
 - ngspice's message for a wrong Nx on a device view reads "unknown parameter (inf)" on element `r.x1.rnx_must_be_10`, and only the element's name tells you the cause (tests kit-8.9 and kit-8.24). The guard relies on an instance's Nx overriding the view's `.param` default, which was measured with ngspice 45 and the kit's `.spiceinit` only, with no compatibility mode set.
 - The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. Load the view with the same corner section that it was written for.
 - A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
 - `bin/subrix` checks a flow for complete commands and known command names at the top level before it runs any of it. A command name made by substitution, a misspelled command inside a `proc` or an `if` body, and a syntax error inside one word, such as `puts "a"b`, are found only when that command runs.
 - The cache's digests find a file that changed after it was stored. They do not find a file that was edited together with its marker, and a file that changes between the check and the read of the same run is not seen.
 - The compliance thresholds were chosen on the bench's band of 0.1 to 100 GHz and hold there only. Beyond it the card network at typ and Nx = 1 turns toward 1/Rcx and is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
-- The cold bench of the bcs corner does not run. At Nx = 1, ngspice prints "Warning: singular matrix: check node q.xdut.x1.qnpn13g2#baseBI" during the gmin stepping of an operating point and then completes, and the run's log check refuses every warning of that kind. Until that is judged, the compliance margins of the table in section 4 cover typ and wcs only (`unbuilt:corner_bcs`).
+- The log check accepts a singular matrix inside a completed gmin stepping block on the strength of the operating point's result. A homotopy that completes on a wrong solution with currents under the leak limit would pass it, and only the extraction and the playback would see the data.
 - The Tcl half of the independent fit reads the case with the project's readers, which do not know the bench's grid, so it accepts a case with one frequency left out at every bias. Only the Python half refuses such a case.
 - The Tcl/ngspice ratio leaves a margin of only about 10 % at Nx = 10 and 4 % at Nx = 9, and the CPU time of a model varies by some 20 % from run to run on this machine. A slower Tcl or a faster ngspice can push it past 1.
 - The recorded ngspice time of a deck is the wall time of the run that stored it, under whatever load that run had, and a warm run reports it again. The bench therefore runs in a fresh build folder. CPU time counts in clock ticks of 10 ms, and a deck used twice by one model counts once.
-- Two flows that share one build folder stop each other. The result token refuses a worker's result from another run, so the run ends in an error rather than with a wrong result.
-- A model worker's log and job stay in `build/work/CORNER/MODEL/` after the run, and a later run overwrites them.
+- A failed pool keeps its workers' folders `build/run/MODEL.PID.N` for their logs, and the next run on the build folder removes them, because their process has ended. Copy a log away before you run again.
 - The network subcircuit, the admittance table and its check, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
