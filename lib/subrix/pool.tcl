@@ -491,9 +491,8 @@ proc ::subrix::pool::run_job_list {path commands workers} {
 # Prepare a run folder and give its job line
 #
 # Writes the deck and the kit's .spiceinit into the folder, which it makes
-# where it is missing. The line runs
-# ngspice there on one thread and leaves ngspice.log, exit_status and the
-# run time.
+# where it is missing. The line runs ngspice there on one thread and leaves
+# ngspice.log, exit_status and the run time.
 proc ::subrix::pool::run_command {folder text} {
     upvar #0 ::subrix::deck::kit_name kit_name
     variable run_time_file
