@@ -61,7 +61,7 @@ fi
 
 # Check the tools that cannot be installed from here
 missing=""
-for tool in ngspice signoff xargs nproc patch sha256sum; do
+for tool in ngspice klayout signoff xargs nproc patch sha256sum; do
     command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
@@ -72,4 +72,4 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.l
     echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1
 fi
-echo "setup: tclsh, tcllib with its accelerators, ngspice, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"
+echo "setup: tclsh, tcllib with its accelerators, ngspice, klayout, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"

@@ -40,7 +40,10 @@ namespace eval ::subrix::commands {
 
     # Commands of a flow and of the prompt
     variable exported {set_var define_device define_bench char_substrate write_device
-        report_substrate report_run_time check_compliance}
+        report_substrate report_run_time check_compliance char_scaling report_scaling}
+
+    # Results of char_scaling, keyed by device
+    variable scalings {}
 
     # Command line of the run, as the run time section names it
     variable run_command {}
@@ -1254,6 +1257,159 @@ proc ::subrix::commands::report_substrate {args} {
     lassign [characterised report_substrate $args] device folder
     set path [file join $folder [dict get $results $device corner].md]
     ::subrix::write::report $path [::subrix::write::report_sections $device [dict get $results $device]]
+    say "wrote $path"
+    return $path
+}
+
+# Read the geometries of a scaling option
+proc ::subrix::commands::scaling_geometries {option text} {
+    set geometries {}
+    foreach word $text {
+        lappend geometries [decimal_integer "char_scaling: Nx of -$option" $word]
+    }
+    ::subrix::scaling::check_geometries $option $geometries
+    return $geometries
+}
+
+# Give the Ctot of a model at a bias
+#
+# Ctot is Cscp plus the junction law, both as extracted, so it holds at
+# biases that the model was not fitted on.
+proc ::subrix::commands::model_total {parameters bias} {
+    return [expr {[dict get $parameters Cscp] + [::subrix::network::junction $parameters $bias]}]
+}
+
+# Split Ctot into area and perimeter terms and predict held-out geometries
+#
+# The split is fitted at every bias on the models of the -fit geometries.
+# Each -predict geometry is then predicted at every unseen bias and judged
+# against the kit's Ctot at the lowest frequency. The worst ratio is printed
+# as heldout_ratio before the laws and the substrate fits are formed,
+# because those are for information only.
+proc ::subrix::commands::char_scaling {args} {
+    variable results
+    variable scalings
+    set device [lindex $args 0]
+    set options [options char_scaling [lrange $args 1 end] [dict create fit {} predict {}]]
+
+    # Forget an earlier scaling of the device
+    #
+    # A run that stops must not leave the result of an earlier one for
+    # report_scaling to write.
+    dict unset scalings $device
+    if {![dict exists $results $device]} {
+        error "subrix: char_scaling: device '$device' has not been characterised"
+    }
+    set state [dict get $results $device]
+    if {[dict exists $state leaky]} {
+        error "subrix: char_scaling: the cold bench of $device found leakage, so no model was extracted"
+    }
+    set fit [scaling_geometries fit [dict get $options fit]]
+    set predict [scaling_geometries predict [dict get $options predict]]
+    foreach nx $predict {
+        if {$nx in $fit} {
+            error "subrix: char_scaling: Nx $nx is both fitted and predicted"
+        }
+    }
+    set fitted [dict get $state fitted]
+    set unseen [dict get $state unseen]
+    set biases [lsort -real -decreasing [concat $fitted $unseen]]
+
+    # Take the extracted parameters of every geometry
+    set parameters {}
+    foreach nx [concat $fit $predict] {
+        set name [model_name $device $nx]
+        if {![dict exists $state models $name]} {
+            error "subrix: char_scaling: Nx $nx of $device was not characterised"
+        }
+        set extraction [dict get $state models $name extraction]
+        if {[dict get $extraction status] ne "ok"} {
+            error "subrix: char_scaling: $name has no extracted network, [dict get $extraction reason]"
+        }
+        dict set parameters $nx [dict get $extraction parameters]
+    }
+
+    # Split Ctot of the fitted geometries at every bias
+    set areas [lmap nx $fit {::subrix::geometry::area $nx}]
+    set perimeters [lmap nx $fit {::subrix::geometry::perimeter $nx}]
+    set totals {}
+    foreach bias $biases {
+        dict set totals $bias [lmap nx $fit {model_total [dict get $parameters $nx] $bias}]
+    }
+    set split [::subrix::scaling::split $areas $perimeters $totals]
+    say "$device: Ctot split on Nx [join $fit { }], condition number of \[A P\]\
+        [format %.4g [dict get $split condition]]"
+
+    # Predict every held-out geometry at the unseen biases
+    set records {}
+    foreach nx $predict {
+        set name [model_name $device $nx]
+        set run [dict get $state models $name kit_run]
+        set frequencies [dict get $run freq]
+        set basis [bases $run $unseen y11_jimy12]
+        set area [::subrix::geometry::area $nx]
+        set perimeter [::subrix::geometry::perimeter $nx]
+        foreach bias $unseen {
+            set reference [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
+                [lrange [dict get $basis $bias] 0 0]] 0]
+            set predicted [::subrix::scaling::predict [dict get $split coefficients $bias] $area $perimeter]
+            lappend records [dict create nx $nx bias $bias predicted $predicted reference $reference \
+                ratio [::subrix::scaling::judge $predicted $reference]]
+        }
+    }
+    set worst [::subrix::scaling::worst $records]
+    figure heldout_ratio [dict get $worst ratio]
+    say "$device: worst held-out Ctot at Nx [dict get $worst nx] and Vsc [dict get $worst bias] V,\
+        predicted [format %.5g [expr {1e15 * [dict get $worst predicted]}]] fF against the kit's\
+        [format %.5g [expr {1e15 * [dict get $worst reference]}]] fF, ratio [format %.4g [dict get $worst ratio]]"
+
+    # Fit a junction law to each coefficient
+    set laws {}
+    foreach coefficient {area perimeter} {
+        set values [lmap bias $fitted {dict get $split coefficients $bias $coefficient}]
+        if {[catch {::subrix::scaling::coefficient_law $fitted $values} law]} {
+            set law [dict create law {} reason "no law, [regsub {^subrix: } $law {}]"]
+        }
+        dict set laws $coefficient $law
+        if {[dict get $law law] eq {}} {
+            say "$device: [dict get {area cjs_a perimeter cjs_p} $coefficient] [dict get $law reason]"
+        }
+    }
+
+    # Fit Rsu and Csu against Nx
+    set substrate {}
+    foreach element {Rsu Csu} {
+        set values [lmap nx $fit {dict get $parameters $nx $element}]
+        set card [lmap nx $fit {dict get $state models [model_name $device $nx] card $element}]
+        dict set substrate $element [dict create \
+            fit [::subrix::regress::line $fit $values] card [::subrix::regress::line $fit $card] \
+            extracted [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {
+                list $nx [dict get $parameters $nx $element]
+            }]]]]
+    }
+
+    dict set scalings $device [dict create corner [dict get $state corner] \
+        temperature [dict get $state temperature] section [dict get $state section] \
+        fit $fit predict $predict fitted $fitted unseen $unseen biases $biases split $split \
+        records $records worst $worst laws $laws substrate $substrate \
+        areas [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::area $nx]}]]] \
+        perimeters [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::perimeter $nx]}]]]]
+    return [dict get $worst ratio]
+}
+
+# Write the scaling report of a device
+proc ::subrix::commands::report_scaling {args} {
+    variable scalings
+    if {[llength $args] != 2} {
+        error "subrix: report_scaling needs a device name and a folder, got '$args'"
+    }
+    lassign $args device folder
+    if {![dict exists $scalings $device]} {
+        error "subrix: report_scaling: device '$device' has no scaling result"
+    }
+    set scaling [dict get $scalings $device]
+    set path [file join $folder scale.[dict get $scaling corner].md]
+    ::subrix::write::report $path [::subrix::write::scaling_sections $device $scaling] {Subrix scaling report}
     say "wrote $path"
     return $path
 }

@@ -13,7 +13,7 @@ namespace eval ::subrix {
 }
 
 # Load the steps in data-flow order
-foreach step {kit deck pool ydata ladder compliance regress network substrate write playback commands flow} {
+foreach step {kit geometry deck pool ydata ladder compliance regress network substrate scaling write playback commands flow} {
     source [file join [file dirname [info script]] $step.tcl]
 }
 unset step

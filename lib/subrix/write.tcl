@@ -224,8 +224,8 @@ proc ::subrix::write::table {header rows} {
 }
 
 # Write the report of a corner
-proc ::subrix::write::report {path sections} {
-    set text "[title # {Subrix substrate report}]\n\n[join $sections \n\n]\n"
+proc ::subrix::write::report {path sections {what {Subrix substrate report}}} {
+    set text "[title # $what]\n\n[join $sections \n\n]\n"
     return [text_file $path $text]
 }
 
@@ -403,6 +403,113 @@ proc ::subrix::write::report_sections {device state} {
         The report band is every frequency to 100 GHz at the same biases and gates nothing.\
         Errors and bounds are in fF for Im(Y)/omega and in uS for Re(Y).\n\n[table {model set figure {worst ratio} Vsc GHz error bound} $rows]"
     lappend sections [run_time_section $state]
+    return $sections
+}
+
+# Format a capacitance in fF
+proc ::subrix::write::femto {value} {
+    return [format %.5g [expr {1e15 * $value}]]
+}
+
+# Build the report sections of a geometry scaling
+proc ::subrix::write::scaling_sections {device scaling} {
+    set sections {}
+    set worst [dict get $scaling worst]
+    set split [dict get $scaling split]
+
+    # Describe the run
+    set rows {}
+    lappend rows [list device $device]
+    lappend rows [list corner "[dict get $scaling corner] ([dict get $scaling section])"]
+    lappend rows [list temperature "[dict get $scaling temperature] C"]
+    lappend rows [list "fitted Nx" [join [dict get $scaling fit] {, }]]
+    lappend rows [list "predicted Nx" [join [dict get $scaling predict] {, }]]
+    lappend rows [list "condition number of \[A P\]" [format %.4g [dict get $split condition]]]
+    lappend rows [list heldout_ratio [format %.4g [dict get $worst ratio]]]
+    lappend rows [list "worst point" "Nx [dict get $worst nx], Vsc [dict get $worst bias] V"]
+    lappend sections "## Run\n\n[table {item value} $rows]"
+
+    # List the drawn geometry
+    set rows {}
+    foreach nx [lsort -integer [concat [dict get $scaling fit] [dict get $scaling predict]]] {
+        set area [dict get $scaling areas $nx]
+        set perimeter [dict get $scaling perimeters $nx]
+        lappend rows [list $nx [format %.4f $area] [format %.4f $perimeter] [format %.4f [expr {$area / $perimeter}]] \
+            [expr {$nx in [dict get $scaling fit] ? {fitted} : {predicted}}]]
+    }
+    lappend sections "## Drawn geometry\n\nA and P are the area and perimeter of the TRANS outline\
+        that the kit's PCell draws.\n\n[table {Nx {A (um2)} {P (um)} A/P use} $rows]"
+
+    # List the coefficients at every bias
+    set rows {}
+    foreach bias [dict get $scaling biases] {
+        set coefficients [dict get $split coefficients $bias]
+        set residual [::subrix::regress::largest [dict get $split residuals $bias]]
+        lappend rows [list $bias [expr {$bias in [dict get $scaling fitted] ? {fitted} : {unseen}}] \
+            [format %.6g [expr {1e15 * [dict get $coefficients area]}]] \
+            [format %.6g [expr {1e15 * [dict get $coefficients perimeter]}]] [femto $residual]]
+    }
+    lappend sections "## Split\n\nCtot = cjs_a A + cjs_p P is fitted by least squares at each bias\
+        to the Ctot of the fitted geometries' models, which is Cscp plus their junction law. The\
+        last column is the largest residual of the fit.\n\n[table {Vsc set {cjs_a (fF/um2)} {cjs_p (fF/um)} {residual (fF)}} $rows]"
+
+    # Give the law of each coefficient
+    set rows {}
+    foreach coefficient {area perimeter} name {cjs_a cjs_p} unit {fF/um2 fF/um} {
+        set law [dict get $scaling laws $coefficient]
+        if {[dict get $law law] eq {}} {
+            lappend rows [list $name [dict get $law reason] {} {} {}]
+            continue
+        }
+        lappend rows [list $name "[format %.6g [expr {1e15 * [dict get $law law cjs]}]] $unit" \
+            [format %.4g [dict get $law law vds]] [format %.4g [dict get $law law zs]] \
+            [format %.3g [dict get $law law rms]]]
+    }
+    lappend sections "## Coefficient laws\n\nA junction law c / (1 - V/vd)^z is fitted over the fitted\
+        biases to a coefficient that is positive at every one of them. These laws are for\
+        information and gate nothing.\n\n[table {coefficient {c or reason} {vd (V)} z {rms of ln}} $rows]"
+
+    # List the held-out predictions
+    set rows {}
+    foreach record [dict get $scaling records] {
+        set predicted [dict get $record predicted]
+        set reference [dict get $record reference]
+        lappend rows [list [dict get $record nx] [dict get $record bias] [femto $predicted] [femto $reference] \
+            [format %.3g [expr {100.0 * ($predicted / $reference - 1.0)}]] \
+            [format %.4g [dict get $record ratio]]]
+    }
+    lappend sections "## Held-out geometries\n\nEach predicted geometry is judged at every unseen bias\
+        against the kit's Ctot, Im(Y)/omega of basis B at the lowest frequency. The bound is\
+        [format %g [expr {100.0 * $::subrix::scaling::heldout_fraction}]] % or\
+        [femto $::subrix::scaling::heldout_floor] fF, whichever is larger.\n\n[table {Nx Vsc {predicted (fF)} {kit (fF)} {error %} ratio} $rows]"
+
+    # Fit Rsu and Csu against Nx
+    set rows {}
+    foreach element {Rsu Csu} scale {1.0 1e15} unit {ohm fF} {
+        set substrate [dict get $scaling substrate $element]
+        lappend rows [list "$element ($unit)" fitted \
+            [format %.5g [expr {$scale * [dict get $substrate fit intercept]}]] \
+            [format %.5g [expr {$scale * [dict get $substrate fit slope]}]]]
+        lappend rows [list "$element ($unit)" card \
+            [format %.5g [expr {$scale * [dict get $substrate card intercept]}]] \
+            [format %.5g [expr {$scale * [dict get $substrate card slope]}]]]
+    }
+    set fits "[table {element source intercept {per Nx}} $rows]"
+    set rows {}
+    foreach nx [lsort -integer [dict keys [dict get $scaling substrate Rsu extracted]]] {
+        set row [list $nx [expr {$nx in [dict get $scaling fit] ? {fitted} : {predicted}}]]
+        foreach element {Rsu Csu} {
+            set substrate [dict get $scaling substrate $element]
+            set extracted [dict get $substrate extracted $nx]
+            set line [expr {[dict get $substrate fit intercept] + [dict get $substrate fit slope] * $nx}]
+            lappend row [format %.3g [expr {100.0 * ($line / $extracted - 1.0)}]]
+        }
+        lappend rows $row
+    }
+    lappend sections "## Substrate against Nx\n\nRsu and Csu of the fitted geometries are fitted by\
+        straight lines in Nx, the form of the card's Rsub and Csub, beside the same lines through\
+        the card's own values. The second table gives each line's error against the extracted\
+        value. These fits are for information and gate nothing.\n\n$fits\n\n[table {Nx use {Rsu error %} {Csu error %}} $rows]"
     return $sections
 }
 

@@ -15,11 +15,11 @@ The tool is a Tcl command set. You drive it with a flow file, as you would a pro
 
 ## Commands
 
-You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, python3 and the `signoff` command on the path. Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
+You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, KLayout, python3 and the `signoff` command on the path. KLayout draws the kit's npn13G2 PCell in one test, which checks the area and perimeter formulas of the geometry scaling. Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, into `build/models/CORNER/` and writes `build/report/CORNER.md` |
+| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, into `build/models/CORNER/` and writes `build/report/CORNER.md`, then splits Ctot into area and perimeter terms and writes `build/report/scale.CORNER.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
 `make models CORNERS=bcs` characterises one corner, and `CORNERS="typ wcs"` two. Each flow's output goes to `build/log/extract.CORNER.txt`, which `make models` prints under the corner's name once the flow ends. `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
@@ -41,6 +41,7 @@ A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means th
 | `build/models/CORNER/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
 | `build/models/CORNER/params.csv` | one row per model, the card's values beside the extracted ones |
 | `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
+| `build/report/scale.CORNER.md` | drawn area and perimeter, the split Ctot = cjs_a·A + cjs_p·P at every bias, the held-out predictions and the fits of Rsu and Csu against Nx |
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
 
@@ -85,3 +86,4 @@ The limits of the specification and its corner typ are locked in `signoff/subrix
 | model_misfit | worst rms relative error of the full model at the fitted points, for the last simulated set of each library model | at most 0.05, the playback's 5 % | project |
 | nx_guard | written library views that ngspice ran with an Nx other than their own | at most 0 | project |
 | ladder | points of the 64-section RC ladder and of the kit's lumped branch that the distributed-substrate flag marks wrongly | at most 0 | project |
+| scale_heldout | worst held-out Ctot of Nx = 3, 5, 7 and 9, predicted by the area and perimeter split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 | project |
