@@ -781,6 +781,22 @@ test scaling-8.7 {report_scaling writes every section and a coefficient table of
 } -result [list 0 scale.typ.md {{# Subrix scaling report} {## Run} {## Drawn geometry} {## Split} {## Coefficient laws} {## Held-out geometries} {## Substrate against Nx}} \
     {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} {| cjs_p | negative at every bias, no law |  |  |  |}]
 
+test scaling-8.9 {the report gives the split's error at Nx 1 and 0 V as worked out by hand} -body {
+    lassign [scaling_run] code result lines
+    set path [report_scaling npn13g2 [file join $scaling_scratch error_column]]
+    set sections [scaling_sections $path]
+
+    # Work out the fitted line at Nx 1 and 0 V from the hand split
+    lassign [scaling_hand_split 0] area_coefficient perimeter_coefficient
+    set fitted [expr {$area_coefficient * [scaling_area 1] + $perimeter_coefficient * [scaling_perimeter 1]}]
+    set hand [expr {100.0 * ($fitted / [scaling_total 1 0] - 1.0)}]
+    set row [lsearch -inline -glob [dict get $sections {## Drawn geometry}] {| 1 |*}]
+    set printed [string trim [lindex [split $row |] 6]]
+    set predicted_row [lsearch -inline -glob [dict get $sections {## Drawn geometry}] {| 3 |*}]
+    puts "scaling tests:   split error at Nx 1 and 0 V: [format %.6g $hand] % by hand, $printed % in the report"
+    list $code [scaling_near $printed $hand 2e-3] [expr {$hand > 10.0}] [string trim [lindex [split $predicted_row |] 6]]
+} -result {0 1 1 {}}
+
 test scaling-8.8 {a failed char_scaling leaves no earlier result for report_scaling} -body {
     lassign [scaling_run] code result lines
 

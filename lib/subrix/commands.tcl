@@ -1390,7 +1390,7 @@ proc ::subrix::commands::char_scaling {args} {
 
     dict set scalings $device [dict create corner [dict get $state corner] \
         temperature [dict get $state temperature] section [dict get $state section] \
-        fit $fit predict $predict fitted $fitted unseen $unseen biases $biases split $split \
+        fit $fit predict $predict fitted $fitted unseen $unseen biases $biases split $split totals $totals \
         records $records worst $worst laws $laws substrate $substrate \
         areas [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::area $nx]}]]] \
         perimeters [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::perimeter $nx]}]]]]

@@ -429,16 +429,25 @@ proc ::subrix::write::scaling_sections {device scaling} {
     lappend rows [list "worst point" "Nx [dict get $worst nx], Vsc [dict get $worst bias] V"]
     lappend sections "## Run\n\n[table {item value} $rows]"
 
-    # List the drawn geometry
+    # List the drawn geometry and the split's error at the first bias
+    set first [lindex [dict get $scaling biases] 0]
     set rows {}
     foreach nx [lsort -integer [concat [dict get $scaling fit] [dict get $scaling predict]]] {
         set area [dict get $scaling areas $nx]
         set perimeter [dict get $scaling perimeters $nx]
+        set index [lsearch -exact [dict get $scaling fit] $nx]
+        set error {}
+        if {$index >= 0} {
+            set total [lindex [dict get $scaling totals $first] $index]
+            set residual [lindex [dict get $split residuals $first] $index]
+            set error [format %.3g [expr {-100.0 * $residual / $total}]]
+        }
         lappend rows [list $nx [format %.4f $area] [format %.4f $perimeter] [format %.4f [expr {$area / $perimeter}]] \
-            [expr {$nx in [dict get $scaling fit] ? {fitted} : {predicted}}]]
+            [expr {$index >= 0 ? {fitted} : {predicted}}] $error]
     }
     lappend sections "## Drawn geometry\n\nA and P are the area and perimeter of the TRANS outline\
-        that the kit's PCell draws.\n\n[table {Nx {A (um2)} {P (um)} A/P use} $rows]"
+        that the kit's PCell draws. The last column is the error of the split against the fitted\
+        model's Ctot at $first V.\n\n[table [list Nx {A (um2)} {P (um)} A/P use "split error at $first V %"] $rows]"
 
     # List the coefficients at every bias
     set rows {}
