@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1, R2-2 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -35,8 +35,8 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 5
      - Exchanging the area and perimeter vectors only exchanges the fitted coefficients, so the held-out prediction cannot see the planted fault.
      - high
-     - The design tests the split on a synthetic geometry matrix with known, unequal coefficients and runs the fault as a command on that test. Geometry scaling is not built in this release.
-     - ``unbuilt:geometry_scaling``, ``unbuilt:area_perimeter_swapped``
+     - Fixed. ``tests/split_check.tcl`` runs the split on six rectangles whose A/P ratios all differ, with an area coefficient that follows a junction law and a constant perimeter coefficient, prints the worst relative error of the two coefficients and fails above 1e-6. The fault ``area_perimeter_swapped`` is a ``[[fault]]`` with that script as its command.
+     - the area_perimeter_swapped fault in ``signoff run signoff/subrix.toml`` (2.67 on the patched copy against 3.4e-15 on the clean one), scaling-9.1, scaling-1.2 to scaling-1.4 (unequal coefficients recovered at every bias)
    * - 6
      - The playback figure was the worst over the written models. A fault that breaks every model left an empty set, so the row got no value or a default, and a clean build could never fail it.
      - high
@@ -77,6 +77,11 @@ The first table follows the findings of the design review of Subrix, numbered as
      - high
      - Fixed. Each model is extracted by a worker of its own from the job list, and a model that stops is a result with its status, cycle and value. Only a worker that crashes or leaves no valid result, or an ngspice run that fails, stops the run, and the message names the model. Every model returns before anything is printed, and the lines and figures follow the order of the geometries.
      - pool-2.1 (a stopping model is a result), pool-2.2 to pool-2.7 (crashed, killed and garbled workers and a failed ngspice run stop the pool and name the model), pool-3.1 and pool-3.2 (figures of stopped models by value, in both orders, after the model lines), pool-4.1 (a crashed worker leaves nothing of the run), pool-5.2 and pool-5.4 (parallel against ``set_var jobs 1`` to the last digit, and the order of the lines), and the basis, omega_as_f and pf_for_ff faults, each caught by a value in ``signoff run signoff/subrix.toml``
+   * - R2-2
+     - With the TRANS outline, A = 16.20 + 9.82·Nx µm² and P = 16.72 + 3.70·Nx µm. Fitted to the card's 4.56 fF·(Nx/4)^0.8, cjs_p is −0.058 fF/µm at 0 V and negative at every bias, so a junction law on it would stop the step before scale_heldout is printed.
+     - high
+     - Fixed. ``char_scaling`` prints ``heldout_ratio`` before it forms any law, and fits a junction law to a coefficient only where it is positive at every fitted bias. Otherwise the report says "negative at every bias, no law" or names the biases. The condition number of the kit's [A P] is 20.67, and the 1e8 limit is tested on matrices built with known singular values.
+     - the scale_heldout row of ``signoff/subrix.toml`` at typ, bcs and wcs, scaling-8.1 (the figure comes before the law line), scaling-8.2 (the figure against a hand calculation, 0.735357 on the card's law), scaling-8.4 (cjs_p negative at every bias, no law), scaling-6.2 to scaling-6.4, scaling-3.4 and scaling-3.5 (condition numbers 100000003 and 99999997), scaling-3.8 (the drawn matrix by hand), geometry-1.1 (the formulas against the PCell drawn by KLayout)
    * - R2-4
      - From a warm cache every deck is a hit, so the ngspice time of a model is 0 and the Tcl/ngspice ratio is undefined.
      - medium

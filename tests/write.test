@@ -557,6 +557,13 @@ test write-7.14 {check_views stops on an empty file, another device's first line
     lappend found [write_failure {::subrix::write::check_views [list $::write_scratch] {npn*} {}}]
 } -result {1 1 1 {subrix: 'npn*' cannot name a device}}
 
+puts "write tests: frequency spans of the PR flag table"
+
+test write-9.1 {frequency_span names one point by its frequency and a run by its ends} -body {
+    list [::subrix::write::frequency_span {}] [::subrix::write::frequency_span {1e11}] \
+        [::subrix::write::frequency_span {8.9125e10 1e11}]
+} -result {none {1 point, 100 GHz} {2 points, 89.1 to 100 GHz}}
+
 # Remove the scratch folder
 file delete -force $write_scratch
 

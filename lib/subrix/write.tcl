@@ -235,6 +235,9 @@ proc ::subrix::write::frequency_span {frequencies} {
         return none
     }
     set low [format %.3g [expr {[lindex $frequencies 0] / 1e9}]]
+    if {[llength $frequencies] == 1} {
+        return "1 point, $low GHz"
+    }
     set high [format %.3g [expr {[lindex $frequencies end] / 1e9}]]
     return "[llength $frequencies] points, $low to $high GHz"
 }

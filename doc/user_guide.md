@@ -57,31 +57,33 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 and Nx = 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, and writes `build/models/CORNER/` and `build/report/CORNER.md` for each |
+| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, and writes `build/models/CORNER/` and `build/report/CORNER.md` for each. It then splits Ctot into area and perimeter terms at each corner and writes `build/report/scale.CORNER.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 | `make bench` | extracts Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench` and prints the run time table of section 2, "The run-time bench". It gates nothing |
 
 Both commands first run `make setup`. It installs Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
 
-`make models` runs `bin/corners flows/extract.tcl typ bcs wcs`. That script starts `bin/subrix flows/extract.tcl CORNER` for every corner at once and writes each flow's output to `build/log/extract.CORNER.txt`. As each flow ends, it prints the flow's log with the corner before every line, such as `[bcs] cold_leak_na = 6.96179e-05`. It exits with status 1 when any flow fails. Without `JOBS`, each flow gets `nproc` divided by the number of corners as its cap, and at least 1. Set `CORNERS` to narrow the list, as in `make models CORNERS=bcs`. `make left-out` takes the same variable.
+`make models` runs `bin/corners flows/extract.tcl typ bcs wcs` and then `bin/corners flows/scale.tcl typ bcs wcs`. That script starts `bin/subrix flows/extract.tcl CORNER` for every corner at once and writes each flow's output to `build/log/extract.CORNER.txt`. As each flow ends, it prints the flow's log with the corner before every line, such as `[bcs] cold_leak_na = 6.96179e-05`. It exits with status 1 when any flow fails. Without `JOBS`, each flow gets `nproc` divided by the number of corners as its cap, and at least 1. Set `CORNERS` to narrow the list, as in `make models CORNERS=bcs`. `make left-out` takes the same variable.
 
-`make models` took 5.1 s from an empty cache on this machine, which has 8 cores, with the three corners side by side and 2 processes each (the run of section 7, on a clean clone of commit 0648ead). At the typical corner alone and 8 processes it took 3.1 s before this release, and 26 s before the method's inner tolerances were set from its stop rules and the models were extracted in parallel.
+`make models` took 55.5 s on a clean clone of commit f0a0225, on 6 of this machine's 8 cores (`taskset -c 2-7`), with the three corners side by side and 2 processes each. That time includes `make setup`, which created `build/venv` and installed its packages. The same command took 23.7 s from an empty cache with the set-up already done (commit 4c175bc), of which the scaling flows took about 8 s. With the library of Nx = 1 and 10 it took 5.1 s on all 8 cores (commit 0648ead). `.ci/run`, which runs `make check` with an empty HOME, took 12 min 45 s on a clean clone of commit 4c175bc held to 2 cores with `taskset -c 0,1`. The sign-off's spec check took 247 s of that and its fault check 397 s.
 
 ### A flow file
 
-You drive Subrix with a flow file, which is a Tcl script that calls the commands below. `bin/subrix FLOW.tcl` runs it from the top of the repository. The shipped flow `flows/extract.tcl` reads the configured library from `signoff/subrix.toml`. With the library of this release, Nx 1 and 10, it amounts to the following.
+You drive Subrix with a flow file, which is a Tcl script that calls the commands below. `bin/subrix FLOW.tcl` runs it from the top of the repository. The shipped flow `flows/extract.tcl` reads the configured library from `signoff/subrix.toml`. With the library of this release, Nx 1 to 10, it amounts to the following.
 
 ```tcl
 set_var kit ihp-sg13g2
 set_var corner typ
 set_var temperature 27
-define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 10}}
+define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 2 3 4 5 6 7 8 9 10}}
 define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
     -fstart 1e8 -fstop 1e11 -ppd 20
 char_substrate npn13g2 -bench cold -basis y11_jimy12
 write_device npn13g2 build/models
 report_substrate npn13g2 build/report
 ```
+
+The flow `flows/scale.tcl` runs the same `char_substrate` and then `char_scaling npn13g2 -fit {1 2 4 6 8 10} -predict {3 5 7 9}` and `report_scaling npn13g2 build/report` (section 4, "Geometry scaling").
 
 The flow takes its corner from its command line, as in `bin/subrix flows/extract.tcl bcs`, and runs at typ without one. When `signoff` runs the flow, it takes the header, netlist, corner and temperature from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`, and a corner on the command line must then be the same one. The header must load the corner's own section of `cornerHBT.lib` and set the run temperature with `.temp`. A header without `.temp` stands for 27 °C, which is ngspice's default. So a header of hbt_typ given to a run at bcs stops the flow, and so does one of hbt_bcs given to a run at typ.
 
@@ -114,6 +116,8 @@ A `return` at the top level ends the flow early with status 0, as it does in a s
 | `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
 | `report_run_time DEVICE` | none | prints the run time section of the report, which `make bench` shows |
 | `check_compliance DEVICE -bench NAME -sections N -r R -c C` | all required | runs an RC ladder of N sections with total r and c and the kit device at every geometry, judges the compliance flag on both and prints `ladder_misflagged` (section 4) |
+| `char_scaling DEVICE -fit {NX...} -predict {NX...}` | both required | splits Ctot of the fitted geometries into area and perimeter terms at every bias, predicts the others at the unseen biases and prints `heldout_ratio` (section 4) |
+| `report_scaling DEVICE FOLDER` | none | writes the scaling report `FOLDER/scale.CORNER.md` |
 
 `set_var` knows the variables below. Any other name is an error that lists the known ones.
 
@@ -151,24 +155,28 @@ The commands refuse wrong input with a message that names the command, the optio
 | `char_substrate` | any basis but y11_jimy12 | `subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'` |
 | `write_device` | a file under a view's name that Subrix did not write | `subrix: write_device: build/models/typ/npn13g2_nx4_device.sp stands under the name of a device view, but its first line does not say that Subrix wrote it as npn13g2_nx4_device, so nothing is written (move the file away to go on)` |
 | `write_device`, `report_substrate` | a device not characterised | `subrix: write_device: device 'npn13g2' has not been characterised` |
+| `char_scaling` | a geometry that `char_substrate` did not extract | `subrix: char_scaling: Nx 7 of npn13g2 was not characterised` |
+| `char_scaling` | a geometry listed twice, or both fitted and predicted | `subrix: char_scaling: Nx 4 is listed twice among the fit geometries` |
+| `char_scaling` | a geometry matrix whose condition number is above 1e8 | `subrix: char_scaling: the geometry matrix has condition number 100000003.2, above the limit 1e+08, so the split has no result` |
 
 The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. `define_bench` refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off. It prints the number of frequencies of the sweep.
 
 ### What the commands print
 
-This is the log of the typ flow of `make models` on this machine (ngspice 45), `build/log/extract.typ.txt`, shortened at the marks. `make models` prints it with `[typ] ` before every line.
+This is the log of the typ flow of `make models` on this machine (ngspice 45, the run of section 7), `build/log/extract.typ.txt`, shortened at the marks. `make models` prints it with `[typ] ` before every line.
 
 ```text
 subrix: set jobs to '2'
 subrix: set kit to 'ihp-sg13g2'
 subrix: set corner to 'typ'
-subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 1 10
+subrix: defined device npn13g2: npn13G2 from /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, Nx 1 2 3 4 5 6 7 8 9 10
 subrix: defined bench cold: Vbe 0 V, Vsc 0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5 V, 1e8 to 1e11 Hz, 20 points a decade, 61 frequencies
-subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 10, left out Nx none
-subrix: running the kit's cold bench for 2 geometries
+subrix: characterising npn13g2 at corner typ (hbt_typ), 27 C: library Nx 1 2 3 4 5 6 7 8 9 10, left out Nx none
+subrix: running the kit's cold bench for 10 geometries
 subrix: npn13g2_nx1: largest DC current 7.3e-06 nA
+...
 subrix: npn13g2_nx10: largest DC current 6.918e-05 nA
-subrix: extracting 2 models on 2 workers at once, each with up to 1 ngspice run at once (jobs 2)
+subrix: extracting 10 models on 2 workers at once, each with up to 1 ngspice run at once (jobs 2)
 subrix: npn13g2_nx1: compliance flag on basis B: 0 of 671 points flagged
 subrix: npn13g2_nx1: Ctot at 1e+08 Hz and 0 V is 1.50424 fF, card cjcp 1.50424 fF
 subrix: npn13g2_nx1: extracting from 6 biases and 31 frequencies
@@ -182,21 +190,29 @@ subrix: npn13g2_nx1: cjs 1.50398 fF, vds 0.460708 V, zs 0.230223, Rsu 400.937 oh
 cold_leak_na = 6.91808e-05
 ctot_card_err_pct = 0.0111912
 rsux_min_ohm = 466.175
-subrix: npn13g2_nx1: full-model misfit rms 0.0003185 at the fitted points, settling step 5
-subrix: npn13g2_nx10: full-model misfit rms 4.585e-07 at the fitted points, settling step 1
-model_misfit_rms = 0.000318508
-subrix: npn13g2_nx1: worst card error 0.154 % on vds
-subrix: npn13g2_nx10: worst card error 4.9e-05 % on cjs
-card_param_err_pct = 0.153842
-subrix: npn13g2_nx1: wrote /work/main/build/models/typ/npn13g2_nx1_device.sp
 ...
-subrix: playing back 2 written views at Vsc -0.25 -0.75 -1.25 -1.75 -2.25 V
+model_misfit_rms = 0.000329997
+...
+card_param_err_pct = 0.153842
+subrix: npn13g2_nx1: wrote /tmp/c11/build/models/typ/npn13g2_nx1_device.sp
+...
+subrix: playing back 10 written views at Vsc -0.25 -0.75 -1.25 -1.75 -2.25 V
 subrix: npn13g2_nx1: playback Im worst ratio 0.00277 at Vsc -2.25 V, 1.122e+08 Hz
 ...
-playback_im_ratio = 0.00277039
-playback_re_ratio = 0.00701908
+playback_im_ratio = 0.00495741
+playback_re_ratio = 0.00999001
 nx_guard_misses = 0
 subrix: wrote build/report/typ.md
+```
+
+The scaling flow of the same run, `build/log/scale.typ.txt`, prints the same extraction lines and figures from the cache and then these.
+
+```text
+subrix: npn13g2: Ctot split on Nx 1 2 4 6 8 10, condition number of [A P] 20.67
+heldout_ratio = 0.738367
+subrix: npn13g2: worst held-out Ctot at Nx 3 and Vsc -2.25 V, predicted 2.3202 fF against the kit's 2.4091 fF, ratio 0.7384
+subrix: npn13g2: cjs_p negative at every bias, no law
+subrix: wrote build/report/scale.typ.md
 ```
 
 Each model's lines come after every model has returned, in the order of the geometries, and the figures follow them (section 2, "Models in parallel"). The cycle lines show Rsux after each correction cycle. The line after them says how the cycles ended. It reads "converged" when a cycle met the stop rule, and "exhausted" when the last allowed cycle did not, for example `cycles exhausted at 6, last change 2.8 % (Csu)`. The settling line says how the settling stage ended. The parameter line after them gives the settled values, which is why Rsu there differs from Rsux less Rcx of the last cycle at Nx = 1 (section 4). The settling steps appear in the report's cycle log.
@@ -213,7 +229,7 @@ subrix: write_device: removed /work/main/build/models/typ/npn13g2_nx4_device.sp,
 
 ```text
 $ bin/subrix
-subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate, check_compliance
+subrix 0.1: commands set_var, define_device, define_bench, char_substrate, write_device, report_substrate, report_run_time, check_compliance, char_scaling, report_scaling
 subrix> set_var corner xyz
 subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)
 subrix> define_device npn13g2 -subckt npn13G2 -geometry {Nx {4}}
@@ -309,6 +325,7 @@ None of these times is a sign-off figure, and nothing gates on them. CPU time co
 | `build/models/CORNER/npn13g2_nxN_device.sp` | `write_device` | device view of each library model |
 | `build/models/CORNER/params.csv` | `write_device` | one row per library model, card beside extracted |
 | `build/report/CORNER.md` | `report_substrate` | report of the run |
+| `build/report/scale.CORNER.md` | `report_scaling` | geometry scaling of the corner |
 | `build/log/extract.CORNER.txt` | `bin/corners` | the output of the corner's flow in `make models` |
 | `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
 | `build/work/CORNER/MODEL/` | `char_substrate` | the trial cards of the model's runs |
@@ -401,6 +418,17 @@ The file starts with a title line and a header row. Each library model has one r
 | Cycle log | how the cycles and the settling of each model ended (converged or exhausted, with the last change) and the full model's misfit of the last kept set, then every correction cycle with its lumped-branch counts, Rsux, the parameters and the change, and every settling step with its rms error and the settling status |
 | Playback | for every model, the worst ratio of Im(Y)/ω and of Re(Y) in the gated band and in the report band, with the bias, the frequency, the error and the bound |
 | Run time | the run that made the times, each model's Tcl CPU time, ngspice time, deck count and their ratio, and the wall time against the sum of the models' times (section 2, "The run-time bench") |
+
+`report_scaling` writes `build/report/scale.CORNER.md` with the sections below.
+
+| Section | Contents |
+|---|---|
+| Run | device, corner, temperature, fitted and predicted geometries, the condition number of [A P], `heldout_ratio` and its worst point |
+| Drawn geometry | A, P and A/P of every geometry and whether it was fitted or predicted |
+| Split | cjs_a in fF/µm² and cjs_p in fF/µm at each of the 11 biases, and the largest residual of the fit |
+| Coefficient laws | the junction law of each coefficient that is positive at every fitted bias, or the reason that there is none |
+| Held-out geometries | every prediction at every unseen bias against the kit's Ctot, with the error and the ratio to its bound |
+| Substrate against Nx | the straight lines of Rsu and Csu in Nx, fitted and the card's, and each line's error at every geometry |
 
 If the cold bench finds a leaky device, the report holds the Run section and a Leakage section and nothing else. A model that stopped shows "not extracted" with its reason in the card comparison and "not written" in the playback table.
 
@@ -581,6 +609,33 @@ The distributed line is a uniform RC ladder of N sections with total r and c and
 
 `check_compliance` runs the ladder and the kit device at every geometry of its device, flags both, and prints the figure `ladder_misflagged`. It counts the ladder points above 3·fb that are not flagged, the ladder points below fb/3 that are, and every flagged point of the kit device's lumped branch, taken both as the kit's basis B and as the card network alone. The band between fb/3 and 3·fb is free. On the ladder of record the flag marks 19 points, from 12.6 to 100 GHz.
 
+### Geometry scaling
+
+The kit's npn13G2 runs from Nx = 1 to 10, and every geometry is a model of the library. The scaling step asks whether one area term and one perimeter term describe Ctot across them, as the paper's matrix–vector split does.
+
+The collector–substrate junction lies inside the substrate-tie ring of the kit's PCell, and the PCell draws its outline on the layer TRANS (26/0). The outline is a rectangle 5.31 µm high whose width grows by the emitter pitch of 1.85 µm per emitter, from 4.90 µm at Nx = 1. `lib/subrix/geometry.tcl` gives its area and perimeter as formulas of Nx.
+
+| Quantity | Formula | Nx = 1 | Nx = 10 |
+|---|---|---|---|
+| A | 5.31·(4.90 + 1.85·(Nx − 1)) = 16.1955 + 9.8235·Nx µm² | 26.019 µm² | 114.4305 µm² |
+| P | 2·(5.31 + 4.90 + 1.85·(Nx − 1)) = 16.72 + 3.70·Nx µm | 20.42 µm | 53.72 µm |
+
+The height is 5.31 µm because the PCell exchanges its `le` and `we` before it draws, so the outline's height carries the 0.9 µm emitter length. The test geometry-1.1 draws the PCell with the kit's own Python code in KLayout (`klayout -b -r tests/geometry/draw_trans.py`) for every Nx and checks that TRANS is one polygon whose area and perimeter equal the formulas to 1e-9. The formulas hold for the PCell's default parameters only, which are the ones that the kit's netlist uses.
+
+`char_scaling DEVICE -fit {1 2 4 6 8 10} -predict {3 5 7 9}` then works on the results of `char_substrate`.
+
+1. It forms the matrix G with one row [A P] per fitted geometry and takes its condition number, the ratio of its largest to its least singular value, from tcllib's SVD. Above 1e8 the split stops with an error. The kit's matrix has a condition number of 20.67.
+2. At each of the 11 biases it takes Ctot(V) = Cscp + cjs/(1 − V/vds)^zs of each fitted model, as extracted, and solves Ctot = cjs_a·A + cjs_p·P by least squares through the pseudo-inverse of G. The models' junction laws give Ctot at the unseen biases too, so the held-out geometries and biases stay unused.
+3. It predicts Ctot of every held-out geometry at every unseen bias and compares it with the kit's Ctot there, Im(Y)/ω of basis B at 0.1 GHz. The bound is 5 % of the kit's value or 0.1 fF, whichever is larger, and the worst ratio of error to bound is the figure `heldout_ratio`. It is printed before anything else of the step.
+4. It fits a junction law to a coefficient over the fitted biases only when the coefficient is positive at every one of them. Otherwise the report says "negative at every bias, no law", or names the biases where it is not positive.
+5. For information, it fits Rsu and Csu of the fitted models by straight lines in Nx, the form of the card's Rsub = 300 + 100·Nx Ω and Csub = 23 − 1.5·Nx fF, beside the same lines through the card's values.
+
+`report_scaling DEVICE FOLDER` writes `FOLDER/scale.CORNER.md` with the geometry, the coefficients at each bias, the laws, every held-out prediction and the substrate lines. `flows/scale.tcl` runs `char_substrate`, `char_scaling` and `report_scaling`, and `make models` runs it at each corner after the extraction. Its ngspice runs are the extraction's, so they come from the cache.
+
+The card's junction capacitance grows as cjcp·(Nx/4)^0.8, which is not an area-plus-perimeter law. With A and P both straight lines in Nx, the split is a straight line in Nx through a curve, so cjs_p comes out negative at every bias and the held-out error is largest at Nx = 3, where the curve bends most.
+
+Exchanging the area and perimeter vectors only exchanges the two coefficients, and the held-out prediction comes out the same to the last digit. `tests/split_check.tcl` therefore runs the split on six rectangles whose A/P ratios all differ, with an area coefficient that follows a junction law (0.11 fF/µm² at 0 V, vd 0.46 V, z 0.23) and a constant perimeter coefficient of 0.03 fF/µm. It prints `split_coefficient_error`, the worst relative error of the two coefficients over 11 biases, and fails above 1e-6. It is the check of the planted fault `area_perimeter_swapped`.
+
 ## 5. Derivation of the exact relations
 
 The transcription of the paper lost its equation numbers and most digits, so the relations are derived again here from the circuit. The notation is plain text, with s = jw and w the angular frequency.
@@ -746,6 +801,7 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % |
 | nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 |
 | ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 |
+| scale_heldout | scale.heldout_ratio, the worst held-out Ctot of Nx = 3, 5, 7 and 9 at the unseen biases, predicted by the split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 |
 
 The card rows compare with the card evaluated at the corner's own multipliers, such as `vbic_cjcp` = 0.89 at bcs and 1.11 at wcs. The test kit-7.7 computes the reference Ctot at bcs and Nx = 10 by hand from the card's law cjcp = 4.56 fF·(Nx/4)^0.8·vbic_cjcp and the section's multiplier, and the code's reference agrees with it to 1e-12. The tests kit-3.19 and kit-7.6 read a section whose 16 multipliers all differ, so a multiplier taken from the wrong entry would show.
 
@@ -756,36 +812,38 @@ These are the figures of `make models` on this machine (section 7), one column a
 | cold_leak | 6.91808e-05 nA | 6.96179e-05 nA | 6.91877e-05 nA |
 | ctot_card | 0.0111912 % | 0.0093473 % | 0.0131906 % |
 | rsux_positive | 466.175 Ω | 462.186 Ω | 484.958 Ω |
-| card_params | 0.153842 % | 0.0354035 % | 0.020215 % |
-| playback_im | 0.00277039 | 0.00269861 | 0.00282919 |
-| playback_re | 0.00701908 | 0.00358389 | 0.0034124 |
-| model_misfit | 0.000318508 | 0.000192655 | 0.000169958 |
+| card_params | 0.153842 % | 0.100373 % | 0.0969362 % |
+| playback_im | 0.00495741 | 0.00476152 | 0.00342053 |
+| playback_re | 0.00999001 | 0.00423405 | 0.00415518 |
+| model_misfit | 0.000329997 | 0.000200701 | 0.000172383 |
 | nx_guard | 0 | 0 | 0 |
 | ladder | 0 | 0 | 0 |
+| scale_heldout | 0.738367 | 0.738397 | 0.737302 |
 
-The ladder figures come from the sign-off bench `compliance`, run as `bin/subrix flows/compliance.tcl CORNER`. The nx_guard figure is 0 at each corner because ngspice refused Nx = 2 on the Nx = 1 view and Nx = 9 on the Nx = 10 view.
+The ladder figures come from the sign-off bench `compliance`, run as `bin/subrix flows/compliance.tcl CORNER`. The nx_guard figure is 0 at each corner because ngspice refused Nx + 1 on each of the views of Nx = 1 to 9 and Nx = 9 on the Nx = 10 view.
 
 The model_misfit, nx_guard and ladder rows are the project's own. The ladder row's limit is the one that the design states (Subrix architecture, section Sign-off), and its bench `compliance` runs `bin/subrix flows/compliance.tcl` at every corner of the sign-off. After the playback, `write_device` places each written library view once with a wrong Nx (Nx + 1, or 9 for Nx = 10) in the deck template `decks/nx_guard.sp` and runs an operating point. A run that stops on the view's guard counts as refused, a run with no error counts as a miss, and any other log is an error that stops the flow, because it decides nothing.
 
 The model_misfit row reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
-The rows table_sim, scale_heldout and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
+The scale_heldout row is the project's own too, with the limit that the design states. Its bench `scale` runs `bin/subrix flows/scale.tcl` at every corner. The rows table_sim and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit at every corner where the row runs. A row that fails only because no figure was printed does not count as a catch. The measured values come from `signoff run signoff/subrix.toml` in the `.ci/run` of a clean clone of commit 0648ead on this machine. It passed every configured row at typ, bcs and wcs, caught all five faults by value at all three corners and ended with `SIGNOFF PASS`.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit at every corner where the row runs. A row that fails only because no figure was printed does not count as a catch. The measured values come from `signoff run signoff/subrix.toml` in the `.ci/run` of a clean clone of commit 4c175bc on this machine, held to 2 cores with `taskset -c 0,1`. It passed every configured row at typ, bcs and wcs, caught the five row faults by value at all three corners and the command fault by its command, and ended with `SIGNOFF PASS`.
 
 | Fault | Patch | Must fail | typ | bcs | wcs |
 |---|---|---|---|---|---|
 | bias sign flipped into forward bias | forward_bias.patch | cold_leak | 930.656 nA | 937.066 nA | 924.247 nA |
-| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | −1277.42 Ω | −1366.74 Ω | −1577.46 Ω |
+| basis y11 + y12 restored | basis_y11_plus_y12.patch | rsux_positive | −1659.38 Ω | −1510.37 Ω | −1577.46 Ω |
 | ω replaced by f | omega_as_f.patch | ctot_card | 528.317 % | 528.317 % | 528.317 % |
 | fF written with the pF suffix | pf_for_ff.patch | model_misfit | 30890.4 | 27180.7 | 29057.8 |
-| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | 2 | 2 | 2 |
+| Nx guard left out of the device view | nx_guard_removed.patch | nx_guard | 10 | 10 | 10 |
+| area and perimeter vectors exchanged | area_perimeter_swapped.patch | the command `tclsh tests/split_check.tcl` | exit status 1, `split coefficient error above 1e-6` | | |
 
-Under omega_as_f, Ctot comes out 2π times too large at every corner, which is 528.317 % whatever the card. Under pf_for_ff the value is that of cycle 1 of Nx = 1 (1726 at Nx = 10 at typ), and both models then stop at cycle 2 with no lumped branch. Under nx_guard_removed both library views ran with a wrong Nx at each corner.
+Under omega_as_f, Ctot comes out 2π times too large at every corner, which is 528.317 % whatever the card. Under pf_for_ff the value is that of cycle 1 of Nx = 1, and the models then stop at cycle 2 with no lumped branch. Under nx_guard_removed all ten library views ran with a wrong Nx at each corner. The basis fault's least Rsux is that of the worst of the ten geometries, so it is lower than with the library of Nx = 1 and 10.
 
-The fault with the area and perimeter vectors exchanged waits for geometry scaling and stands on the pending list.
+The fault `area_perimeter_swapped` exchanges the area and perimeter vectors where `::subrix::scaling::split` forms the geometry matrix. The held-out prediction cannot see it, so it is a `[[fault]]` with a command, `tclsh tests/split_check.tcl`, which must pass on a clean copy and fail on the patched one with the line `split coefficient error above 1e-6` (section 4, "Geometry scaling"). The script printed `split_coefficient_error = 3.44169e-15` on the clean copy and 2.66667 on a copy with the patch applied by hand, where the perimeter coefficient came out as 0.11, the value of the area term, against 0.03.
 
 ### The independent fit
 
@@ -812,7 +870,7 @@ A model that misses leaves `[vars] geometries` in the same commit that adds its 
 
 ## 7. Results
 
-All values in this section come from `make models` on this machine with ngspice 45, at typ, bcs and wcs and 27 °C, run from an empty cache at commit 0648ead. The run writes `build/report/CORNER.md` and `build/models/CORNER/params.csv` for each corner. The typ values are the same as before the corners were added. The run times come from `make bench` (subsection Run time).
+All values in this section come from `make models` on this machine with ngspice 45, at typ, bcs and wcs and 27 °C, run from an empty cache on a clean clone of commit f0a0225. The run writes `build/report/CORNER.md`, `build/report/scale.CORNER.md` and `build/models/CORNER/params.csv` for each corner. The library holds Nx = 1 to 10, and the tables give Nx = 1 and Nx = 10, the ends of the range. The values of Nx = 1 and Nx = 10 are the same as when the library held only those two. The run times come from `make bench` (subsection Run time).
 
 ### Extracted values against the card
 
@@ -868,6 +926,16 @@ At the other corners Nx = 1 ends differently, and the report's cycle log gives e
 
 A stalled settling stage keeps the step with the least misfit, and both stalled models land within 0.036 % of the card. The cycles at wcs and Nx = 1 do not converge. Their Rsux swings from cycle to cycle, and only the settling stage brings the model to the card.
 
+Between the ends of the range the correction cycles converge less often. The table counts how the ten geometries ended.
+
+| Corner | Cycles exhausted at 6 | Settling stalled | Worst card error of the ten |
+|---|---|---|---|
+| typ | Nx = 2 to 6 (last change up to 16.1 % on Csu at Nx = 2) | Nx = 2 and 4 | 0.154 %, vds at Nx = 1 |
+| bcs | Nx = 2 to 6 (up to 1.42 % on Csu) | Nx = 1, 2 and 6 | 0.100 %, vds at Nx = 4 |
+| wcs | Nx = 1, 2, 3, 4, 6, 8 and 9 (up to 41.1 % on Csu at Nx = 1) | Nx = 1, 2, 4 and 6 | 0.0969 %, vds at Nx = 4 |
+
+Every model still settles within 0.16 % of the card, and the report's cycle log gives each step.
+
 ### Figures
 
 | Figure | Corner | Value | Where |
@@ -881,20 +949,54 @@ A stalled settling stage keeps the step with the least misfit, and both stalled 
 | rsux_min_ohm | typ | 466.175 | Nx = 1, settling step 3 (Rsu 392.175 Ω plus Rcx 74 Ω) |
 | rsux_min_ohm | bcs | 462.186 | Nx = 1, settling step 3 (Rsu 399.106 Ω plus Rcx 63.08 Ω) |
 | rsux_min_ohm | wcs | 484.958 | Nx = 1, settling step 3 (Rsu 400.038 Ω plus Rcx 84.92 Ω) |
-| model_misfit_rms | typ | 0.000318508 | Nx = 1, settling step 5 (4.585e-07 at Nx = 10, settling step 1) |
-| model_misfit_rms | bcs | 0.000192655 | Nx = 1, settling step 4 (3.011e-06 at Nx = 10, settling step 1) |
-| model_misfit_rms | wcs | 0.000169958 | Nx = 1, settling step 4 (8.318e-06 at Nx = 10, settling step 1) |
+| model_misfit_rms | typ | 0.000329997 | Nx = 6, settling step 2 (0.0003185 at Nx = 1, 4.585e-07 at Nx = 10) |
+| model_misfit_rms | bcs | 0.000200701 | Nx = 2, settling step 3 (0.0001927 at Nx = 1, 3.011e-06 at Nx = 10) |
+| model_misfit_rms | wcs | 0.000172383 | Nx = 3, settling step 2 (0.00017 at Nx = 1, 8.318e-06 at Nx = 10) |
 | card_param_err_pct | typ | 0.153842 | Nx = 1, vds |
-| card_param_err_pct | bcs | 0.0354035 | Nx = 1, Csu |
-| card_param_err_pct | wcs | 0.020215 | Nx = 1, Csu |
-| playback_im_ratio | typ | 0.00277039 | Nx = 1, Vsc −2.25 V, 0.112 GHz, error 0.000277 fF against a bound of 0.1 fF |
-| playback_im_ratio | bcs | 0.00269861 | Nx = 1, Vsc −0.25 V, 0.112 GHz, error 0.000270 fF against a bound of 0.1 fF |
-| playback_im_ratio | wcs | 0.00282919 | Nx = 1, Vsc −0.25 V, 0.112 GHz, error 0.000283 fF against a bound of 0.1 fF |
-| playback_re_ratio | typ | 0.00701908 | Nx = 1, Vsc −2.25 V, 35.5 GHz, error 0.007019 µS against a bound of 1 µS |
-| playback_re_ratio | bcs | 0.00358389 | Nx = 1, Vsc −0.25 V, 44.7 GHz, error 0.005606 µS against a bound of 1.564 µS |
-| playback_re_ratio | wcs | 0.0034124 | Nx = 1, Vsc −0.25 V, 22.4 GHz, error 0.003545 µS against a bound of 1.039 µS |
+| card_param_err_pct | bcs | 0.100373 | Nx = 4, vds |
+| card_param_err_pct | wcs | 0.0969362 | Nx = 4, vds |
+| playback_im_ratio | typ | 0.00495741 | Nx = 6, Vsc −0.75 V, 0.112 GHz |
+| playback_im_ratio | bcs | 0.00476152 | Nx = 4, Vsc −2.25 V, 44.7 GHz |
+| playback_im_ratio | wcs | 0.00342053 | Nx = 3, Vsc −0.25 V, 0.112 GHz |
+| playback_re_ratio | typ | 0.00999001 | Nx = 6, Vsc −0.75 V, 5.62 GHz |
+| playback_re_ratio | bcs | 0.00423405 | Nx = 6, Vsc −2.25 V, 8.91 GHz |
+| playback_re_ratio | wcs | 0.00415518 | Nx = 3, Vsc −0.25 V, 8.91 GHz |
+| heldout_ratio (bench scale) | typ | 0.738367 | Nx = 3, Vsc −2.25 V, 2.3202 fF predicted against the kit's 2.4091 fF |
+| heldout_ratio (bench scale) | bcs | 0.738397 | Nx = 3, Vsc −2.25 V, 2.065 fF predicted against the kit's 2.1441 fF |
+| heldout_ratio (bench scale) | wcs | 0.737302 | Nx = 3, Vsc −0.25 V, 3.5048 fF predicted against the kit's 3.639 fF |
 
 At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 for Re(Y) at typ, 4.472e-05 and 8.735e-05 at bcs, and 0.000155 and 0.0002674 at wcs, all at −0.25 V.
+
+### Geometry scaling
+
+The split of section 4 ran at each corner on the models of Nx = 1, 2, 4, 6, 8 and 10 (`build/report/scale.CORNER.md`). The condition number of [A P] is 20.67.
+
+| Corner | cjs_a at 0 V | cjs_p at 0 V | cjs_a at −2.5 V | cjs_p at −2.5 V | Law of cjs_a | Law of cjs_p | heldout_ratio |
+|---|---|---|---|---|---|---|---|
+| typ | 0.11186 fF/µm² | −0.0582068 fF/µm | 0.0729008 fF/µm² | −0.0379405 fF/µm | 0.11186 fF/µm², vd 0.4597 V, z 0.2299 | negative at every bias, no law | 0.738367 |
+| bcs | 0.0995618 fF/µm² | −0.0518183 fF/µm | 0.0648818 fF/µm² | −0.0337674 fF/µm | 0.0995618 fF/µm², vd 0.4597 V, z 0.2299 | negative at every bias, no law | 0.738397 |
+| wcs | 0.124165 fF/µm² | −0.0646088 fF/µm | 0.0809136 fF/µm² | −0.0420985 fF/µm | 0.124165 fF/µm², vd 0.4597 V, z 0.23 | negative at every bias, no law | 0.737302 |
+
+The held-out errors at typ, here at −0.25 V, are nearly the same at every unseen bias and at every corner, because the card's junction law multiplies every geometry alike.
+
+| Nx | Predicted | Kit | Error | Ratio to the bound |
+|---|---|---|---|---|
+| 3 | 3.1574 fF | 3.2783 fF | −3.69 % | 0.7379 |
+| 5 | 4.7565 fF | 4.9332 fF | −3.58 % | 0.7164 |
+| 7 | 6.3556 fF | 6.4568 fF | −1.57 % | 0.3137 |
+| 9 | 7.9547 fF | 7.8944 fF | +0.763 % | 0.1525 |
+
+The split passes the held-out row, but it is a straight line in Nx through the card's (Nx/4)^0.8, and it misses the fitted geometries at the ends by more than it misses the held-out ones. At 0 V its error against the fitted models is +14.5 % at Nx = 1, −0.506 % at Nx = 2, −4.1 % at Nx = 4, −2.65 % at Nx = 6, −0.417 % at Nx = 8 and +1.92 % at Nx = 10, at each corner to three digits. So do not use cjs_a and cjs_p as a scalable model below Nx = 2. The library's own model of each Nx is the one to use.
+
+The straight lines of Rsu and Csu in Nx come back to the card's lines within 0.1 % in every coefficient.
+
+| Corner | Rsu fitted | Csu fitted | Worst error of the lines against the extracted values |
+|---|---|---|---|
+| typ | 301.04 + 99.997·Nx Ω | 23 − 1.5001·Nx fF | 0.0238 % (Rsu, Nx = 1), 0.0428 % (Csu, Nx = 4) |
+| bcs | 301.15 + 99.985·Nx Ω | 22.992 − 1.4991·Nx fF | 0.0163 % (Rsu, Nx = 4), 0.0187 % (Csu, Nx = 4) |
+| wcs | 301.07 + 99.994·Nx Ω | 22.996 − 1.4996·Nx fF | 0.00489 % (Rsu, Nx = 6), 0.00997 % (Csu, Nx = 5) |
+
+The card's lines are 301 + 100·Nx Ω (Rsub plus rs) and 23 − 1.5·Nx fF at every corner.
 
 ### PR flags of basis A
 
@@ -905,11 +1007,11 @@ At Nx = 10 the worst playback ratios are 9.062e-06 for Im(Y)/ω and 1.414e-05 fo
 | Nx = 10 | −0.25 to −1.0 V | 3 points, 79.4 to 100 GHz | none |
 | Nx = 10 | −1.25 to −2.5 V | 4 points, 70.8 to 100 GHz | none |
 
-The table is the typ corner. At bcs, where cjcp is 11 % lower, Nx = 10 has 1 to 3 negative points of basis A from 79.4 to 100 GHz, and at wcs 4 to 5 from 63.1 to 100 GHz. Nx = 1 has none at either corner, and basis B has none anywhere.
+The table is the typ corner. At bcs, where cjcp is 11 % lower, Nx = 10 has 1 to 3 negative points of basis A from 79.4 to 100 GHz, and at wcs 4 to 5 from 63.1 to 100 GHz. Nx = 1 has none at either corner, and basis B has none anywhere. Between the ends, at typ, basis A first turns negative at −2.5 V from Nx = 3 (2 points from 89.1 GHz) and at 0 V from Nx = 7 (the point at 100 GHz), and at −2.5 V every geometry from Nx = 4 up has 4 points from 70.8 GHz. The report's PR flag table gives every geometry and bias.
 
 ### Compliance flags
 
-No point of basis B is flagged, at any bias of either model and at any corner (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, at typ, bcs and wcs alike, so `ladder_misflagged` was 0 at each corner. Section 4 gives the margins of every corner.
+No point of basis B is flagged, at any bias of any of the ten models and at any corner (report section Compliance, 0 of 671 points each). The sign-off bench `compliance` flagged none of the 6710 points of the kit's basis B at Nx = 1 to 10, none of the card network's, and the ladder of record from 12.6 to 100 GHz, at typ, bcs and wcs alike, so `ladder_misflagged` was 0 at each corner. Section 4 gives the margins of every corner.
 
 ### Run time
 
@@ -948,4 +1050,8 @@ The Tcl time of each model stays below its ngspice time in every run, so the tar
 - The Tcl/ngspice ratio leaves a margin of only about 10 % at Nx = 10 and 4 % at Nx = 9, and the CPU time of a model varies by some 20 % from run to run on this machine. A slower Tcl or a faster ngspice can push it past 1.
 - The recorded ngspice time of a deck is the wall time of the run that stored it, under whatever load that run had, and a warm run reports it again. The bench therefore runs in a fresh build folder. CPU time counts in clock ticks of 10 ms, and a deck used twice by one model counts once.
 - A failed pool keeps its workers' folders `build/run/MODEL.PID.N` for their logs, and the next run on the build folder removes them, because their process has ended. Copy a log away before you run again.
-- The network subcircuit, the admittance table and its check, geometry scaling, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
+- Between the ends of the range the correction cycles often end exhausted at 6 (five of the ten geometries at typ and bcs, seven at wcs), and the settling stage of two to four geometries a corner ends stalled. Every model still settles within 0.16 % of the card (section 7, "Cycles and settling").
+- The area and perimeter split passes the held-out row with 0.738 at every corner, but it is a straight line in Nx through the card's (Nx/4)^0.8. It misses the fitted model of Nx = 1 by 14.5 % at 0 V, and the row judges only the held-out geometries Nx = 3, 5, 7 and 9. The TRANS formulas hold for the PCell's default parameters only, which is all that the KLayout test draws.
+- `flows/scale.tcl` extracts every model again, with its ngspice runs from the cache, so the Tcl work of the extraction is done twice at each corner. It also prints the extraction figures under the bench `scale`, where no row judges them.
+- The held-out reference is the kit's Im(Y)/ω at 0.1 GHz, which stands for Ctot to about 0.01 % (the ctot_card figures).
+- The network subcircuit, the admittance table and its check, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
