@@ -986,6 +986,8 @@ The held-out errors at typ, here at −0.25 V, are nearly the same at every unse
 | 7 | 6.3556 fF | 6.4568 fF | −1.57 % | 0.3137 |
 | 9 | 7.9547 fF | 7.8944 fF | +0.763 % | 0.1525 |
 
+As a second computation, a numpy least-squares split on the same A and P of the card's law alone, 4.56 fF·(Nx/4)^0.8/(1 − V/0.46)^0.23, predicts 2.3206 fF at Nx = 3 and −2.25 V against the law's 2.4092 fF, a ratio of 0.735357 at every unseen bias, which test scaling-8.2 also gets from `char_scaling` on synthetic models of that law. The flow at typ gives 2.3202 fF against the kit's 2.4091 fF. Both agree with the law to 0.02 %, and those small offsets, taken on a difference of 0.089 fF, make the kit's ratio of 0.738367 about 0.4 % larger.
+
 The split passes the held-out row, but it is a straight line in Nx through the card's (Nx/4)^0.8, and it misses the fitted geometries at the ends by more than it misses the held-out ones. At 0 V its error against the fitted models is +14.5 % at Nx = 1, −0.506 % at Nx = 2, −4.1 % at Nx = 4, −2.65 % at Nx = 6, −0.417 % at Nx = 8 and +1.92 % at Nx = 10, at each corner to three digits. So do not use cjs_a and cjs_p as a scalable model below Nx = 2. The library's own model of each Nx is the one to use.
 
 The straight lines of Rsu and Csu in Nx come back to the card's lines within 0.1 % in every coefficient.
