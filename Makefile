@@ -17,11 +17,10 @@ export SUBRIX_JOBS = $(JOBS)
 # Corners of make models and make left-out
 CORNERS ?= typ bcs wcs
 
-# Characterise the configured library at every corner, side by side, then
+# Characterise the configured library at every corner, side by side, and
 # split its Ctot into area and perimeter terms
 models: setup
 	bin/corners flows/extract.tcl $(CORNERS)
-	bin/corners flows/scale.tcl $(CORNERS)
 
 # Run every test and end with the sign-off
 check: setup unit fit pending left-out signoff

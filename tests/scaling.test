@@ -18,7 +18,7 @@ file delete -force $scaling_scratch
 file mkdir $scaling_scratch
 puts "scaling tests: scratch folder $scaling_scratch"
 
-# Take the biases and geometries of flows/scale.tcl
+# Take the biases and geometries of flows/extract.tcl
 set scaling_biases {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5}
 set scaling_fitted {0 -0.5 -1.0 -1.5 -2.0 -2.5}
 set scaling_unseen {-0.25 -0.75 -1.25 -1.75 -2.25}
@@ -581,18 +581,29 @@ proc scaling_line_index {lines pattern} {
 
 puts "scaling tests: input refusals"
 
-test scaling-7.1 {char_scaling refuses a predicted geometry that was not characterised} -body {
+# Run char_scaling on a state that cannot be split
+#
+# Gives the return code, the result, the lines that say why, the kept
+# status and whether heldout_ratio was printed.
+proc scaling_unjudged {state} {
     scaling_reset
-    dict set ::subrix::commands::results npn13g2 [scaling_state {1 2 3 4 5 6 8 9 10}]
-    list [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}] \
-        [dict exists $::subrix::commands::scalings npn13g2] [dict exists $::subrix::commands::figures heldout_ratio]
-} -result {{subrix: char_scaling: Nx 7 of npn13g2 was not characterised} 0 0}
+    dict set ::subrix::commands::results npn13g2 $state
+    lassign [scaling_capture {char_scaling npn13g2 -fit $::scaling_fit -predict $::scaling_predict}] code result lines
+    set status {}
+    if {[dict exists $::subrix::commands::scalings npn13g2]} {
+        set status [dict get $::subrix::commands::scalings npn13g2 status]
+    }
+    return [list $code $result [lsearch -all -inline -glob $lines "subrix: heldout_ratio has no value: *"] \
+        $status [dict exists $::subrix::commands::figures heldout_ratio]]
+}
 
-test scaling-7.2 {char_scaling refuses a fitted geometry that was not characterised} -body {
-    scaling_reset
-    dict set ::subrix::commands::results npn13g2 [scaling_state {1 2 3 5 6 7 8 9 10}]
-    scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}
-} -result {subrix: char_scaling: Nx 4 of npn13g2 was not characterised}
+test scaling-7.1 {char_scaling without a predicted geometry says why and prints no heldout_ratio} -body {
+    scaling_unjudged [scaling_state {1 2 3 4 5 6 8 9 10}]
+} -result {0 {} {{subrix: heldout_ratio has no value: Nx 7 of npn13g2 was not characterised}} unjudged 0}
+
+test scaling-7.2 {char_scaling without a fitted geometry says why and prints no heldout_ratio} -body {
+    scaling_unjudged [scaling_state {1 2 3 5 6 7 8 9 10}]
+} -result {0 {} {{subrix: heldout_ratio has no value: Nx 4 of npn13g2 was not characterised}} unjudged 0}
 
 test scaling-7.3 {char_scaling refuses a geometry listed twice in -fit and in -predict} -body {
     scaling_reset
@@ -647,16 +658,31 @@ test scaling-7.10 {check_geometries refuses Nx 010, Nx 11 and an empty list} -bo
         [scaling_failure {::subrix::scaling::check_geometries fit {}}]
 } -result {{subrix: geometry area: Nx '010' is not a decimal integer (a leading zero is refused, because Tcl reads 010 as the octal 8 and ngspice as 10)} {subrix: geometry area: Nx '11' is not an integer from 1 to 10} {subrix: the fit geometries are empty}}
 
-test scaling-7.11 {char_scaling refuses a device without results, a leaky device and a failed extraction} -body {
+test scaling-7.11 {char_scaling refuses a device without results, and says why for a leaky device and a failed extraction} -body {
     scaling_reset
     set found [list [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}]]
     set state [scaling_state {1 2 3 4 5 6 7 8 9 10}]
-    dict set ::subrix::commands::results npn13g2 [dict replace $state leaky {4}]
-    lappend found [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}]
+    lappend found [scaling_unjudged [dict replace $state leaky {4}]]
     dict set state models npn13g2_nx8 extraction [dict create status failed reason "the fit did not settle"]
-    dict set ::subrix::commands::results npn13g2 $state
-    lappend found [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}]
-} -result {{subrix: char_scaling: device 'npn13g2' has not been characterised} {subrix: char_scaling: the cold bench of npn13g2 found leakage, so no model was extracted} {subrix: char_scaling: npn13g2_nx8 has no extracted network, the fit did not settle}}
+    lappend found [scaling_unjudged $state]
+} -result {{subrix: char_scaling: device 'npn13g2' has not been characterised} {0 {} {{subrix: heldout_ratio has no value: the cold bench of npn13g2 found leakage, so no model was extracted}} unjudged 0} {0 {} {{subrix: heldout_ratio has no value: npn13g2_nx8 has no extracted network, the fit did not settle}} unjudged 0}}
+
+test scaling-7.14 {report_scaling of a split that could not run gives the reason} -body {
+    scaling_unjudged [scaling_state {1 2 3 4 5 6 8 9 10}]
+    set path [report_scaling npn13g2 [file join $scaling_scratch unjudged]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [file tail $path] [lindex [split $text \n] 0] \
+        [string match "*The split of npn13g2 did not run: Nx 7 of npn13g2 was not characterised.*" $text]
+} -result [list scale.typ.md [::subrix::write::title # {Subrix scaling report}] 1]
+
+test scaling-7.15 {char_scaling refuses a device whose subcircuit is not npn13G2} -body {
+    scaling_reset
+    dict set ::subrix::commands::results npn13g2l [scaling_state {1 2 3 4 5 6 7 8 9 10}]
+    dict set ::subrix::commands::devices npn13g2l [dict create subckt npn13G2l]
+    scaling_failure {char_scaling npn13g2l -fit $scaling_fit -predict $scaling_predict}
+} -result {subrix: char_scaling: the drawn area and perimeter are those of npn13G2, not of npn13G2l}
 
 test scaling-7.12 {char_scaling needs -predict, and split refuses a non-numeric area} -body {
     scaling_reset
@@ -797,15 +823,24 @@ test scaling-8.9 {the report gives the split's error at Nx 1 and 0 V as worked o
     list $code [scaling_near $printed $hand 2e-3] [expr {$hand > 10.0}] [string trim [lindex [split $predicted_row |] 6]]
 } -result {0 1 1 {}}
 
-test scaling-8.8 {a failed char_scaling leaves no earlier result for report_scaling} -body {
+test scaling-8.8 {a split that cannot run or fails leaves no earlier result for report_scaling} -body {
     lassign [scaling_run] code result lines
 
-    # Characterise again without Nx 7, so that the next split stops
+    # Characterise again without Nx 7, so that the next split cannot run
     dict set ::subrix::commands::results npn13g2 [scaling_state {1 2 3 4 5 6 8 9 10}]
     set ::subrix::commands::figures {}
-    list $code [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}] \
+    lassign [scaling_capture {char_scaling npn13g2 -fit $scaling_fit -predict $scaling_predict}] unjudged
+    set path [report_scaling npn13g2 [file join $scaling_scratch stale]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Split with a geometry both fitted and predicted, which is an error
+    set failed [scaling_failure {char_scaling npn13g2 -fit $scaling_fit -predict {3 4}}]
+    list $code $unjudged [string match "*did not run: Nx 7 of npn13g2 was not characterised*" $text] \
+        [string match "*## Held-out*" $text] $failed \
         [scaling_failure {report_scaling npn13g2 [file join $scaling_scratch stale]}]
-} -result {0 {subrix: char_scaling: Nx 7 of npn13g2 was not characterised} {subrix: report_scaling: device 'npn13g2' has no scaling result}}
+} -result {0 0 1 0 {subrix: char_scaling: Nx 4 is both fitted and predicted} {subrix: report_scaling: device 'npn13g2' has no scaling result}}
 
 puts "scaling tests: the split check script"
 

@@ -2,19 +2,49 @@
 # Tool check and set-up
 set -eu
 
-# Install Tcl and tcllib from Debian when missing
-need_install=0
-command -v tclsh >/dev/null 2>&1 || need_install=1
-if [ $need_install -eq 0 ]; then
-    echo 'package require math::linearalgebra; package require sha256; package require csv; package require cmdline; package require math::optimize; package require math::complexnumbers; package require tcltest' \
-        | tclsh >/dev/null 2>&1 || need_install=1
+# Refuse an unset or empty kit root
+#
+# make sets PDK_ROOT to /opt/pdk only when it is unset, so an empty value
+# reaches the flow, which then finds no kit.
+if [ -z "${PDK_ROOT+set}" ]; then
+    echo "setup: PDK_ROOT is not set. make sets it to /opt/pdk, but bin/subrix run on its own needs it exported, such as export PDK_ROOT=/opt/pdk" >&2
+    exit 1
 fi
-if [ $need_install -eq 1 ]; then
-    echo "setup: installing tcl and tcllib with apt-get"
+if [ -z "$PDK_ROOT" ]; then
+    echo "setup: PDK_ROOT is set but empty. Set it to the folder that holds ihp-sg13g2, such as PDK_ROOT=/opt/pdk, or unset it to take make's /opt/pdk" >&2
+    exit 1
+fi
+
+# Install Debian packages as root or through sudo
+#
+# A failed install is reported and left to the check that follows it, which
+# stops the set-up with a line that names what is still missing.
+apt_install() {
+    echo "setup: running apt-get install $*"
     if [ "$(id -u)" -eq 0 ]; then
-        apt-get update -q && apt-get install -y -q tcl tcllib
+        apt-get update -q && apt-get install -y -q "$@"
     else
-        sudo apt-get update -q && sudo apt-get install -y -q tcl tcllib
+        sudo apt-get update -q && sudo apt-get install -y -q "$@"
+    fi || echo "setup: apt-get install $* failed" >&2
+}
+
+# Tell whether tclsh loads every tcllib package of the flows
+tcl_ready() {
+    command -v tclsh >/dev/null 2>&1 || return 1
+    echo 'package require math::linearalgebra; package require sha256; package require csv; package require cmdline; package require math::optimize; package require math::complexnumbers; package require tcltest' \
+        | tclsh >/dev/null 2>&1
+}
+
+# Install Tcl and tcllib from Debian when missing
+if ! tcl_ready; then
+    apt_install tcl tcllib
+    if ! command -v tclsh >/dev/null 2>&1; then
+        echo "setup: tclsh is still not on PATH after the install of tcl and tcllib, so no flow can run" >&2
+        exit 1
+    fi
+    if ! tcl_ready; then
+        echo "setup: $(command -v tclsh) still cannot load tcllib after the install of tcl and tcllib, so no flow can run" >&2
+        exit 1
     fi
 fi
 
@@ -22,12 +52,12 @@ fi
 #
 # Without them SHA-256 runs in pure Tcl at about 350 kB/s, and every trial
 # deck of a model hashes its card and its inputs.
-if ! echo 'package require sha256; exit [expr {!$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1; then
-    echo "setup: installing tcllib-critcl with apt-get"
-    if [ "$(id -u)" -eq 0 ]; then
-        apt-get update -q && apt-get install -y -q tcllib-critcl
-    else
-        sudo apt-get update -q && sudo apt-get install -y -q tcllib-critcl
+critcl_check='package require sha256; exit [expr {!$::sha2::accel(critcl)}]'
+if ! echo "$critcl_check" | tclsh >/dev/null 2>&1; then
+    apt_install tcllib-critcl
+    if ! echo "$critcl_check" | tclsh >/dev/null 2>&1; then
+        echo "setup: tcllib's compiled SHA-256 is still missing after the install of tcllib-critcl" >&2
+        exit 1
     fi
 fi
 
@@ -36,11 +66,10 @@ fi
 # Debian's python3 has no ensurepip without python3-venv, so python3 -m venv
 # fails there even though the venv module imports.
 if ! python3 -c 'import ensurepip, venv' >/dev/null 2>&1; then
-    echo "setup: installing python3-venv with apt-get"
-    if [ "$(id -u)" -eq 0 ]; then
-        apt-get update -q && apt-get install -y -q python3-venv
-    else
-        sudo apt-get update -q && sudo apt-get install -y -q python3-venv
+    apt_install python3-venv
+    if ! python3 -c 'import ensurepip, venv' >/dev/null 2>&1; then
+        echo "setup: python3 still cannot import ensurepip and venv after the install of python3-venv" >&2
+        exit 1
     fi
 fi
 
@@ -61,15 +90,27 @@ fi
 
 # Check the tools that cannot be installed from here
 missing=""
-for tool in ngspice klayout signoff xargs nproc patch sha256sum; do
+for tool in ngspice signoff xargs nproc patch sha256sum; do
     command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
     echo "setup: missing tools:$missing" >&2
     exit 1
 fi
-if [ ! -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib" ]; then
-    echo "setup: the ihp-sg13g2 kit is not installed under ${PDK_ROOT:-/opt/pdk}" >&2
+if [ ! -f "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib" ]; then
+    echo "setup: the ihp-sg13g2 kit is not installed under $PDK_ROOT" >&2
     exit 1
 fi
-echo "setup: tclsh, tcllib with its accelerators, ngspice, klayout, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"
+
+# Report KLayout, which only the unit tests use
+#
+# The flows never call it, so its absence stops nothing here. The unit test
+# file tests/geometry.test draws the kit's PCell with klayout -b and fails
+# without it, so make check needs it.
+if command -v klayout >/dev/null 2>&1; then
+    echo "setup: klayout is present for the unit tests"
+else
+    echo "setup: klayout is not on PATH. make models runs without it, but the unit tests of make check fail in tests/geometry.test, which draws the kit's PCell with it"
+fi
+
+echo "setup: tclsh, tcllib with its accelerators, ngspice, signoff, sha256sum, the fit's build/venv and the ihp-sg13g2 kit are present"

@@ -28,6 +28,17 @@ namespace eval ::subrix::commands {
     # Highest frequency of the playback band
     variable playback_top 50e9
 
+    # Bound of the card comparison in %, as the row card_params has it
+    variable card_bound_pct 5.0
+
+    # Lowest start frequency of a cold bench in Hz
+    #
+    # Below it, Nx 1 at wcs stopped the run from 1, 2 and 4 MHz, because the
+    # operating point of a trial card warned of a singular matrix outside a
+    # gmin stepping block. From 6.3 and 10 MHz every geometry reached the
+    # card at wcs, and from 10 MHz at typ and bcs as well.
+    variable lowest_start 1e7
+
     # Rows of the sign-off that judge accuracy
     variable accuracy_names {card_params model_misfit playback_im playback_re table_sim
         scale_heldout tie_delay tie_slew tie_share tie_control}
@@ -101,8 +112,9 @@ proc ::subrix::commands::figure {name value} {
 # Parse command options
 #
 # Takes the words after the command name and a dict of option names to
-# defaults. A default of {} marks an option that must be given.
-proc ::subrix::commands::options {command words known} {
+# defaults. A default of {} marks an option that must be given, unless the
+# option is named in the optional list.
+proc ::subrix::commands::options {command words known {optional {}}} {
     set result $known
     set given {}
     while {[llength $words] > 0} {
@@ -122,7 +134,7 @@ proc ::subrix::commands::options {command words known} {
         set words [lrange $words 2 end]
     }
     dict for {name value} $known {
-        if {$value eq {} && $name ni $given} {
+        if {$value eq {} && $name ni $given && $name ni $optional} {
             error "subrix: $command: option -$name is required"
         }
     }
@@ -247,6 +259,10 @@ proc ::subrix::commands::set_var {args} {
 }
 
 # Define a device and its geometries
+#
+# The geometries must lie in the range that the card's comment block states
+# for the subcircuit, and the subcircuit must have the four ports c, b, e
+# and bn that the cold bench places.
 proc ::subrix::commands::define_device {args} {
     variable devices
     variable vars
@@ -266,23 +282,36 @@ proc ::subrix::commands::define_device {args} {
     # Read each Nx
     set values {}
     foreach nx [lindex $geometry 1] {
-        set nx [decimal_integer "define_device $name: -geometry Nx" $nx]
-        if {$nx < 1 || $nx > 10} {
-            error "subrix: define_device $name: Nx '$nx' is not an integer from 1 to 10"
-        }
-        lappend values $nx
+        lappend values [decimal_integer "define_device $name: -geometry Nx" $nx]
     }
     if {[llength [lsort -unique $values]] != [llength $values]} {
         error "subrix: define_device $name: Nx list '$values' repeats a value"
     }
 
     # Read the subcircuit from the corner's model file
+    set subckt_name [dict get $options subckt]
     set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
     set section [read_corner_section]
-    set subckt [find_subckt [dict get $section includes] [dict get $options subckt]]
-    dict set devices $name [dict create subckt [dict get $options subckt] nx $values \
-        definition $subckt corner_file $corner_file]
-    say "defined device $name: [dict get $options subckt] from [dict get $subckt file], Nx $values"
+    set subckt [find_subckt [dict get $section includes] $subckt_name]
+    set ports [dict get $subckt ports]
+    if {[llength $ports] != 4} {
+        error "subrix: define_device $name: subcircuit $subckt_name has the ports '$ports',\
+            but the cold bench places four ports c, b, e and bn"
+    }
+
+    # Hold every Nx inside the card's range
+    set range [::subrix::kit::geometry_range $subckt]
+    lassign [dict get $range Nx] lowest highest
+    foreach nx $values {
+        if {$nx < $lowest || $nx > $highest} {
+            error "subrix: define_device $name: Nx $nx is outside the range $lowest to $highest\
+                that the card of $subckt_name states"
+        }
+    }
+    dict set devices $name [dict create subckt $subckt_name nx $values \
+        definition $subckt corner_file $corner_file range $range multipliers [dict get $section params]]
+    say "defined device $name: $subckt_name from [dict get $subckt file], Nx $values\
+        (the card allows [join [lmap {key limits} $range {format "$key [lindex $limits 0] to [lindex $limits 1]"}] {, }])"
     return $name
 }
 
@@ -361,6 +390,7 @@ proc ::subrix::commands::read_corner_section {} {
 # Define a bench
 proc ::subrix::commands::define_bench {args} {
     variable benches
+    variable lowest_start
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
         error "subrix: define_bench needs a bench name first"
     }
@@ -406,12 +436,28 @@ proc ::subrix::commands::define_bench {args} {
     if {!($fstop > $fstart)} {
         error "subrix: define_bench $name: -fstop $fstop Hz is not above -fstart $fstart Hz"
     }
+    if {$fstart < $lowest_start} {
+        error "subrix: define_bench $name: -fstart $fstart Hz is below [format %g $lowest_start] Hz,\
+            the lowest start from which every geometry was measured to reach the card at every corner"
+    }
     if {$ppd < 1} {
         error "subrix: define_bench $name: -ppd '$ppd' is not a positive whole number of points a decade"
     }
     set options [dict replace $options vbe $vbe vsc $biases fstart $fstart fstop $fstop ppd $ppd]
     if {[catch {::subrix::deck::sweep_rows $fstart $fstop $ppd} rows]} {
         error "subrix: define_bench $name: $rows"
+    }
+
+    # Refuse a sweep too sparse for the lumped branch
+    #
+    # The fit takes every other frequency from the first, and the lumped
+    # branch of each bias needs at least its least count of those points.
+    set fitted_count [expr {($rows + 1) / 2}]
+    set least [dict get $::subrix::substrate::settings -branch_least]
+    if {$fitted_count < $least} {
+        error "subrix: define_bench $name: the sweep from $fstart to $fstop Hz at\
+            [::subrix::write::counted $ppd point] a decade has $rows frequencies and\
+            $fitted_count fitted points a bias, but the lumped branch needs at least $least"
     }
     dict set options rows $rows
     dict set benches $name $options
@@ -476,17 +522,83 @@ proc ::subrix::commands::cold_deck {bench netlists device biases title} {
         -fstop [dict get $settings fstop] -ppd [dict get $settings ppd] -title $title]
 }
 
+# Name the subcircuit that the sign-off cell wraps
+#
+# The cell netlist, or a file that it includes, holds one .subckt of the
+# cell with one instance line, whose last word before its parameters is the
+# wrapped subcircuit. signoff gives a netlist that only includes the cells.
+proc ::subrix::commands::wrapped_subckt {path cell} {
+    set found {}
+    foreach line [netlist_lines $path {}] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $cell]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set inside 0
+            continue
+        }
+        if {[info exists inside] && $inside && [regexp -nocase {^\s*x\S*\s} $line]} {
+            set words [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] =]
+            lappend found [lindex $words end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "subrix: cell $cell of $path must place exactly one subcircuit, found\
+            [llength $found][expr {[llength $found] > 0 ? " ([join $found {, }])" : {}}]"
+    }
+    return [lindex $found 0]
+}
+
+# Read a netlist with the files that it includes
+#
+# Each .include line gives way to the lines of its file, read relative to
+# the including file. A file that includes itself again is an error.
+proc ::subrix::commands::netlist_lines {path seen} {
+    set path [file normalize $path]
+    if {$path in $seen} {
+        error "subrix: netlist $path includes itself through [join $seen { and }]"
+    }
+    set lines {}
+    foreach line [read_lines $path "cell netlist"] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            lappend lines {*}[netlist_lines $included [concat $seen [list $path]]]
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Give the netlists and the device line of a kit device
+#
+# The sign-off cell is used only for the subcircuit that it wraps. Any
+# other subcircuit is placed as the kit defines it, which the corner
+# header already loads.
+proc ::subrix::commands::kit_placement {device nx} {
+    variable devices
+    variable vars
+    set subckt [dict get $devices $device subckt]
+    set netlist [file normalize [dict get $vars netlist]]
+    set cell [dict get $vars cell]
+    if {[string equal -nocase [wrapped_subckt $netlist $cell] $subckt]} {
+        return [list [list $netlist] "$cell nx=$nx"]
+    }
+    return [list {} "$subckt Nx=$nx"]
+}
+
 # Run the kit's cold bench at every geometry
 #
 # Gives a dict from "kit nxN" to the cache folder of each run.
-proc ::subrix::commands::run_kit {bench geometries biases} {
-    variable vars
-    set netlist [file normalize [dict get $vars netlist]]
-    set cell [dict get $vars cell]
+proc ::subrix::commands::run_kit {device bench geometries biases} {
     set jobs {}
     foreach nx $geometries {
-        lappend jobs [list "kit nx$nx" [cold_deck $bench [list $netlist] "$cell nx=$nx" $biases \
-            "Subrix cold bench, kit $cell nx=$nx"]]
+        lassign [kit_placement $device $nx] netlists line
+        lappend jobs [list "kit nx$nx" [cold_deck $bench $netlists $line $biases \
+            "Subrix cold bench, kit $line"]]
     }
     return [run_decks $jobs]
 }
@@ -562,7 +674,8 @@ proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count s
     set index 0
     foreach parameters $sets {
         set text [::subrix::kit::patch_device $subckt $nx $parameters ${name}_trial \
-            -corner [dict get $vars corner] -temperature [dict get $vars temperature]]
+            -corner [dict get $vars corner] -temperature [dict get $vars temperature] \
+            -multipliers [dict get $devices $device multipliers]]
         set path [file join $folder trial_[string range [::subrix::deck::text_key $text] 0 15].sp]
         if {![file isfile $path]} {
             ::subrix::write::text_file $path $text
@@ -594,14 +707,14 @@ proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count s
 #
 # Gives the device and the options after checking that both the device and
 # the option -bench name defined ones.
-proc ::subrix::commands::device_bench {command words known} {
+proc ::subrix::commands::device_bench {command words known {optional {}}} {
     variable devices
     variable benches
     if {[llength $words] < 1 || [string match -* [lindex $words 0]]} {
         error "subrix: $command needs a device name first"
     }
     set device [lindex $words 0]
-    set options [options $command [lrange $words 1 end] $known]
+    set options [options $command [lrange $words 1 end] $known $optional]
     if {![dict exists $devices $device]} {
         error "subrix: $command: device '$device' is not defined"
     }
@@ -622,7 +735,7 @@ proc ::subrix::commands::char_substrate {args} {
     variable benches
     variable results
     variable vars
-    lassign [device_bench char_substrate $args [dict create bench {} basis y11_jimy12]] device options
+    lassign [device_bench char_substrate $args [dict create bench {} basis y11_jimy12 also {}] also] device options
     set bench [dict get $options bench]
     if {[dict get $options basis] ne "y11_jimy12"} {
         error "subrix: char_substrate: the method works on basis y11_jimy12 only,\
@@ -635,6 +748,7 @@ proc ::subrix::commands::char_substrate {args} {
     lassign [bias_sets $biases] fitted unseen
     set section [read_corner_section]
     set multipliers [dict get $section params]
+    dict set devices $device multipliers $multipliers
 
     # Forget an earlier characterisation of the device
     #
@@ -643,6 +757,9 @@ proc ::subrix::commands::char_substrate {args} {
     dict unset results $device
 
     # Gather the library and the models left out of it
+    #
+    # The geometries of -also are extracted outside the library unless it
+    # holds them, so that a later step such as the scaling split sees them.
     set library [dict get $devices $device nx]
     set left_out {}
     foreach nx [pending_models $device $corner] {
@@ -651,13 +768,31 @@ proc ::subrix::commands::char_substrate {args} {
         }
         lappend left_out $nx
     }
+    lassign [dict get $devices $device range Nx] lowest highest
+    set also {}
+    foreach word [dict get $options also] {
+        set nx [decimal_integer "char_substrate: -also Nx" $word]
+        if {$nx < $lowest || $nx > $highest} {
+            error "subrix: char_substrate: -also Nx $nx is outside the range $lowest to $highest\
+                that the card of [dict get $devices $device subckt] states"
+        }
+        if {$nx in $also} {
+            error "subrix: char_substrate: -also lists Nx $nx twice"
+        }
+        lappend also $nx
+    }
+    foreach nx $also {
+        if {$nx ni $library && $nx ni $left_out} {
+            lappend left_out $nx
+        }
+    }
     set geometries [concat $library $left_out]
     say "characterising $device at corner $corner ([dict get $section name]), $temperature C:\
         library Nx [join $library { }], left out Nx [expr {$left_out eq {} ? {none} : [join $left_out { }]}]"
 
     # Run the kit device at every bias, one session for each geometry
     say "running the kit's cold bench for [llength $geometries] geometries"
-    set folders [run_kit $bench $geometries $biases]
+    set folders [run_kit $device $bench $geometries $biases]
 
     # Stop at the first leaky device
     set leak_worst 0.0
@@ -986,6 +1121,13 @@ proc ::subrix::commands::characterised {command words} {
 }
 
 # Write the device views and play them back against the kit
+#
+# Every view is written and played back in the work folder first. A library
+# view whose card check or playback misses its bound then goes to the
+# left-out folder with the views of the models outside the library, and
+# only the others reach the library folder and params.csv. The playback
+# figures still cover every model of the configured library, so a missed
+# model fails its row.
 proc ::subrix::commands::write_device {args} {
     variable results
     variable devices
@@ -1000,33 +1142,42 @@ proc ::subrix::commands::write_device {args} {
     set corner [dict get $state corner]
     set temperature [dict get $state temperature]
     set subckt [dict get $devices $device definition]
+    set multipliers [dict get $devices $device multipliers]
     set bench [dict get $state bench]
     set unseen [dict get $state unseen]
     set library_folder [file join $folder $corner]
     set left_out_folder [file join [dict get $vars build] work $corner left_out]
-    set rows {}
+    set staging_folder [file join [dict get $vars build] work $corner views]
 
-    # Place the view of every extracted model
+    # Name every place a view may take
+    #
+    # A library view may end in either folder, so both of its paths are
+    # checked before anything is written.
     set targets {}
+    set places {}
     dict for {name model} [dict get $state models] {
         if {[dict get $model extraction status] ne "ok"} {
             continue
         }
+        set left_out_path [file normalize [file join $left_out_folder ${name}_device.sp]]
+        lappend targets $left_out_path
+        dict set places $name left_out $left_out_path
+        dict set places $name staged [file normalize [file join $staging_folder ${name}_device.sp]]
         if {[dict get $model library]} {
-            set path [file join $library_folder ${name}_device.sp]
-        } else {
-            set path [file join $left_out_folder ${name}_device.sp]
+            set library_path [file normalize [file join $library_folder ${name}_device.sp]]
+            lappend targets $library_path
+            dict set places $name library $library_path
         }
-        dict set targets $name [file normalize $path]
     }
 
     # Check every file that the run would overwrite or remove
     #
     # A file under a view's name that Subrix did not write is the user's, so
     # the run stops before any view or params.csv is written.
-    ::subrix::write::check_views [list $library_folder $left_out_folder] $device [dict values $targets]
+    ::subrix::write::check_views [list $library_folder $left_out_folder] $device $targets
 
-    # Write every extracted model
+    # Write every extracted model in the work folder
+    file delete -force $staging_folder
     set jobs {}
     set written {}
     dict for {name model} [dict get $state models] {
@@ -1037,38 +1188,13 @@ proc ::subrix::commands::write_device {args} {
         }
         set nx [dict get $model nx]
         set view ${name}_device
-        set path [dict get $targets $name]
-        ::subrix::write::device $path $subckt $nx [dict get $extraction parameters] $view $corner $temperature
-        say "$name: wrote $path"
+        set path [dict get $places $name staged]
+        ::subrix::write::device $path $subckt $nx [dict get $extraction parameters] $view $corner \
+            $temperature $multipliers
         dict set results $device models $name view $path
         lappend jobs [list "playback $name" [cold_deck $bench [list $path] $view $unseen \
             "Subrix cold bench, playback of $view"]]
         lappend written $name
-        if {[dict get $model library]} {
-            lappend rows [dict create model $name corner $corner nx $nx temperature $temperature \
-                card [dict get $model card] extracted [dict get $extraction parameters]]
-        }
-    }
-    if {[llength $rows] > 0} {
-        set path [::subrix::write::params_csv [file join $library_folder params.csv] $rows]
-        say "wrote $path"
-    } elseif {[file exists [file join $library_folder params.csv]]} {
-        file delete [file join $library_folder params.csv]
-        say "write_device: removed [file join $library_folder params.csv], because no library model was written"
-    }
-
-    # Remove the views of earlier runs
-    #
-    # A folder that keeps views this run did not write would ship a mixed
-    # set beside a params.csv that lists only this run's models.
-    set kept {}
-    foreach name $written {
-        lappend kept [dict get $results $device models $name view]
-    }
-    foreach stale_folder [list $library_folder $left_out_folder] {
-        foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
-            say "write_device: removed [file normalize $path], a view that this run did not write"
-        }
     }
 
     # Play the written views back at the unseen biases
@@ -1106,7 +1232,7 @@ proc ::subrix::commands::write_device {args} {
             continue
         }
         set nx [dict get $model nx]
-        set wrong [expr {$nx == 10 ? 9 : $nx + 1}]
+        set wrong [expr {$nx == [lindex [dict get $devices $device range Nx] 1] ? $nx - 1 : $nx + 1}]
         set view [file rootname [file tail [dict get $model view]]]
         set guard_folder [file join [dict get $vars build] work $corner guard $view]
         set status [::subrix::deck::run_guard $guard_folder \
@@ -1117,6 +1243,61 @@ proc ::subrix::commands::write_device {args} {
         if {$outcome eq "accepted"} {
             incr guard_misses
         }
+    }
+
+    # Judge each library view against its bounds
+    set misses {}
+    foreach name $written {
+        set model [dict get $results $device models $name]
+        if {[dict get $model library]} {
+            set problems [library_misses $model $temperature]
+            if {[llength $problems] > 0} {
+                dict set misses $name $problems
+            }
+        }
+    }
+
+    # Move each view to its folder
+    set rows {}
+    set kept {}
+    foreach name $written {
+        set model [dict get $results $device models $name]
+        if {[dict get $model library] && ![dict exists $misses $name]} {
+            set path [dict get $places $name library]
+            lappend rows [dict create model $name corner $corner nx [dict get $model nx] \
+                temperature $temperature card [dict get $model card] \
+                extracted [dict get $model extraction parameters]]
+        } else {
+            set path [dict get $places $name left_out]
+        }
+        file mkdir [file dirname $path]
+        file rename -force [dict get $model view] $path
+        dict set results $device models $name view $path
+        lappend kept $path
+        say "$name: wrote $path"
+    }
+    if {[llength $rows] > 0} {
+        set path [::subrix::write::params_csv [file join $library_folder params.csv] $rows]
+        say "wrote $path"
+    } elseif {[file exists [file join $library_folder params.csv]]} {
+        file delete [file join $library_folder params.csv]
+        say "write_device: removed [file join $library_folder params.csv], because no library model was written there"
+    }
+
+    # Remove the views of earlier runs
+    #
+    # A folder that keeps views this run did not write would ship a mixed
+    # set beside a params.csv that lists only this run's models.
+    foreach stale_folder [list $library_folder $left_out_folder] {
+        foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
+            say "write_device: removed [file normalize $path], a view that this run did not write"
+        }
+    }
+
+    # Name each library model that missed, before the figures
+    dict for {name problems} $misses {
+        say "$name: left out of the library folder, [join $problems {, }];\
+            its view is [dict get $places $name left_out]"
     }
 
     # Print the playback figures over the library
@@ -1138,6 +1319,31 @@ proc ::subrix::commands::write_device {args} {
     figure playback_re_ratio [dict get $worst re ratio]
     figure nx_guard_misses $guard_misses
     return
+}
+
+# Give the bounds that a written library model misses
+#
+# The card check holds at 27 C only, as its row does. Gives one phrase for
+# each missed bound, with the figure and its ratio to the bound.
+proc ::subrix::commands::library_misses {model temperature} {
+    variable card_bound_pct
+    set problems {}
+    if {$temperature == 27} {
+        set errors [::subrix::write::card_errors [dict get $model card] \
+            [dict get $model extraction parameters] [dict get $model total_zero]]
+        lassign [::subrix::write::worst_entry $errors] parameter value
+        if {$value > $card_bound_pct} {
+            lappend problems "card_params [format %.4g $value] % on $parameter against\
+                [format %g $card_bound_pct] %, ratio [format %.4g [expr {$value / $card_bound_pct}]]"
+        }
+    }
+    foreach part {im re} {
+        set ratio [dict get $model playback $part gated ratio]
+        if {$ratio > 1} {
+            lappend problems "playback_$part ratio [format %.4g $ratio]"
+        }
+    }
+    return $problems
 }
 
 # Judge the compliance flag on a distributed line and on the kit devices
@@ -1199,7 +1405,7 @@ proc ::subrix::commands::check_compliance {args} {
     set subckt [dict get $devices $device definition]
     set multipliers [dict get [read_corner_section] params]
     say "running the kit's cold bench for [llength $geometries] geometries at corner [dict get $vars corner]"
-    set folders [run_kit $bench $geometries $biases]
+    set folders [run_kit $device $bench $geometries $biases]
 
     # Flag the kit's basis B and the card's network alone
     foreach nx $geometries {
@@ -1289,6 +1495,7 @@ proc ::subrix::commands::model_total {parameters bias} {
 proc ::subrix::commands::char_scaling {args} {
     variable results
     variable scalings
+    variable devices
     set device [lindex $args 0]
     set options [options char_scaling [lrange $args 1 end] [dict create fit {} predict {}]]
 
@@ -1300,10 +1507,6 @@ proc ::subrix::commands::char_scaling {args} {
     if {![dict exists $results $device]} {
         error "subrix: char_scaling: device '$device' has not been characterised"
     }
-    set state [dict get $results $device]
-    if {[dict exists $state leaky]} {
-        error "subrix: char_scaling: the cold bench of $device found leakage, so no model was extracted"
-    }
     set fit [scaling_geometries fit [dict get $options fit]]
     set predict [scaling_geometries predict [dict get $options predict]]
     foreach nx $predict {
@@ -1311,23 +1514,36 @@ proc ::subrix::commands::char_scaling {args} {
             error "subrix: char_scaling: Nx $nx is both fitted and predicted"
         }
     }
-    set fitted [dict get $state fitted]
-    set unseen [dict get $state unseen]
-    set biases [lsort -real -decreasing [concat $fitted $unseen]]
+    if {[dict exists $devices $device]
+            && ![string equal -nocase [dict get $devices $device subckt] npn13G2]} {
+        error "subrix: char_scaling: the drawn area and perimeter are those of npn13G2,\
+            not of [dict get $devices $device subckt]"
+    }
+    set state [dict get $results $device]
 
     # Take the extracted parameters of every geometry
+    #
+    # A split without one of its models cannot run. It says why and prints
+    # no heldout_ratio, so that the row fails while the flow goes on to
+    # print its other figures.
+    if {[dict exists $state leaky]} {
+        return [scaling_unjudged $device $state "the cold bench of $device found leakage, so no model was extracted"]
+    }
     set parameters {}
     foreach nx [concat $fit $predict] {
         set name [model_name $device $nx]
         if {![dict exists $state models $name]} {
-            error "subrix: char_scaling: Nx $nx of $device was not characterised"
+            return [scaling_unjudged $device $state "Nx $nx of $device was not characterised"]
         }
         set extraction [dict get $state models $name extraction]
         if {[dict get $extraction status] ne "ok"} {
-            error "subrix: char_scaling: $name has no extracted network, [dict get $extraction reason]"
+            return [scaling_unjudged $device $state "$name has no extracted network, [dict get $extraction reason]"]
         }
         dict set parameters $nx [dict get $extraction parameters]
     }
+    set fitted [dict get $state fitted]
+    set unseen [dict get $state unseen]
+    set biases [lsort -real -decreasing [concat $fitted $unseen]]
 
     # Split Ctot of the fitted geometries at every bias
     set areas [lmap nx $fit {::subrix::geometry::area $nx}]
@@ -1388,13 +1604,25 @@ proc ::subrix::commands::char_scaling {args} {
             }]]]]
     }
 
-    dict set scalings $device [dict create corner [dict get $state corner] \
+    dict set scalings $device [dict create status ok corner [dict get $state corner] \
         temperature [dict get $state temperature] section [dict get $state section] \
         fit $fit predict $predict fitted $fitted unseen $unseen biases $biases split $split totals $totals \
         records $records worst $worst laws $laws substrate $substrate \
         areas [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::area $nx]}]]] \
         perimeters [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {list $nx [::subrix::geometry::perimeter $nx]}]]]]
     return [dict get $worst ratio]
+}
+
+# Keep a scaling that could not run
+#
+# Says why, so that the report and the log give the reason. Gives an empty
+# result in place of the worst ratio.
+proc ::subrix::commands::scaling_unjudged {device state reason} {
+    variable scalings
+    dict set scalings $device [dict create status unjudged corner [dict get $state corner] \
+        temperature [dict get $state temperature] reason $reason]
+    say "heldout_ratio has no value: $reason"
+    return {}
 }
 
 # Write the scaling report of a device
@@ -1409,7 +1637,12 @@ proc ::subrix::commands::report_scaling {args} {
     }
     set scaling [dict get $scalings $device]
     set path [file join $folder scale.[dict get $scaling corner].md]
-    ::subrix::write::report $path [::subrix::write::scaling_sections $device $scaling] {Subrix scaling report}
+    if {[dict get $scaling status] eq "ok"} {
+        set sections [::subrix::write::scaling_sections $device $scaling]
+    } else {
+        set sections [list "## Run\n\nThe split of $device did not run: [dict get $scaling reason]."]
+    }
+    ::subrix::write::report $path $sections {Subrix scaling report}
     say "wrote $path"
     return $path
 }

@@ -374,11 +374,10 @@ proc ::subrix::deck::cold_deck {args} {
     dict with options {}
 
     # Check the files
+    #
+    # An empty netlist list places a kit subcircuit that the header loads.
     if {$header eq "" || ![file isfile $header]} {
         error "subrix: cold_deck -header '$header' is not a file"
-    }
-    if {[llength $netlists] == 0} {
-        error "subrix: cold_deck -netlists is empty"
     }
     foreach path [list $header {*}$netlists] {
         if {![file isfile $path]} {

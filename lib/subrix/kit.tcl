@@ -28,6 +28,16 @@ namespace eval ::subrix::kit {
     variable guard_prefix nx_must_be_
     variable guard_node nx_guard
 
+    # Name the further geometry parameters that a view fixes and guards
+    #
+    # Each comes with the scale and suffix that write its guard's name. An
+    # instance can set El directly, so El is guarded beside le.
+    variable fixed_geometry {le {1e-6 u} El {1 {}}}
+
+    # Name the guard that holds a device view at its corner's multipliers
+    variable corner_guard_prefix corner_must_be_
+    variable corner_guard_node corner_guard
+
     # Let the guard pass round-off of one part in 1e9
     #
     # The view writes Nx with 15 digits and an instance may give it as an
@@ -42,6 +52,9 @@ namespace eval ::subrix::kit {
     variable assignment_memory {}
     variable card_line_memory {}
     variable assignment_memory_size 4096
+
+    # Outside names of the latest subcircuits, keyed by their expressions
+    variable outside_memory {}
 }
 
 # Find the kit folder
@@ -630,6 +643,22 @@ proc ::subrix::kit::read_subckt {modelfile subckt} {
         error "subrix: subcircuit $subckt of $modelfile (line [expr {$start + 1}]) has no .ends"
     }
 
+    # Keep the range lines of the comment block above
+    #
+    # The block runs back to the previous .ends or .subckt, or to the start
+    # of the file. A range line is kept whatever follows its marker, so that
+    # geometry_range can refuse a garbled one rather than miss it.
+    set range_lines {}
+    for {set index [expr {$start - 1}]} {$index >= 0} {incr index -1} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^\s*\.(ends|subckt)\M} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*\*+\s*valid\s+numbers\M} $line]} {
+            set range_lines [linsert $range_lines 0 [list [expr {$index + 1}] [string trim $line]]]
+        }
+    }
+
     # Parse and keep the raw text
     set body [lrange $lines $start $end]
     set parsed [parse_subckt $body $modelfile [expr {$start + 1}]]
@@ -642,7 +671,79 @@ proc ::subrix::kit::read_subckt {modelfile subckt} {
     dict set result lines $body
     dict set result file $modelfile
     dict set result line [expr {$start + 1}]
+    dict set result range_lines $range_lines
     return $result
+}
+
+# Give the geometry range that a subcircuit's comment block states
+#
+# Reads the one "* Valid numbers: Nx = 1 - 4, El = 1 - 2.5" line that
+# read_subckt kept and gives a dict such as {Nx {1 4} El {1 2.5}}, each
+# name spelt as the subcircuit's own parameter. A missing, garbled or
+# doubled line fails, because the range must come from the card.
+proc ::subrix::kit::geometry_range {subckt} {
+    set subckt_name [dict get $subckt name]
+    set path [dict get $subckt file]
+    if {![dict exists $subckt range_lines]} {
+        error "subrix: subcircuit $subckt_name was not read with its range lines, so its geometry range is unknown"
+    }
+    set range_lines [dict get $subckt range_lines]
+
+    # Take exactly one range line
+    if {[llength $range_lines] == 0} {
+        error "subrix: subcircuit $subckt_name of $path states no geometry range, because no\
+            '* Valid numbers:' line stands between the previous .ends and its .subckt line\
+            at line [dict get $subckt line]"
+    }
+    if {[llength $range_lines] > 1} {
+        set numbers [lmap entry $range_lines {lindex $entry 0}]
+        error "subrix: subcircuit $subckt_name of $path states its geometry range\
+            [llength $range_lines] times, on lines [join $numbers {, }]"
+    }
+    lassign [lindex $range_lines 0] number text
+    set where "the geometry range of $subckt_name on line $number of $path"
+    if {![regexp -nocase {^\*+\s*valid\s+numbers\s*:(.*)$} $text -> items]
+            || [string trim $items] eq ""} {
+        error "subrix: cannot read $where: '$text'"
+    }
+
+    # Read each name = low - high
+    set decimal {(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
+    set pattern [string map [list @ $decimal] {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(@)\s*-\s*(@)$}]
+    set range {}
+    foreach item [split $items ,] {
+        set item [string trim $item]
+        if {![regexp $pattern $item -> name low_text high_text]} {
+            error "subrix: cannot read $where: '$item' is not 'name = low - high'"
+        }
+
+        # Spell the name as the subcircuit's parameter
+        set own ""
+        foreach key [dict keys [dict get $subckt params]] {
+            if {[string equal -nocase $key $name]} {
+                set own $key
+            }
+        }
+        if {$own eq ""} {
+            error "subrix: $where names $name, which is not a parameter of $subckt_name"
+        }
+        if {[dict exists $range $own]} {
+            error "subrix: $where gives $name twice"
+        }
+
+        # Check the order of the ends
+        scan $low_text %g low
+        scan $high_text %g high
+        if {!($low > 0)} {
+            error "subrix: $where starts $name at $low_text, and a geometry must be positive"
+        }
+        if {$low > $high} {
+            error "subrix: $where runs $name from $low_text down to $high_text,\
+                so its low end is above its high end"
+        }
+        dict set range $own [list [format %.15g $low] [format %.15g $high]]
+    }
+    return $range
 }
 
 # Read a SPICE number with its scale suffix
@@ -675,20 +776,12 @@ proc ::subrix::kit::bound_number {name value} {
     return $number
 }
 
-# Evaluate a SPICE parameter expression
+# Split a SPICE parameter expression into tokens
 #
-# The text is split into tokens and rebuilt from numbers, a fixed set of
-# operators and known functions before Tcl expr sees it.
-proc ::subrix::kit::evaluate {expression values} {
+# Gives {number VALUE}, {name TEXT}, {function NAME} and {operator TEXT}
+# tokens, so that a name is told from the exponent of a number.
+proc ::subrix::kit::tokenize {expression} {
     variable functions
-
-    # Bind names without regard to case
-    set bound {}
-    dict for {name value} $values {
-        dict set bound [string tolower $name] [bound_number $name $value]
-    }
-
-    # Split into tokens
     set tokens {}
     set text [string trim $expression]
     if {$text eq ""} {
@@ -708,17 +801,15 @@ proc ::subrix::kit::evaluate {expression values} {
             }
             lappend tokens [list number $number]
         } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest matched]} {
-            set name [string tolower $matched]
             set after [string trimleft [string range $rest [string length $matched] end]]
             if {[string index $after 0] eq "("} {
+                set name [string tolower $matched]
                 if {![dict exists $functions $name]} {
                     error "subrix: unknown function '$matched' in '$expression'"
                 }
                 lappend tokens [list function [dict get $functions $name]]
-            } elseif {[dict exists $bound $name]} {
-                lappend tokens [list number [dict get $bound $name]]
             } else {
-                error "subrix: unknown identifier '$matched' in '$expression'"
+                lappend tokens [list name $matched]
             }
         } elseif {[regexp {^(?:\*\*|<=|>=|==|!=|&&|\|\||[-+*/^()<>?:,!])} $rest matched]} {
             if {$matched eq "^"} {
@@ -730,6 +821,34 @@ proc ::subrix::kit::evaluate {expression values} {
             error "subrix: cannot evaluate '$expression': unexpected text '$rest'"
         }
         incr position [string length $matched]
+    }
+    return $tokens
+}
+
+# Evaluate a SPICE parameter expression
+#
+# The text is split into tokens and rebuilt from numbers, a fixed set of
+# operators and known functions before Tcl expr sees it.
+proc ::subrix::kit::evaluate {expression values} {
+
+    # Bind names without regard to case
+    set bound {}
+    dict for {name value} $values {
+        dict set bound [string tolower $name] [bound_number $name $value]
+    }
+
+    # Put each bound value in place of its name
+    set tokens {}
+    foreach token [tokenize $expression] {
+        lassign $token type value
+        if {$type eq "name"} {
+            set name [string tolower $value]
+            if {![dict exists $bound $name]} {
+                error "subrix: unknown identifier '$value' in '$expression'"
+            }
+            set token [list number [dict get $bound $name]]
+        }
+        lappend tokens $token
     }
 
     check_signs $tokens $expression
@@ -870,6 +989,7 @@ proc ::subrix::kit::guard_name {nx_text} {
 # given to a view must pass the guard, as it must in ngspice.
 proc ::subrix::kit::bind_parameters {subckt nx multipliers temperature} {
     variable guard_prefix
+    variable corner_guard_prefix
     set subckt_name [dict get $subckt name]
     if {$nx ne "" && (![string is double -strict $nx] || !($nx > 0) || $nx == Inf)} {
         error "subrix: Nx '$nx' for $subckt_name is not a positive number"
@@ -917,6 +1037,11 @@ proc ::subrix::kit::bind_parameters {subckt nx multipliers temperature} {
             if {$found && $name eq $guard && $nx ne ""} {
                 error "subrix: device view $subckt_name fixes Nx at [format %.15g $fixed],\
                     so Nx $nx cannot be applied"
+            }
+            if {[string match -nocase $corner_guard_prefix* $name] && [string match *Inf* $value]} {
+                set corner [string range $name [string length $corner_guard_prefix] end]
+                error "subrix: device view $subckt_name holds the multipliers of corner $corner,\
+                    so other multipliers cannot be applied (parameter $name is infinite)"
             }
             error "subrix: parameter $name of $subckt_name: $value"
         }
@@ -1021,7 +1146,108 @@ proc ::subrix::kit::check_value {values name test meaning} {
     return [expr {double($value)}]
 }
 
+# List the outside names that a subcircuit reads
+#
+# Gives the names in its parameters, card, elements and transistor line
+# that are neither its own parameters nor temper, in the order they first
+# appear. In a kit subcircuit these are the corner multipliers. Every trial
+# card of a model asks again, so the names are kept by the expressions.
+proc ::subrix::kit::outside_names {subckt} {
+    variable outside_memory
+    variable assignment_memory_size
+    set memory_key [list [dict get $subckt params] [dict get $subckt card] \
+        [dict get $subckt elements] [dict get $subckt instance]]
+    if {[dict exists $outside_memory $memory_key]} {
+        return [dict get $outside_memory $memory_key]
+    }
+    set own [list temper]
+    foreach key [dict keys [dict get $subckt params]] {
+        lappend own [string tolower $key]
+    }
+
+    # Gather every expression of the subcircuit
+    set expressions [dict values [dict get $subckt params]]
+    lappend expressions {*}[dict values [dict get $subckt card]]
+    dict for {element_name element} [dict get $subckt elements] {
+        lappend expressions [dict get $element value]
+    }
+    foreach assignment [lindex [split_instance [dict get $subckt instance]] 1] {
+        lappend expressions [lindex $assignment 1]
+    }
+
+    # Keep the first spelling of each outside name
+    set names {}
+    set seen $own
+    foreach expression $expressions {
+        if {[catch {tokenize $expression} tokens]} {
+            error "subrix: subcircuit [dict get $subckt name]: $tokens"
+        }
+        foreach token $tokens {
+            lassign $token type value
+            set lower [string tolower $value]
+            if {$type eq "name" && $lower ni $seen} {
+                lappend names $value
+                lappend seen $lower
+            }
+        }
+    }
+    if {[dict size $outside_memory] >= $assignment_memory_size} {
+        set outside_memory {}
+    }
+    dict set outside_memory $memory_key $names
+    return $names
+}
+
+# Name the guard of a fixed geometry parameter
+#
+# The value is written in the scale of fixed_geometry and without a
+# decimal point, so le 2.5e-06 gives le_must_be_2p5u.
+proc ::subrix::kit::geometry_guard_name {name value} {
+    variable fixed_geometry
+    set key [string tolower $name]
+    set scale 1.0
+    set suffix ""
+    dict for {known unit} $fixed_geometry {
+        if {[string equal -nocase $known $name]} {
+            lassign $unit scale suffix
+        }
+    }
+    set text [format %.15g [expr {$value / $scale}]]
+    return ${key}_must_be_[string map {. p - m + {}} $text]$suffix
+}
+
+# Name the corner guard of a device view
+proc ::subrix::kit::corner_guard_name {corner} {
+    variable corner_guard_prefix
+    if {![regexp {^[A-Za-z0-9_]+$} $corner]} {
+        error "subrix: corner '$corner' cannot name a guard, which needs letters, digits and underscores"
+    }
+    return $corner_guard_prefix$corner
+}
+
+# Put the fixed numbers of a view in place of their names
+proc ::subrix::kit::fix_geometry {text fixed} {
+    dict for {name number} $fixed {
+        set text [fix_identifier $text $name $number]
+    }
+    return $text
+}
+
+# Write the lines of one guard
+#
+# ngspice lets an instance override a default in .param, so an instance
+# that breaks the condition makes the guard value infinite and ngspice stops
+# on the resistor. The resistor runs from its own node to ground and
+# touches no circuit node.
+proc ::subrix::kit::guard_lines {comment guard node condition} {
+    return [list "* $comment" ".param $guard = {1/$condition}" "R$guard $node 0 {$guard}"]
+}
+
 # Write the device view of one subcircuit
+#
+# The view fixes Nx, le and El at the values it was made with and the
+# corner multipliers that its card reads at their values under -multipliers,
+# and guards each of them, so that ngspice stops on any other.
 proc ::subrix::kit::patch_device {subckt nx values name args} {
     variable card_line_memory
     variable assignment_memory_size
@@ -1029,10 +1255,13 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
     variable guard_prefix
     variable guard_node
     variable guard_tolerance
+    variable fixed_geometry
+    variable corner_guard_prefix
+    variable corner_guard_node
     set options_list {
         {temperature.arg 27 "run temperature in degrees C"}
-        {corner.arg "" "corner named in the header"}
-        {multipliers.arg {} "corner multipliers for the card's rs and tnom"}
+        {corner.arg "" "corner whose multipliers the view keeps"}
+        {multipliers.arg {} "parameters of the corner section, name to expression"}
     }
     if {[catch {::cmdline::getoptions args $options_list} options]} {
         error "subrix: patch_device: $options"
@@ -1042,6 +1271,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
     }
     set temperature [dict get $options temperature]
     set corner [dict get $options corner]
+    set multipliers [dict get $options multipliers]
     set subckt_name [dict get $subckt name]
     if {![string is double -strict $nx] || !($nx > 0) || $nx == Inf} {
         error "subrix: Nx '$nx' for $subckt_name is not a positive number"
@@ -1065,8 +1295,36 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
     set csu [check_value $values Csu {$value >= 0} "a capacitance of zero or more"]
     set cscp [check_value $values Cscp {$value >= 0} "a capacitance of zero or more"]
 
+    # Demand the multipliers that the card reads
+    #
+    # A view keeps the card's references to them, so it is only right under
+    # the corner section it was made with, and the guard needs their values.
+    if {[catch {dict size $multipliers}]} {
+        error "subrix: -multipliers of $subckt_name is not a dict of names and expressions"
+    }
+    set outside [outside_names $subckt]
+    if {[llength $outside] > 0 && [dict size $multipliers] == 0} {
+        error "subrix: patch_device of $subckt_name needs -multipliers, because its card reads\
+            the corner multipliers [join $outside {, }]"
+    }
+    set lacking {}
+    foreach multiplier $outside {
+        lassign [lookup $multipliers $multiplier] known
+        if {!$known} {
+            lappend lacking $multiplier
+        }
+    }
+    if {[llength $lacking] > 0} {
+        error "subrix: the -multipliers of $subckt_name lack [join $lacking {, }],\
+            which its card reads"
+    }
+    if {[llength $outside] > 0 && $corner eq ""} {
+        error "subrix: patch_device of $subckt_name needs -corner to name the corner\
+            whose multipliers the view keeps"
+    }
+
     # Evaluate the card's own rs and tnom at this Nx
-    set bound [bind_parameters $subckt $nx [dict get $options multipliers] $temperature]
+    set bound [bind_parameters $subckt $nx $multipliers $temperature]
     set card [dict get $subckt card]
     foreach key {rs tnom} {
         if {![dict exists $card $key]} {
@@ -1103,24 +1361,80 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
         error "subrix: subcircuit $subckt_name already holds a Cscp"
     }
 
-    # Check that the Nx guard finds its names free
+    # Fix Nx and each further geometry parameter at its value
+    #
+    # The bench passes no le, so le and El keep the card's defaults.
     set nx_text [format %.15g $nx]
-    set guard [guard_name $nx_text]
-    foreach key [dict keys [dict get $subckt params]] {
-        if {[string match -nocase $guard_prefix* $key]} {
-            error "subrix: subcircuit $subckt_name already holds an Nx guard $key"
+    set fixed [dict create nx $nx_text]
+    set guards [list [list Nx $nx_text [guard_name $nx_text] $guard_node \
+        "(abs(Nx/$nx_text-1) < $guard_tolerance)"]]
+    foreach geometry [dict keys $fixed_geometry] {
+        set spelt ""
+        foreach key [dict keys [dict get $subckt params]] {
+            if {[string equal -nocase $key $geometry]} {
+                set spelt $key
+            }
         }
+        if {$spelt eq ""} {
+            continue
+        }
+        set value [dict get $bound [string tolower $geometry]]
+        if {!($value > 0)} {
+            error "subrix: $spelt of $subckt_name is [format %.15g $value], not a positive size"
+        }
+        set text [format %.15g $value]
+        dict set fixed [string tolower $geometry] $text
+        lappend guards [list $spelt $text [geometry_guard_name $spelt $value] \
+            [string tolower $geometry]_guard "(abs($spelt/$text-1) < $guard_tolerance)"]
     }
-    lassign [lookup [dict get $subckt elements] R$guard] found_guard
-    if {$found_guard} {
-        error "subrix: subcircuit $subckt_name already holds an element R$guard"
+
+    # Compare each multiplier with its value
+    #
+    # The test is abs(m - v) <= 1e-9 |v| rather than a ratio, so that a
+    # multiplier of zero is held at zero.
+    set held {}
+    set terms {}
+    foreach multiplier $outside {
+        set value [dict get $bound [string tolower $multiplier]]
+        set text [format %.15g $value]
+        set tolerance [format %.15g [expr {$guard_tolerance * abs($value)}]]
+        if {$value < 0} {
+            lappend terms "(abs($multiplier+[format %.15g [expr {-$value}]]) <= $tolerance)"
+        } else {
+            lappend terms "(abs($multiplier-$text) <= $tolerance)"
+        }
+        lappend held "$multiplier $text"
+    }
+    if {[llength $terms] > 0} {
+        set corner_guard [corner_guard_name $corner]
+        lappend guards [list corner $corner $corner_guard $corner_guard_node "([join $terms *])"]
+    }
+
+    # Check that every guard finds its names free
+    set prefixes [list $guard_prefix $corner_guard_prefix]
+    foreach geometry [dict keys $fixed_geometry] {
+        lappend prefixes [string tolower $geometry]_must_be_
+    }
+    foreach key [dict keys [dict get $subckt params]] {
+        foreach prefix $prefixes {
+            if {[string match -nocase $prefix* $key]} {
+                error "subrix: subcircuit $subckt_name already holds a guard $key"
+            }
+        }
     }
     set nodes [lrange [lindex [split_instance [dict get $subckt instance]] 0] 1 end-1]
     dict for {element_name element} [dict get $subckt elements] {
         lappend nodes {*}[dict get $element nodes]
     }
-    if {[lsearch -exact -nocase [concat $ports $nodes] $guard_node] >= 0} {
-        error "subrix: subcircuit $subckt_name has a node $guard_node, which the Nx guard needs"
+    foreach guard $guards {
+        lassign $guard what text guard_parameter node
+        lassign [lookup [dict get $subckt elements] R$guard_parameter] found_guard
+        if {$found_guard} {
+            error "subrix: subcircuit $subckt_name already holds an element R$guard_parameter"
+        }
+        if {[lsearch -exact -nocase [concat $ports $nodes] $node] >= 0} {
+            error "subrix: subcircuit $subckt_name has a node $node, which the $what guard needs"
+        }
     }
 
     set card_new [dict create cjcp [femto $cjs] ps [format %.15g $vds] ms [format %.15g $zs]]
@@ -1148,11 +1462,12 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                     set kept {}
                     foreach assignment [parse_assignments $text] {
                         lassign $assignment key value raw
-                        if {[string equal -nocase $key nx]} {
-                            lappend kept "$key=$nx_text"
+                        set lower [string tolower $key]
+                        if {[dict exists $fixed $lower]} {
+                            lappend kept "$key=[dict get $fixed $lower]"
                             continue
                         }
-                        lappend kept "$key=[fix_identifier $raw nx $nx_text]"
+                        lappend kept "$key=[fix_geometry $raw $fixed]"
                     }
                     if {[llength $kept] == 0} {
                         continue
@@ -1172,9 +1487,9 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
 
                     # Reuse a card line that holds no replaced entry
                     #
-                    # Such a line depends only on Nx, and every trial card
-                    # of a model writes it again.
-                    set memory_key [list $line $first $nx_text]
+                    # Such a line depends only on the fixed geometry, and
+                    # every trial card of a model writes it again.
+                    set memory_key [list $line $first $fixed]
                     if {[dict exists $card_line_memory $memory_key]} {
                         lappend body [dict get $card_line_memory $memory_key]
                         set first 0
@@ -1199,7 +1514,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                             lappend replaced "$lower $raw by $new"
                             set constant 0
                         } else {
-                            set new [fix_identifier $raw nx $nx_text]
+                            set new [fix_geometry $raw $fixed]
                         }
                         if {$new ne $raw} {
                             set changed 1
@@ -1227,7 +1542,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                 set written $words
                 foreach assignment $assignments {
                     lassign $assignment key value raw
-                    set new [fix_identifier $raw nx $nx_text]
+                    set new [fix_geometry $raw $fixed]
                     if {$new ne $raw} {
                         set changed 1
                     }
@@ -1252,7 +1567,7 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                     set new [dict get $element_new $lower]
                     lappend replaced "$element_name $raw by $new"
                 } else {
-                    set new [fix_identifier $raw nx $nx_text]
+                    set new [fix_geometry $raw $fixed]
                 }
                 if {$new eq $raw && [llength $indexes] == 1} {
                     lappend body $line
@@ -1268,29 +1583,41 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
                 set cscp_text [femto $cscp]
                 lappend body "Cscp c bn $cscp_text"
 
-                # Refuse any other Nx
-                #
-                # ngspice lets an instance's Nx override the default in
-                # .param, so a wrong Nx makes the guard value infinite and
-                # ngspice stops on the resistor. The resistor runs from its
-                # own node to ground and touches no circuit node.
-                lappend body "* Stop ngspice on any Nx other than $nx_text" \
-                    ".param $guard = {1/(abs(Nx/$nx_text-1) < $guard_tolerance)}" \
-                    "R$guard $guard_node 0 {$guard}"
+                # Refuse any other geometry and any other corner
+                foreach guard $guards {
+                    lassign $guard what text guard_parameter node condition
+                    if {$what eq "corner"} {
+                        set comment "Stop ngspice on corner multipliers other than those of $text"
+                    } else {
+                        set comment "Stop ngspice on any $what other than $text"
+                    }
+                    lappend body {*}[guard_lines $comment $guard_parameter $node $condition]
+                }
                 lappend body ".ends $name"
             }
         }
     }
 
-    # Head the text with its origin and its changes
-    if {$corner eq ""} {
-        set corner "not given"
+    # Head the text with its origin, its guards and its changes
+    set named_corner $corner
+    if {$named_corner eq ""} {
+        set named_corner "not given"
     }
     set header [list \
         "* $name, device view generated by subrix $::subrix::version, do not edit" \
         "* Source [dict get $subckt file], subcircuit $subckt_name at line [dict get $subckt line],\
-            Nx $nx_text fixed inside, corner $corner, temperature [format %.15g $temperature] C" \
-        "* The view refuses any Nx other than $nx_text, and ngspice stops on element R$guard"]
+            Nx $nx_text fixed inside, corner $named_corner, temperature [format %.15g $temperature] C"]
+    foreach guard $guards {
+        lassign $guard what text guard_parameter
+        if {$what eq "corner"} {
+            lappend header "* The view refuses corner multipliers other than those of $text,\
+                and ngspice stops on element R$guard_parameter" \
+                "* It holds [join $held {, }] from corner $text"
+        } else {
+            lappend header "* The view refuses any $what other than $text,\
+                and ngspice stops on element R$guard_parameter"
+        }
+    }
     foreach change $replaced {
         lappend header "* Replaced $change"
     }

@@ -22,9 +22,9 @@ proc ::subrix::write::title {comment what} {
 }
 
 # Write the device view of one model
-proc ::subrix::write::device {path subckt nx parameters name corner temperature} {
+proc ::subrix::write::device {path subckt nx parameters name corner temperature multipliers} {
     set text [::subrix::kit::patch_device $subckt $nx $parameters $name \
-        -corner $corner -temperature $temperature]
+        -corner $corner -temperature $temperature -multipliers $multipliers]
     return [text_file $path $text]
 }
 
