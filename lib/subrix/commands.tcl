@@ -33,10 +33,11 @@ namespace eval ::subrix::commands {
 
     # Lowest start frequency of a cold bench in Hz
     #
-    # Below it, Nx 1 at wcs stopped the run from 1, 2 and 4 MHz, because the
-    # operating point of a trial card warned of a singular matrix outside a
-    # gmin stepping block. From 6.3 and 10 MHz every geometry reached the
-    # card at wcs, and from 10 MHz at typ and bcs as well.
+    # From 1 MHz the settling at Nx 1 took the scatter of Re(Y) for slope and
+    # stopped 58 % off the card. From 2.5 and 5 MHz a trial card of Nx 1 at
+    # wcs warned of a singular matrix outside a gmin stepping block, which
+    # stops the run. From 10 MHz every geometry reached the card at typ, bcs
+    # and wcs.
     variable lowest_start 1e7
 
     # Rows of the sign-off that judge accuracy

@@ -14,14 +14,15 @@ namespace eval ::subrix::substrate {
         -settle_halvings 6 \
         -simulate {}]
 
-    # Step each settling unknown by 1e-2 for its Jacobian column
+    # Step each settling unknown by 1e-4 for its Jacobian column
     #
     # Re(Y) of a cold run scatters by up to 1e-17 S from one trial card to
-    # the next at any frequency, which is up to 4e-4 of Re(Y) at 1 MHz and
-    # Nx = 1. A step of 1e-4 puts that scatter into the Jacobian, so every
-    # Gauss-Newton step comes out short and a band from 1 MHz stops far from
-    # the card. The larger step moves the slope by under 0.5 %.
-    dict set settings -settle_step 1e-2
+    # the next, which is up to 4e-4 of Re(Y) at 1 MHz and Nx 1, so below
+    # about 3 MHz this step takes scatter for slope and the Gauss-Newton
+    # steps come out short. A step of 1e-2 cures that, but its trial cards
+    # met an operating point whose gmin stepping failed at bcs and Nx 1 from
+    # 0.1 GHz. define_bench holds the band above the scatter instead.
+    dict set settings -settle_step 1e-4
 
     # Stop the secant at a relative step of 1e-9
     #
