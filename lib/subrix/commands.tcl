@@ -1178,7 +1178,6 @@ proc ::subrix::commands::write_device {args} {
     ::subrix::write::check_views [list $library_folder $left_out_folder] $device $targets
 
     # Write every extracted model in the work folder
-    file delete -force $staging_folder
     set jobs {}
     set written {}
     dict for {name model} [dict get $state models] {
