@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1, R2-2 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1, R2-2 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. The fourth table covers the findings R4-1 to R4-5 of the section Fourth review and each case of the repairs that followed the review of the tree at 850a271. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -189,3 +189,65 @@ The first table follows the findings of the design review of Subrix, numbered as
      - The README did not give the view's ports, the sign of Vsc, what the listed misses and pending rows mean for a release, or how to cap the processes of a run.
      - The README gives the ports in a table, the sign of Vsc, the meaning of the ``FAILED`` lines and of the pending rows, and ``set_var jobs`` with the ``JOBS`` make variable.
      - README, sections "Commands", "Unit tests, misses and releases" and "Using a device view"
+
+.. list-table:: Findings of the fourth review and their cover
+   :header-rows: 1
+   :widths: 10 32 30 28
+
+   * - No. or case
+     - Finding
+     - Fix
+     - Test, run or pending row
+   * - R4-1
+     - ``define_device npn13g2l -subckt npn13G2l`` ran the sign-off cell, which wraps npn13G2, for the kit's data. Ctot at Nx = 4 was 4.55991 fF for npn13G2l and npn13G2v alike, against cards of 8.36 fF and 7.6 fF.
+     - The cold bench places the declared subcircuit. The sign-off cell is used only for the subcircuit that it wraps, which ``wrapped_subckt`` reads from the cell netlist and the files that it includes. ``define_device`` refuses a subcircuit that the kit lacks and one without four ports.
+     - commands-16.1 (the deck of npn13G2l places ``npn13G2l Nx=4`` and includes no cell), commands-16.2 (one placed subcircuit, an include as signoff writes it, a loop and a missing file), commands-16.3 (npn13G2l at Nx = 4 gives Ctot 8.35825 fF against the hand calculation 8.36 fF, 0.021 %), commands-1.16, commands-1.38
+   * - R4-2
+     - With the split inside the extraction flow, each planted fault of the extraction printed its catching value and then ``char_scaling`` stopped the flow with status 1, so ``signoff`` would have lost four catches.
+     - A split that cannot run says why, keeps the reason for its report and prints no ``heldout_ratio``. The flow goes on and exits with status 0. The bench ``scale`` is gone, and scale_heldout reads ``extract.heldout_ratio``.
+     - scaling-7.1, scaling-7.2, scaling-7.11, scaling-7.14, scaling-8.8. ``signoff run`` in ``.ci/run`` on a clean clone of ac660c9 caught every fault of the extraction by value at typ, bcs and wcs (forward_bias 930.656, 937.066 and 924.247 nA, basis_y11_plus_y12 −1659.38 to −1510.37 Ω, omega_as_f 528.317 %, pf_for_ff 27181 to 30890.4, nx_guard_removed 10 at each corner). Under each fault that stops the models the flow printed "heldout_ratio has no value" with the reason, every other figure, and exited with status 0.
+   * - R4-3
+     - With Nx = 3 out of the configured library, the merged flow stopped on "Nx 3 of npn13g2 was not characterised" and every extraction row lost its value.
+     - ``char_substrate -also`` extracts the geometries of the kit's range outside the library, and ``flows/extract.tcl`` gives it Nx = 1 to 10. Their views go to the left-out folder, and the library's rows judge only library models.
+     - commands-17.1 to commands-17.3: ``flows/extract.tcl`` with ``geometries = "1 2 4 5 6 7 8 9 10"`` prints each figure once with heldout_ratio 0.738367, writes nine library views and puts Nx = 3 in the left-out folder
+   * - R4-4
+     - A view of npn13G2l written at Nx = 4 kept ``le`` free, and at le = 1 µm gave Im(y11)/ω 16.587 fF against the kit's 13.279 fF. A typ view under hbt_bcs ran and gave Re(Y) +24.4 % against the kit at bcs.
+     - ``define_device`` takes each subcircuit's range from its card's "Valid numbers" line. A view fixes Nx, le and El and guards each, and its guard ``corner_must_be_CORNER`` holds every corner multiplier that the card reads at its corner's value.
+     - kit-10.1 to kit-10.10 (ranges and their refusals), kit-11.1 to kit-11.10 (guard lines and refusals), kit-12.1 to kit-12.8 (ngspice stops le = 1 µm, El = 1, a typ view under hbt_bcs and a bcs view under hbt_typ, and runs each view at its own corner), commands-1.13 and commands-1.37 (Nx = 5 refused for npn13G2l and npn13G2v, Nx = 11 for npn13G2, Nx = 4 and 10 taken)
+   * - R4-5
+     - The README said that ``signoff`` runs the three corners' flows with ``nproc`` each, while ``signoff`` sets ``OMP_NUM_THREADS=1`` and ``nproc`` then gives 1.
+     - The README says that each flow under ``signoff`` has a cap of 1, gives the worker share of a flow and counts the processes of ``make models``.
+     - README, section "Commands". ``make models`` on a clean clone of 0b90a87 peaked at 36 processes below make, 6 of them ngspice, against 37 counted.
+   * - A missed model written
+     - A flow from 1 MHz wrote ``npn13g2_nx1_device.sp`` into the library folder with card_param_err_pct 57.87 and playback_re_ratio 1.545, and exited 0.
+     - ``write_device`` plays every view back in the work folder, moves a library view that misses its card check or playback to the left-out folder and leaves it out of ``params.csv``. The flow prints one line for each such model with each missed figure and its ratio, before the playback figures, which still cover it.
+     - commands-15.1 to commands-15.3 (each bound just past and just inside, both parts in both orders, a missing or garbled input), commands-17.4 (Csu planted 30 % low: card_params 30 %, ratio 6, playback 3.229 and 5.567, the view in the left-out folder and the library folder empty)
+   * - The band from 1 MHz
+     - The settling stage at Nx = 1 stopped unsettled 58 % off the card from 1 MHz.
+     - Re(Y) of a cold run scatters by up to 1e-17 S between trial cards, which the Jacobian step of 1e-4 takes for slope below about 3 MHz. A step of 1e-2 cured it at typ, but one of its trial cards at bcs and Nx = 1 failed ngspice's dynamic gmin stepping from 0.1 GHz, so the step stays. ``define_bench`` refuses a start below 10 MHz, from which every geometry reached the card at typ, bcs and wcs, while Nx = 1 at wcs stopped on a trial card's operating point from 2.5 and 5 MHz.
+     - commands-1.40 (one grid step below 10 MHz refused, 10 MHz taken), commands-17.5 (Nx = 1 from 10 MHz reaches the card), commands-17.6 (the flow from 1 MHz stops at ``define_bench`` before any run), substrate-16.1 to substrate-16.6 (settling through a planted scatter at both steps), the band runs in the user guide, section 4, "The settling stage"
+   * - Surviving mutants
+     - Deleting the refusal of leak rows with different limits in ``read_cold``, or ``set targets {}`` in ``write_device``, left every test passing.
+     - A test for each, shown to fail under its mutant on a copy.
+     - deck-4.24 (107 of 108 under the mutant, the one failure deck-4.24), commands-14.4 (under the mutant it gives ``can't read "targets"``)
+   * - Sparse sweep
+     - ``-ppd 1`` ended with "no lumped branch of 6 points", no figure and status 0.
+     - ``define_bench`` refuses a sweep with fewer than 6 fitted points a bias.
+     - commands-1.32, commands-1.39 (5 fitted points refused, 6 taken)
+   * - Corner lists and logs
+     - ``CORNERS=`` and ``CORNERS=" "`` printed only a usage line, ``CORNERS="typ typ"`` ran typ twice into one log, and an unwritable build folder gave raw errors and then an earlier run's log.
+     - ``bin/corners`` names ``CORNERS`` when the list is empty, refuses a repeated corner and an unwritable log folder before any flow starts, removes old logs first and fails a flow that leaves none.
+     - flow-2.8 to flow-2.14
+   * - Set-up
+     - With ``tclsh`` missing and the install failing, set-up said that Tcl was present. An empty ``PDK_ROOT`` passed set-up and failed in the flow. ``make models`` needed KLayout, which only a test uses.
+     - Set-up and ``.ci/run`` check again after each install and stop with a line that names what is missing. Set-up refuses an empty ``PDK_ROOT`` and no longer needs KLayout, which the unit tests need.
+     - flow-4.1 to flow-4.5, flow-5.1 and flow-5.2, all with stub commands on a scratch PATH. Without KLayout, seven cases of geometry.test fail and none is skipped.
+   * - The prompt
+     - An unclosed brace at the end of the prompt's input was dropped without a word.
+     - ``bin/subrix`` names the first line of the unfinished command and exits with status 1.
+     - flow-3.1, flow-3.2
+   * - The race test
+     - pool-10.1 needed its two processes to overlap within about 0.5 s.
+     - A stand-in simulator makes each run wait for a gate file that the second run opens, so the overlap holds on a slow machine.
+     - pool-10.1
+

@@ -15,16 +15,24 @@ The tool is a Tcl command set. You drive it with a flow file, as you would a pro
 
 ## Commands
 
-You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, KLayout, python3 and the `signoff` command on the path. KLayout draws the kit's npn13G2 PCell in one test, which checks the area and perimeter formulas of the geometry scaling. Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv are installed from Debian when missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
+You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, python3 and the `signoff` command on the path. Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv are installed from Debian when missing, and set-up checks again after each install and stops with a line that names what is still missing. Both commands create the virtual environment `build/venv` and install the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI, for the independent fit of the tests. These two commands do all the set-up on a fresh machine.
+
+`make models` does not use KLayout, so its set-up passes without it. The unit tests of `make check` need it, because `tests/geometry.test` draws the kit's npn13G2 PCell with `klayout -b` to check the area and perimeter formulas of the geometry scaling. Without KLayout on the path, set-up says so, and those tests fail rather than being skipped. The Makefile sets `PDK_ROOT` to `/opt/pdk` when you leave it unset. Set-up refuses a `PDK_ROOT` that is set but empty, and `bin/subrix` outside make refuses an unset one.
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, into `build/models/CORNER/` and writes `build/report/CORNER.md`, then splits Ctot into area and perimeter terms and writes `build/report/scale.CORNER.md` |
+| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, into `build/models/CORNER/` and writes `build/report/CORNER.md`. In the same flow it splits Ctot into area and perimeter terms and writes `build/report/scale.CORNER.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending`, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 
-`make models CORNERS=bcs` characterises one corner, and `CORNERS="typ wcs"` two. Each flow's output goes to `build/log/extract.CORNER.txt`, which `make models` prints under the corner's name once the flow ends. `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
+`make models CORNERS=bcs` characterises one corner, and `CORNERS="typ wcs"` two. An empty `CORNERS`, or one that names a corner twice, stops `make models` with a message before any flow starts. Each flow's output goes to `build/log/extract.CORNER.txt`, which `make models` prints under the corner's name once the flow ends. The log of an earlier run is removed before the flow starts, and a build folder that you cannot write stops the run before any flow starts. `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
 
-`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, every flow under `flows/` passes it to `set_var jobs`, and `signoff` hands it on to the flows that it runs. The cap holds for each flow. Without `JOBS`, `make models` gives each corner's flow an equal share of `nproc`, and `signoff` runs the flows of its three corners at once, each with `nproc`. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
+`define_device` takes each subcircuit's geometry range from its card's comment block, and the cold bench places the declared subcircuit. `define_bench` refuses a start below 10 MHz and a sweep with fewer than 6 fitted points a bias, because the method was not measured to reach the card there. The user guide, section 2, gives both rules with the runs behind them.
+
+`char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. A flow with cap N runs min(N, models) model workers, and each worker runs at most N divided by the worker count ngspice runs at once. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, and every flow under `flows/` passes it to `set_var jobs`. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
+
+Without `JOBS`, `make models` gives each of its three flows `nproc` divided by three, and at least 1. On 8 cores each flow has a cap of 2, so it runs 2 model workers with one ngspice run each. At most 6 ngspice runs and 6 workers are then busy at once. Counting `bin/corners`, each flow's `bin/subrix` and `xargs`, and for each worker its job shell, its `tclsh`, its `xargs`, the shell of its run and ngspice, that is 37 processes below make. The peak sampled every 0.3 s during `make models` on a clean clone of commit 0b90a87 was 36 processes, 6 of them ngspice.
+
+`signoff` starts every command with `OMP_NUM_THREADS=1`, and `nproc` honours that variable. Each flow that `signoff` runs therefore has a cap of 1, with one model worker and one ngspice run, and `signoff` itself runs its benches and planted faults side by side. `signoff` keeps the environment, so a `JOBS` that you give `make check` reaches those flows as well.
 
 When you kill a run, even with SIGKILL, no new ngspice run or model worker starts, and the runs that are going end with their own deck. Two flows may share one build folder. Each run works in a folder of its own, `build/run/KEY.PID.N`, and a finished run enters the cache `build/cache/KEY` by a single rename.
 
@@ -39,9 +47,12 @@ A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means th
 | File | Contents |
 |---|---|
 | `build/models/CORNER/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
-| `build/models/CORNER/params.csv` | one row per model, the card's values beside the extracted ones |
+| `build/models/CORNER/params.csv` | one row per model of the library folder, the card's values beside the extracted ones, in SI units |
+| `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | the left-out folder: views of the geometries outside the configured library, and of library models that missed their card check or playback bound |
 | `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
 | `build/report/scale.CORNER.md` | drawn area and perimeter, the split Ctot = cjs_a·A + cjs_p·P at every bias, the held-out predictions and the fits of Rsu and Csu against Nx |
+
+A library model reaches the library folder only when its card check (5 %, at 27 °C) and its playback (ratio at most 1 for Im and Re) both hold. Otherwise its view goes to the left-out folder, and the flow prints one line that names the model, each missed figure and its ratio, before the playback figures. Those figures still cover every model of the configured library, so the missed model fails its rows.
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
 
@@ -58,7 +69,9 @@ A view has the kit device's four ports, in the kit's order.
 
 The bench gives the reverse bias as Vsc, the voltage of the substrate against the collector. Vsc = −1 V puts the collector at +1 V, with b, e and bn at 0 V. The biases run from 0 V to −2.5 V, so the collector–substrate junction is never forward biased.
 
-A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. Give the instance no Nx, or the Nx of its name. Any other Nx stops ngspice on the view's guard element `Rnx_must_be_N`.
+A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. The view refuses any other section. It holds the multipliers of its own corner, and under another corner's section ngspice stops on its guard element `Rcorner_must_be_CORNER`. A typ view therefore runs under `hbt_typ` only, and a bcs view under `hbt_bcs` only.
+
+The view fixes every geometry parameter of the kit's subcircuit at the value that it was made with, and guards each one. Give the instance no Nx, le or El, or the view's own values. Any other Nx stops ngspice on `Rnx_must_be_N`, any other le on `Rle_must_be_VALUE` and any other El on `Rel_must_be_VALUE`.
 
 ```spice
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -86,4 +99,4 @@ The limits of the specification and its corner typ are locked in `signoff/subrix
 | model_misfit | worst rms relative error of the full model at the fitted points, for the last simulated set of each library model | at most 0.05, the playback's 5 % | project |
 | nx_guard | written library views that ngspice ran with an Nx other than their own | at most 0 | project |
 | ladder | points of the 64-section RC ladder and of the kit's lumped branch that the distributed-substrate flag marks wrongly | at most 0 | project |
-| scale_heldout | worst held-out Ctot of Nx = 3, 5, 7 and 9, predicted by the area and perimeter split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 | project |
+| scale_heldout | printed by the extraction flow, the worst held-out Ctot of Nx = 3, 5, 7 and 9, predicted by the area and perimeter split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 | project |

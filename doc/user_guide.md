@@ -57,15 +57,15 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 
 | Command | What it does |
 |---|---|
-| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, and writes `build/models/CORNER/` and `build/report/CORNER.md` for each. It then splits Ctot into area and perimeter terms at each corner and writes `build/report/scale.CORNER.md` |
+| `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side, and writes `build/models/CORNER/` and `build/report/CORNER.md` for each. The same flow splits Ctot into area and perimeter terms and writes `build/report/scale.CORNER.md` |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
 | `make bench` | extracts Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench` and prints the run time table of section 2, "The run-time bench". It gates nothing |
 
 Both commands first run `make setup`. It installs Tcl, tcllib, tcllib's compiled accelerators (tcllib-critcl) and python3-venv from Debian when they are missing, creates the virtual environment `build/venv` and installs the pinned numpy and lmfit of `tests/python-requirements.txt` into it from PyPI. The packages are installed again only when that file changes.
 
-`make models` runs `bin/corners flows/extract.tcl typ bcs wcs` and then `bin/corners flows/scale.tcl typ bcs wcs`. That script starts `bin/subrix flows/extract.tcl CORNER` for every corner at once and writes each flow's output to `build/log/extract.CORNER.txt`. As each flow ends, it prints the flow's log with the corner before every line, such as `[bcs] cold_leak_na = 6.96179e-05`. It exits with status 1 when any flow fails. Without `JOBS`, each flow gets `nproc` divided by the number of corners as its cap, and at least 1. Set `CORNERS` to narrow the list, as in `make models CORNERS=bcs`. `make left-out` takes the same variable.
+`make models` runs `bin/corners flows/extract.tcl typ bcs wcs`. That script starts `bin/subrix flows/extract.tcl CORNER` for every corner at once and writes each flow's output to `build/log/extract.CORNER.txt`. As each flow ends, it prints the flow's log with the corner before every line, such as `[bcs] cold_leak_na = 6.96179e-05`. It exits with status 1 when any flow fails. Without `JOBS`, each flow gets `nproc` divided by the number of corners as its cap, and at least 1. Set `CORNERS` to narrow the list, as in `make models CORNERS=bcs`. `make left-out` takes the same variable. `bin/corners` refuses an empty corner list, a corner named twice and a build folder that it cannot write, each before any flow starts. It removes the logs of the named corners first, and a flow that leaves no log fails the run rather than showing an old one. The README gives the process count of `make models` and of the flows that `signoff` runs.
 
-`make models` took 55.5 s on a clean clone of commit f0a0225, on 6 of this machine's 8 cores (`taskset -c 2-7`), with the three corners side by side and 2 processes each. That time includes `make setup`, which created `build/venv` and installed its packages. The same command took 23.7 s from an empty cache with the set-up already done (commit 4c175bc), of which the scaling flows took about 8 s. With the library of Nx = 1 and 10 it took 5.1 s on all 8 cores (commit 0648ead). `.ci/run`, which runs `make check` with an empty HOME, took 12 min 45 s on a clean clone of commit 4c175bc held to 2 cores with `taskset -c 0,1`. The sign-off's spec check took 247 s of that and its fault check 397 s.
+`make models` took 35 s on a clean clone of commit ac660c9 with an empty HOME, on this machine's 8 cores, with the three corners side by side and 2 processes each. That time includes `make setup`, which created `build/venv` and installed its packages, and the split of each corner. `.ci/run`, which runs `make check` with an empty HOME, took 7 min 11 s on a clean clone of commit ac660c9 on all 8 cores. The sign-off's spec check took 70 s of that and its fault check 264 s. On a clean clone of commit 4c175bc held to 2 cores with `taskset -c 0,1`, it took 12 min 45 s, when the scale bench still extracted every model a second time.
 
 ### A flow file
 
@@ -78,12 +78,14 @@ set_var temperature 27
 define_device npn13g2 -subckt npn13G2 -geometry {Nx {1 2 3 4 5 6 7 8 9 10}}
 define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
     -fstart 1e8 -fstop 1e11 -ppd 20
-char_substrate npn13g2 -bench cold -basis y11_jimy12
+char_substrate npn13g2 -bench cold -basis y11_jimy12 -also {1 2 3 4 5 6 7 8 9 10}
 write_device npn13g2 build/models
 report_substrate npn13g2 build/report
+char_scaling npn13g2 -fit {1 2 4 6 8 10} -predict {3 5 7 9}
+report_scaling npn13g2 build/report
 ```
 
-The flow `flows/scale.tcl` runs the same `char_substrate` and then `char_scaling npn13g2 -fit {1 2 4 6 8 10} -predict {3 5 7 9}` and `report_scaling npn13g2 build/report` (section 4, "Geometry scaling").
+`-also` extracts the geometries of the kit's range that the configured library leaves out, because the split of section 4, "Geometry scaling", always fits and predicts all ten. Their views go to the left-out folder, and no figure of the library's rows reads them. A split that cannot run, because a model stopped or the cold bench found leakage, prints `heldout_ratio has no value` with the reason and writes the reason into `scale.CORNER.md`. The flow still prints every other figure and exits with status 0, so that each row gets the value that the run measured.
 
 The flow takes its corner from its command line, as in `bin/subrix flows/extract.tcl bcs`, and runs at typ without one. When `signoff` runs the flow, it takes the header, netlist, corner and temperature from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`, and a corner on the command line must then be the same one. The header must load the corner's own section of `cornerHBT.lib` and set the run temperature with `.temp`. A header without `.temp` stands for 27 °C, which is ngspice's default. So a header of hbt_typ given to a run at bcs stops the flow, and so does one of hbt_bcs given to a run at typ.
 
@@ -109,10 +111,10 @@ A `return` at the top level ends the flow early with status 0, as it does in a s
 | Command | Options | What it does |
 |---|---|---|
 | `set_var NAME VALUE` | one name and one value | sets a run variable and prints `set NAME to 'VALUE'` |
-| `define_device NAME -subckt SUBCKT -geometry {Nx {VALUES}}` | both options required | reads the subcircuit from the corner's model files and records its geometries |
+| `define_device NAME -subckt SUBCKT -geometry {Nx {VALUES}}` | both options required | reads the subcircuit from the corner's model files, takes its geometry range from the card and records its geometries |
 | `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | `-vbe` and `-vsc` required | checks the biases and the sweep, and records a cold bench |
-| `char_substrate DEVICE -bench NAME [-basis y11_jimy12]` | `-bench` required | runs the kit's cold bench, extracts each model in a worker of its own and prints the extraction figures |
-| `write_device DEVICE FOLDER` | none | writes the device views and `params.csv`, plays the views back and prints the playback figures |
+| `char_substrate DEVICE -bench NAME [-basis y11_jimy12] [-also {NX...}]` | `-bench` required | runs the kit's cold bench, extracts each model in a worker of its own and prints the extraction figures. `-also` extracts further geometries outside the library |
+| `write_device DEVICE FOLDER` | none | writes the device views, plays them back, puts each passing library view and `params.csv` into `FOLDER/CORNER` and every other view into the left-out folder, and prints the playback figures |
 | `report_substrate DEVICE FOLDER` | none | writes the report `FOLDER/CORNER.md` |
 | `report_run_time DEVICE` | none | prints the run time section of the report, which `make bench` shows |
 | `check_compliance DEVICE -bench NAME -sections N -r R -c C` | all required | runs an RC ladder of N sections with total r and c and the kit device at every geometry, judges the compliance flag on both and prints `ladder_misflagged` (section 4) |
@@ -140,13 +142,16 @@ The commands refuse wrong input with a message that names the command, the optio
 | `set_var corner xyz` | unknown corner | `subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)` |
 | `set_var kit nokit` | kit not installed | `subrix: set_var: kit 'nokit' is not installed under /opt/pdk (installed kits with an HBT corner file: ihp-sg13g2)` |
 | `set_var temperature 85` | any temperature but 27 °C | `subrix: set_var temperature: this release characterises at 27 C only, got 85 C (...)` |
-| `define_device` | Nx outside 1 to 10, not an integer, repeated, or an empty list | `subrix: define_device npn13g2: Nx '11' is not an integer from 1 to 10` |
+| `define_device` | Nx outside the range that the card states, not an integer, repeated, or an empty list | `subrix: define_device npn13g2l: Nx 5 is outside the range 1 to 4 that the card of npn13G2l states` |
+| `define_device` | a subcircuit without four ports | `subrix: define_device npn13g2t: subcircuit npn13G2_5t has the ports 'c b e bn t', but the cold bench places four ports c, b, e and bn` |
 | `define_bench` | a Vbe other than 0 | `subrix: define_bench cold: the cold bench runs at Vbe = 0 only, got 0.1` |
 | `define_bench` | an even count of biases, or fewer than 5 | `subrix: define_bench cold: -vsc needs an odd count of 5 or more biases (fitted and unseen alternate), got 4` |
 | `define_bench` | a positive Vsc | `subrix: define_bench cold: Vsc '0.5' is not a reverse bias (0 V or below)` |
 | `define_bench` | a bias given twice | `subrix: define_bench cold: Vsc -0.50 V appears twice in -vsc` |
 | `define_bench` | `-fstop` at or below `-fstart` | `subrix: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz` |
 | `define_bench` | `-ppd` that is not a positive whole number | `subrix: define_bench cold: -ppd '0' is not a positive whole number of points a decade` |
+| `define_bench` | a start below 10 MHz | `subrix: define_bench cold: -fstart 1e6 Hz is below 1e+07 Hz, the lowest start from which every geometry was measured to reach the card at every corner` |
+| `define_bench` | fewer than 6 fitted frequencies a bias | `subrix: define_bench cold: the sweep from 1e8 to 1e11 Hz at 1 point a decade has 4 frequencies and 2 fitted points a bias, but the lumped branch needs at least 6` |
 | `define_bench` | a sweep that does not end on a grid point | `subrix: define_bench cold: the sweep from 1e8 to 5e10 Hz at 20 points a decade does not end on a grid point (53.9794 steps)` |
 | `define_device`, `define_bench`, `set_var`, `check_compliance` | a number with a leading zero, such as 010 | `subrix: define_device npn13g2: -geometry Nx '010' is not a decimal integer (a leading zero is refused, because Tcl reads 010 as the octal 8 and ngspice as 10)` |
 | the same commands | a hexadecimal, binary or octal form | `subrix: set_var jobs '0x4' is not a decimal integer (hexadecimal, binary and octal forms such as 0x4, 0b11 and 0o7 are refused)` |
@@ -155,9 +160,15 @@ The commands refuse wrong input with a message that names the command, the optio
 | `char_substrate` | any basis but y11_jimy12 | `subrix: char_substrate: the method works on basis y11_jimy12 only, got 'y11_plus_y12'` |
 | `write_device` | a file under a view's name that Subrix did not write | `subrix: write_device: build/models/typ/npn13g2_nx4_device.sp stands under the name of a device view, but its first line does not say that Subrix wrote it as npn13g2_nx4_device, so nothing is written (move the file away to go on)` |
 | `write_device`, `report_substrate` | a device not characterised | `subrix: write_device: device 'npn13g2' has not been characterised` |
-| `char_scaling` | a geometry that `char_substrate` did not extract | `subrix: char_scaling: Nx 7 of npn13g2 was not characterised` |
+| `char_scaling` | a device whose subcircuit is not npn13G2, whose drawn outline the formulas describe | `subrix: char_scaling: the drawn area and perimeter are those of npn13G2, not of npn13G2l` |
 | `char_scaling` | a geometry listed twice, or both fitted and predicted | `subrix: char_scaling: Nx 4 is listed twice among the fit geometries` |
 | `char_scaling` | a geometry matrix whose condition number is above 1e8 | `subrix: char_scaling: the geometry matrix has condition number 100000003.2, above the limit 1e+08, so the split has no result` |
+
+`define_device` takes the geometry range from the "Valid numbers" line in the comment block above the subcircuit: Nx 1 to 10 for npn13G2, Nx 1 to 4 with El 1 to 2.5 µm for npn13G2l, and Nx 1 to 4 with El 1 to 5 µm for npn13G2v. A subcircuit whose block states no range, such as npn13G2_5t, is refused. The bench passes only Nx, so le keeps the card's default of 0.96 µm for npn13G2 and 2.5 µm for the other two.
+
+The cold bench places the subcircuit that the device declares. The cell of the `cell` and `netlist` variables, the sign-off wrapper `npn13g2_dut`, is used only for the subcircuit that it wraps, npn13G2, and the deck then reads `Xdut c b 0 0 npn13g2_dut nx=4`. Any other subcircuit is placed as the kit defines it, which the corner header loads, as in `Xdut c b 0 0 npn13G2l Nx=4`. A run of npn13G2l at Nx = 4 gives Ctot within 0.03 % of its own card's 8.36 fF (test commands-16.3).
+
+`define_bench` refuses a sweep with fewer than 6 fitted frequencies a bias, because the lumped branch of each bias needs at least 6 points, and a start below 10 MHz, from which the settling stage was not measured to reach the card at every corner (section 4, "The settling stage").
 
 The biases of `-vsc` alternate between fitted and unseen ones. The first, third, fifth and every further odd-numbered bias are fitted, and the ones between them are never fitted. `define_bench` refuses a sweep whose stop frequency does not fall on a grid point of `-ppd` points a decade, because ngspice's point count would then depend on its round-off. It prints the number of frequencies of the sweep.
 
@@ -327,7 +338,8 @@ None of these times is a sign-off figure, and nothing gates on them. CPU time co
 | `build/report/CORNER.md` | `report_substrate` | report of the run |
 | `build/report/scale.CORNER.md` | `report_scaling` | geometry scaling of the corner |
 | `build/log/extract.CORNER.txt` | `bin/corners` | the output of the corner's flow in `make models` |
-| `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a model left out of the library |
+| `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | `write_device` | device view of a geometry outside the library, or of a library model that missed its card check or playback |
+| `build/work/CORNER/views/` | `write_device` | the views while they are played back, before each is moved to its folder |
 | `build/work/CORNER/MODEL/` | `char_substrate` | the trial cards of the model's runs |
 | `build/run/MODEL.PID.N/` | `char_substrate` | the model worker's `model_job.txt`, `model_result.txt`, `model_worker.log` and `model_exit_status`, private to the run and removed when every worker of the pool succeeded |
 
@@ -341,19 +353,24 @@ The device view is the kit's npn13G2 subcircuit with its substrate values replac
 |---|---|
 | Subcircuit name | `npn13g2_nxN_device`, N being the geometry |
 | Ports | c b e bn, in the kit's order |
-| Nx | fixed at N. Every Nx in the card and the elements is replaced by the number. Nx stays in `.param` with N as its default, held there by the parameter `nx_must_be_N` and the resistor `Rnx_must_be_N` just before `.ends` |
+| Nx, le, El | fixed at the values that the view was made with. Every use in the card and the elements is replaced by the number. Each stays in `.param` with that default, held there by a guard parameter and resistor just before `.ends`, such as `nx_must_be_N` and `Rnx_must_be_N` |
+| Corner | the card keeps the kit's corner multipliers. The guard `corner_must_be_CORNER` holds each multiplier that the card reads at its value in the view's corner |
 | cjcp, ps, ms | replaced by the extracted cjs, vds and zs |
 | Rsub | replaced by Rsu less the card's rs of 1 Ω |
 | Csub | replaced by the extracted Csu |
 | Cscp | added between c and bn |
 | Everything else | the kit's own text, with Nx fixed |
 
-Capacitances are written in fF with an explicit `f` suffix and 15 significant digits. The view starts with comment lines that say where it came from and what changed. These are the header lines of the Nx = 1 view of the run in section 7.
+Capacitances are written in fF with an explicit `f` suffix and 15 significant digits. The view starts with comment lines that say where it came from and what changed. These are the header lines of the Nx = 1 view at typ of `make models` on a clean clone of commit ac660c9.
 
 ```spice
 * npn13g2_nx1_device, device view generated by subrix 0.1, do not edit
 * Source /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib, subcircuit npn13G2 at line 41, Nx 1 fixed inside, corner typ, temperature 27 C
 * The view refuses any Nx other than 1, and ngspice stops on element Rnx_must_be_1
+* The view refuses any le other than 9.6e-07, and ngspice stops on element Rle_must_be_0p96u
+* The view refuses any El other than 0.96, and ngspice stops on element Rel_must_be_0p96
+* The view refuses corner multipliers other than those of typ, and ngspice stops on element Rcorner_must_be_typ
+* It holds vbic_cje 1, vbic_cjc 1, vbic_cjcp 1, vbic_is 1, vbic_ibei 1, vbic_re 1, vbic_rcx 1, vbic_rbx 1, vbic_tf 1 from corner typ
 * Replaced cjcp '4.56E-15*(Nx*0.25)**0.8*vbic_cjcp' by 1.50397502429868f
 * Replaced ps 0.46 by 0.460707674183861
 * Replaced ms 0.23 by 0.230222868757073
@@ -363,19 +380,30 @@ Capacitances are written in fF with an explicit `f` suffix and 15 significant di
 * Rsub is Rsu 400.936792880672 ohm less the card's rs of 1 ohm
 .subckt npn13g2_nx1_device c b e bn
 .param Nx=1 dtemp=0
++Ny=1 le=9.6e-07 we=0.12e-6
++El=0.96
 ```
 
-The view closes with Cscp and the guard of its geometry.
+The view closes with Cscp and its guards. The corner guard's line is cut short here after two of its nine terms.
 
 ```spice
 Cscp c bn 0f
 * Stop ngspice on any Nx other than 1
 .param nx_must_be_1 = {1/(abs(Nx/1-1) < 1e-9)}
 Rnx_must_be_1 nx_guard 0 {nx_must_be_1}
+* Stop ngspice on any le other than 9.6e-07
+.param le_must_be_0p96u = {1/(abs(le/9.6e-07-1) < 1e-9)}
+Rle_must_be_0p96u le_guard 0 {le_must_be_0p96u}
+* Stop ngspice on any El other than 0.96
+.param el_must_be_0p96 = {1/(abs(El/0.96-1) < 1e-9)}
+Rel_must_be_0p96 el_guard 0 {el_must_be_0p96}
+* Stop ngspice on corner multipliers other than those of typ
+.param corner_must_be_typ = {1/((abs(vbic_cje-1) <= 1e-09)*(abs(vbic_cjc-1) <= 1e-09)*...)}
+Rcorner_must_be_typ corner_guard 0 {corner_must_be_typ}
 .ends npn13g2_nx1_device
 ```
 
-Instantiate the view without Nx, or with the Nx of its name. The other entries of the card keep the corner multipliers of the kit, such as `vbic_cje` and `vbic_rcx`, so load the kit's cornerHBT section of the corner that the view was written for before the view. Without it, ngspice stops with `Undefined parameter [vbic_cje]` (test kit-8.30).
+Instantiate the view without Nx, le or El, or with the values of the view. The other entries of the card keep the corner multipliers of the kit, such as `vbic_cje` and `vbic_rcx`, so load the kit's cornerHBT section of the corner that the view was written for before the view. Without it, ngspice stops with `Undefined parameter [vbic_cje]` (test kit-8.30). Under another corner's section ngspice stops on `Rcorner_must_be_CORNER`, a typ view under hbt_bcs and a bcs view under hbt_typ alike (tests kit-12.4 and kit-12.5). The El guard is there because an instance can set El directly, past a guard on le alone.
 
 ```spice
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -395,7 +423,7 @@ Error on line 117 or its substitute:
     Simulation interrupted due to error!
 ```
 
-The guard resistor runs from its own node to ground and touches no node of the circuit. The view is written at 27 °C only, and the writer refuses any other temperature.
+The other guards stop ngspice in the same way, on `Rle_must_be_...`, `Rel_must_be_...` or `Rcorner_must_be_CORNER`. Each guard resistor runs from its own node to ground and touches no node of the circuit. The view is written at 27 °C only, and the writer refuses any other temperature.
 
 ### params.csv
 
@@ -558,6 +586,15 @@ The settling stage takes Gauss–Newton steps on the full model for Rsu, Csu and
 
 The cost uses only the fitted points. The unseen biases and the odd frequencies are never used. A settled set that is non-physical stops the model like a cycle would. If the stage ends after 8 steps without meeting its stop rule, or a step still raises the cost after 6 halvings, the model keeps its last accepted set and is written, and the report's settle row says `unsettled` or `stalled`.
 
+Re(Y) of a cold run scatters by up to 1e-17 S from one trial card to the next, at every frequency. That is 4e-4 of Re(Y) at 1 MHz and Nx = 1, and it falls as 1/f² above. Below about 3 MHz the Jacobian step of 1e-4 takes that scatter for slope, so every Gauss–Newton step comes out short. On the tree of commit 850a271, a bench from 1 MHz stopped unsettled after 8 steps at Rsu 633 Ω against the card's 401 Ω, and its view reached the library folder with card_params at 57.87 % and a playback Re ratio of 1.545. A step of 1e-2 brought that bench to the card at typ, but in `make models` on a clean clone of commit 0b90a87 one of its trial cards at bcs and Nx = 1, from the standard 0.1 GHz, failed ngspice's dynamic gmin stepping, which stops the run. The step therefore stays at 1e-4, and `define_bench` refuses a start below 10 MHz. The table gives the runs behind that rule, each of Nx = 1 to 10 with the step of 1e-4, on copies of commit ac660c9 with the refusal lowered to 0.1 MHz.
+
+| Start | typ | bcs | wcs |
+|---|---|---|---|
+| 10 MHz | card within 0.101 % | card within 0.0278 % | card within 0.0453 % |
+| 5 MHz | card within 0.119 % | card within 0.0532 % | stopped: a trial card of Nx = 1 warned of a singular matrix outside a gmin stepping block |
+| 2.5 MHz | card within 0.109 % | card within 0.288 % | stopped in the same way |
+| 1 MHz | Nx = 1 unsettled, card off by 57.87 % (commit 850a271) | | |
+
 At Nx = 1 the stage settles in 5 steps, with the rms relative error falling from 0.218 to 0.000319. At Nx = 10 it settles in 1 step.
 
 cjs, vds and zs are not among the unknowns because Ctot(V) from the regressions stays within 0.03 % of the card's Cjs(V) at every cycle, even at the wrong substitution point (a probe run during development). The junction parameters follow from Ctot(V) once Cscp is right.
@@ -611,7 +648,7 @@ The distributed line is a uniform RC ladder of N sections with total r and c and
 
 ### Geometry scaling
 
-The kit's npn13G2 runs from Nx = 1 to 10, and every geometry is a model of the library. The scaling step asks whether one area term and one perimeter term describe Ctot across them, as the paper's matrix–vector split does.
+The kit's npn13G2 runs from Nx = 1 to 10. The scaling step always fits and predicts all ten, whatever the configured library holds, so the extraction flow extracts the left-out geometries too (`char_substrate -also`). The scaling step asks whether one area term and one perimeter term describe Ctot across them, as the paper's matrix–vector split does.
 
 The collector–substrate junction lies inside the substrate-tie ring of the kit's PCell, and the PCell draws its outline on the layer TRANS (26/0). The outline is a rectangle 5.31 µm high whose width grows by the emitter pitch of 1.85 µm per emitter, from 4.90 µm at Nx = 1. `lib/subrix/geometry.tcl` gives its area and perimeter as formulas of Nx.
 
@@ -630,7 +667,9 @@ The height is 5.31 µm because the PCell exchanges its `le` and `we` before it d
 4. It fits a junction law to a coefficient over the fitted biases only when the coefficient is positive at every one of them. Otherwise the report says "negative at every bias, no law", or names the biases where it is not positive.
 5. For information, it fits Rsu and Csu of the fitted models by straight lines in Nx, the form of the card's Rsub = 300 + 100·Nx Ω and Csub = 23 − 1.5·Nx fF, beside the same lines through the card's values.
 
-`report_scaling DEVICE FOLDER` writes `FOLDER/scale.CORNER.md` with the geometry, the coefficients at each bias, the laws, every held-out prediction and the substrate lines. `flows/scale.tcl` runs `char_substrate`, `char_scaling` and `report_scaling`, and `make models` runs it at each corner after the extraction. Its ngspice runs are the extraction's, so they come from the cache.
+`report_scaling DEVICE FOLDER` writes `FOLDER/scale.CORNER.md` with the geometry, the coefficients at each bias, the laws, every held-out prediction and the substrate lines. `flows/extract.tcl` runs `char_scaling` and `report_scaling` after `report_substrate`, on the models that it has just extracted, so no model is extracted twice at a corner.
+
+A split that cannot run prints `heldout_ratio has no value` with the reason and leaves the figure unprinted, so the row scale_heldout fails. The report then holds the reason alone. This happens when the cold bench found leakage, when a needed geometry was not extracted, or when a model stopped in its cycles, as it does under the planted faults of the extraction. The flow goes on and exits with status 0, so that every other figure reaches its row. Wrong arguments, such as a geometry both fitted and predicted, are still errors.
 
 The card's junction capacitance grows as cjcp·(Nx/4)^0.8, which is not an area-plus-perimeter law. With A and P both straight lines in Nx, the split is a straight line in Nx through a curve, so cjs_p comes out negative at every bias and the held-out error is largest at Nx = 3, where the curve bends most.
 
@@ -784,6 +823,14 @@ The PR flag itself marks every frequency where the real part of a basis is negat
 
 The printed figure is the worst ratio of error to bound over every model of the configured library, the geometries of `[vars] geometries` in `signoff/subrix.toml`. An empty library is an error. A library model that was not written leaves the playback figures unprinted, and card_params too, so their rows fail. The report band, every frequency to 100 GHz, is reported and gates nothing.
 
+`write_device` writes and plays back every view in the work folder `build/work/CORNER/views/` first. A library view whose card check misses 5 % (at 27 °C) or whose playback ratio for Im or Re exceeds 1 then goes to the left-out folder `build/work/CORNER/left_out/`, never to the library's folder, and `params.csv` leaves it out. Before the playback figures, the flow prints one line for each such model, as in this line of test commands-17.4, whose Csu was planted 30 % low.
+
+```text
+subrix: npn13g2_nx10: left out of the library folder, card_params 30 % on Csu against 5 %, ratio 6, playback_im ratio 3.229, playback_re ratio 5.567; its view is BUILD/work/typ/left_out/npn13g2_nx10_device.sp
+```
+
+The figures still cover that model, so its rows fail until it is mended or taken out of the library with a `model:` row.
+
 Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run in section 7 that holds at 125 of the 135 gated points at Nx = 1 (73 at Nx = 10), so a large low-band error in Re(Y) could pass the playback alone. The card_params row closes that gap, because the data are the card's own and the extracted values must come back to the card.
 
 ### The sign-off rows
@@ -801,7 +848,7 @@ Below 20 µS the 1 µS floor governs the Re(Y) bound. On the kit data of the run
 | model_misfit | extract.model_misfit_rms, the worst over the library of the full model's rms relative error at the fitted points, for the last parameter set of each model that was simulated and kept | at most 0.05, the playback's 5 % |
 | nx_guard | extract.nx_guard_misses, the count of written library views that ngspice ran with an Nx other than their own instead of stopping on the guard | at most 0 |
 | ladder | compliance.ladder_misflagged, the ladder points above 3·fb left unflagged, below fb/3 flagged, and the flagged points of the kit's lumped branch at Nx = 1 to 10 | at most 0 |
-| scale_heldout | scale.heldout_ratio, the worst held-out Ctot of Nx = 3, 5, 7 and 9 at the unseen biases, predicted by the split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 |
+| scale_heldout | extract.heldout_ratio, the worst held-out Ctot of Nx = 3, 5, 7 and 9 at the unseen biases, predicted by the split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 |
 
 The card rows compare with the card evaluated at the corner's own multipliers, such as `vbic_cjcp` = 0.89 at bcs and 1.11 at wcs. The test kit-7.7 computes the reference Ctot at bcs and Nx = 10 by hand from the card's law cjcp = 4.56 fF·(Nx/4)^0.8·vbic_cjcp and the section's multiplier, and the code's reference agrees with it to 1e-12. The tests kit-3.19 and kit-7.6 read a section whose 16 multipliers all differ, so a multiplier taken from the wrong entry would show.
 
@@ -826,11 +873,11 @@ The model_misfit, nx_guard and ladder rows are the project's own. The ladder row
 
 The model_misfit row reads the last simulated set even of a model that stopped later, so a fault that breaks the card writer, which the full-model runs use, still gives a value. A library model that ran no full-model simulation at all leaves the figure unprinted, and the row fails.
 
-The scale_heldout row is the project's own too, with the limit that the design states. Its bench `scale` runs `bin/subrix flows/scale.tcl` at every corner. The rows table_sim and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
+The scale_heldout row is the project's own too, with the limit that the design states. The extraction bench prints its figure. The rows table_sim and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured yet, because their parts are not built. Each stands on the pending list as an `unbuilt:` row.
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit at every corner where the row runs. A row that fails only because no figure was printed does not count as a catch. The measured values come from `signoff run signoff/subrix.toml` in the `.ci/run` of a clean clone of commit 4c175bc on this machine, held to 2 cores with `taskset -c 0,1`. It passed every configured row at typ, bcs and wcs, caught the five row faults by value at all three corners and the command fault by its command, and ended with `SIGNOFF PASS`.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value outside its limit at every corner where the row runs. A row that fails only because no figure was printed does not count as a catch. The measured values come from `signoff run signoff/subrix.toml` in the `.ci/run` of a clean clone of commit ac660c9 on this machine's 8 cores, with the split inside the extraction flow. It passed every configured row at typ, bcs and wcs, caught the five row faults by value at all three corners and the command fault by its command, and ended with `SIGNOFF PASS`. Under each fault that stops the models, the flow printed `heldout_ratio has no value` with the reason, printed every other figure and exited with status 0. The values are the same as in the `.ci/run` of commit 4c175bc, held to 2 cores.
 
 | Fault | Patch | Must fail | typ | bcs | wcs |
 |---|---|---|---|---|---|
@@ -870,7 +917,7 @@ A model that misses leaves `[vars] geometries` in the same commit that adds its 
 
 ## 7. Results
 
-All values in this section come from `make models` on this machine with ngspice 45, at typ, bcs and wcs and 27 °C, run from an empty cache on a clean clone of commit f0a0225. The run writes `build/report/CORNER.md`, `build/report/scale.CORNER.md` and `build/models/CORNER/params.csv` for each corner. The library holds Nx = 1 to 10, and the tables give Nx = 1 and Nx = 10, the ends of the range. The values of Nx = 1 and Nx = 10 are the same as when the library held only those two. The run times come from `make bench` (subsection Run time).
+All values in this section come from `make models` on this machine with ngspice 45, at typ, bcs and wcs and 27 °C, run from an empty cache on a clean clone of commit f0a0225. `make models` on a clean clone of commit ac660c9, with the split inside the extraction flow and the guarded views, printed the same figure of every row at every corner. The run writes `build/report/CORNER.md`, `build/report/scale.CORNER.md` and `build/models/CORNER/params.csv` for each corner. The library holds Nx = 1 to 10, and the tables give Nx = 1 and Nx = 10, the ends of the range. The values of Nx = 1 and Nx = 10 are the same as when the library held only those two. The run times come from `make bench` (subsection Run time).
 
 ### Extracted values against the card
 
@@ -1042,8 +1089,8 @@ The Tcl time of each model stays below its ngspice time in every run, so the tar
 - At wcs and Nx = 1 the correction cycles do not converge. Rsux swings between 1492 Ω and 2505 Ω from cycle to cycle, the cycles end exhausted at 6, and only the settling stage brings the model within 0.02 % of the card. At bcs and wcs the settling of Nx = 1 ends stalled after step 4.
 - `read_corner_section` compares the section name in the header with the corner's as written, so a header that loads `HBT_BCS` in upper case is refused although ngspice would read it.
 - ngspice's message for a wrong Nx on a device view reads "unknown parameter (inf)" on element `r.x1.rnx_must_be_10`, and only the element's name tells you the cause (tests kit-8.9 and kit-8.24). The guard relies on an instance's Nx overriding the view's `.param` default, which was measured with ngspice 45 and the kit's `.spiceinit` only, with no compatibility mode set.
-- The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. Load the view with the same corner section that it was written for.
-- A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
+- The view's card keeps the kit's corner multipliers, such as `vbic_cje` and `vbic_rcx`, while cjcp is fixed at its extracted value. The corner guard holds the view to the multipliers of its own corner within 1e-9 of each value, so it cannot tell two sections whose multipliers are all equal. ngspice names only the guard element, such as `r.x1.rcorner_must_be_typ`, when it stops.
+- A model whose correction cycles reach 6 without converging, or whose settling ends unsettled or stalled, is still written to the library folder when its card check and playback hold. The flow's output and the report's cycle log say so in words, so read them before you use a new model.
 - `bin/subrix` checks a flow for complete commands and known command names at the top level before it runs any of it. A command name made by substitution, a misspelled command inside a `proc` or an `if` body, and a syntax error inside one word, such as `puts "a"b`, are found only when that command runs.
 - The cache's digests find a file that changed after it was stored. They do not find a file that was edited together with its marker, and a file that changes between the check and the read of the same run is not seen.
 - The compliance thresholds were chosen on the bench's band of 0.1 to 100 GHz and hold there only. Beyond it the card network at typ and Nx = 1 turns toward 1/Rcx and is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
@@ -1054,6 +1101,9 @@ The Tcl time of each model stays below its ngspice time in every run, so the tar
 - A failed pool keeps its workers' folders `build/run/MODEL.PID.N` for their logs, and the next run on the build folder removes them, because their process has ended. Copy a log away before you run again.
 - Between the ends of the range the correction cycles often end exhausted at 6 (five of the ten geometries at typ and bcs, seven at wcs), and the settling stage of two to four geometries a corner ends stalled. Every model still settles within 0.16 % of the card (section 7, "Cycles and settling").
 - The area and perimeter split passes the held-out row with 0.738 at every corner, but it is a straight line in Nx through the card's (Nx/4)^0.8. It misses the fitted model of Nx = 1 by 14.5 % at 0 V, and the row judges only the held-out geometries Nx = 3, 5, 7 and 9. The TRANS formulas hold for the PCell's default parameters only, which is all that the KLayout test draws.
-- `flows/scale.tcl` extracts every model again, with its ngspice runs from the cache, so the Tcl work of the extraction is done twice at each corner. It also prints the extraction figures under the bench `scale`, where no row judges them.
+- The extraction flow always extracts Nx = 1 to 10 for the split, so a library of a few geometries costs the run time of all ten.
+- A trial card's operating point can warn of a singular matrix outside a gmin stepping block, or fail its dynamic gmin stepping before true gmin stepping completes, and the log check then stops the whole run. It was seen at wcs and Nx = 1 from 2.5 and 5 MHz, and at bcs and Nx = 1 from 0.1 GHz with a settling step of 1e-2. Which card trips it changes with any change of the method's path, so a change of the method may meet it at the standard band too.
+- The view guards Nx, le and El, but not Ny and we, which no card of the kit reads.
+- Two `bin/corners` runs of the same flow and corner in one folder write the same log, so one may print the other's output.
 - The held-out reference is the kit's Im(Y)/ω at 0.1 GHz, which stands for Ctot to about 0.01 % (the ctot_card figures).
 - The network subcircuit, the admittance table and its check, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending`, together with the listed misses `test:kit-8.10`, `test:regress-1.3` and `test:substrate-2.2`.
