@@ -26,7 +26,7 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, 
 
 `make models CORNERS=bcs` characterises one corner, and `CORNERS="typ wcs"` two. An empty `CORNERS`, or one that names a corner twice, stops `make models` with a message before any flow starts. Each flow's output goes to `build/log/extract.CORNER.txt`, which `make models` prints under the corner's name once the flow ends. The log of an earlier run is removed before the flow starts, and a build folder that you cannot write stops the run before any flow starts. `make check` is what CI runs, through `.ci/run`. `make bench` extracts Nx = 1 and Nx = 10 in the fresh build folder `build/bench` and prints each model's Tcl CPU time against its ngspice time. It gates nothing.
 
-`define_device` takes each subcircuit's geometry range from its card's comment block, and the cold bench places the declared subcircuit. `define_bench` refuses a start below 10 MHz and a sweep with fewer than 6 fitted points a bias, because the method was not measured to reach the card there. The user guide gives both rules in section 2 and the runs behind the first in section 4, "The settling stage".
+`define_device` takes each subcircuit's geometry range from its card's comment block, and the cold bench places the declared subcircuit. `define_bench` refuses a start below 10 MHz and a sweep with fewer than 6 fitted points a bias, because below them the method was not measured to reach the card at every corner. The user guide gives both rules in section 2 and the runs behind the first in section 4, "The settling stage".
 
 `char_substrate` extracts each model in a worker process of its own, through the same job list as the ngspice runs. `set_var jobs N` caps the processes that one flow keeps busy, and empty means `nproc`. A flow with cap N runs min(N, models) model workers, and each worker runs at most N divided by the worker count ngspice runs at once. From make you set the same cap with the `JOBS` variable, such as `make models JOBS=2`. make exports it as `SUBRIX_JOBS`, and every flow under `flows/` passes it to `set_var jobs`. Every count is read as a decimal, so `JOBS=010`, `JOBS=0x4` or `Nx 010` stop the run with a message that names the value.
 
