@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?=
 export SUBRIX_JOBS = $(JOBS)
 
-.PHONY: models check setup unit fit pending left-out signoff bench clean
+.PHONY: models results check setup unit fit pending left-out signoff bench clean
 
 # Corners of make models and make left-out
 CORNERS ?= typ bcs wcs
@@ -21,6 +21,14 @@ CORNERS ?= typ bcs wcs
 # split its Ctot into area and perimeter terms
 models: setup
 	bin/corners flows/extract.tcl $(CORNERS)
+
+# Write the results page from the reports of the configured corners
+#
+# Run it on a clean checkout after make models, and commit the page after
+# the code that it describes. It refuses reports of a dirty tree, reports
+# of different commits and a corner without its reports.
+results:
+	$(TCLSH) bin/results build/report doc/results.md $(CORNERS)
 
 # Run every test and end with the sign-off
 check: setup unit fit pending left-out signoff

@@ -1,25 +1,7 @@
 # Cold-mode substrate extraction of the npn13G2 library
 
-# Cap the processes at make's JOBS
-#
-# make exports JOBS as SUBRIX_JOBS. An empty or absent value leaves the cap
-# at nproc.
-if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
-    set_var jobs $::env(SUBRIX_JOBS)
-}
-
-# Read the configured library
-set configuration signoff/subrix.toml
-set geometries [::subrix::commands::library_geometries $configuration]
-
-# Take the corner from signoff or from the command line
-set_var kit ihp-sg13g2
-::subrix::flow::take_corner $argv
-
-# Set up the run
-define_device npn13g2 -subckt npn13G2 -geometry [list Nx $geometries]
-define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} \
-    -fstart 1e8 -fstop 1e11 -ppd 20
+# Set up the configured library at the corner of signoff or the command line
+::subrix::flow::prologue -corner $argv
 
 # Extract every geometry of the kit's range, then write and report
 #

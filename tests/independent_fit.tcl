@@ -39,7 +39,7 @@ proc read_case {path} {
     if {![file isfile $path]} {
         error "case file $path does not exist"
     }
-    set lines [split [::subrix::deck::read_text $path] \n]
+    set lines [split [::subrix::text::read_text $path] \n]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }

@@ -674,8 +674,10 @@ test scaling-7.14 {report_scaling of a split that could not run gives the reason
     set text [read $channel]
     close $channel
     list [file tail $path] [lindex [split $text \n] 0] \
-        [string match "*The split of npn13g2 did not run: Nx 7 of npn13g2 was not characterised.*" $text]
-} -result [list scale.typ.md [::subrix::write::title # {Subrix scaling report}] 1]
+        [string match "*| split | did not run: Nx 7 of npn13g2 was not characterised |*" $text] \
+        [regexp {\| command \| `[^`]+` \|\n\| commit \| [^|]+ \|} $text] \
+        [string match "*## Figures\n\nNo figure was printed.\n" $text]
+} -result [list scale.typ.md [::subrix::write::title # {Subrix scaling report}] 1 1 1]
 
 test scaling-7.15 {char_scaling refuses a device whose subcircuit is not npn13G2} -body {
     scaling_reset
@@ -804,7 +806,7 @@ test scaling-8.7 {report_scaling writes every section and a coefficient table of
     set headings [lmap heading [dict keys $sections] {regsub {,.*$} $heading {}}]
     list $code [file tail $path] $headings [scaling_table_keys [dict get $sections {## Split}]] \
         [lsearch -inline -glob [dict get $sections {## Coefficient laws}] {| cjs_p |*}]
-} -result [list 0 scale.typ.md {{# Subrix scaling report} {## Run} {## Drawn geometry} {## Split} {## Coefficient laws} {## Held-out geometries} {## Substrate against Nx}} \
+} -result [list 0 scale.typ.md {{# Subrix scaling report} {## Run} {## Figures} {## Drawn geometry} {## Split} {## Coefficient laws} {## Held-out geometries} {## Substrate against Nx}} \
     {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5} {| cjs_p | negative at every bias, no law |  |  |  |}]
 
 test scaling-8.9 {the report gives the split's error at Nx 1 and 0 V as worked out by hand} -body {

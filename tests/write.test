@@ -204,20 +204,20 @@ puts "write tests: atomic text files"
 
 test write-4.1 {text_file writes the text and leaves no temporary file} -body {
     set folder [file join $write_scratch text new]
-    set path [::subrix::write::text_file [file join $folder note.txt] "first line\nsecond line\n"]
+    set path [::subrix::text::text_file [file join $folder note.txt] "first line\nsecond line\n"]
     list [write_read $path] [glob -nocomplain -tails -directory $folder *]
 } -result [list "first line\nsecond line\n" note.txt]
 
 test write-4.2 {text_file replaces a file whole and leaves no temporary file} -body {
     set folder [file join $write_scratch text again]
     set path [file join $folder note.txt]
-    ::subrix::write::text_file $path "a longer first version of the file\n"
-    ::subrix::write::text_file $path "short\n"
+    ::subrix::text::text_file $path "a longer first version of the file\n"
+    ::subrix::text::text_file $path "short\n"
     list [write_read $path] [glob -nocomplain -tails -directory $folder *]
 } -result [list "short\n" note.txt]
 
 test write-4.3 {text_file writes line feeds only} -body {
-    set path [::subrix::write::text_file [file join $write_scratch text lf.txt] "one\ntwo\n"]
+    set path [::subrix::text::text_file [file join $write_scratch text lf.txt] "one\ntwo\n"]
     set channel [open $path rb]
     set bytes [read $channel]
     close $channel
@@ -228,7 +228,7 @@ test write-4.4 {text_file fails when its folder cannot be made and leaves the ol
     set blocker [file join $write_scratch text blocker]
     close [open $blocker w]
 } -body {
-    list [expr {[write_failure {::subrix::write::text_file [file join $blocker note.txt] "text\n"}] ne "no error"}] \
+    list [expr {[write_failure {::subrix::text::text_file [file join $blocker note.txt] "text\n"}] ne "no error"}] \
         [file isfile $blocker] [file size $blocker]
 } -result {1 1 0}
 
@@ -266,13 +266,14 @@ proc write_stopped_state {} {
         decks 1 simulated 1 wall_s 0.75]
     return [dict create corner typ section hbt_typ temperature 27 fitted {0 -0.5} unseen {-0.25} \
         library {1} left_out {} leak_worst 7e-15 models [dict create npn13g2_nx1 $model] \
-        timing [write_timing 1.0]]
+        timing [write_timing 1.0] run [dict create command {bin/subrix flows/bench.tcl 1 10} commit abc1234] \
+        figures [dict create cold_leak_na 7e-06 rsux_min_ohm -1277.4]]
 }
 
 # Give the run record of a run with the given wall time
 proc write_timing {wall} {
-    return [dict create command {bin/subrix flows/bench.tcl 1 10} build build/bench jobs 8 \
-        workers 2 share 4 nproc 8 commit {abc1234} sha256 {tcllib critcl accelerator} wall_s $wall]
+    return [dict create build build/bench jobs 8 \
+        workers 2 share 4 nproc 8 sha256 {tcllib critcl accelerator} wall_s $wall]
 }
 
 test write-6.1 {report sections render a model that stopped in its first cycle} -body {
@@ -280,7 +281,7 @@ test write-6.1 {report sections render a model that stopped in its first cycle} 
     set text [join $sections \n]
     list [llength $sections] [string match "*not extracted: cycle 1: Rsux = -1277.4*" $text] \
         [string match "*not written*" $text] [string match "*| npn13g2_nx1 | 2 | failed |*" $text]
-} -result {7 1 1 1}
+} -result {8 1 1 1}
 
 test write-6.2 {the cycle log says how a stopped model ended and that it ran no full model} -body {
     set text [join [::subrix::write::report_sections npn13g2 [write_stopped_state]] \n]
@@ -328,14 +329,14 @@ proc write_with {state args} {
     return $state
 }
 
-test write-8.1 {run_time_section names the run and gives each model's times and ratio} -body {
+test write-8.1 {run_time_section gives the run's sharing and each model's times and ratio, and leaves the command and commit to the Run section} -body {
     set text [::subrix::write::run_time_section [write_timed_state \
         [write_times 2.5 2.75 0.5 27 27 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]]
     list [string match "## Run time*" $text] \
-        [string match "*| command | `bin/subrix flows/bench.tcl 1 10` |*" $text] \
+        [expr {![string match "*| command |*" $text]}] \
         [string match "*| build folder | build/bench |*" $text] \
         [string match "*| workers | 2 workers at once, each with up to 4 ngspice runs at once (jobs 8) |*" $text] \
-        [string match "*| nproc | 8 |*" $text] [string match "*| commit | abc1234 |*" $text] \
+        [string match "*| nproc | 8 |*" $text] [expr {![string match "*| commit |*" $text]}] \
         [string match "*| SHA-256 | tcllib critcl accelerator |*" $text] \
         [string match "*| npn13g2_nx1 | 2.50 | 2.75 | 0.50 | 27 (27) | 5 | 3.25 |*" $text] \
         [string match "*| npn13g2_nx10 | 0.50 | 0.62 | 4.00 | 10 (0) | 0.125 | 4.50 |*" $text]
@@ -359,7 +360,7 @@ test write-8.3 {run_time_section says so where a model has no ngspice time} -bod
 test write-8.4 {run_time_section fails without run times, on a garbled time and on a wall time of 0} -body {
     set state [write_timed_state [write_times 2.5 2.75 0.5 27 27 3.25] [write_times 0.5 0.625 4.0 10 0 4.5] 4.0]
     list [write_failure {::subrix::write::run_time_section [dict remove $state timing]}] \
-        [write_failure {::subrix::write::run_time_section [write_with $state timing [dict remove [write_timing 1.0] commit]]}] \
+        [write_failure {::subrix::write::run_time_section [write_with $state timing [dict remove [write_timing 1.0] build]]}] \
         [write_failure {::subrix::write::run_time_section [write_with $state timing [dict remove [write_timing 1.0] sha256]]}] \
         [write_failure {::subrix::write::run_time_section [write_with $state timing wall_s 0]}] \
         [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx10 times ngspice_s NaN]}] \
@@ -367,12 +368,31 @@ test write-8.4 {run_time_section fails without run times, on a garbled time and 
         [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx1 times decks many]}] \
         [write_failure {::subrix::write::run_time_section [write_with $state models npn13g2_nx1 [dict remove \
             [dict get $state models npn13g2_nx1] times]]}]
-} -result {{subrix: the run holds no run times} {subrix: the run times lack 'commit'} {subrix: the run times lack 'sha256'} {subrix: the wall time of the run '0' is not a positive number} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time decks of model npn13g2_nx1 is not a number of 0 or more} {subrix: model npn13g2_nx1 holds no run times}}
+} -result {{subrix: the run holds no run times} {subrix: the run times lack 'build'} {subrix: the run times lack 'sha256'} {subrix: the wall time of the run '0' is not a positive number} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time ngspice_s of model npn13g2_nx10 is not a number of 0 or more} {subrix: run time decks of model npn13g2_nx1 is not a number of 0 or more} {subrix: model npn13g2_nx1 holds no run times}}
 
 test write-8.5 {the report ends with the run time section} -body {
     set sections [::subrix::write::report_sections npn13g2 [write_stopped_state]]
     list [llength $sections] [string range [lindex $sections end] 0 10]
-} -result {7 {## Run time}}
+} -result {8 {## Run time}}
+
+test write-8.6 {the Run section names the command and commit, and the Figures section follows it in print order} -body {
+    set sections [::subrix::write::report_sections npn13g2 [write_stopped_state]]
+    set run [lindex $sections 0]
+    list [string match "*| command | `bin/subrix flows/bench.tcl 1 10` |\n| commit | abc1234 |" $run] \
+        [lindex $sections 1]
+} -result [list 1 "## Figures\n\nThese are the figures that the run printed for this report, as signoff\
+    reads them.\n\n| figure | value |\n|---|---|\n| cold_leak_na | 7e-06 |\n| rsux_min_ohm | -1277.4 |"]
+
+test write-8.7 {a report without the run's command or commit, or without figures, is refused, and no figure is said so} -body {
+    set state [write_stopped_state]
+    list [write_failure {::subrix::write::report_sections npn13g2 [dict remove $state run]}] \
+        [write_failure {::subrix::write::report_sections npn13g2 [write_with $state run [dict create command x]]}] \
+        [write_failure {::subrix::write::report_sections npn13g2 [write_with $state run [dict create commit abc1234]]}] \
+        [write_failure {::subrix::write::report_sections npn13g2 [dict remove $state figures]}] \
+        [lindex [::subrix::write::report_sections npn13g2 [write_with $state figures {}]] 1]
+} -result {{subrix: the report's run lacks its command} {subrix: the report's run lacks its commit} {subrix: the report's run lacks its command} {subrix: the report's state holds no figures} {## Figures
+
+No figure was printed.}}
 
 puts "write tests: views of earlier runs"
 

@@ -40,6 +40,10 @@ namespace eval ::subrix::commands {
     # and wcs.
     variable lowest_start 1e7
 
+    # Figures of the substrate report, in the order of the report
+    variable substrate_figures {cold_leak_na ctot_card_err_pct rsux_min_ohm model_misfit_rms
+        card_param_err_pct playback_im_ratio playback_re_ratio nx_guard_misses}
+
     # Rows of the sign-off that judge accuracy
     variable accuracy_names {card_params model_misfit playback_im playback_re table_sim
         scale_heldout tie_delay tie_slew tie_share tie_control}
@@ -59,38 +63,6 @@ namespace eval ::subrix::commands {
 
     # Command line of the run, as the run time section names it
     variable run_command {}
-
-    # Lines that say keeps in a model worker
-    variable capture 0
-    variable captured {}
-
-    # Cache folders of the trial runs of a worker's model
-    variable trial_folders {}
-}
-
-# Read the lines of a text file
-proc ::subrix::commands::read_lines {path what} {
-    if {![file isfile $path]} {
-        error "subrix: $what $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
-
-# Print a progress line
-#
-# A model worker also keeps its lines, so that char_substrate can print them
-# in the order of the geometries once every model has returned.
-proc ::subrix::commands::say {text} {
-    variable capture
-    variable captured
-    if {$capture} {
-        lappend captured $text
-    }
-    puts "subrix: $text"
-    flush stdout
 }
 
 # Print a figure once
@@ -142,77 +114,6 @@ proc ::subrix::commands::options {command words known {optional {}}} {
     return $result
 }
 
-# Read a decimal number
-#
-# Every integer and real that a command, a flow or a make variable gives
-# is read here, so that Tcl and ngspice see one value. An integer is an
-# optional sign and plain digits with no leading zero, within Tcl's wide
-# integers from -9223372036854775808 to 9223372036854775807. A real is such
-# an integer part, where 0 alone may lead, then an optional fraction of one
-# or more digits and an optional exponent. So 0, 10, -0.25, 0.5, 1e8 and
-# 2.5e-3 pass, while 010, +07, 010.5, .5, 5., 0x4, 0b11, 0o7, NaN and Inf
-# fail. The leading zero is refused because Tcl reads the integer 010 as the
-# octal 8, where ngspice reads 10. The exponent may carry zeros, as in 1e08,
-# since Tcl and ngspice both read it as decimal. Gives the value with a plus
-# sign dropped, and an integer -0 as 0.
-proc ::subrix::commands::decimal {kind what value} {
-    switch -- $kind {
-        integer {
-            set noun "decimal integer"
-            set pattern {^([+-]?)([0-9]+)()$}
-            set hint "write plain digits, such as 10"
-        }
-        real {
-            set noun "decimal number"
-            set pattern {^([+-]?)([0-9]+)((?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?)$}
-            set hint "write plain digits with an optional fraction and exponent, such as 2.5e-3"
-        }
-        default {
-            error "subrix: decimal reads an integer or a real, not '$kind'"
-        }
-    }
-
-    # Find what is wrong
-    set problem {}
-    set matched [regexp $pattern $value -> sign digits rest]
-    if {[regexp -nocase {^[+-]?0[xbo]} $value]} {
-        set problem "hexadecimal, binary and octal forms such as 0x4, 0b11 and 0o7 are refused"
-    } elseif {[regexp -nocase {^[+-]?(nan|inf)} $value]} {
-        set problem "NaN and Inf are refused"
-    } elseif {!$matched} {
-        set problem $hint
-    } elseif {[string length $digits] > 1 && [string index $digits 0] eq "0"} {
-        set problem "a leading zero is refused, because Tcl reads 010 as the octal 8 and ngspice as 10"
-    } elseif {$kind eq "integer"} {
-        set limit [expr {$sign eq "-" ? "9223372036854775808" : "9223372036854775807"}]
-        if {[string length $digits] > [string length $limit]
-                || ([string length $digits] == [string length $limit] && [string compare $digits $limit] > 0)} {
-            set problem "it lies outside the integers from -9223372036854775808 to 9223372036854775807"
-        }
-    } elseif {abs(double($value)) == Inf} {
-        set problem "it is past the largest double"
-    }
-    if {$problem ne {}} {
-        error "subrix: $what '$value' is not a $noun ($problem)"
-    }
-
-    # Drop a needless sign
-    if {$sign eq "+" || ($kind eq "integer" && $digits eq "0")} {
-        set sign {}
-    }
-    return $sign$digits$rest
-}
-
-# Read a decimal integer
-proc ::subrix::commands::decimal_integer {what value} {
-    return [decimal integer $what $value]
-}
-
-# Read a decimal real
-proc ::subrix::commands::decimal_real {what value} {
-    return [decimal real $what $value]
-}
-
 # Set a run variable
 proc ::subrix::commands::set_var {args} {
     variable vars
@@ -232,7 +133,7 @@ proc ::subrix::commands::set_var {args} {
             ::subrix::kit::section_name $value
         }
         temperature {
-            set value [decimal_real "set_var temperature" $value]
+            set value [::subrix::text::decimal_real "set_var temperature" $value]
             if {$value != $release_temperature} {
                 error "subrix: set_var temperature: this release characterises at\
                     $release_temperature C only, got $value C (the device view at another\
@@ -242,7 +143,7 @@ proc ::subrix::commands::set_var {args} {
         }
         jobs {
             if {$value ne {}} {
-                set value [decimal_integer "set_var jobs" $value]
+                set value [::subrix::text::decimal_integer "set_var jobs" $value]
                 if {$value < 1} {
                     error "subrix: set_var jobs '$value' is not a positive integer"
                 }
@@ -255,7 +156,7 @@ proc ::subrix::commands::set_var {args} {
         }
     }
     dict set vars $name $value
-    say "set $name to '$value'"
+    ::subrix::text::say "set $name to '$value'"
     return $value
 }
 
@@ -283,7 +184,7 @@ proc ::subrix::commands::define_device {args} {
     # Read each Nx
     set values {}
     foreach nx [lindex $geometry 1] {
-        lappend values [decimal_integer "define_device $name: -geometry Nx" $nx]
+        lappend values [::subrix::text::decimal_integer "define_device $name: -geometry Nx" $nx]
     }
     if {[llength [lsort -unique $values]] != [llength $values]} {
         error "subrix: define_device $name: Nx list '$values' repeats a value"
@@ -293,7 +194,7 @@ proc ::subrix::commands::define_device {args} {
     set subckt_name [dict get $options subckt]
     set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
     set section [read_corner_section]
-    set subckt [find_subckt [dict get $section includes] $subckt_name]
+    set subckt [::subrix::kit::find_subckt [dict get $section includes] $subckt_name]
     set ports [dict get $subckt ports]
     if {[llength $ports] != 4} {
         error "subrix: define_device $name: subcircuit $subckt_name has the ports '$ports',\
@@ -311,22 +212,9 @@ proc ::subrix::commands::define_device {args} {
     }
     dict set devices $name [dict create subckt $subckt_name nx $values \
         definition $subckt corner_file $corner_file range $range multipliers [dict get $section params]]
-    say "defined device $name: $subckt_name from [dict get $subckt file], Nx $values\
+    ::subrix::text::say "defined device $name: $subckt_name from [dict get $subckt file], Nx $values\
         (the card allows [join [lmap {key limits} $range {format "$key [lindex $limits 0] to [lindex $limits 1]"}] {, }])"
     return $name
-}
-
-# Find a subcircuit among the corner section's model files
-proc ::subrix::commands::find_subckt {files name} {
-    set problems {}
-    foreach path $files {
-        if {[catch {::subrix::kit::read_subckt $path $name} subckt]} {
-            lappend problems $subckt
-            continue
-        }
-        return $subckt
-    }
-    error "subrix: no model file of the corner holds subcircuit $name ([join $problems {; }])"
 }
 
 # Read the corner section that the run uses
@@ -340,7 +228,7 @@ proc ::subrix::commands::read_corner_section {} {
     set header [dict get $vars header]
     if {$header ne {}} {
         set found {}
-        foreach line [read_lines $header header] {
+        foreach line [::subrix::text::read_lines $header header] {
             if {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> path name]
                     && [file tail $path] eq [file tail $corner_file]} {
                 lappend found $path $name
@@ -363,7 +251,7 @@ proc ::subrix::commands::read_corner_section {} {
         # ngspice simulates at the header's .temp, or at 27 C without one,
         # while the card values are worked out at the run temperature.
         set temperatures {}
-        foreach line [read_lines $header header] {
+        foreach line [::subrix::text::read_lines $header header] {
             if {[regexp -nocase {^\s*\.temp\M(.*)$} $line -> value]} {
                 lappend temperatures [string trim $value]
             }
@@ -375,7 +263,7 @@ proc ::subrix::commands::read_corner_section {} {
         if {[llength $temperatures] == 1} {
             set simulated [lindex $temperatures 0]
         }
-        if {[catch {decimal_real header $simulated} number]} {
+        if {[catch {::subrix::text::decimal_real header $simulated} number]} {
             error "subrix: header $header sets .temp '$simulated', not one decimal number"
         }
         if {$number != [dict get $vars temperature]} {
@@ -398,7 +286,7 @@ proc ::subrix::commands::define_bench {args} {
     set name [lindex $args 0]
     set options [options define_bench [lrange $args 1 end] \
         [dict create vbe {} vsc {} fstart 1e8 fstop 1e11 ppd 20]]
-    set vbe [decimal_real "define_bench $name: -vbe" [dict get $options vbe]]
+    set vbe [::subrix::text::decimal_real "define_bench $name: -vbe" [dict get $options vbe]]
     if {$vbe != 0} {
         error "subrix: define_bench $name: the cold bench runs at Vbe = 0 only, got $vbe"
     }
@@ -410,7 +298,7 @@ proc ::subrix::commands::define_bench {args} {
     # Read each bias
     set biases {}
     foreach bias [dict get $options vsc] {
-        set bias [decimal_real "define_bench $name: -vsc" $bias]
+        set bias [::subrix::text::decimal_real "define_bench $name: -vsc" $bias]
         if {$bias > 0} {
             error "subrix: define_bench $name: Vsc '$bias' is not a reverse bias (0 V or below)"
         }
@@ -426,9 +314,9 @@ proc ::subrix::commands::define_bench {args} {
     }
 
     # Check the frequency sweep now rather than when the first deck is built
-    set fstart [decimal_real "define_bench $name: -fstart" [dict get $options fstart]]
-    set fstop [decimal_real "define_bench $name: -fstop" [dict get $options fstop]]
-    set ppd [decimal_integer "define_bench $name: -ppd" [dict get $options ppd]]
+    set fstart [::subrix::text::decimal_real "define_bench $name: -fstart" [dict get $options fstart]]
+    set fstop [::subrix::text::decimal_real "define_bench $name: -fstop" [dict get $options fstop]]
+    set ppd [::subrix::text::decimal_integer "define_bench $name: -ppd" [dict get $options ppd]]
     foreach key {fstart fstop} {
         if {!([set $key] > 0)} {
             error "subrix: define_bench $name: -$key '[set $key]' is not a positive frequency in Hz"
@@ -462,116 +350,23 @@ proc ::subrix::commands::define_bench {args} {
     }
     dict set options rows $rows
     dict set benches $name $options
-    say "defined bench $name: Vbe 0 V, Vsc [join $biases { }] V,\
+    ::subrix::text::say "defined bench $name: Vbe 0 V, Vsc [join $biases { }] V,\
         $fstart to $fstop Hz, $ppd points a decade, $rows frequencies"
     return $name
-}
-
-# Give the header file of the run
-#
-# Without a header from signoff, the run writes its own: the kit's corner
-# section and the temperature.
-proc ::subrix::commands::header_file {} {
-    variable vars
-    if {[dict get $vars header] ne {}} {
-        return [file normalize [dict get $vars header]]
-    }
-    set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
-    set section [::subrix::kit::section_name [dict get $vars corner]]
-    set path [file normalize [file join [dict get $vars build] work [dict get $vars corner] header.sp]]
-    set text "* Subrix corner header, generated by subrix $::subrix::version\n"
-    append text ".lib $corner_file $section\n.temp [dict get $vars temperature]\n"
-    if {![file isfile $path] || [::subrix::deck::read_text $path] ne $text} {
-        ::subrix::write::text_file $path $text
-    }
-    return $path
-}
-
-# Split a bench's biases into fitted and unseen ones
-proc ::subrix::commands::bias_sets {biases} {
-    set fitted {}
-    set unseen {}
-    set index 0
-    foreach bias $biases {
-        if {$index % 2 == 0} {
-            lappend fitted $bias
-        } else {
-            lappend unseen $bias
-        }
-        incr index
-    }
-    return [list $fitted $unseen]
 }
 
 # Run cold decks through the cache
 proc ::subrix::commands::run_decks {jobs} {
     variable vars
-    set ::subrix::pool::build_dir [dict get $vars build]
-    set arguments {}
-    if {[dict get $vars jobs] ne {}} {
-        lappend arguments -jobs [dict get $vars jobs]
-    }
-    return [::subrix::pool::run_batch $jobs {*}$arguments]
+    return [::subrix::pool::run_decks $jobs [dict get $vars build] [dict get $vars jobs]]
 }
 
 # Build the cold deck of one device line
 proc ::subrix::commands::cold_deck {bench netlists device biases title} {
     variable benches
-    set settings [dict get $benches $bench]
-    return [::subrix::deck::cold_deck -header [header_file] -netlists $netlists \
-        -device $device -biases $biases -fstart [dict get $settings fstart] \
-        -fstop [dict get $settings fstop] -ppd [dict get $settings ppd] -title $title]
-}
-
-# Name the subcircuit that the sign-off cell wraps
-#
-# The cell netlist, or a file that it includes, holds one .subckt of the
-# cell with one instance line, whose last word before its parameters is the
-# wrapped subcircuit. signoff gives a netlist that only includes the cells.
-proc ::subrix::commands::wrapped_subckt {path cell} {
-    set found {}
-    foreach line [netlist_lines $path {}] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [string equal -nocase $name $cell]
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            set inside 0
-            continue
-        }
-        if {[info exists inside] && $inside && [regexp -nocase {^\s*x\S*\s} $line]} {
-            set words [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] =]
-            lappend found [lindex $words end]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "subrix: cell $cell of $path must place exactly one subcircuit, found\
-            [llength $found][expr {[llength $found] > 0 ? " ([join $found {, }])" : {}}]"
-    }
-    return [lindex $found 0]
-}
-
-# Read a netlist with the files that it includes
-#
-# Each .include line gives way to the lines of its file, read relative to
-# the including file. A file that includes itself again is an error.
-proc ::subrix::commands::netlist_lines {path seen} {
-    set path [file normalize $path]
-    if {$path in $seen} {
-        error "subrix: netlist $path includes itself through [join $seen { and }]"
-    }
-    set lines {}
-    foreach line [read_lines $path "cell netlist"] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
-            if {[file pathtype $included] ne "absolute"} {
-                set included [file join [file dirname $path] $included]
-            }
-            lappend lines {*}[netlist_lines $included [concat $seen [list $path]]]
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
+    variable vars
+    return [::subrix::deck::bench_deck [dict get $benches $bench] [::subrix::deck::header_file $vars] \
+        $netlists $device $biases $title]
 }
 
 # Give the netlists and the device line of a kit device
@@ -585,7 +380,7 @@ proc ::subrix::commands::kit_placement {device nx} {
     set subckt [dict get $devices $device subckt]
     set netlist [file normalize [dict get $vars netlist]]
     set cell [dict get $vars cell]
-    if {[string equal -nocase [wrapped_subckt $netlist $cell] $subckt]} {
+    if {[string equal -nocase [::subrix::deck::wrapped_subckt $netlist $cell] $subckt]} {
         return [list [list $netlist] "$cell nx=$nx"]
     }
     return [list {} "$subckt Nx=$nx"]
@@ -604,30 +399,6 @@ proc ::subrix::commands::run_kit {device bench geometries biases} {
     return [run_decks $jobs]
 }
 
-# Form a basis at every bias of a cold run
-proc ::subrix::commands::bases {run biases name {parity {}}} {
-    if {$parity ni {{} 0 1}} {
-        error "subrix: bases takes a parity of 0 or 1, or none, not '$parity'"
-    }
-    set result {}
-    foreach bias $biases {
-        set key [lsearch -inline -exact [dict keys [dict get $run y]] $bias]
-        if {$key eq {}} {
-            error "subrix: cold run has no results at Vsc = $bias V"
-        }
-        set y11 [dict get $run y $key y11]
-        set y12 [dict get $run y $key y12]
-
-        # Pick the fitted points before the basis
-        if {$parity ne {}} {
-            set y11 [::subrix::ydata::pick $y11 $parity]
-            set y12 [::subrix::ydata::pick $y12 $parity]
-        }
-        dict set result $bias [::subrix::ydata::basis $name $y11 $y12]
-    }
-    return $result
-}
-
 # Read the models left out of the library
 #
 # Rows of the pending list whose key starts with "model:" name a model by
@@ -641,67 +412,10 @@ proc ::subrix::commands::pending_models {device corner} {
     }
     foreach row [pending_rows $path] {
         if {[regexp "^model:${device}_nx(\[0-9\]+)_${corner}\$" [lindex $row 0] -> nx]} {
-            lappend models [decimal_integer "$path: [lindex $row 0] Nx" $nx]
+            lappend models [::subrix::text::decimal_integer "$path: [lindex $row 0] Nx" $nx]
         }
     }
     return $models
-}
-
-# Name a model
-proc ::subrix::commands::model_name {device nx} {
-    return ${device}_nx$nx
-}
-
-# Give the work folder of one model
-#
-# The model's worker owns it, with its job, result and log, and the trial
-# cards of its runs.
-proc ::subrix::commands::model_folder {name} {
-    variable vars
-    return [file normalize [file join [dict get $vars build] work [dict get $vars corner] $name]]
-}
-
-# Simulate trial parameter sets of one model on the full card
-proc ::subrix::commands::simulate_sets {device nx bench biases frequency_count sets} {
-    variable devices
-    variable trial_folders
-    variable vars
-    set subckt [dict get $devices $device definition]
-    set name [model_name $device $nx]
-    set folder [model_folder $name]
-
-    # Write one trial card for each set
-    set jobs {}
-    set index 0
-    foreach parameters $sets {
-        set text [::subrix::kit::patch_device $subckt $nx $parameters ${name}_trial \
-            -corner [dict get $vars corner] -temperature [dict get $vars temperature] \
-            -multipliers [dict get $devices $device multipliers]]
-        set path [file join $folder trial_[string range [::subrix::deck::text_key $text] 0 15].sp]
-        if {![file isfile $path]} {
-            ::subrix::write::text_file $path $text
-        }
-        lappend jobs [list "$name trial $index" [cold_deck $bench [list $path] ${name}_trial $biases \
-            "Subrix cold bench, $name trial card"]]
-        incr index
-    }
-
-    # Run them and keep basis B at the fitted points
-    set folders [run_decks $jobs]
-    dict for {job folder} $folders {
-        dict set trial_folders $folder 1
-    }
-    set results {}
-    set index 0
-    foreach parameters $sets {
-        set run [::subrix::deck::read_cold [dict get $folders "$name trial $index"] $biases]
-        if {[dict get $run stopped]} {
-            error "subrix: trial card $index of $name leaks [dict get $run leak_max_A] A, so it is not cold"
-        }
-        lappend results [bases $run $biases y11_jimy12 0]
-        incr index
-    }
-    return $results
 }
 
 # Read a device name and the options of a command that runs a bench
@@ -746,7 +460,7 @@ proc ::subrix::commands::char_substrate {args} {
     set corner [dict get $vars corner]
     set temperature [dict get $vars temperature]
     set biases [dict get $benches $bench vsc]
-    lassign [bias_sets $biases] fitted unseen
+    lassign [::subrix::ydata::bias_sets $biases] fitted unseen
     set section [read_corner_section]
     set multipliers [dict get $section params]
     dict set devices $device multipliers $multipliers
@@ -765,14 +479,14 @@ proc ::subrix::commands::char_substrate {args} {
     set left_out {}
     foreach nx [pending_models $device $corner] {
         if {$nx in $library} {
-            error "subrix: model [model_name $device $nx] stands on the pending list and in the library"
+            error "subrix: model [::subrix::text::model_name $device $nx] stands on the pending list and in the library"
         }
         lappend left_out $nx
     }
     lassign [dict get $devices $device range Nx] lowest highest
     set also {}
     foreach word [dict get $options also] {
-        set nx [decimal_integer "char_substrate: -also Nx" $word]
+        set nx [::subrix::text::decimal_integer "char_substrate: -also Nx" $word]
         if {$nx < $lowest || $nx > $highest} {
             error "subrix: char_substrate: -also Nx $nx is outside the range $lowest to $highest\
                 that the card of [dict get $devices $device subckt] states"
@@ -788,11 +502,11 @@ proc ::subrix::commands::char_substrate {args} {
         }
     }
     set geometries [concat $library $left_out]
-    say "characterising $device at corner $corner ([dict get $section name]), $temperature C:\
+    ::subrix::text::say "characterising $device at corner $corner ([dict get $section name]), $temperature C:\
         library Nx [join $library { }], left out Nx [expr {$left_out eq {} ? {none} : [join $left_out { }]}]"
 
     # Run the kit device at every bias, one session for each geometry
-    say "running the kit's cold bench for [llength $geometries] geometries"
+    ::subrix::text::say "running the kit's cold bench for [llength $geometries] geometries"
     set folders [run_kit $device $bench $geometries $biases]
 
     # Stop at the first leaky device
@@ -802,11 +516,11 @@ proc ::subrix::commands::char_substrate {args} {
         set run [::subrix::deck::read_cold [dict get $folders "kit nx$nx"] $biases]
         dict set kit_runs $nx $run
         set leak_worst [expr {max($leak_worst, [dict get $run leak_max_A])}]
-        set line "[model_name $device $nx]: largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA"
+        set line "[::subrix::text::model_name $device $nx]: largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA"
         if {[dict get $run stopped]} {
             append line " (sweep stopped at Vsc = [dict get $run stop_vsc] V)"
         }
-        say $line
+        ::subrix::text::say $line
     }
     set stopped [list]
     foreach nx $geometries {
@@ -821,7 +535,7 @@ proc ::subrix::commands::char_substrate {args} {
         figure cold_leak_na [expr {1e9 * $leak_worst}]
         dict set state leaky $stopped
         dict set results $device $state
-        say "the device is not cold at Nx [join $stopped { }], so nothing is extracted"
+        ::subrix::text::say "the device is not cold at Nx [join $stopped { }], so nothing is extracted"
         return
     }
 
@@ -837,111 +551,59 @@ proc ::subrix::commands::char_substrate {args} {
     set prepared {}
     set model_jobs {}
     foreach nx $geometries {
-        set name [model_name $device $nx]
-        lassign [prepare_model $device $nx $bench $biases $fitted [dict get $kit_runs $nx] \
+        set name [::subrix::text::model_name $device $nx]
+        lassign [::subrix::substrate::prepare_model $device [dict get $devices $device definition] $nx $bench $biases $fitted [dict get $kit_runs $nx] \
             $multipliers $temperature [expr {$nx in $library}]] model lines data
         dict set prepared $name [dict create model $model lines $lines]
-        lappend model_jobs [list $name [::subrix::pool::model_job $token $device $nx $bench $data \
+        lappend model_jobs [list $name [::subrix::substrate::model_job $token $vars $device \
+            [dict get $devices $device] $nx $bench [dict get $benches $bench] $data \
             [dict get $model card] [dict get $folders "kit nx$nx"] $share]]
     }
 
     # Extract every model before anything is printed
-    say "extracting [::subrix::write::counted [llength $geometries] model] on\
+    ::subrix::text::say "extracting [::subrix::write::counted [llength $geometries] model] on\
         [::subrix::write::counted $workers worker] at once, each with up to\
         [::subrix::write::counted $share {ngspice run}] at once (jobs $jobs)"
-    set returned [::subrix::pool::run_models $model_jobs $workers]
+    set returned [::subrix::substrate::extract_models $model_jobs $workers]
 
     # Print each model's lines in the order of the geometries
     foreach nx $geometries {
-        set name [model_name $device $nx]
+        set name [::subrix::text::model_name $device $nx]
         foreach line [concat [dict get $prepared $name lines] [dict get $returned $name lines]] {
-            say $line
+            ::subrix::text::say $line
         }
         set model [dict get $prepared $name model]
         dict set model extraction [dict get $returned $name extraction]
         dict set model times [dict get $returned $name times]
         dict set state models $name $model
     }
-    dict set state timing [dict create command [run_description] build [dict get $vars build] \
+    dict set state timing [dict create build [dict get $vars build] \
         jobs $jobs workers $workers share $share nproc [::subrix::pool::processor_count] \
-        commit [source_commit] sha256 [::subrix::deck::hash_implementation] \
+        sha256 [::subrix::deck::hash_implementation] \
         wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
     dict set results $device $state
     extraction_figures $device
     return
 }
 
-# Prepare one model for its worker
+# Name the run for a report
+proc ::subrix::commands::report_run {} {
+    return [dict create command [run_description] commit [source_commit]]
+}
+
+# Give the printed figures of a list of names
 #
-# Flags the kit's bases, checks Ctot against the card and picks the fitted
-# points. Gives the model's entry of the results, its lines and the data of
-# its extraction.
-proc ::subrix::commands::prepare_model {device nx bench biases fitted run multipliers temperature library} {
-    variable devices
-    set subckt [dict get $devices $device definition]
-    set name [model_name $device $nx]
-    set lines {}
-    set frequencies [dict get $run freq]
-    set basis_a [bases $run $biases y11_plus_y12]
-    set basis_b [bases $run $biases y11_jimy12]
-
-    # Flag the non-positive-real points
-    set flags {}
-    set flags_b {}
-    foreach bias $biases {
-        dict set flags $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_a $bias]]
-        dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
-    }
-
-    # Flag distributed points on the raw basis B
-    #
-    # A basis with a non-positive point has no compliance curve in
-    # logarithms, so the report says why instead of stopping the model.
-    set compliance [dict create flags {} problem {}]
-    if {[catch {
-        foreach bias $biases {
-            dict set compliance flags $bias [::subrix::compliance::flag $frequencies [dict get $basis_b $bias]]
+# Gives a dict in the order of the list, with the names that were not
+# printed left out.
+proc ::subrix::commands::printed_figures {names} {
+    variable figures
+    set printed {}
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            dict set printed $name [dict get $figures $name]
         }
-    } message options]} {
-        if {[lrange [dict get $options -errorcode] 0 1] ne {SUBRIX UNJUDGED}} {
-            return -options $options $message
-        }
-        dict set compliance problem [regsub {^subrix: } $message {}]
-        lappend lines "$name: compliance flag not judged: [dict get $compliance problem]"
-    } else {
-        set count 0
-        dict for {bias flagged} [dict get $compliance flags] {
-            incr count [llength $flagged]
-        }
-        lappend lines "$name: compliance flag on basis B: $count of\
-            [expr {[llength $biases] * [llength $frequencies]}] points flagged"
     }
-
-    # Compare Ctot at the lowest frequency with the card
-    set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
-    set zero [lsearch -inline -exact $biases 0]
-    if {$zero eq {}} {
-        error "subrix: bench $bench has no bias at 0 V for the Ctot check"
-    }
-    set total_zero [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
-        [lrange [dict get $basis_b $zero] 0 0]] 0]
-    set ctot_error {}
-    if {$temperature == 27} {
-        set ctot_error [expr {100.0 * abs($total_zero / [dict get $card cjs] - 1.0)}]
-    }
-    lappend lines "$name: Ctot at [format %.4g [lindex $frequencies 0]] Hz and 0 V is\
-        [format %.6g [expr {1e15 * $total_zero}]] fF, card cjcp [format %.6g [expr {1e15 * [dict get $card cjs]}]] fF"
-
-    # Pick basis B at the fitted points
-    set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
-    set data [dict create freq $fitted_frequencies biases $fitted]
-    foreach bias $fitted {
-        dict set data basis $bias [::subrix::ydata::pick [dict get $basis_b $bias] 0]
-    }
-    set model [dict create nx $nx card $card flags $flags flags_b $flags_b compliance $compliance \
-        total_zero $total_zero ctot_error $ctot_error kit_run $run library $library \
-        frequencies $frequencies]
-    return [list $model $lines $data]
+    return $printed
 }
 
 # Describe the command that runs
@@ -958,45 +620,26 @@ proc ::subrix::commands::run_description {} {
 
 # Name the commit of the code that runs
 #
-# Gives the short hash, with a note when tracked files differ from it, or
-# says that git cannot tell.
-proc ::subrix::commands::source_commit {} {
+# Takes the checkout, by default the one of the package. Gives the short
+# hash, with a note when a tracked file differs from it or a file that git
+# does not ignore is untracked, or says that git cannot tell. An untracked
+# file counts because the run may read it, as a new source file that is not
+# added yet.
+proc ::subrix::commands::source_commit {{folder {}}} {
+    if {$folder eq {}} {
+        set folder $::subrix::home
+    }
     if {[auto_execok git] eq {}
-            || [catch {exec git -C $::subrix::home rev-parse --short HEAD 2>/dev/null} hash]} {
+            || [catch {exec git -C $folder rev-parse --short HEAD 2>/dev/null} hash]} {
         return "unknown, git cannot tell"
     }
-    if {[catch {exec git -C $::subrix::home status --porcelain --untracked-files=no 2>/dev/null} changes]} {
+    if {[catch {exec git -C $folder status --porcelain --untracked-files=normal 2>/dev/null} changes]} {
         return "$hash, git cannot tell whether files changed"
     }
     if {$changes ne {}} {
         return "$hash with uncommitted changes"
     }
     return $hash
-}
-
-# Give the lines that say how one extraction went
-proc ::subrix::commands::extraction_lines {name extraction} {
-    set lines {}
-    foreach cycle [dict get $extraction cycles] {
-        if {[dict exists $cycle parameters Rsux]} {
-            lappend lines "$name: cycle [dict get $cycle cycle]: Rsux [format %.6g [dict get $cycle parameters Rsux]] ohm,\
-                [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
-        }
-    }
-    lappend lines "$name: [::subrix::substrate::cycle_summary $extraction]"
-    if {[dict exists $extraction settle]} {
-        lappend lines "$name: [::subrix::substrate::settle_summary $extraction]"
-    }
-    if {[dict get $extraction status] ne "ok"} {
-        lappend lines "$name: extraction stopped: [dict get $extraction reason]"
-    } else {
-        set parameters [dict get $extraction parameters]
-        lappend lines "$name: cjs [format %.6g [expr {1e15 * [dict get $parameters cjs]}]] fF,\
-            vds [format %.6g [dict get $parameters vds]] V, zs [format %.6g [dict get $parameters zs]],\
-            Rsu [format %.6g [dict get $parameters Rsu]] ohm, Csu [format %.6g [expr {1e15 * [dict get $parameters Csu]}]] fF,\
-            Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
-    }
-    return $lines
 }
 
 # Print the figures of an extraction
@@ -1018,10 +661,10 @@ proc ::subrix::commands::extraction_figures {device} {
     if {[dict size $ctot_errors] > 0} {
         figure ctot_card_err_pct [lindex [::subrix::write::worst_entry $ctot_errors] 1]
     } else {
-        say "ctot_card is checked at 27 C only, and this run is at [dict get $state temperature] C"
+        ::subrix::text::say "ctot_card is checked at 27 C only, and this run is at [dict get $state temperature] C"
     }
     if {$least_rsux == Inf} {
-        say "rsux_min has no value: no cycle of any model reached the Ctot-tau_js regression"
+        ::subrix::text::say "rsux_min has no value: no cycle of any model reached the Ctot-tau_js regression"
     } else {
         figure rsux_min_ohm $least_rsux
     }
@@ -1056,7 +699,7 @@ proc ::subrix::commands::misfit_figure {device} {
         }
         set misfit [::subrix::substrate::last_misfit [dict get $model extraction]]
         if {[dict size $misfit] == 0} {
-            say "model_misfit has no value: library model $name ran no full-model simulation"
+            ::subrix::text::say "model_misfit has no value: library model $name ran no full-model simulation"
             return
         }
         set rms [dict get $misfit rms]
@@ -1064,7 +707,7 @@ proc ::subrix::commands::misfit_figure {device} {
             error "subrix: the full-model misfit of $name is '$rms', not a finite rms"
         }
         dict set results $device models $name misfit $misfit
-        say "$name: full-model misfit rms [format %.4g [dict get $misfit rms]] at the fitted points,\
+        ::subrix::text::say "$name: full-model misfit rms [format %.4g [dict get $misfit rms]] at the fitted points,\
             [dict get $misfit source]"
         dict set worst $name [dict get $misfit rms]
     }
@@ -1082,7 +725,7 @@ proc ::subrix::commands::card_figure {device} {
     variable results
     set state [dict get $results $device]
     if {[dict get $state temperature] != 27} {
-        say "card_params is checked at 27 C only"
+        ::subrix::text::say "card_params is checked at 27 C only"
         return
     }
     set worst {}
@@ -1092,7 +735,7 @@ proc ::subrix::commands::card_figure {device} {
         }
         set extraction [dict get $model extraction]
         if {[dict get $extraction status] ne "ok"} {
-            say "card_params has no value: library model $name was not extracted"
+            ::subrix::text::say "card_params has no value: library model $name was not extracted"
             return
         }
         set errors [::subrix::write::card_errors [dict get $model card] \
@@ -1100,7 +743,7 @@ proc ::subrix::commands::card_figure {device} {
         dict set results $device models $name card_errors $errors
         lassign [::subrix::write::worst_entry $errors] parameter value
         dict set worst "$name $parameter" $value
-        say "$name: worst card error [format %.3g $value] % on $parameter"
+        ::subrix::text::say "$name: worst card error [format %.3g $value] % on $parameter"
     }
     if {[dict size $worst] == 0} {
         error "subrix: the configured library of $device is empty"
@@ -1137,7 +780,7 @@ proc ::subrix::commands::write_device {args} {
     lassign [characterised write_device $args] device folder
     set state [dict get $results $device]
     if {[dict exists $state leaky]} {
-        say "write_device: nothing written, the cold bench found leakage"
+        ::subrix::text::say "write_device: nothing written, the cold bench found leakage"
         return
     }
     set corner [dict get $state corner]
@@ -1183,7 +826,7 @@ proc ::subrix::commands::write_device {args} {
     dict for {name model} [dict get $state models] {
         set extraction [dict get $model extraction]
         if {[dict get $extraction status] ne "ok"} {
-            say "$name: not written, [dict get $extraction reason]"
+            ::subrix::text::say "$name: not written, [dict get $extraction reason]"
             continue
         }
         set nx [dict get $model nx]
@@ -1200,7 +843,7 @@ proc ::subrix::commands::write_device {args} {
     # Play the written views back at the unseen biases
     set playback {}
     if {[llength $jobs] > 0} {
-        say "playing back [llength $written] written views at Vsc [join $unseen { }] V"
+        ::subrix::text::say "playing back [llength $written] written views at Vsc [join $unseen { }] V"
         set folders [run_decks $jobs]
         foreach name $written {
             set model [dict get $results $device models $name]
@@ -1208,14 +851,14 @@ proc ::subrix::commands::write_device {args} {
             if {[dict get $run stopped]} {
                 error "subrix: the written view of $name leaks [dict get $run leak_max_A] A"
             }
-            set reference [bases [dict get $model kit_run] $unseen y11_jimy12]
-            set written_basis [bases $run $unseen y11_jimy12]
+            set reference [::subrix::ydata::bases [dict get $model kit_run] $unseen y11_jimy12]
+            set written_basis [::subrix::ydata::bases $run $unseen y11_jimy12]
             set comparison [::subrix::playback::compare [dict get $model frequencies] \
                 $reference $written_basis $unseen -band_top $playback_top]
             dict set results $device models $name playback $comparison
             foreach part {im re} {
                 set worst [dict get $comparison $part gated]
-                say "$name: playback [string toupper $part 0 0] worst ratio [format %.4g [dict get $worst ratio]]\
+                ::subrix::text::say "$name: playback [string toupper $part 0 0] worst ratio [format %.4g [dict get $worst ratio]]\
                     at Vsc [dict get $worst vsc] V, [format %.4g [dict get $worst frequency]] Hz"
             }
             if {[dict get $model library]} {
@@ -1236,10 +879,10 @@ proc ::subrix::commands::write_device {args} {
         set view [file rootname [file tail [dict get $model view]]]
         set guard_folder [file join [dict get $vars build] work $corner guard $view]
         set status [::subrix::deck::run_guard $guard_folder \
-            [::subrix::deck::guard_deck [header_file] [dict get $model view] $view $wrong]]
+            [::subrix::deck::guard_deck [::subrix::deck::header_file $vars] [dict get $model view] $view $wrong]]
         set outcome [::subrix::deck::guard_outcome [file join $guard_folder ngspice.log] $status \
             [::subrix::kit::guard_name [format %.15g $nx]]]
-        say "$name: the view with Nx = $wrong was $outcome by ngspice"
+        ::subrix::text::say "$name: the view with Nx = $wrong was $outcome by ngspice"
         if {$outcome eq "accepted"} {
             incr guard_misses
         }
@@ -1274,14 +917,14 @@ proc ::subrix::commands::write_device {args} {
         file rename -force [dict get $model view] $path
         dict set results $device models $name view $path
         lappend kept $path
-        say "$name: wrote $path"
+        ::subrix::text::say "$name: wrote $path"
     }
     if {[llength $rows] > 0} {
         set path [::subrix::write::params_csv [file join $library_folder params.csv] $rows]
-        say "wrote $path"
+        ::subrix::text::say "wrote $path"
     } elseif {[file exists [file join $library_folder params.csv]]} {
         file delete [file join $library_folder params.csv]
-        say "write_device: removed [file join $library_folder params.csv], because no library model was written there"
+        ::subrix::text::say "write_device: removed [file join $library_folder params.csv], because no library model was written there"
     }
 
     # Remove the views of earlier runs
@@ -1290,28 +933,28 @@ proc ::subrix::commands::write_device {args} {
     # set beside a params.csv that lists only this run's models.
     foreach stale_folder [list $library_folder $left_out_folder] {
         foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
-            say "write_device: removed [file normalize $path], a view that this run did not write"
+            ::subrix::text::say "write_device: removed [file normalize $path], a view that this run did not write"
         }
     }
 
     # Name each library model that missed, before the figures
     dict for {name problems} $misses {
-        say "$name: left out of the library folder, [join $problems {, }];\
+        ::subrix::text::say "$name: left out of the library folder, [join $problems {, }];\
             its view is [dict get $places $name left_out]"
     }
 
     # Print the playback figures over the library
     set missing {}
     foreach nx [dict get $state library] {
-        if {![dict exists $playback [model_name $device $nx]]} {
-            lappend missing [model_name $device $nx]
+        if {![dict exists $playback [::subrix::text::model_name $device $nx]]} {
+            lappend missing [::subrix::text::model_name $device $nx]
         }
     }
     if {[llength [dict get $state library]] == 0} {
         error "subrix: the configured library of $device is empty"
     }
     if {[llength $missing] > 0} {
-        say "playback has no value: library models [join $missing {, }] were not written"
+        ::subrix::text::say "playback has no value: library models [join $missing {, }] were not written"
         return
     }
     set worst [::subrix::playback::worst $playback]
@@ -1360,13 +1003,13 @@ proc ::subrix::commands::check_compliance {args} {
     lassign [device_bench check_compliance $args [dict create bench {} sections {} r {} c {}]] \
         device options
     dict with options {}
-    set sections [decimal_integer "check_compliance $device: -sections" $sections]
-    set r [decimal_real "check_compliance $device: -r" $r]
-    set c [decimal_real "check_compliance $device: -c" $c]
+    set sections [::subrix::text::decimal_integer "check_compliance $device: -sections" $sections]
+    set r [::subrix::text::decimal_real "check_compliance $device: -r" $r]
+    set c [::subrix::text::decimal_real "check_compliance $device: -c" $c]
 
     # Refuse a bench outside the band of the thresholds
     ::subrix::compliance::check_band [dict get $benches $bench fstart] [dict get $benches $bench fstop]
-    say "compliance flag: slope below $::subrix::compliance::slope_limit while the rise of Re(Y)\
+    ::subrix::text::say "compliance flag: slope below $::subrix::compliance::slope_limit while the rise of Re(Y)\
         is above $::subrix::compliance::rise_limit"
 
     # Run the ladder
@@ -1374,7 +1017,7 @@ proc ::subrix::commands::check_compliance {args} {
     set breakpoint [::subrix::ladder::breakpoint $r $c]
     set high [expr {$::subrix::compliance::distributed_above * $breakpoint}]
     set low [expr {$::subrix::compliance::lumped_below * $breakpoint}]
-    say "running a $sections-section RC ladder, r [format %.6g $r] ohm, c [format %.6g [expr {1e15 * $c}]] fF,\
+    ::subrix::text::say "running a $sections-section RC ladder, r [format %.6g $r] ohm, c [format %.6g [expr {1e15 * $c}]] fF,\
         breakpoint [format %.4g [expr {$breakpoint / 1e9}]] GHz"
     set folders [run_decks [list [list ladder [::subrix::ladder::keyed $text]]]]
     set ladder [::subrix::ladder::read [dict get $folders ladder]]
@@ -1384,18 +1027,18 @@ proc ::subrix::commands::check_compliance {args} {
     set basis [::subrix::ydata::basis_b [dict get $ladder y11] [dict get $ladder y12]]
     set flagged [::subrix::compliance::flag $frequencies $basis]
     set verdict [::subrix::compliance::judge_line $frequencies $flagged $breakpoint]
-    say "ladder: flagged [::subrix::write::frequency_span $flagged]"
-    say "ladder: [llength [dict get $verdict missed]] of [dict get $verdict distributed] points above\
+    ::subrix::text::say "ladder: flagged [::subrix::write::frequency_span $flagged]"
+    ::subrix::text::say "ladder: [llength [dict get $verdict missed]] of [dict get $verdict distributed] points above\
         [format %.4g [expr {1e-9 * $high}]] GHz unflagged ([::subrix::write::frequency_list [dict get $verdict missed]])"
-    say "ladder: [llength [dict get $verdict false]] of [dict get $verdict lumped] points below\
+    ::subrix::text::say "ladder: [llength [dict get $verdict false]] of [dict get $verdict lumped] points below\
         [format %.4g [expr {1e-9 * $low}]] GHz flagged ([::subrix::write::frequency_list [dict get $verdict false]])"
     set margin [::subrix::compliance::extremes $frequencies $basis $high Inf]
-    say "ladder above [format %.4g [expr {1e-9 * $high}]] GHz: shallowest slope\
+    ::subrix::text::say "ladder above [format %.4g [expr {1e-9 * $high}]] GHz: shallowest slope\
         [format %.3f [dict get $margin shallowest]] at [format %.4g [expr {1e-9 * [dict get $margin shallowest_at]}]] GHz,\
         least rise [format %.3f [dict get $margin least_rise]] at\
         [format %.4g [expr {1e-9 * [dict get $margin least_rise_at]}]] GHz"
     set margin [::subrix::compliance::extremes $frequencies $basis 0 $low]
-    say "ladder below [format %.4g [expr {1e-9 * $low}]] GHz: steepest slope\
+    ::subrix::text::say "ladder below [format %.4g [expr {1e-9 * $low}]] GHz: steepest slope\
         [format %.3f [dict get $margin steepest]] at [format %.4g [expr {1e-9 * [dict get $margin steepest_at]}]] GHz"
     set misflagged [expr {[llength [dict get $verdict missed]] + [llength [dict get $verdict false]]}]
 
@@ -1404,12 +1047,12 @@ proc ::subrix::commands::check_compliance {args} {
     set geometries [dict get $devices $device nx]
     set subckt [dict get $devices $device definition]
     set multipliers [dict get [read_corner_section] params]
-    say "running the kit's cold bench for [llength $geometries] geometries at corner [dict get $vars corner]"
+    ::subrix::text::say "running the kit's cold bench for [llength $geometries] geometries at corner [dict get $vars corner]"
     set folders [run_kit $device $bench $geometries $biases]
 
     # Flag the kit's basis B and the card's network alone
     foreach nx $geometries {
-        set name [model_name $device $nx]
+        set name [::subrix::text::model_name $device $nx]
         set run [::subrix::deck::read_cold [dict get $folders "kit nx$nx"] $biases]
         if {[dict get $run stopped]} {
             error "subrix: $name leaks [dict get $run leak_max_A] A at Vsc = [dict get $run stop_vsc] V,\
@@ -1422,7 +1065,7 @@ proc ::subrix::commands::check_compliance {args} {
             dict set network $key [dict get $card $key]
         }
         set curves [dict create]
-        dict for {bias points} [bases $run $biases y11_jimy12] {
+        dict for {bias points} [::subrix::ydata::bases $run $biases y11_jimy12] {
             dict set curves "basis B" $bias $points
             dict set curves "card network" $bias [::subrix::network::sweep $network $frequencies $bias]
         }
@@ -1433,7 +1076,7 @@ proc ::subrix::commands::check_compliance {args} {
             dict for {bias points} $curve {
                 set marked [::subrix::compliance::flag $frequencies $points]
                 if {[llength $marked] > 0} {
-                    say "$name: $kind at Vsc $bias V flagged at [::subrix::write::frequency_list $marked]"
+                    ::subrix::text::say "$name: $kind at Vsc $bias V flagged at [::subrix::write::frequency_list $marked]"
                 }
                 incr count [llength $marked]
                 set margin [::subrix::compliance::extremes $frequencies $points 0 Inf]
@@ -1445,7 +1088,7 @@ proc ::subrix::commands::check_compliance {args} {
                     set steep_rise [dict get $margin steep_rise]
                 }
             }
-            say "$name: $kind, $count of [expr {[llength $biases] * [llength $frequencies]}] points flagged,\
+            ::subrix::text::say "$name: $kind, $count of [expr {[llength $biases] * [llength $frequencies]}] points flagged,\
                 steepest slope [format %.3f [dict get $steepest steepest]] at Vsc [dict get $steepest bias] V and\
                 [format %.4g [expr {1e-9 * [dict get $steepest steepest_at]}]] GHz with rise\
                 [format %.3f [dict get $steepest steepest_rise]][expr {$steep_rise eq {} ? {} :
@@ -1460,10 +1103,14 @@ proc ::subrix::commands::check_compliance {args} {
 # Write the report of a device
 proc ::subrix::commands::report_substrate {args} {
     variable results
+    variable substrate_figures
     lassign [characterised report_substrate $args] device folder
-    set path [file join $folder [dict get $results $device corner].md]
-    ::subrix::write::report $path [::subrix::write::report_sections $device [dict get $results $device]]
-    say "wrote $path"
+    set state [dict get $results $device]
+    set path [file join $folder [dict get $state corner].md]
+    dict set state run [report_run]
+    dict set state figures [printed_figures $substrate_figures]
+    ::subrix::write::report $path [::subrix::write::report_sections $device $state]
+    ::subrix::text::say "wrote $path"
     return $path
 }
 
@@ -1471,7 +1118,7 @@ proc ::subrix::commands::report_substrate {args} {
 proc ::subrix::commands::scaling_geometries {option text} {
     set geometries {}
     foreach word $text {
-        lappend geometries [decimal_integer "char_scaling: Nx of -$option" $word]
+        lappend geometries [::subrix::text::decimal_integer "char_scaling: Nx of -$option" $word]
     }
     ::subrix::scaling::check_geometries $option $geometries
     return $geometries
@@ -1531,7 +1178,7 @@ proc ::subrix::commands::char_scaling {args} {
     }
     set parameters {}
     foreach nx [concat $fit $predict] {
-        set name [model_name $device $nx]
+        set name [::subrix::text::model_name $device $nx]
         if {![dict exists $state models $name]} {
             return [scaling_unjudged $device $state "Nx $nx of $device was not characterised"]
         }
@@ -1553,16 +1200,16 @@ proc ::subrix::commands::char_scaling {args} {
         dict set totals $bias [lmap nx $fit {model_total [dict get $parameters $nx] $bias}]
     }
     set split [::subrix::scaling::split $areas $perimeters $totals]
-    say "$device: Ctot split on Nx [join $fit { }], condition number of \[A P\]\
+    ::subrix::text::say "$device: Ctot split on Nx [join $fit { }], condition number of \[A P\]\
         [format %.4g [dict get $split condition]]"
 
     # Predict every held-out geometry at the unseen biases
     set records {}
     foreach nx $predict {
-        set name [model_name $device $nx]
+        set name [::subrix::text::model_name $device $nx]
         set run [dict get $state models $name kit_run]
         set frequencies [dict get $run freq]
-        set basis [bases $run $unseen y11_jimy12]
+        set basis [::subrix::ydata::bases $run $unseen y11_jimy12]
         set area [::subrix::geometry::area $nx]
         set perimeter [::subrix::geometry::perimeter $nx]
         foreach bias $unseen {
@@ -1575,7 +1222,7 @@ proc ::subrix::commands::char_scaling {args} {
     }
     set worst [::subrix::scaling::worst $records]
     figure heldout_ratio [dict get $worst ratio]
-    say "$device: worst held-out Ctot at Nx [dict get $worst nx] and Vsc [dict get $worst bias] V,\
+    ::subrix::text::say "$device: worst held-out Ctot at Nx [dict get $worst nx] and Vsc [dict get $worst bias] V,\
         predicted [format %.5g [expr {1e15 * [dict get $worst predicted]}]] fF against the kit's\
         [format %.5g [expr {1e15 * [dict get $worst reference]}]] fF, ratio [format %.4g [dict get $worst ratio]]"
 
@@ -1588,7 +1235,7 @@ proc ::subrix::commands::char_scaling {args} {
         }
         dict set laws $coefficient $law
         if {[dict get $law law] eq {}} {
-            say "$device: [dict get {area cjs_a perimeter cjs_p} $coefficient] [dict get $law reason]"
+            ::subrix::text::say "$device: [dict get {area cjs_a perimeter cjs_p} $coefficient] [dict get $law reason]"
         }
     }
 
@@ -1596,7 +1243,7 @@ proc ::subrix::commands::char_scaling {args} {
     set substrate {}
     foreach element {Rsu Csu} {
         set values [lmap nx $fit {dict get $parameters $nx $element}]
-        set card [lmap nx $fit {dict get $state models [model_name $device $nx] card $element}]
+        set card [lmap nx $fit {dict get $state models [::subrix::text::model_name $device $nx] card $element}]
         dict set substrate $element [dict create \
             fit [::subrix::regress::line $fit $values] card [::subrix::regress::line $fit $card] \
             extracted [dict create {*}[concat {*}[lmap nx [concat $fit $predict] {
@@ -1620,8 +1267,8 @@ proc ::subrix::commands::char_scaling {args} {
 proc ::subrix::commands::scaling_unjudged {device state reason} {
     variable scalings
     dict set scalings $device [dict create status unjudged corner [dict get $state corner] \
-        temperature [dict get $state temperature] reason $reason]
-    say "heldout_ratio has no value: $reason"
+        section [dict get $state section] temperature [dict get $state temperature] reason $reason]
+    ::subrix::text::say "heldout_ratio has no value: $reason"
     return {}
 }
 
@@ -1637,13 +1284,15 @@ proc ::subrix::commands::report_scaling {args} {
     }
     set scaling [dict get $scalings $device]
     set path [file join $folder scale.[dict get $scaling corner].md]
+    dict set scaling run [report_run]
+    dict set scaling figures [printed_figures heldout_ratio]
     if {[dict get $scaling status] eq "ok"} {
         set sections [::subrix::write::scaling_sections $device $scaling]
     } else {
-        set sections [list "## Run\n\nThe split of $device did not run: [dict get $scaling reason]."]
+        set sections [::subrix::write::unjudged_sections $device $scaling]
     }
     ::subrix::write::report $path $sections {Subrix scaling report}
-    say "wrote $path"
+    ::subrix::text::say "wrote $path"
     return $path
 }
 
@@ -1652,7 +1301,7 @@ proc ::subrix::commands::report_scaling {args} {
 # The geometries are the [vars] entry "geometries" of the configuration,
 # a string of Nx values.
 proc ::subrix::commands::library_geometries {path} {
-    set lines [read_lines $path "sign-off configuration"]
+    set lines [::subrix::text::read_lines $path "sign-off configuration"]
     set table {}
     set found {}
     foreach line $lines {
@@ -1685,7 +1334,7 @@ proc ::subrix::commands::library_geometries {path} {
 # Each row is a key and a reason of three words or more. Blank lines and
 # lines that start with # are skipped, and any other line is an error.
 proc ::subrix::commands::pending_rows {path} {
-    set lines [read_lines $path "pending list"]
+    set lines [::subrix::text::read_lines $path "pending list"]
     set rows {}
     set number 0
     foreach line $lines {

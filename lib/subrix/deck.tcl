@@ -26,6 +26,12 @@ namespace eval ::subrix::deck {
     variable stop_columns 4
     variable y_columns 12
 
+    # Wall time of the ngspice process, in whole nanoseconds
+    #
+    # The job's shell command writes it beside exit_status, so the entry's
+    # digests cover it and a warm run still knows the simulator's share.
+    variable run_time_file run_time_ns
+
     # Digests and include lists of files outside the build folder
     variable digest_memory {}
     variable include_memory {}
@@ -75,26 +81,6 @@ namespace eval ::subrix::deck {
     }
 }
 
-# Read a file as text
-#
-# Kit files carry Latin-1 degree signs in comments, so every file is read
-# byte for byte as ISO 8859-1.
-proc ::subrix::deck::read_text {path} {
-    set channel [open $path r]
-    fconfigure $channel -encoding iso8859-1
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a file as UTF-8 text
-proc ::subrix::deck::write_text {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Give the SHA-256 of a deck text
 proc ::subrix::deck::text_key {text} {
     return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
@@ -109,9 +95,8 @@ proc ::subrix::deck::text_key {text} {
 # rewrites them. So does a file changed within the last two seconds, because
 # a file rewritten within the second of its last change keeps its time stamp.
 proc ::subrix::deck::memory_key {path} {
-    set build_dir $::subrix::pool::build_dir
     set absolute [file normalize $path]
-    set build [file normalize $build_dir]
+    set build [file normalize $::subrix::text::build_dir]
     if {[string first $build/ $absolute] == 0} {
         return {}
     }
@@ -168,7 +153,7 @@ proc ::subrix::deck::render {template mapping} {
     if {[catch {dict size $mapping}]} {
         error "subrix: mapping for template $template is not a dict"
     }
-    set text [read_text $template]
+    set text [::subrix::text::read_text $template]
 
     # Match placeholders and keys both ways
     set placeholders [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} $text]]
@@ -249,7 +234,7 @@ proc ::subrix::deck::included_files {path} {
 proc ::subrix::deck::scan_includes {path} {
     set found {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::subrix::text::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {![regexp -nocase {^\.(include|inc|lib)\s+(.*)$} $line -> card rest]} {
@@ -546,7 +531,7 @@ proc ::subrix::deck::read_table {path columns} {
     if {![file isfile $path]} {
         error "subrix: $path does not exist"
     }
-    set text [read_text $path]
+    set text [::subrix::text::read_text $path]
     if {[dict exists $table_memory $columns $text]} {
         return [dict get $table_memory $columns $text]
     }
@@ -760,7 +745,7 @@ proc ::subrix::deck::scan_log {path} {
     set warning 0
     set accepted {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::subrix::text::read_text $path] \n] {
         incr number
 
         # Skip the echoed title
@@ -867,7 +852,7 @@ proc ::subrix::deck::check_run {folder} {
     if {![file isfile $status_path]} {
         lappend problems "ngspice left no exit status in $status_path"
     } else {
-        set status [string trim [read_text $status_path]]
+        set status [string trim [::subrix::text::read_text $status_path]]
         if {$status ne "0"} {
             lappend problems "ngspice exited with status $status"
         }
@@ -880,7 +865,7 @@ proc ::subrix::deck::check_run {folder} {
     }
 
     # Read the run time
-    if {[catch {::subrix::pool::run_time $folder} problem]} {
+    if {[catch {run_time $folder} problem]} {
         lappend problems [regsub {^subrix: } $problem {}]
     }
     if {[llength $problems] > 0} {
@@ -889,15 +874,107 @@ proc ::subrix::deck::check_run {folder} {
 
     # Check the result files
     set deck [file join $folder deck.sp]
-    if {[catch {expectations [read_text $deck] $deck} expected]} {
+    if {[catch {expectations [::subrix::text::read_text $deck] $deck} expected]} {
         return $expected
     }
     return [check_results $folder $expected]
 }
 
-# Show a file name on one line
-proc ::subrix::deck::name_text {name} {
-    return [string map {\\ \\\\ \n \\n \r \\r \t \\t} $name]
+# Read the ngspice run time of a run folder or a cache folder
+#
+# Gives the wall time of the ngspice process in seconds.
+proc ::subrix::deck::run_time {folder} {
+    variable run_time_file
+    set path [file join $folder $run_time_file]
+    if {![file isfile $path]} {
+        error "subrix: $path does not exist, so the ngspice run time of the deck is unknown"
+    }
+    set text [::subrix::text::read_text $path]
+    if {![regexp {^(0|[1-9][0-9]{0,17})\n?$} $text -> nanoseconds]} {
+        error "subrix: $path holds '[::subrix::text::name_text [string range $text 0 39]]', not a whole\
+            number of nanoseconds"
+    }
+    return [expr {[scan $nanoseconds %lld] / 1e9}]
+}
+
+# Give the header file of a run
+#
+# Takes the run variables kit, corner, temperature, header and build.
+# Without a header from signoff, the run writes its own: the kit's corner
+# section and the temperature.
+proc ::subrix::deck::header_file {vars} {
+    if {[dict get $vars header] ne {}} {
+        return [file normalize [dict get $vars header]]
+    }
+    set corner_file [::subrix::kit::corner_lib [dict get $vars kit]]
+    set section [::subrix::kit::section_name [dict get $vars corner]]
+    set path [file normalize [file join [dict get $vars build] work [dict get $vars corner] header.sp]]
+    set text "* Subrix corner header, generated by subrix $::subrix::version\n"
+    append text ".lib $corner_file $section\n.temp [dict get $vars temperature]\n"
+    if {![file isfile $path] || [::subrix::text::read_text $path] ne $text} {
+        ::subrix::text::text_file $path $text
+    }
+    return $path
+}
+
+# Build the cold deck of one device line on a bench
+#
+# Takes the bench's settings as define_bench keeps them.
+proc ::subrix::deck::bench_deck {settings header netlists device biases title} {
+    return [cold_deck -header $header -netlists $netlists \
+        -device $device -biases $biases -fstart [dict get $settings fstart] \
+        -fstop [dict get $settings fstop] -ppd [dict get $settings ppd] -title $title]
+}
+
+# Name the subcircuit that the sign-off cell wraps
+#
+# The cell netlist, or a file that it includes, holds one .subckt of the
+# cell with one instance line, whose last word before its parameters is the
+# wrapped subcircuit. signoff gives a netlist that only includes the cells.
+proc ::subrix::deck::wrapped_subckt {path cell} {
+    set found {}
+    foreach line [netlist_lines $path {}] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $cell]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set inside 0
+            continue
+        }
+        if {[info exists inside] && $inside && [regexp -nocase {^\s*x\S*\s} $line]} {
+            set words [lsearch -all -inline -not -regexp [regexp -all -inline {\S+} $line] =]
+            lappend found [lindex $words end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "subrix: cell $cell of $path must place exactly one subcircuit, found\
+            [llength $found][expr {[llength $found] > 0 ? " ([join $found {, }])" : {}}]"
+    }
+    return [lindex $found 0]
+}
+
+# Read a netlist with the files that it includes
+#
+# Each .include line gives way to the lines of its file, read relative to
+# the including file. A file that includes itself again is an error.
+proc ::subrix::deck::netlist_lines {path seen} {
+    set path [file normalize $path]
+    if {$path in $seen} {
+        error "subrix: netlist $path includes itself through [join $seen { and }]"
+    }
+    set lines {}
+    foreach line [::subrix::text::read_lines $path "cell netlist"] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            lappend lines {*}[netlist_lines $included [concat $seen [list $path]]]
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
 }
 
 # Format a number as ngspice writes it
@@ -932,7 +1009,7 @@ proc ::subrix::deck::read_cold {folder biases} {
     if {![file isfile $deck]} {
         error "subrix: $deck does not exist"
     }
-    set expected [expectations [read_text $deck] $deck]
+    set expected [expectations [::subrix::text::read_text $deck] $deck]
     set leak_line [dict get $expected leak]
     if {$leak_line eq ""} {
         error "subrix: $deck has no leak line, so it is not a cold bench deck"
@@ -1119,7 +1196,7 @@ proc ::subrix::deck::run_guard {folder text} {
     set init [spiceinit_path]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder deck.sp] $text
+    ::subrix::text::write_text [file join $folder deck.sp] $text
     file copy $init [file join $folder .spiceinit]
     set here [pwd]
     cd $folder
@@ -1143,7 +1220,7 @@ proc ::subrix::deck::guard_outcome {path status guard} {
     if {![file isfile $path]} {
         error "subrix: the guard run left no log at $path"
     }
-    set log [read_text $path]
+    set log [::subrix::text::read_text $path]
     set element [string map {. \\.} [string tolower "r.xguard.r$guard"]]
     if {[regexp -nocase -line "^\\s*$element\\s+xguard\\.\\S+\\s+0\\s+inf\\s*\$" $log]
             && [regexp -nocase {unknown parameter \(inf\)} $log]} {

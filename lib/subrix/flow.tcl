@@ -1,6 +1,12 @@
 # Flow runner
 
-namespace eval ::subrix::flow {}
+namespace eval ::subrix::flow {
+    # Sign-off configuration that names the library's geometries
+    variable configuration signoff/subrix.toml
+
+    # Biases of the cold bench, fitted and unseen in turn
+    variable bench_biases {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.25 -2.5}
+}
 
 # Split a flow file into its top-level commands
 #
@@ -8,7 +14,7 @@ namespace eval ::subrix::flow {}
 # command that is not complete at the end of the file, such as one with an
 # unclosed brace, bracket or quote, is an error that names its first line.
 proc ::subrix::flow::flow_commands {path} {
-    set lines [::subrix::commands::read_lines $path "flow file"]
+    set lines [::subrix::text::read_lines $path "flow file"]
     set commands {}
     set text {}
     set start 0
@@ -164,4 +170,79 @@ proc ::subrix::flow::take_corner {words} {
     }
     ::subrix::commands::set_var corner $named
     return $named
+}
+
+# Set up the run of a flow
+#
+# Every flow shares these steps. The cap on busy processes comes from
+# SUBRIX_JOBS, which make exports from JOBS, the kit is ihp-sg13g2 and the
+# corner is taken as take_corner takes it. The device npn13g2 and the cold
+# bench are then defined. Takes the options that differ between flows.
+# -corner gives the words of the command line. -geometries gives the
+# configured library (library, the default), the corner's models on the
+# pending list (left_out) or a list of Nx. -build and -pending set those run
+# variables after the geometries are found. Gives the geometries, or an
+# empty list when left_out finds none, and then defines nothing.
+proc ::subrix::flow::prologue {args} {
+    variable configuration
+    variable bench_biases
+    if {[llength $args] % 2 != 0} {
+        error "subrix: prologue takes options with values, got '$args'"
+    }
+    set words {}
+    set geometries library
+    set later {}
+    foreach {option value} $args {
+        switch -- $option {
+            -corner {
+                set words $value
+            }
+            -geometries {
+                set geometries $value
+            }
+            -build - -pending {
+                dict set later [string range $option 1 end] $value
+            }
+            default {
+                error "subrix: prologue: unknown option '$option' (known: -corner, -geometries, -build, -pending)"
+            }
+        }
+    }
+
+    # Cap the processes
+    #
+    # An empty or absent SUBRIX_JOBS leaves the cap at nproc.
+    if {[info exists ::env(SUBRIX_JOBS)] && $::env(SUBRIX_JOBS) ne {}} {
+        ::subrix::commands::set_var jobs $::env(SUBRIX_JOBS)
+    }
+
+    # Take the kit and the corner
+    ::subrix::commands::set_var kit ihp-sg13g2
+    set corner [take_corner $words]
+
+    # Find the geometries
+    switch -- $geometries {
+        library {
+            set geometries [::subrix::commands::library_geometries $configuration]
+        }
+        left_out {
+            set geometries [::subrix::commands::pending_models npn13g2 $corner]
+            set pending [dict get $::subrix::commands::vars pending]
+            if {[llength $geometries] == 0} {
+                ::subrix::text::say "no model of npn13g2 at $corner stands on $pending,\
+                    so there is nothing to re-measure"
+                return {}
+            }
+            ::subrix::text::say "re-measuring left-out models at $corner and Nx\
+                [join $geometries { }]; this gates nothing"
+        }
+    }
+
+    # Define the device and the bench
+    dict for {name value} $later {
+        ::subrix::commands::set_var $name $value
+    }
+    ::subrix::commands::define_device npn13g2 -subckt npn13G2 -geometry [list Nx $geometries]
+    ::subrix::commands::define_bench cold -vbe 0 -vsc $bench_biases -fstart 1e8 -fstop 1e11 -ppd 20
+    return $geometries
 }

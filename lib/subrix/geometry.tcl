@@ -26,7 +26,7 @@ namespace eval ::subrix::geometry {
 proc ::subrix::geometry::emitter_count {what nx} {
     variable least_count
     variable greatest_count
-    set count [::subrix::commands::decimal_integer "$what: Nx" $nx]
+    set count [::subrix::text::decimal_integer "$what: Nx" $nx]
     if {$count < $least_count || $count > $greatest_count} {
         error "subrix: $what: Nx '$nx' is not an integer from $least_count to $greatest_count"
     }

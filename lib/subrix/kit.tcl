@@ -1625,3 +1625,16 @@ proc ::subrix::kit::patch_device {subckt nx values name args} {
         "* Rsub is Rsu [format %.15g $rsu] ohm less the card's rs of [format %.15g $own(rs)] ohm"
     return "[join [concat $header $body] \n]\n"
 }
+
+# Find a subcircuit among the corner section's model files
+proc ::subrix::kit::find_subckt {files name} {
+    set problems {}
+    foreach path $files {
+        if {[catch {read_subckt $path $name} subckt]} {
+            lappend problems $subckt
+            continue
+        }
+        return $subckt
+    }
+    error "subrix: no model file of the corner holds subcircuit $name ([join $problems {; }])"
+}

@@ -199,7 +199,7 @@ proc ::subrix::ladder::read {folder} {
     if {![file isfile $deck]} {
         error "subrix: $deck does not exist"
     }
-    set expected [::subrix::deck::expectations [::subrix::deck::read_text $deck] $deck]
+    set expected [::subrix::deck::expectations [::subrix::text::read_text $deck] $deck]
     set wanted [list [list $result_file $result_rows $result_columns]]
     if {[dict get $expected leak] ne "" || [dict get $expected expect] ne $wanted} {
         error "subrix: $deck does not expect $result_file alone with $result_rows rows\

@@ -3,9 +3,6 @@
 package require cmdline
 
 namespace eval ::subrix::pool {
-    # Build folder that holds the cache and the run folders
-    variable build_dir build
-
     # Marker written last into a finished cache entry
     #
     # Its first line is "complete", and each further line gives the SHA-256
@@ -42,28 +39,12 @@ namespace eval ::subrix::pool {
     # Cache folders whose decks this process simulated
     variable simulated {}
 
-    # Wall time of the ngspice process, in whole nanoseconds
-    #
-    # The job's shell command writes it beside exit_status, so the entry's
-    # digests cover it and a warm run still knows the simulator's share.
-    variable run_time_file run_time_ns
-
     # Clock ticks a second of /proc/self/stat
     variable clock_ticks {}
-
-    # Worker that extracts one model from its job file
-    variable worker_program [file join $::subrix::home bin extract_model]
 
     # Files in the folder of each model worker
     variable worker_files [dict create job model_job.txt result model_result.txt \
         log model_worker.log status model_exit_status]
-
-    # Keys of a model job
-    variable job_keys {token model device nx bench vars devices benches data card options
-        kit_folder kit_simulated memories result}
-
-    # Run times that a model's result carries
-    variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
 }
 
 # Find the program that hashes cache entries
@@ -137,7 +118,7 @@ proc ::subrix::pool::write_marker {folder} {
     dict for {name digest} [folder_digests $folder $names] {
         lappend lines "$digest  $name"
     }
-    ::subrix::deck::write_text [file join $folder $marker_file] "[join $lines \n]\n"
+    ::subrix::text::write_text [file join $folder $marker_file] "[join $lines \n]\n"
 }
 
 # Check a cache entry against its completion marker
@@ -147,8 +128,7 @@ proc ::subrix::pool::write_marker {folder} {
 proc ::subrix::pool::check_entry {folder} {
     variable marker_file
     variable entry_name_pattern
-    variable run_time_file
-    set remove "(remove the folder and run again)"
+        set remove "(remove the folder and run again)"
     set marker [file join $folder $marker_file]
     if {![file isfile $marker]} {
         error "subrix: cache folder $folder has no completion marker\
@@ -156,7 +136,7 @@ proc ::subrix::pool::check_entry {folder} {
     }
 
     # Read the marker
-    set lines [split [::subrix::deck::read_text $marker] \n]
+    set lines [split [::subrix::text::read_text $marker] \n]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
@@ -188,7 +168,7 @@ proc ::subrix::pool::check_entry {folder} {
     foreach name $names {
         if {![regexp $entry_name_pattern $name]} {
             error "subrix: cache folder $folder holds a file with an odd name\
-                '[::subrix::deck::name_text $name]' $remove"
+                '[::subrix::text::name_text $name]' $remove"
         }
         if {![dict exists $listed $name]} {
             lappend problems "$name is not listed"
@@ -219,11 +199,11 @@ proc ::subrix::pool::check_entry {folder} {
     #
     # Entries stored before run times were kept lack the file, and a warm run
     # would then give the simulator no share at all.
-    if {![dict exists $listed $run_time_file]} {
-        error "subrix: cache folder $folder holds no ngspice run time ($run_time_file),\
+    if {![dict exists $listed $::subrix::deck::run_time_file]} {
+        error "subrix: cache folder $folder holds no ngspice run time ($::subrix::deck::run_time_file),\
             so an older release stored it $remove"
     }
-    if {[catch {run_time $folder} problem]} {
+    if {[catch {::subrix::deck::run_time $folder} problem]} {
         error "subrix: cache folder $folder has a run time that does not parse:\
             [regsub {^subrix: } $problem {}] $remove"
     }
@@ -241,7 +221,7 @@ proc ::subrix::pool::store_run {folder cache_folder} {
     foreach name [folder_names $folder] {
         if {![regexp $entry_name_pattern $name]} {
             error "subrix: run folder $folder holds a file with an odd name\
-                '[::subrix::deck::name_text $name]', which the cache cannot list"
+                '[::subrix::text::name_text $name]', which the cache cannot list"
         }
         if {$name eq $marker_file} {
             error "subrix: run folder $folder holds a file named $marker_file, which\
@@ -300,7 +280,7 @@ proc ::subrix::pool::process_cpu_seconds {} {
         }
         set clock_ticks [string trim $ticks]
     }
-    if {[catch {::subrix::deck::read_text /proc/self/stat} text]} {
+    if {[catch {::subrix::text::read_text /proc/self/stat} text]} {
         error "subrix: /proc/self/stat cannot be read, so the CPU time of the process is unknown: $text"
     }
     return [stat_cpu_seconds $text $clock_ticks]
@@ -316,27 +296,10 @@ proc ::subrix::pool::stat_cpu_seconds {text ticks} {
     set fields [regexp -all -inline {\S+} [string range $text [expr {$end + 1}] end]]
     lassign [lrange $fields 11 12] user system
     if {$end < 0 || ![regexp {^[0-9]+$} $user] || ![regexp {^[0-9]+$} $system]} {
-        error "subrix: the stat line '[::subrix::deck::name_text [string range $text 0 79]]' has no CPU times\
+        error "subrix: the stat line '[::subrix::text::name_text [string range $text 0 79]]' has no CPU times\
             in fields 14 and 15"
     }
     return [expr {(double([scan $user %lld]) + [scan $system %lld]) / $ticks}]
-}
-
-# Read the ngspice run time of a run folder or a cache folder
-#
-# Gives the wall time of the ngspice process in seconds.
-proc ::subrix::pool::run_time {folder} {
-    variable run_time_file
-    set path [file join $folder $run_time_file]
-    if {![file isfile $path]} {
-        error "subrix: $path does not exist, so the ngspice run time of the deck is unknown"
-    }
-    set text [::subrix::deck::read_text $path]
-    if {![regexp {^(0|[1-9][0-9]{0,17})\n?$} $text -> nanoseconds]} {
-        error "subrix: $path holds '[::subrix::deck::name_text [string range $text 0 39]]', not a whole\
-            number of nanoseconds"
-    }
-    return [expr {[scan $nanoseconds %lld] / 1e9}]
 }
 
 # Give the start time of a process
@@ -346,7 +309,7 @@ proc ::subrix::pool::run_time {folder} {
 # string when the process does not run, a zombie that its parent has not
 # reaped included.
 proc ::subrix::pool::start_time {pid} {
-    if {[catch {::subrix::deck::read_text /proc/$pid/stat} text]} {
+    if {[catch {::subrix::text::read_text /proc/$pid/stat} text]} {
         return {}
     }
     set end [string last ")" $text]
@@ -381,7 +344,7 @@ proc ::subrix::pool::owner {} {
     variable owner_variable
     set mark [claim_owner]
     if {![regexp {^([1-9][0-9]*) ([0-9]+)$} $mark -> pid start]} {
-        error "subrix: $owner_variable holds '[::subrix::deck::name_text $mark]', not a PID and\
+        error "subrix: $owner_variable holds '[::subrix::text::name_text $mark]', not a PID and\
             a start time"
     }
     return [list $pid $start]
@@ -459,7 +422,7 @@ proc ::subrix::pool::sweep_runs {runs} {
 # workers commands run at once. Gives an empty string when the pool ran
 # cleanly, or what went wrong.
 proc ::subrix::pool::run_job_list {path commands workers} {
-    if {[catch {::subrix::commands::decimal_integer run_job_list $workers} count] || $count < 1} {
+    if {[catch {::subrix::text::decimal_integer run_job_list $workers} count] || $count < 1} {
         error "subrix: run_job_list: worker count '$workers' is not a positive integer"
     }
     set workers $count
@@ -468,7 +431,7 @@ proc ::subrix::pool::run_job_list {path commands workers} {
     }
     foreach command $commands {
         if {[string trim $command] eq "" || [regexp {[\n\r]} $command]} {
-            error "subrix: run_job_list: a job must be one non-empty line, got '[::subrix::deck::name_text $command]'"
+            error "subrix: run_job_list: a job must be one non-empty line, got '[::subrix::text::name_text $command]'"
         }
     }
     if {![owner_alive]} {
@@ -481,7 +444,7 @@ proc ::subrix::pool::run_job_list {path commands workers} {
         lappend lines "$guard $command"
     }
     file mkdir [file dirname $path]
-    ::subrix::deck::write_text $path "[join $lines \n]\n"
+    ::subrix::text::write_text $path "[join $lines \n]\n"
     if {[catch {exec xargs -d {\n} -n 1 -P $workers sh -c < $path 2>@1} output]} {
         return "job list $path failed under xargs: $output"
     }
@@ -495,11 +458,10 @@ proc ::subrix::pool::run_job_list {path commands workers} {
 # ngspice.log, exit_status and the run time.
 proc ::subrix::pool::run_command {folder text} {
     upvar #0 ::subrix::deck::kit_name kit_name
-    variable run_time_file
-    set program [::subrix::deck::ngspice_path]
+        set program [::subrix::deck::ngspice_path]
     set pdk_root $::env(PDK_ROOT)
     file mkdir $folder
-    ::subrix::deck::write_text [file join $folder deck.sp] $text
+    ::subrix::text::write_text [file join $folder deck.sp] $text
     file copy -force [::subrix::deck::spiceinit_path] [file join $folder .spiceinit]
     return [join [list \
         "cd [::subrix::deck::shell_quote $folder] || exit 1;" \
@@ -508,7 +470,7 @@ proc ::subrix::pool::run_command {folder text} {
         "[::subrix::deck::shell_quote $program] -b deck.sp >ngspice.log 2>&1;" \
         "status=\$?; end=\$(date +%s%N);" \
         "echo \$status >exit_status;" \
-        "echo \$((end - start)) >$run_time_file"]]
+        "echo \$((end - start)) >$::subrix::deck::run_time_file"]]
 }
 
 # Run decks through the cache
@@ -516,7 +478,6 @@ proc ::subrix::pool::run_command {folder text} {
 # Takes a list of {name deck_text} pairs and gives a dict from each name to
 # its cache folder, which holds deck.sp, ngspice.log and the result files.
 proc ::subrix::pool::run_batch {jobs args} {
-    variable build_dir
     variable run_count
     variable simulated
 
@@ -534,13 +495,13 @@ proc ::subrix::pool::run_batch {jobs args} {
     if {$workers eq ""} {
         set workers [processor_count]
     }
-    if {[catch {::subrix::commands::decimal_integer run_batch $workers} count] || $count < 1} {
+    if {[catch {::subrix::text::decimal_integer run_batch $workers} count] || $count < 1} {
         error "subrix: run_batch -jobs '$workers' is not a positive integer"
     }
     set workers $count
 
     # Sort the jobs into hits and misses
-    set build [file normalize $build_dir]
+    set build [file normalize $::subrix::text::build_dir]
     set cache [file join $build cache]
     set runs [file join $build run]
     set result [dict create]
@@ -633,40 +594,28 @@ proc ::subrix::pool::run_batch {jobs args} {
     return $result
 }
 
-# Write down the job of one model worker
-#
-# The job holds the run variables with the worker's share of the ngspice
-# runs, the device and bench definitions, the model's data and card, its
-# kit run and what this process keeps of the kit's files (their digests and
-# include lists, the simulator's version line and the parsed subcircuits),
-# so that the worker need not read them again.
-proc ::subrix::pool::model_job {token device nx bench data card kit_folder share} {
-    namespace upvar ::subrix::commands vars vars
-    namespace upvar ::subrix::commands devices devices
-    namespace upvar ::subrix::commands benches benches
-    variable worker_files
-    set name [::subrix::commands::model_name $device $nx]
-    return [dict create token $token model $name device $device nx $nx bench $bench \
-        vars [dict replace $vars jobs $share] devices [dict create $device [dict get $devices $device]] \
-        benches [dict create $bench [dict get $benches $bench]] data $data card $card options {} \
-        kit_folder $kit_folder kit_simulated [dict exists $::subrix::pool::simulated $kit_folder] \
-        memories [dict create digests $::subrix::deck::digest_memory \
-            includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
-            parses $::subrix::kit::parse_memory] \
-        result [file join [worker_folder $name] [dict get $worker_files result]]]
-}
-
 # Make the private folder of one model worker
 #
 # It holds the worker's job, result, log and exit status under the run
 # folder of the build, while the model's trial cards stay in its work
 # folder, whose paths the cached decks name.
 proc ::subrix::pool::worker_folder {name} {
-    namespace upvar ::subrix::commands vars vars
-    set runs [file normalize [file join [dict get $vars build] run]]
+    set runs [file normalize [file join $::subrix::text::build_dir run]]
     file mkdir $runs
     sweep_runs $runs
     return [private_folder $runs $name]
+}
+
+# Run cold decks through the cache in a build folder
+#
+# Takes the cap on busy processes, or an empty cap for nproc.
+proc ::subrix::pool::run_decks {jobs build cap} {
+    set ::subrix::text::build_dir $build
+    set arguments {}
+    if {$cap ne {}} {
+        lappend arguments -jobs $cap
+    }
+    return [run_batch $jobs {*}$arguments]
 }
 
 # Share the cores between model workers
@@ -676,7 +625,7 @@ proc ::subrix::pool::worker_folder {name} {
 # start at once, so that workers times runs never exceeds the cap.
 proc ::subrix::pool::worker_share {jobs models} {
     foreach {what value} [list jobs $jobs models $models] {
-        if {[catch {::subrix::commands::decimal_integer worker_share $value} count] || $count < 1} {
+        if {[catch {::subrix::text::decimal_integer worker_share $value} count] || $count < 1} {
             error "subrix: worker_share: $what '$value' is not a positive integer"
         }
     }
@@ -687,15 +636,15 @@ proc ::subrix::pool::worker_share {jobs models} {
 
 # Run the model workers and collect their results
 #
-# Takes a list of {name job} pairs and the count of workers that run at
-# once. Each job goes to a file in the model's own folder, and each worker
-# writes a result file there. A worker that exits with an error, leaves no
-# result or one that does not parse stops the run, and then no result of
-# the pool is taken. Gives a dict from each name to its result.
-proc ::subrix::pool::run_models {jobs workers} {
-    namespace upvar ::subrix::commands vars vars
+# Takes a list of {name job} pairs, the count of workers that run at once,
+# the worker program and two command prefixes. The first checks a job and
+# the second the text of a result, with its token and model name. Each job
+# goes to a file in the model's own folder, and each worker writes a result
+# file there. A worker that exits with an error, leaves no result or one
+# that does not parse stops the run, and then no result of the pool is
+# taken. Gives a dict from each name to its result.
+proc ::subrix::pool::run_models {jobs workers program job_check result_check} {
     variable worker_files
-    variable worker_program
     if {[llength $jobs] == 0} {
         error "subrix: run_models has no model to extract"
     }
@@ -708,7 +657,7 @@ proc ::subrix::pool::run_models {jobs workers} {
         if {$name in $names} {
             error "subrix: run_models model $name appears twice"
         }
-        check_job $job
+        {*}$job_check $job
         if {[dict get $job model] ne $name} {
             error "subrix: run_models job of $name is for model [dict get $job model]"
         }
@@ -733,18 +682,18 @@ proc ::subrix::pool::run_models {jobs workers} {
         dict for {kind path} $files {
             file delete -force $path
         }
-        ::subrix::write::text_file [dict get $files job] "$job\n"
+        ::subrix::text::text_file [dict get $files job] "$job\n"
         dict set paths $name $files
         lappend commands [join [list \
             "cd [::subrix::deck::shell_quote $here] || exit 1;" \
-            "[::subrix::deck::shell_quote $tclsh] [::subrix::deck::shell_quote $worker_program]" \
+            "[::subrix::deck::shell_quote $tclsh] [::subrix::deck::shell_quote $program]" \
             "[::subrix::deck::shell_quote [dict get $files job]]" \
             ">[::subrix::deck::shell_quote [dict get $files log]] 2>&1;" \
             "echo \$? >[::subrix::deck::shell_quote [dict get $files status]]"]]
     }
 
     # Run the pool
-    set job_list [file join [dict get $vars build] run [private_name models].txt]
+    set job_list [file join $::subrix::text::build_dir run [private_name models].txt]
     set pool_problem [run_job_list [file normalize $job_list] $commands $workers]
 
     # Take the results in the order of the jobs
@@ -753,7 +702,7 @@ proc ::subrix::pool::run_models {jobs workers} {
     foreach pair $jobs {
         lassign $pair name job
         set files [dict get $paths $name]
-        if {[catch {worker_result $files [dict get $job token] $name} result]} {
+        if {[catch {worker_result $files [dict get $job token] $name $result_check} result]} {
             lappend failures $name [regsub {^subrix: } $result {}]
         } else {
             dict set returned $name $result
@@ -789,18 +738,20 @@ proc ::subrix::pool::run_models {jobs workers} {
 # Read what one model worker left
 #
 # A worker that exited with an error is named with the last line of its log,
-# which holds its message. Gives the result dict.
-proc ::subrix::pool::worker_result {files token name} {
+# which holds its message. The result's text must pass the check, a command
+# prefix that takes the text, the token and the model name. Gives the
+# result dict.
+proc ::subrix::pool::worker_result {files token name result_check} {
     set log [dict get $files log]
     set status_path [dict get $files status]
     if {![file isfile $status_path]} {
         error "subrix: the worker left no exit status in $status_path (log $log)"
     }
-    set status [string trim [::subrix::deck::read_text $status_path]]
+    set status [string trim [::subrix::text::read_text $status_path]]
     if {$status ne "0"} {
         set last {}
         if {[file isfile $log]} {
-            foreach line [split [::subrix::deck::read_text $log] \n] {
+            foreach line [split [::subrix::text::read_text $log] \n] {
                 if {[string trim $line] ne {}} {
                     set last [string trim $line]
                 }
@@ -815,190 +766,9 @@ proc ::subrix::pool::worker_result {files token name} {
     if {![file isfile $path]} {
         error "subrix: the worker exited cleanly but left no result file $path (log $log)"
     }
-    if {[catch {check_result [::subrix::deck::read_text $path] $token $name} problem]} {
+    if {[catch {{*}$result_check [::subrix::text::read_text $path] $token $name} problem]} {
         error "subrix: the worker's result file $path does not parse:\
             [regsub {^subrix: } $problem {}] (log $log)"
     }
-    return [::subrix::deck::read_text $path]
-}
-
-# Check a model job
-proc ::subrix::pool::check_job {job} {
-    variable job_keys
-    if {[catch {dict size $job}]} {
-        error "subrix: the model job is not a dict"
-    }
-    foreach key $job_keys {
-        if {![dict exists $job $key]} {
-            error "subrix: the model job lacks '$key'"
-        }
-    }
-    set extra [lsearch -all -inline -not -regexp [dict keys $job] "^([join $job_keys |])\$"]
-    if {[llength $extra] > 0} {
-        error "subrix: the model job holds unknown keys: [join $extra {, }]"
-    }
-    if {[dict get $job model] ne [::subrix::commands::model_name [dict get $job device] [dict get $job nx]]} {
-        error "subrix: the model job names [dict get $job model], not a model of\
-            [dict get $job device] at Nx [dict get $job nx]"
-    }
-    foreach key {vars devices benches data card options memories} {
-        if {[catch {dict size [dict get $job $key]}]} {
-            error "subrix: the model job's $key is not a dict"
-        }
-    }
-    if {![dict exists $job devices [dict get $job device]] || ![dict exists $job benches [dict get $job bench]]} {
-        error "subrix: the model job lacks the definition of its device or its bench"
-    }
-    if {[dict get $job kit_simulated] ni {0 1}} {
-        error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
-    }
-
-    # Check what the job keeps of the kit's files
-    foreach key {digests includes versions parses} {
-        if {![dict exists $job memories $key]} {
-            error "subrix: the model job's memories lack '$key'"
-        }
-        if {[catch {dict size [dict get $job memories $key]}]} {
-            error "subrix: the model job's memory of $key is not a dict"
-        }
-    }
-}
-
-# Check the text of a model's result
-proc ::subrix::pool::check_result {text token name} {
-    variable time_keys
-    if {[catch {dict size $text}]} {
-        error "subrix: the result is not a dict"
-    }
-    foreach key {token model extraction lines times} {
-        if {![dict exists $text $key]} {
-            error "subrix: the result lacks '$key'"
-        }
-    }
-    if {[dict get $text token] ne $token} {
-        error "subrix: the result carries token '[dict get $text token]' of another run, not '$token'"
-    }
-    if {[dict get $text model] ne $name} {
-        error "subrix: the result is for model '[dict get $text model]'"
-    }
-    if {[catch {llength [dict get $text lines]}]} {
-        error "subrix: the result's lines are not a list"
-    }
-
-    # Check the extraction
-    set extraction [dict get $text extraction]
-    if {[catch {dict get $extraction status} status] || $status ni {ok failed nonphysical}} {
-        error "subrix: the extraction has no status of ok, failed or nonphysical"
-    }
-    if {[catch {dict get $extraction least_rsux} least]
-            || ![string is double -strict $least] || $least != $least} {
-        error "subrix: the extraction's least Rsux is not a number"
-    }
-    ::subrix::substrate::cycle_summary $extraction
-    if {$status eq "ok"} {
-        foreach key {cjs vds zs Rsu Csu Cscp Rsux} {
-            if {[catch {dict get $extraction parameters $key} value]
-                    || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "subrix: the extracted $key is not a finite number"
-            }
-        }
-    } elseif {[catch {dict get $extraction reason}]} {
-        error "subrix: the stopped extraction gives no reason"
-    }
-
-    # Check the run times
-    set times [dict get $text times]
-    foreach key $time_keys {
-        if {[catch {dict get $times $key} value]
-                || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
-            error "subrix: the run time $key is not a number of 0 or more"
-        }
-    }
-    foreach key {decks simulated} {
-        if {![string is integer -strict [dict get $times $key]]} {
-            error "subrix: the run time $key is not a whole number"
-        }
-    }
-    if {[dict get $times decks] < 1 || [dict get $times simulated] > [dict get $times decks]} {
-        error "subrix: the result counts [dict get $times simulated] simulated of\
-            [dict get $times decks] decks"
-    }
-}
-
-# Extract one model from its job file
-#
-# This is the body of the worker bin/extract_model. It rebuilds the command
-# state from the job, extracts the model with its own trial runs and writes
-# the result file, which carries the extraction, the lines to print and the
-# run times.
-proc ::subrix::pool::extract_job {path} {
-    namespace upvar ::subrix::commands vars vars
-    namespace upvar ::subrix::commands devices devices
-    namespace upvar ::subrix::commands benches benches
-    namespace upvar ::subrix::commands results results
-    namespace upvar ::subrix::commands figures figures
-    namespace upvar ::subrix::commands capture capture
-    namespace upvar ::subrix::commands captured captured
-    namespace upvar ::subrix::commands trial_folders trial_folders
-    set started [clock milliseconds]
-
-    # Read the job
-    if {![file isfile $path]} {
-        error "subrix: model job $path does not exist"
-    }
-    set job [::subrix::deck::read_text $path]
-    if {[catch {check_job $job} problem]} {
-        error "subrix: model job $path does not parse: [regsub {^subrix: } $problem {}]"
-    }
-
-    # Rebuild the command state
-    set vars [dict get $job vars]
-    set devices [dict get $job devices]
-    set benches [dict get $job benches]
-    set results {}
-    set figures {}
-    set capture 1
-    set captured {}
-    set trial_folders {}
-    set ::subrix::pool::build_dir [dict get $vars build]
-    set memories [dict get $job memories]
-    set ::subrix::deck::digest_memory [dict get $memories digests]
-    set ::subrix::deck::include_memory [dict get $memories includes]
-    set ::subrix::deck::version_memory [dict get $memories versions]
-    set ::subrix::kit::parse_memory [dict get $memories parses]
-    set device [dict get $job device]
-    set nx [dict get $job nx]
-    set name [dict get $job model]
-
-    # Extract with the model's own trial runs
-    set data [dict get $job data]
-    dict set data Rcx [dict get $job card Rcx]
-    set frequencies [dict get $data freq]
-    ::subrix::commands::say "$name: extracting from [llength [dict get $data biases]] biases and [llength $frequencies] frequencies"
-    set before [::subrix::pool::process_cpu_seconds]
-    set extraction [::subrix::substrate::extract $data -simulate \
-        [list ::subrix::commands::simulate_sets $device $nx [dict get $job bench] \
-            [dict get $data biases] [llength $frequencies]] {*}[dict get $job options]]
-    set method_cpu [expr {[::subrix::pool::process_cpu_seconds] - $before}]
-    foreach line [::subrix::commands::extraction_lines $name $extraction] {
-        ::subrix::commands::say $line
-    }
-
-    # Add up the ngspice time of every deck the model used
-    set ngspice [::subrix::pool::run_time [dict get $job kit_folder]]
-    set decks 1
-    set simulated [dict get $job kit_simulated]
-    foreach folder [dict keys $trial_folders] {
-        set ngspice [expr {$ngspice + [::subrix::pool::run_time $folder]}]
-        incr decks
-        if {[dict exists $::subrix::pool::simulated $folder]} {
-            incr simulated
-        }
-    }
-    set times [dict create method_cpu_s $method_cpu \
-        process_cpu_s [::subrix::pool::process_cpu_seconds] ngspice_s $ngspice \
-        decks $decks simulated $simulated wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
-    ::subrix::write::text_file [dict get $job result] "[dict create token [dict get $job token] \
-        model $name extraction $extraction lines $captured times $times]\n"
-    return
+    return [::subrix::text::read_text $path]
 }

@@ -12,8 +12,9 @@ namespace eval ::subrix {
     variable version 0.1
 }
 
-# Load the steps in data-flow order
-foreach step {kit geometry deck pool ydata ladder compliance regress network substrate scaling write playback commands flow} {
+# Load the files floor by floor
+foreach step {text ydata regress geometry kit network deck pool compliance substrate ladder playback scaling
+        write commands flow} {
     source [file join [file dirname [info script]] $step.tcl]
 }
 unset step

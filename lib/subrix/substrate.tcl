@@ -58,6 +58,19 @@ namespace eval ::subrix::substrate {
     # Product Rsu Csu and vds of the last candidate of the Cscp search
     variable warm {}
 
+    # Worker that extracts one model from its job file
+    variable worker_program [file join $::subrix::home bin extract_model]
+
+    # Keys of a model job
+    variable job_keys {token model device nx bench vars devices benches data card options
+        kit_folder kit_simulated memories result}
+
+    # Run times that a model's result carries
+    variable time_keys {method_cpu_s process_cpu_s ngspice_s decks simulated wall_s}
+
+    # Cache folders of the trial runs of a worker's model
+    variable trial_folders {}
+
     # Physical range of each parameter
     variable vds_low 0.1
     variable vds_high 2.0
@@ -1106,4 +1119,349 @@ proc ::subrix::substrate::last_misfit {result} {
         }
     }
     return {}
+}
+
+# Give the lines that say how one extraction went
+proc ::subrix::substrate::extraction_lines {name extraction} {
+    set lines {}
+    foreach cycle [dict get $extraction cycles] {
+        if {[dict exists $cycle parameters Rsux]} {
+            lappend lines "$name: cycle [dict get $cycle cycle]: Rsux [format %.6g [dict get $cycle parameters Rsux]] ohm,\
+                [dict get $cycle status][expr {[dict exists $cycle change] ? ", change [format %.3g [dict get $cycle change]]" : {}}]"
+        }
+    }
+    lappend lines "$name: [cycle_summary $extraction]"
+    if {[dict exists $extraction settle]} {
+        lappend lines "$name: [settle_summary $extraction]"
+    }
+    if {[dict get $extraction status] ne "ok"} {
+        lappend lines "$name: extraction stopped: [dict get $extraction reason]"
+    } else {
+        set parameters [dict get $extraction parameters]
+        lappend lines "$name: cjs [format %.6g [expr {1e15 * [dict get $parameters cjs]}]] fF,\
+            vds [format %.6g [dict get $parameters vds]] V, zs [format %.6g [dict get $parameters zs]],\
+            Rsu [format %.6g [dict get $parameters Rsu]] ohm, Csu [format %.6g [expr {1e15 * [dict get $parameters Csu]}]] fF,\
+            Cscp [format %.4g [expr {1e15 * [dict get $parameters Cscp]}]] fF"
+    }
+    return $lines
+}
+
+# Prepare one model for its worker
+#
+# Flags the kit's bases, checks Ctot against the card and picks the fitted
+# points. Gives the model's entry of the results, its lines and the data of
+# its extraction.
+proc ::subrix::substrate::prepare_model {device subckt nx bench biases fitted run multipliers temperature library} {
+    set name [::subrix::text::model_name $device $nx]
+    set lines {}
+    set frequencies [dict get $run freq]
+    set basis_a [::subrix::ydata::bases $run $biases y11_plus_y12]
+    set basis_b [::subrix::ydata::bases $run $biases y11_jimy12]
+
+    # Flag the non-positive-real points
+    set flags {}
+    set flags_b {}
+    foreach bias $biases {
+        dict set flags $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_a $bias]]
+        dict set flags_b $bias [::subrix::ydata::pr_flags $frequencies [dict get $basis_b $bias]]
+    }
+
+    # Flag distributed points on the raw basis B
+    #
+    # A basis with a non-positive point has no compliance curve in
+    # logarithms, so the report says why instead of stopping the model.
+    set compliance [dict create flags {} problem {}]
+    if {[catch {
+        foreach bias $biases {
+            dict set compliance flags $bias [::subrix::compliance::flag $frequencies [dict get $basis_b $bias]]
+        }
+    } message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {SUBRIX UNJUDGED}} {
+            return -options $options $message
+        }
+        dict set compliance problem [regsub {^subrix: } $message {}]
+        lappend lines "$name: compliance flag not judged: [dict get $compliance problem]"
+    } else {
+        set count 0
+        dict for {bias flagged} [dict get $compliance flags] {
+            incr count [llength $flagged]
+        }
+        lappend lines "$name: compliance flag on basis B: $count of\
+            [expr {[llength $biases] * [llength $frequencies]}] points flagged"
+    }
+
+    # Compare Ctot at the lowest frequency with the card
+    set card [::subrix::kit::element_table $subckt $nx $multipliers $temperature]
+    set zero [lsearch -inline -exact $biases 0]
+    if {$zero eq {}} {
+        error "subrix: bench $bench has no bias at 0 V for the Ctot check"
+    }
+    set total_zero [lindex [::subrix::ydata::capacitance [lrange $frequencies 0 0] \
+        [lrange [dict get $basis_b $zero] 0 0]] 0]
+    set ctot_error {}
+    if {$temperature == 27} {
+        set ctot_error [expr {100.0 * abs($total_zero / [dict get $card cjs] - 1.0)}]
+    }
+    lappend lines "$name: Ctot at [format %.4g [lindex $frequencies 0]] Hz and 0 V is\
+        [format %.6g [expr {1e15 * $total_zero}]] fF, card cjcp [format %.6g [expr {1e15 * [dict get $card cjs]}]] fF"
+
+    # Pick basis B at the fitted points
+    set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
+    set data [dict create freq $fitted_frequencies biases $fitted]
+    foreach bias $fitted {
+        dict set data basis $bias [::subrix::ydata::pick [dict get $basis_b $bias] 0]
+    }
+    set model [dict create nx $nx card $card flags $flags flags_b $flags_b compliance $compliance \
+        total_zero $total_zero ctot_error $ctot_error kit_run $run library $library \
+        frequencies $frequencies]
+    return [list $model $lines $data]
+}
+
+# Write down the job of one model worker
+#
+# Takes the run variables, the device's and the bench's definitions as
+# define_device and define_bench keep them, and the worker's share of the
+# ngspice runs. The job holds them with the model's data and card, its kit
+# run and what this process keeps of the kit's files (their digests and
+# include lists, the simulator's version line and the parsed subcircuits),
+# so that the worker need not read them again.
+proc ::subrix::substrate::model_job {token vars device definition nx bench settings data card kit_folder share} {
+    set name [::subrix::text::model_name $device $nx]
+    return [dict create token $token model $name device $device nx $nx bench $bench \
+        vars [dict replace $vars jobs $share] devices [dict create $device $definition] \
+        benches [dict create $bench $settings] data $data card $card options {} \
+        kit_folder $kit_folder kit_simulated [dict exists $::subrix::pool::simulated $kit_folder] \
+        memories [dict create digests $::subrix::deck::digest_memory \
+            includes $::subrix::deck::include_memory versions $::subrix::deck::version_memory \
+            parses $::subrix::kit::parse_memory] \
+        result [file join [::subrix::pool::worker_folder $name] \
+            [dict get $::subrix::pool::worker_files result]]]
+}
+
+# Check a model job
+proc ::subrix::substrate::check_job {job} {
+    variable job_keys
+    if {[catch {dict size $job}]} {
+        error "subrix: the model job is not a dict"
+    }
+    foreach key $job_keys {
+        if {![dict exists $job $key]} {
+            error "subrix: the model job lacks '$key'"
+        }
+    }
+    set extra [lsearch -all -inline -not -regexp [dict keys $job] "^([join $job_keys |])\$"]
+    if {[llength $extra] > 0} {
+        error "subrix: the model job holds unknown keys: [join $extra {, }]"
+    }
+    if {[dict get $job model] ne [::subrix::text::model_name [dict get $job device] [dict get $job nx]]} {
+        error "subrix: the model job names [dict get $job model], not a model of\
+            [dict get $job device] at Nx [dict get $job nx]"
+    }
+    foreach key {vars devices benches data card options memories} {
+        if {[catch {dict size [dict get $job $key]}]} {
+            error "subrix: the model job's $key is not a dict"
+        }
+    }
+    if {![dict exists $job devices [dict get $job device]] || ![dict exists $job benches [dict get $job bench]]} {
+        error "subrix: the model job lacks the definition of its device or its bench"
+    }
+    if {[dict get $job kit_simulated] ni {0 1}} {
+        error "subrix: the model job's kit_simulated '[dict get $job kit_simulated]' is not 0 or 1"
+    }
+
+    # Check what the job keeps of the kit's files
+    foreach key {digests includes versions parses} {
+        if {![dict exists $job memories $key]} {
+            error "subrix: the model job's memories lack '$key'"
+        }
+        if {[catch {dict size [dict get $job memories $key]}]} {
+            error "subrix: the model job's memory of $key is not a dict"
+        }
+    }
+}
+
+# Check the text of a model's result
+proc ::subrix::substrate::check_result {text token name} {
+    variable time_keys
+    if {[catch {dict size $text}]} {
+        error "subrix: the result is not a dict"
+    }
+    foreach key {token model extraction lines times} {
+        if {![dict exists $text $key]} {
+            error "subrix: the result lacks '$key'"
+        }
+    }
+    if {[dict get $text token] ne $token} {
+        error "subrix: the result carries token '[dict get $text token]' of another run, not '$token'"
+    }
+    if {[dict get $text model] ne $name} {
+        error "subrix: the result is for model '[dict get $text model]'"
+    }
+    if {[catch {llength [dict get $text lines]}]} {
+        error "subrix: the result's lines are not a list"
+    }
+
+    # Check the extraction
+    set extraction [dict get $text extraction]
+    if {[catch {dict get $extraction status} status] || $status ni {ok failed nonphysical}} {
+        error "subrix: the extraction has no status of ok, failed or nonphysical"
+    }
+    if {[catch {dict get $extraction least_rsux} least]
+            || ![string is double -strict $least] || $least != $least} {
+        error "subrix: the extraction's least Rsux is not a number"
+    }
+    cycle_summary $extraction
+    if {$status eq "ok"} {
+        foreach key {cjs vds zs Rsu Csu Cscp Rsux} {
+            if {[catch {dict get $extraction parameters $key} value]
+                    || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "subrix: the extracted $key is not a finite number"
+            }
+        }
+    } elseif {[catch {dict get $extraction reason}]} {
+        error "subrix: the stopped extraction gives no reason"
+    }
+
+    # Check the run times
+    set times [dict get $text times]
+    foreach key $time_keys {
+        if {[catch {dict get $times $key} value]
+                || ![string is double -strict $value] || !($value >= 0) || $value == Inf} {
+            error "subrix: the run time $key is not a number of 0 or more"
+        }
+    }
+    foreach key {decks simulated} {
+        if {![string is integer -strict [dict get $times $key]]} {
+            error "subrix: the run time $key is not a whole number"
+        }
+    }
+    if {[dict get $times decks] < 1 || [dict get $times simulated] > [dict get $times decks]} {
+        error "subrix: the result counts [dict get $times simulated] simulated of\
+            [dict get $times decks] decks"
+    }
+}
+
+# Simulate trial parameter sets of one model on the full card
+#
+# Takes the model's setting, a dict of the run variables, the device's
+# definition, the bench's settings, the model's name and Nx and the fitted
+# biases. Gives basis B at the fitted points of each set.
+proc ::subrix::substrate::simulate_sets {setting sets} {
+    variable trial_folders
+    dict with setting {}
+    set subckt [dict get $definition definition]
+    set folder [::subrix::text::model_folder [dict get $vars build] [dict get $vars corner] $name]
+    set header [::subrix::deck::header_file $vars]
+
+    # Write one trial card for each set
+    set jobs {}
+    set index 0
+    foreach parameters $sets {
+        set text [::subrix::kit::patch_device $subckt $nx $parameters ${name}_trial \
+            -corner [dict get $vars corner] -temperature [dict get $vars temperature] \
+            -multipliers [dict get $definition multipliers]]
+        set path [file join $folder trial_[string range [::subrix::deck::text_key $text] 0 15].sp]
+        if {![file isfile $path]} {
+            ::subrix::text::text_file $path $text
+        }
+        lappend jobs [list "$name trial $index" [::subrix::deck::bench_deck $settings $header \
+            [list $path] ${name}_trial $biases "Subrix cold bench, $name trial card"]]
+        incr index
+    }
+
+    # Run them and keep basis B at the fitted points
+    set folders [::subrix::pool::run_decks $jobs [dict get $vars build] [dict get $vars jobs]]
+    dict for {job folder} $folders {
+        dict set trial_folders $folder 1
+    }
+    set results {}
+    set index 0
+    foreach parameters $sets {
+        set run [::subrix::deck::read_cold [dict get $folders "$name trial $index"] $biases]
+        if {[dict get $run stopped]} {
+            error "subrix: trial card $index of $name leaks [dict get $run leak_max_A] A, so it is not cold"
+        }
+        lappend results [::subrix::ydata::bases $run $biases y11_jimy12 0]
+        incr index
+    }
+    return $results
+}
+
+# Extract one model from its job file
+#
+# This is the body of the worker bin/extract_model. It takes the run's
+# state from the job, extracts the model with its own trial runs and writes
+# the result file, which carries the extraction, the lines to print and the
+# run times.
+proc ::subrix::substrate::extract_job {path} {
+    variable trial_folders
+    set started [clock milliseconds]
+
+    # Read the job
+    if {![file isfile $path]} {
+        error "subrix: model job $path does not exist"
+    }
+    set job [::subrix::text::read_text $path]
+    if {[catch {check_job $job} problem]} {
+        error "subrix: model job $path does not parse: [regsub {^subrix: } $problem {}]"
+    }
+
+    # Take the run's state from the job
+    set vars [dict get $job vars]
+    set device [dict get $job device]
+    set bench [dict get $job bench]
+    set nx [dict get $job nx]
+    set name [dict get $job model]
+    set ::subrix::text::capture 1
+    set ::subrix::text::captured {}
+    set trial_folders {}
+    set ::subrix::text::build_dir [dict get $vars build]
+    set memories [dict get $job memories]
+    set ::subrix::deck::digest_memory [dict get $memories digests]
+    set ::subrix::deck::include_memory [dict get $memories includes]
+    set ::subrix::deck::version_memory [dict get $memories versions]
+    set ::subrix::kit::parse_memory [dict get $memories parses]
+
+    # Extract with the model's own trial runs
+    set data [dict get $job data]
+    dict set data Rcx [dict get $job card Rcx]
+    set frequencies [dict get $data freq]
+    ::subrix::text::say "$name: extracting from [llength [dict get $data biases]] biases and [llength $frequencies] frequencies"
+    set setting [dict create vars $vars definition [dict get $job devices $device] \
+        settings [dict get $job benches $bench] name $name nx $nx biases [dict get $data biases]]
+    set before [::subrix::pool::process_cpu_seconds]
+    set extraction [extract $data -simulate [list ::subrix::substrate::simulate_sets $setting] \
+        {*}[dict get $job options]]
+    set method_cpu [expr {[::subrix::pool::process_cpu_seconds] - $before}]
+    foreach line [extraction_lines $name $extraction] {
+        ::subrix::text::say $line
+    }
+
+    # Add up the ngspice time of every deck the model used
+    set ngspice [::subrix::deck::run_time [dict get $job kit_folder]]
+    set decks 1
+    set simulated [dict get $job kit_simulated]
+    foreach folder [dict keys $trial_folders] {
+        set ngspice [expr {$ngspice + [::subrix::deck::run_time $folder]}]
+        incr decks
+        if {[dict exists $::subrix::pool::simulated $folder]} {
+            incr simulated
+        }
+    }
+    set times [dict create method_cpu_s $method_cpu \
+        process_cpu_s [::subrix::pool::process_cpu_seconds] ngspice_s $ngspice \
+        decks $decks simulated $simulated wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
+    ::subrix::text::text_file [dict get $job result] "[dict create token [dict get $job token] \
+        model $name extraction $extraction lines $::subrix::text::captured times $times]\n"
+    return
+}
+
+# Extract models in workers of their own
+#
+# Takes a list of {name job} pairs and the count of workers that run at
+# once. Gives a dict from each name to its checked result.
+proc ::subrix::substrate::extract_models {jobs workers} {
+    variable worker_program
+    return [::subrix::pool::run_models $jobs $workers $worker_program \
+        ::subrix::substrate::check_job ::subrix::substrate::check_result]
 }

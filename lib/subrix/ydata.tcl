@@ -134,3 +134,43 @@ proc ::subrix::ydata::subtract {left right} {
     }
     return $result
 }
+
+# Form a basis at every bias of a cold run
+proc ::subrix::ydata::bases {run biases name {parity {}}} {
+    if {$parity ni {{} 0 1}} {
+        error "subrix: bases takes a parity of 0 or 1, or none, not '$parity'"
+    }
+    set result {}
+    foreach bias $biases {
+        set key [lsearch -inline -exact [dict keys [dict get $run y]] $bias]
+        if {$key eq {}} {
+            error "subrix: cold run has no results at Vsc = $bias V"
+        }
+        set y11 [dict get $run y $key y11]
+        set y12 [dict get $run y $key y12]
+
+        # Pick the fitted points before the basis
+        if {$parity ne {}} {
+            set y11 [pick $y11 $parity]
+            set y12 [pick $y12 $parity]
+        }
+        dict set result $bias [basis $name $y11 $y12]
+    }
+    return $result
+}
+
+# Split a bench's biases into fitted and unseen ones
+proc ::subrix::ydata::bias_sets {biases} {
+    set fitted {}
+    set unseen {}
+    set index 0
+    foreach bias $biases {
+        if {$index % 2 == 0} {
+            lappend fitted $bias
+        } else {
+            lappend unseen $bias
+        }
+        incr index
+    }
+    return [list $fitted $unseen]
+}

@@ -78,5 +78,5 @@ foreach bias $biases {
         lappend lines [format %.15g,%.15g,%.15g,%.15g $bias $frequency $real $imaginary]
     }
 }
-::subrix::write::text_file $case_path "[join $lines \n]\n"
+::subrix::text::text_file $case_path "[join $lines \n]\n"
 puts "write_case: wrote [expr {[llength $lines] - 2}] points to $case_path ([file size $case_path] bytes)"

@@ -28,7 +28,7 @@ if {[llength $argv] == 1} {
 # Write the deck
 set text [::subrix::ladder::netlist $sections $resistance $capacitance \
     tests/cases/ladder/generate.tcl]
-::subrix::deck::write_text $output $text
+::subrix::text::write_text $output $text
 set breakpoint [::subrix::ladder::breakpoint $resistance $capacitance]
 puts "subrix: wrote $output, a ladder of $sections sections with r = $resistance ohm\
     and c = $capacitance F, fb = [format %.4g [expr {$breakpoint / 1e9}]] GHz"

@@ -55,7 +55,7 @@ foreach {name corner temperature nx option} $runs {
     if {$option ne {}} {
         lappend lines $option
     }
-    ::subrix::deck::write_text $header "[join $lines \n]\n"
+    ::subrix::text::write_text $header "[join $lines \n]\n"
     set text [::subrix::deck::cold_deck -header $header -netlists [list $netlist] \
         -device "npn13g2_dut nx=$nx" -biases $biases -title "Subrix cold bench"]
     lappend commands [::subrix::pool::run_command $folder $text]
@@ -72,14 +72,14 @@ if {$problem ne {}} {
 
 # Write one case with its title line
 proc write_case {path title lines} {
-    ::subrix::deck::write_text $path "$title\n[join $lines \n]"
+    ::subrix::text::write_text $path "$title\n[join $lines \n]"
     puts "subrix: wrote $path"
 }
 
 # Copy each log under its title
 set version [::subrix::deck::ngspice_version]
 foreach {name corner temperature nx option} $runs {
-    set log [::subrix::deck::read_text [file join $scratch $name ngspice.log]]
+    set log [::subrix::text::read_text [file join $scratch $name ngspice.log]]
     set title "Subrix test log of the cold bench at [::subrix::kit::section_name $corner],\
         $temperature C, Nx = $nx"
     if {$option ne {}} {
