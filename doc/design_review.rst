@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1, R2-2 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. The fourth table covers the findings R4-1 to R4-5 of the section Fourth review and each case of the repairs that followed the review of the tree at 850a271. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
+The first table follows the findings of the design review of Subrix, numbered as there, and adds case 1 of the second review and the findings R2-1, R2-2 and R2-4 of its section Second review. The second table covers the findings of the first review of the landed tree. The third table covers the findings R3-1 to R3-4, R3-6 and R3-7 of the section Third review, and each case that the review of the tree at 932b8a2 found. The fourth table covers the findings R4-1 to R4-7 of the section Fourth review and each case of the repairs that followed the review of the tree at 850a271. Each row says what failed, how serious it was, what the project did about it and what covers it now. A part that is not built yet is covered by its row on ``signoff/pending``, given by its key. Test names refer to the cases in ``tests/``. The figures of ``make models`` come from a run on this machine with ngspice 45 at 27 °C, at the typical corner for the first two tables and at typ, bcs and wcs for the third, which wrote ``build/report/CORNER.md``. The figures of the planted faults come from ``signoff run signoff/subrix.toml`` on this machine.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -86,7 +86,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - From a warm cache every deck is a hit, so the ngspice time of a model is 0 and the Tcl/ngspice ratio is undefined.
      - medium
      - Fixed. ``make bench`` runs in the fresh build folder ``build/bench``, and every cache entry records the wall time of its ngspice run in ``run_time_ns``, which its digests cover. A cache entry without it, or with a garbled one, is refused.
-     - ``make bench`` (user guide, section 7, Run time), pool-7.1 to pool-7.7 (run times written, read back, missing and garbled), pool-5.6 and pool-5.7 (a fresh run simulates every deck it uses, and a warm run reads back the times that the fresh run recorded)
+     - ``make bench`` (user guide, section 2, "The run-time bench"), pool-7.1 to pool-7.7 (run times written, read back, missing and garbled), pool-5.6 and pool-5.7 (a fresh run simulates every deck it uses, and a warm run reads back the times that the fresh run recorded)
 
 .. list-table:: Findings of the first review of the landed tree and their cover
    :header-rows: 1
@@ -218,6 +218,16 @@ The first table follows the findings of the design review of Subrix, numbered as
      - The README said that ``signoff`` runs the three corners' flows with ``nproc`` each, while ``signoff`` sets ``OMP_NUM_THREADS=1`` and ``nproc`` then gives 1.
      - The README says that each flow under ``signoff`` has a cap of 1, gives the worker share of a flow and counts the processes of ``make models``.
      - README, section "Commands". ``make models`` on a clean clone of 0b90a87 peaked at 36 processes below make, 6 of them ngspice, against 37 counted.
+   * - R4-6
+     - The job pool called the command layer for the number reader, the model name, the progress printer and the worker's body, and the deck and pool files called each other, so no file could be loaded or tested without the command set.
+     - low
+     - Fixed. ``text.tcl`` holds the decimal reader, the text files, the quoting of names, the ``subrix:`` printer, the model names and the build folder. The deck owns the run time of a run folder, and ``substrate.tcl`` holds the extraction worker's body, its job and its result check, which the pool runs through command prefixes that it is given. ``commands.tcl`` keeps the user commands, and the flows share one prologue in ``flow.tcl``.
+     - floor-1.1 (the tree passes), floor-2.1 to floor-2.12 (a planted call up a floor, across a floor in the wrong order and by variable refused, calls down and in order taken), floor-3.1 (a name in a comment not counted), floor-4.1 to floor-4.8 (a file missing from the table, an unknown or substituted target, a row whose file is not written yet), floor-5.1 to floor-5.7 (a missing, empty or wrong folder), ``make models`` on a clean clone of the change giving views and ``params.csv`` byte-identical to those of 3b6b768 at typ, bcs and wcs
+   * - R4-7
+     - ``make results`` could read reports that an old build folder kept, which carried no commit, and print them under the current commit. A run made before its code was committed named a dirty tree only where a tracked file differed.
+     - medium
+     - Fixed. Each report names the command and commit of its run in its Run table and lists the figures that the run printed. ``source_commit`` counts an untracked file that git does not ignore as a change. ``bin/results`` reads each configured corner's two reports and refuses a dirty or unknown tree, mixed commits, a missing corner, a missing section and a row that does not parse. The page is made on a clean checkout and committed after the code.
+     - results-4.1 to results-4.3 (dirty, undecided and unknown trees), results-4.4 and results-4.5 (mixed commits), results-4.6 and results-4.7 (a missing corner), results-3.1 to results-3.5 (hash lengths just inside and just past), results-1.1 to results-1.4 (the page checked by hand, each corner's figures in its own column), commands-12.8 (clean, changed, untracked and unknown checkouts)
    * - A missed model written
      - A flow from 1 MHz wrote ``npn13g2_nx1_device.sp`` into the library folder with card_param_err_pct 57.87 and playback_re_ratio 1.545, and exited 0.
      - ``write_device`` plays every view back in the work folder, moves a library view that misses its card check or playback to the left-out folder and leaves it out of ``params.csv``. The flow prints one line for each such model with each missed figure and its ratio, before the playback figures, which still cover it.

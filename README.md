@@ -11,7 +11,7 @@ The network sits between the collector c and the substrate s.
 | Cjs(V) = cjs/(1 − V/vds)^zs | substrate junction | extracted |
 | Rsu parallel to Csu | substrate below the junction | extracted |
 
-The tool is a Tcl command set. You drive it with a flow file, as you would a production characteriser. `doc/user_guide.md` explains the commands, the method and its figures.
+The tool is a Tcl command set. You drive it with a flow file, as you would a production characteriser. The Subrix user guide, `doc/user_guide.md`, explains the design, the commands and the method, and the results page, `doc/results.md`, gives the figures of the library.
 
 ## Commands
 
@@ -47,14 +47,29 @@ A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means th
 | File | Contents |
 |---|---|
 | `build/models/CORNER/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
-| `build/models/CORNER/params.csv` | one row per model of the library folder, the card's values beside the extracted ones, in SI units |
+| `build/models/CORNER/params.csv` | one row per model of the library folder, the card's values beside the extracted ones, in SI units (table below) |
 | `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | the left-out folder: views of the geometries outside the configured library, and of library models that missed their card check or playback bound |
 | `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
 | `build/report/scale.CORNER.md` | drawn area and perimeter, the split Ctot = cjs_a·A + cjs_p·P at every bias, the held-out predictions and the fits of Rsu and Csu against Nx |
+| `doc/results.md` | the results page, which `make results` writes from the reports of every corner (section "Results page" below) |
+
+Every value of `params.csv` is in SI units, and the column names say which quantity each holds.
+
+| Columns | Unit |
+|---|---|
+| `cjs_card`, `cjs_extracted`, `Csu_card`, `Csu_extracted`, `Cscp_card`, `Cscp_extracted` | F |
+| `vds_card`, `vds_extracted` | V |
+| `zs_card`, `zs_extracted` | none, the grading exponent |
+| `Rcx_ohm`, `Rsu_card`, `Rsu_extracted` | Ω |
+| `temperature_c` | °C |
 
 A library model reaches the library folder only when its card check (5 %, at 27 °C) and its playback (ratio at most 1 for Im and Re) both hold. Otherwise its view goes to the left-out folder, and the flow prints one line that names the model, each missed figure and its ratio, before the playback figures. Those figures still cover every model of the configured library, so the missed model fails its rows.
 
 The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
+
+## Results page
+
+`doc/results.md` holds the figures of the library. You do not edit it. After `make models` on a clean checkout, `make results` writes it from `build/report/CORNER.md` and `build/report/scale.CORNER.md` of each corner of `CORNERS`. Each report names the commit and the command of its run, and `make results` refuses a report made on a tree with uncommitted changes, reports of different commits and a corner whose reports are missing. Commit the page after the code that it describes, so that its title line names that commit.
 
 ## Using a device view
 
@@ -73,14 +88,27 @@ A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a
 
 The view fixes every geometry parameter of the kit's subcircuit at the value that it was made with, and guards each one. Give the instance no Nx, le or El, or the view's own values. Any other Nx stops ngspice on `Rnx_must_be_N`, any other le on `Rle_must_be_VALUE` and any other El on `Rel_must_be_VALUE`.
 
+The deck below places a typ view as the cold bench does and measures what the playback compares. The collector is on port 1 and the base on port 2, the emitter and substrate are at 0 V, and the collector carries +1 V, which is Vsc = −1 V. Basis B is y11 + j·Im(y12), and Im(B)/ω is the total collector–substrate capacitance Ctot.
+
 ```spice
+* Basis B of a typ view at Vsc = -1 V
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include build/models/typ/npn13g2_nx10_device.sp
 .option gmin=1e-20
-X1 c b e s npn13g2_nx10_device
+X1 c b 0 0 npn13g2_nx10_device
+Vc c 0 dc 1 ac 1 portnum 1 z0 50
+Vb b 0 dc 0 ac 1 portnum 2 z0 50
+.control
+sp dec 20 1e8 1e11
+let basis_b = y_1_1 + j(imag(y_1_2))
+let ctot = imag(basis_b) / (2 * pi * frequency)
+print frequency[0] real(basis_b)[0] ctot[0]
+quit
+.endc
+.end
 ```
 
-Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in a `.lib` line.
+Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in a `.lib` line. Keep `.option gmin=1e-20`, because ngspice puts gmin across every junction, and its default of 1e-12 S is 0.55 % of Re(Y) at 0.1 GHz and Nx = 1. Run on a view of commit 3b6b768 with ngspice 45, the deck printed Re(B) = 2.830762e-08 S and Ctot = 7.276412 fF at 0.1 GHz. In a timing deck you place the view as any kit device, `X1 c b e s npn13g2_nx10_device`, with its substrate node on your substrate net.
 
 ## Sign-off
 
