@@ -82,7 +82,7 @@ report_scaling npn13g2 build/report
 | Option | What it gives |
 |---|---|
 | `-corner WORDS` | the command-line words, which name the corner or none |
-| `-geometries` | the configured library of `signoff/subrix.toml` by default, or a list of Nx, or `left_out` for the corner's models on the pending list |
+| `-geometries` | the configured library of `signoff/subrix.toml` by default, or a list of Nx, or `left_out` for the corner's models on the pending list. With none there, it says so, defines nothing and gives an empty list |
 | `-build FOLDER` | the build folder |
 | `-pending PATH` | the pending list |
 
