@@ -133,7 +133,7 @@ set frequencies [dict get $case freq]
 say "read $case_path, [llength $biases] biases and [llength $frequencies] frequencies"
 
 # Pick the fitted points as the extraction does
-lassign [::subrix::commands::bias_sets $biases] fitted unseen
+lassign [::subrix::ydata::bias_sets $biases] fitted unseen
 set fitted_frequencies [::subrix::ydata::pick $frequencies 0]
 set data {}
 foreach bias $fitted {

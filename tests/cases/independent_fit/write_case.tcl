@@ -60,7 +60,7 @@ if {[dict get $run stopped]} {
     exit 1
 }
 set frequencies [dict get $run freq]
-set basis [::subrix::commands::bases $run $biases y11_jimy12]
+set basis [::subrix::ydata::bases $run $biases y11_jimy12]
 puts "write_case: read [llength $biases] biases and [llength $frequencies] frequencies,\
     largest DC current [format %.4g [expr {1e9 * [dict get $run leak_max_A]}]] nA"
 
