@@ -528,6 +528,17 @@ test results-4.37 {a scaling report that ran the split but lacks its Split secti
     results_refusal $folder {typ bcs} "*/no_split/scale.bcs.md: no section '## Split'*"
 } -result {1 1 1 {}}
 
+test results-4.38 {a negative card error is refused, and a card error of 0 is taken} -body {
+    set folder [results_copy negative]
+    results_edit $folder typ.md "| npn13g2_nx1 | cjs (F) | 1.50424e-15 | 8.46183e-16 | 1.50398e-15 | 0.0176 |" \
+        "| npn13g2_nx1 | cjs (F) | 1.50424e-15 | 8.46183e-16 | 1.50398e-15 | -0.0176 |"
+    set zero [results_copy zero]
+    results_edit $zero typ.md "| npn13g2_nx1 | cjs (F) | 1.50424e-15 | 8.46183e-16 | 1.50398e-15 | 0.0176 |" \
+        "| npn13g2_nx1 | cjs (F) | 1.50424e-15 | 8.46183e-16 | 1.50398e-15 | 0 |"
+    list {*}[results_refusal $folder {typ} "*/negative/typ.md:71: card error -0.0176 of npn13g2_nx1 is negative*"] \
+        [lindex [results_run $zero [file join $zero page.md] typ] 0]
+} -result {1 1 1 {} 0}
+
 # Leave the working folder as it was and remove the scratch folder
 cd $results_saved_folder
 file delete -force $results_scratch
