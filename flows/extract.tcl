@@ -9,6 +9,9 @@
 # are extracted too and their views go to the left-out folder.
 char_substrate npn13g2 -bench cold -basis y11_jimy12 -also {1 2 3 4 5 6 7 8 9 10}
 write_device npn13g2 build/models
+write_network npn13g2 build/models
+write_table npn13g2 build/models
+check_table npn13g2
 report_substrate npn13g2 build/report
 
 # Split Ctot into area and perimeter terms and predict the held-out geometries

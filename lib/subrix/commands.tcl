@@ -42,7 +42,7 @@ namespace eval ::subrix::commands {
 
     # Figures of the substrate report, in the order of the report
     variable substrate_figures {cold_leak_na ctot_card_err_pct rsux_min_ohm model_misfit_rms
-        card_param_err_pct playback_im_ratio playback_re_ratio nx_guard_misses}
+        card_param_err_pct playback_im_ratio playback_re_ratio nx_guard_misses table_sim_err_pct}
 
     # Rows of the sign-off that judge accuracy
     variable accuracy_names {card_params model_misfit playback_im playback_re table_sim
@@ -56,7 +56,8 @@ namespace eval ::subrix::commands {
 
     # Commands of a flow and of the prompt
     variable exported {set_var define_device define_bench char_substrate write_device
-        report_substrate report_run_time check_compliance char_scaling report_scaling}
+        write_network write_table check_table report_substrate report_run_time check_compliance
+        char_scaling report_scaling}
 
     # Results of char_scaling, keyed by device
     variable scalings {}
@@ -817,8 +818,11 @@ proc ::subrix::commands::write_device {args} {
     # Check every file that the run would overwrite or remove
     #
     # A file under a view's name that Subrix did not write is the user's, so
-    # the run stops before any view or params.csv is written.
-    ::subrix::write::check_views [list $library_folder $left_out_folder] $device $targets
+    # the run stops before any view or params.csv is written. The network
+    # views and tables of an earlier run are removed below, so they are
+    # checked too.
+    ::subrix::write::check_views [list $library_folder $left_out_folder] $device $targets \
+        {device network table}
 
     # Write every extracted model in the work folder
     set jobs {}
@@ -907,11 +911,13 @@ proc ::subrix::commands::write_device {args} {
         set model [dict get $results $device models $name]
         if {[dict get $model library] && ![dict exists $misses $name]} {
             set path [dict get $places $name library]
+            dict set results $device models $name placement library
             lappend rows [dict create model $name corner $corner nx [dict get $model nx] \
                 temperature $temperature card [dict get $model card] \
                 extracted [dict get $model extraction parameters]]
         } else {
             set path [dict get $places $name left_out]
+            dict set results $device models $name placement left_out
         }
         file mkdir [file dirname $path]
         file rename -force [dict get $model view] $path
@@ -935,6 +941,20 @@ proc ::subrix::commands::write_device {args} {
         foreach path [::subrix::write::remove_stale_views $stale_folder $device $kept] {
             ::subrix::text::say "write_device: removed [file normalize $path], a view that this run did not write"
         }
+    }
+
+    # Remove the network views and tables of earlier runs
+    #
+    # They describe the models of an earlier extraction, so none may stand
+    # beside the new device views. write_network and write_table write them
+    # again.
+    set removed 0
+    foreach stale_folder [list $library_folder $left_out_folder] {
+        incr removed [llength [::subrix::write::remove_stale_views $stale_folder $device {} {network table}]]
+    }
+    if {$removed > 0} {
+        ::subrix::text::say "write_device: removed [::subrix::write::counted $removed file] of the network views\
+            and tables of an earlier run from [file normalize $library_folder] and [file normalize $left_out_folder]"
     }
 
     # Name each library model that missed, before the figures
@@ -961,6 +981,248 @@ proc ::subrix::commands::write_device {args} {
     figure playback_im_ratio [dict get $worst im ratio]
     figure playback_re_ratio [dict get $worst re ratio]
     figure nx_guard_misses $guard_misses
+    return
+}
+
+# Give the written models of a device and their folders
+#
+# A model has a folder once write_device has placed its device view, in
+# the library folder under FOLDER/CORNER or in the work folder of the
+# models left out. Gives a dict from model name to folder, which is empty
+# after a leaky cold bench.
+proc ::subrix::commands::placed_models {command device folder} {
+    variable results
+    variable vars
+    set state [dict get $results $device]
+    set corner [dict get $state corner]
+    set placed {}
+    if {[dict exists $state leaky]} {
+        ::subrix::text::say "$command: nothing written, the cold bench found leakage"
+        return $placed
+    }
+    dict for {name model} [dict get $state models] {
+        if {[dict get $model extraction status] ne "ok"} {
+            continue
+        }
+        if {![dict exists $model placement]} {
+            error "subrix: $command: $name has no device view yet. Run write_device first,\
+                because its playback decides which models enter the library"
+        }
+        if {[dict get $model placement] eq "library"} {
+            dict set placed $name [file join $folder $corner]
+        } else {
+            dict set placed $name [file join [dict get $vars build] work $corner left_out]
+        }
+    }
+    if {[dict size $placed] == 0} {
+        ::subrix::text::say "$command: no model of $device was extracted, so nothing is written"
+    }
+    return $placed
+}
+
+# Write the network views of a device
+#
+# Each extracted model gets DEVICE_nxN_network.sp beside its device view.
+proc ::subrix::commands::write_network {args} {
+    variable results
+    lassign [characterised write_network $args] device folder
+    set state [dict get $results $device]
+    set placed [placed_models write_network $device $folder]
+    if {[dict size $placed] == 0} {
+        return
+    }
+    set run [report_run]
+
+    # Check the files that the run would overwrite or remove
+    set targets {}
+    dict for {name place} $placed {
+        lappend targets [file normalize [file join $place ${name}_network.sp]]
+    }
+    set folders [lsort -unique [dict values $placed]]
+    ::subrix::write::check_views $folders $device $targets network
+
+    # Write one view a model
+    dict for {name place} $placed {
+        set model [dict get $results $device models $name]
+        set path [file normalize [file join $place ${name}_network.sp]]
+        ::subrix::write::network $path $name [dict get $model nx] \
+            [dict get $model extraction parameters] [dict get $state corner] [dict get $state temperature] $run
+        dict set results $device models $name network $path
+        ::subrix::text::say "$name: wrote $path"
+    }
+    foreach stale_folder $folders {
+        foreach path [::subrix::write::remove_stale_views $stale_folder $device $targets network] {
+            ::subrix::text::say "write_network: removed [file normalize $path], a view that this run did not write"
+        }
+    }
+    return
+}
+
+# Read the grid axis of a write_table option
+proc ::subrix::commands::table_axis {option text} {
+    set values {}
+    foreach word $text {
+        lappend values [::subrix::text::decimal_real "write_table: -$option" $word]
+    }
+    return $values
+}
+
+# Write the admittance tables of a device
+#
+# Each model with a network view gets DEVICE_nxN_table.csv beside it. The
+# grid starts from the bench's biases and frequencies, or from -vsc and
+# -freq, and is refined until linear interpolation holds at every
+# midpoint.
+proc ::subrix::commands::write_table {args} {
+    variable results
+    variable benches
+    if {[llength $args] < 2} {
+        error "subrix: write_table needs a device name and a folder, got '$args'"
+    }
+    characterised write_table [lrange $args 0 1]
+    lassign $args device folder
+    set options [options write_table [lrange $args 2 end] [dict create vsc {} freq {}] {vsc freq}]
+    set state [dict get $results $device]
+    set placed [placed_models write_table $device $folder]
+    if {[dict size $placed] == 0} {
+        return
+    }
+    set run [report_run]
+
+    # Take the starting grid
+    set vsc [table_axis vsc [dict get $options vsc]]
+    if {[llength $vsc] == 0} {
+        set vsc [dict get $benches [dict get $state bench] vsc]
+    }
+    set frequencies [table_axis freq [dict get $options freq]]
+    if {[llength $frequencies] == 0} {
+        set settings [dict get $benches [dict get $state bench]]
+        set frequencies [::subrix::deck::sweep_frequencies [dict get $settings fstart] \
+            [dict get $settings fstop] [dict get $settings ppd]]
+    }
+
+    # Check the files that the run would overwrite or remove
+    set targets {}
+    dict for {name place} $placed {
+        if {![dict exists $results $device models $name network]} {
+            error "subrix: write_table: $name has no network view yet. Run write_network first,\
+                because the table's header names the view"
+        }
+        lappend targets [file normalize [file join $place ${name}_table.csv]]
+    }
+    set folders [lsort -unique [dict values $placed]]
+    ::subrix::write::check_views $folders $device $targets table
+
+    # Refine every grid before any table is written
+    #
+    # A grid past the point limit then stops the command with no table of
+    # this run written.
+    set grids {}
+    dict for {name place} $placed {
+        set parameters [dict get $results $device models $name extraction parameters]
+        dict set grids $name [::subrix::table::refine $vsc $frequencies \
+            [list ::subrix::table::network_values $parameters]]
+    }
+
+    # Write one table a model
+    dict for {name place} $placed {
+        set grid [dict get $grids $name]
+        set path [file normalize [file join $place ${name}_table.csv]]
+        ::subrix::write::admittance_table $path $name $grid [dict get $state corner] \
+            [dict get $state temperature] $run
+        set worst [dict get $grid worst]
+        dict set results $device models $name table [dict create path $path \
+            biases [llength [dict get $grid vsc]] frequencies [llength [dict get $grid freq]] \
+            points [dict get $grid points] passes [dict get $grid passes] worst $worst]
+        ::subrix::text::say "$name: table grid of [llength [dict get $grid vsc]] biases by\
+            [llength [dict get $grid freq]] frequencies, [dict get $grid points] points in\
+            [::subrix::write::counted [dict get $grid passes] round], worst midpoint ratio\
+            [format %.4g [dict get $worst ratio]] on [dict get $worst part] at Vsc [format %.6g [dict get $worst vsc]] V,\
+            [format %.4g [dict get $worst freq]] Hz"
+        ::subrix::text::say "$name: wrote $path"
+    }
+    foreach stale_folder $folders {
+        foreach path [::subrix::write::remove_stale_views $stale_folder $device $targets table] {
+            ::subrix::text::say "write_table: removed [file normalize $path], a table that this run did not write"
+        }
+    }
+    return
+}
+
+# Check the written tables against ngspice runs of the network views
+#
+# ngspice runs each model's network view at every point of its table, as
+# the table was read back from its file. The figure is the worst relative
+# error of re_y_s, im_y_s and c_f over every model of the configured
+# library. A library model without a table leaves the figure unprinted, so
+# the row that reads it fails.
+proc ::subrix::commands::check_table {args} {
+    variable results
+    if {[llength $args] != 1} {
+        error "subrix: check_table needs a device name, got '$args'"
+    }
+    set device [lindex $args 0]
+    if {![dict exists $results $device]} {
+        error "subrix: check_table: device '$device' has not been characterised"
+    }
+    set state [dict get $results $device]
+    if {[dict exists $state leaky]} {
+        ::subrix::text::say "check_table: nothing checked, the cold bench found leakage"
+        return
+    }
+
+    # Read every table and build its deck
+    set jobs {}
+    set tables {}
+    dict for {name model} [dict get $state models] {
+        if {![dict exists $model table] || ![dict exists $model network]} {
+            continue
+        }
+        set table [::subrix::table::read_csv [dict get $model table path]]
+        dict set tables $name $table
+        set network [dict get $model network]
+        lappend jobs [list "table $name" [::subrix::deck::network_deck $network \
+            [file rootname [file tail $network]] [dict get $table vsc] [dict get $table freq] \
+            [dict get $state temperature] "Subrix table check of [file tail $network]"]]
+    }
+    if {[llength $jobs] == 0} {
+        ::subrix::text::say "table_sim has no value: no table was written. Run write_network and write_table first"
+        return
+    }
+
+    # Run the networks and compare
+    ::subrix::text::say "running [::subrix::write::counted [llength $jobs] {network view}] at every point of its table"
+    set folders [run_decks $jobs]
+    set worst {}
+    dict for {name table} $tables {
+        set simulated [::subrix::deck::read_network [dict get $folders "table $name"] \
+            [dict get $table vsc] [dict get $table freq]]
+        set found [::subrix::table::compare $table $simulated]
+        dict set results $device models $name table_check $found
+        ::subrix::text::say "$name: table against ngspice, worst error [format %.4g [dict get $found percent]] %\
+            on [dict get $found column] at Vsc [format %.6g [dict get $found vsc]] V,\
+            [format %.4g [dict get $found freq]] Hz"
+        if {[dict get $state models $name library]} {
+            dict set worst $name [dict get $found percent]
+        }
+    }
+
+    # Print the figure over the library
+    set missing {}
+    foreach nx [dict get $state library] {
+        set name [::subrix::text::model_name $device $nx]
+        if {![dict exists $worst $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength [dict get $state library]] == 0} {
+        error "subrix: the configured library of $device is empty"
+    }
+    if {[llength $missing] > 0} {
+        ::subrix::text::say "table_sim has no value: library models [join $missing {, }] have no table"
+        return
+    }
+    figure table_sim_err_pct [lindex [::subrix::write::worst_entry $worst] 1]
     return
 }
 

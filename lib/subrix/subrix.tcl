@@ -13,7 +13,7 @@ namespace eval ::subrix {
 }
 
 # Load the files floor by floor
-foreach step {text ydata regress geometry kit network deck pool compliance substrate ladder playback scaling
+foreach step {text ydata regress geometry kit network deck pool compliance substrate ladder playback scaling table
         write commands flow} {
     source [file join [file dirname [info script]] $step.tcl]
 }
