@@ -116,7 +116,7 @@ test table-1.7 {lookup refuses a point outside the grid on every side} -body {
         lappend found [table_failure {::subrix::table::lookup $table $vsc $frequency}]
     }
     set found
-} -result {{subrix: Vsc = 0.1 V lies outside the table's grid from -2.0 to 0.0 V, and the table is never extrapolated} {subrix: Vsc = -2.1 V lies outside the table's grid from -2.0 to 0.0 V, and the table is never extrapolated} {subrix: log10(f) = 7.99563519459755  lies outside the table's grid from 8.0 to 10.0 , and the table is never extrapolated} {subrix: log10(f) = 10.041392685158225  lies outside the table's grid from 8.0 to 10.0 , and the table is never extrapolated}}
+} -result {{subrix: Vsc = 0.1 V lies outside the table's grid from -2.0 to 0.0 V, and the table is never extrapolated} {subrix: Vsc = -2.1 V lies outside the table's grid from -2.0 to 0.0 V, and the table is never extrapolated} {subrix: f = 9.9e7 Hz lies outside the table's grid from 1e8 to 1e10 Hz, and the table is never extrapolated} {subrix: f = 1.1e10 Hz lies outside the table's grid from 1e8 to 1e10 Hz, and the table is never extrapolated}}
 
 test table-1.8 {lookup refuses a word, NaN and a frequency of zero} -body {
     set table [table_small]

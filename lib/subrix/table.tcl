@@ -87,6 +87,13 @@ proc ::subrix::table::lookup {table vsc frequency} {
         error "subrix: lookup frequency $frequency Hz is not positive"
     }
     lassign [bracket [dict get $table vsc] $vsc Vsc V] row across
+
+    # Judge the frequency in Hz, then place it in log10(f)
+    set frequencies [dict get $table freq]
+    if {!($frequency >= [lindex $frequencies 0] && $frequency <= [lindex $frequencies end])} {
+        error "subrix: f = $frequency Hz lies outside the table's grid from [lindex $frequencies 0] to\
+            [lindex $frequencies end] Hz, and the table is never extrapolated"
+    }
     lassign [bracket [dict get $table log_freq] [expr {log10($frequency)}] log10(f) {}] column along
     set results {}
     foreach part {re c} {
