@@ -30,8 +30,8 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 4
      - ngspice's default gmin of 1e-12 S across the network diode moves the lowest-frequency conductance at Nx = 1 by 0.55 %, past the 0.1 % table check. A one-port S-parameter deck also stops with "Only one RF Port is found".
      - medium
-     - Every deck sets ``.option gmin=1e-20`` (``decks/cold_sp.sp``). The table check, the dummy second port of the network deck and the subcircuit's header note arrive with the network view and the table, which are not built.
-     - deck-3.13 (the cold deck carries the gmin line), ``unbuilt:table_check`` for the table_sim row at the lowest frequency at Nx = 1, ``unbuilt:network_view`` for the dummy port and the header note
+     - Every deck sets ``.option gmin=1e-20`` (``decks/cold_sp.sp`` and ``decks/network_sp.sp``). The network view's header tells its user to do the same, and the table check's deck puts a dummy second port on a node of its own.
+     - deck-3.13 (the cold deck carries the gmin line), the table_sim row of ``signoff/subrix.toml`` over every library model, 0.1 GHz at Nx = 1 included, table-5.1 (the network of Nx = 1 within 0.1 % of its table), table-5.2 (the same run at the default gmin misses by 0.5519 % on Re(Y) at −2.5 V and 0.1 GHz), write-10.3 (the header note)
    * - 5
      - Exchanging the area and perimeter vectors only exchanges the fitted coefficients, so the held-out prediction cannot see the planted fault.
      - high

@@ -1,6 +1,6 @@
 # Subrix
 
-Subrix characterises the collector–substrate network of the IHP SG13G2 npn13G2. It runs the kit's device in cold mode (Vbe = 0, the collector reverse biased against the substrate) through ngspice S-parameter sweeps, fits the lumped substrate network of the paper "Extraction of the substrate complex for HBT/BJT transistors" to the basis y11 + j·Im(y12), and writes a device view for timing decks. Every view is checked against fresh ngspice runs of the kit.
+Subrix characterises the collector–substrate network of the IHP SG13G2 npn13G2. It runs the kit's device in cold mode (Vbe = 0, the collector reverse biased against the substrate) through ngspice S-parameter sweeps, fits the lumped substrate network of the paper "Extraction of the substrate complex for HBT/BJT transistors" to the basis y11 + j·Im(y12), and writes three views of it. The device view is for timing decks, the network view is the network alone as a subcircuit, and the admittance table gives its Y(f, V) for back ends that read tables. The device view is played back against fresh ngspice runs of the kit, and the table against fresh ngspice runs of the network view.
 
 The network sits between the collector c and the substrate s.
 
@@ -47,9 +47,11 @@ A listed miss, a `model:` row or an `unbuilt:` row on `signoff/pending` means th
 | File | Contents |
 |---|---|
 | `build/models/CORNER/npn13g2_nxN_device.sp` | subcircuit `npn13g2_nxN_device`, the kit's npn13G2 with Nx fixed inside, cjcp, ps, ms, Rsub and Csub replaced and Cscp added |
+| `build/models/CORNER/npn13g2_nxN_network.sp` | subcircuit `npn13g2_nxN_network` with the ports c and s, the network alone with its junction as a diode. Decks that place it set `.option gmin=1e-20` |
+| `build/models/CORNER/npn13g2_nxN_table.csv` | the network's Y(f, V) with the columns vsc_v, freq_hz, re_y_s, im_y_s and c_f (Im(Y)/ω), on a grid refined until linear interpolation in Vsc and log10(f) holds at every midpoint |
 | `build/models/CORNER/params.csv` | one row per model of the library folder, the card's values beside the extracted ones, in SI units (table below) |
-| `build/work/CORNER/left_out/npn13g2_nxN_device.sp` | the left-out folder: views of the geometries outside the configured library, and of library models that missed their card check or playback bound |
-| `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors and run times |
+| `build/work/CORNER/left_out/` | the left-out folder: views and tables of the geometries outside the configured library, and of library models that missed their card check or playback bound |
+| `build/report/CORNER.md` | PR flags, compliance flags, card comparison, cycle log, playback errors, table grids and checks, and run times |
 | `build/report/scale.CORNER.md` | drawn area and perimeter, the split Ctot = cjs_a·A + cjs_p·P at every bias, the held-out predictions and the fits of Rsu and Csu against Nx |
 | `doc/results.md` | the results page, which `make results` writes from the reports of every corner (section "Results page" below) |
 
@@ -65,7 +67,7 @@ Every value of `params.csv` is in SI units, and the column names say which quant
 
 A library model reaches the library folder only when its card check (5 %, at 27 °C) and its playback (ratio at most 1 for Im and Re) both hold. Otherwise its view goes to the left-out folder, and the flow prints one line that names the model, each missed figure and its ratio, before the playback figures. Those figures still cover every model of the configured library, so the missed model fails its rows.
 
-The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
+The models folder holds the views of the last run only. A view that an earlier run wrote and this run did not is removed, and the run prints its path. Only a file whose first line says that Subrix wrote it as that device's view or table is ever replaced or removed. Any other file under a view's name, such as a view that you wrote by hand, stops the run before anything is written, and the message names the file.
 
 ## Results page
 
@@ -110,6 +112,10 @@ quit
 
 Replace `/opt/pdk` with your `$PDK_ROOT`, because ngspice does not expand it in a `.lib` line. Keep `.option gmin=1e-20`, because ngspice puts gmin across every junction, and its default of 1e-12 S is 0.55 % of Re(Y) at 0.1 GHz and Nx = 1. Run on a view of commit 3b6b768 with ngspice 45, the deck printed Re(B) = 2.830762e-08 S and Ctot = 7.276412 fF at 0.1 GHz. In a timing deck you place the view as any kit device, `X1 c b e s npn13g2_nx10_device`, with its substrate node on your substrate net.
 
+## Using the network view and the table
+
+You place a network view as `X1 COLLECTOR SUBSTRATE npn13g2_nx1_network`. It needs no kit section, and any Nx other than its own stops ngspice on its guard `Rnx_must_be_N`. Set `.option gmin=1e-20`, because ngspice puts gmin across the view's diode. A back end reads the table by linear interpolation in vsc_v and in log10(freq_hz), on re_y_s and on c_f separately, and never outside the grid. The package's `::subrix::table::read_csv` and `::subrix::table::lookup` do exactly that. The user guide, section 3, gives a deck and a lookup example.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` tool on this machine, configured in `signoff/subrix.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. That file also lists every part of the design that is not built yet, so no release is cut while it holds a row.
@@ -127,4 +133,5 @@ The limits of the specification and its corner typ are locked in `signoff/subrix
 | model_misfit | worst rms relative error of the full model at the fitted points, for the last simulated set of each library model | at most 0.05, the playback's 5 % | project |
 | nx_guard | written library views that ngspice ran with an Nx other than their own | at most 0 | project |
 | ladder | points of the 64-section RC ladder and of the kit's lumped branch that the distributed-substrate flag marks wrongly | at most 0 | project |
+| table_sim | worst relative error of re_y_s, im_y_s and c_f of each library table against ngspice runs of its network view at every table point | at most 0.1 % | project |
 | scale_heldout | printed by the extraction flow, the worst held-out Ctot of Nx = 3, 5, 7 and 9, predicted by the area and perimeter split on Nx = 1, 2, 4, 6, 8 and 10, over its bound of 5 % or 0.1 fF | at most 1 | project |

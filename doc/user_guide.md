@@ -1,6 +1,6 @@
 # Subrix user guide
 
-Subrix fits the collector–substrate network of the IHP SG13G2 npn13G2 to ngspice cold-mode runs of the kit's own device and writes a device view for your timing decks. This guide starts with the network and how it sits in the kit's card. It then shows how you run the tool, what it writes, how the method works and how its results are judged, and it ends with the tool's limits. The figures of a release stand on the generated page `doc/results.md` (section 3, "The results page").
+Subrix fits the collector–substrate network of the IHP SG13G2 npn13G2 to ngspice cold-mode runs of the kit's own device. It writes a device view for your timing decks, the network alone as a subcircuit, and a table of the network's admittance over frequency and bias for back ends that read tables. This guide starts with the network and how it sits in the kit's card. It then shows how you run the tool, what it writes, how the method works and how its results are judged, and it ends with the tool's limits. The figures of a release stand on the generated page `doc/results.md` (section 3, "The results page").
 
 ## 1. The design
 
@@ -72,6 +72,9 @@ You drive Subrix with a flow file, a Tcl script that calls the commands of this 
 ::subrix::flow::prologue -corner $argv
 char_substrate npn13g2 -bench cold -basis y11_jimy12 -also {1 2 3 4 5 6 7 8 9 10}
 write_device npn13g2 build/models
+write_network npn13g2 build/models
+write_table npn13g2 build/models
+check_table npn13g2
 report_substrate npn13g2 build/report
 char_scaling npn13g2 -fit {1 2 4 6 8 10} -predict {3 5 7 9}
 report_scaling npn13g2 build/report
@@ -99,8 +102,13 @@ define_bench cold -vbe 0 -vsc {0 -0.25 -0.5 -0.75 -1.0 -1.25 -1.5 -1.75 -2.0 -2.
     -fstart 1e8 -fstop 1e11 -ppd 20
 char_substrate npn13g2 -bench cold -basis y11_jimy12
 write_device npn13g2 build/mine/models
+write_network npn13g2 build/mine/models
+write_table npn13g2 build/mine/models -vsc {0 -1 -2.5} -freq {1e9 1e10 5e10}
+check_table npn13g2
 report_substrate npn13g2 build/mine/report
 ```
+
+The `write_table` line of this flow starts from a grid of its own, three biases and three frequencies, and the refinement adds the points that the interpolation needs (section 3, "The admittance table").
 
 A shipped flow takes its corner from its command line, as in `bin/subrix flows/extract.tcl bcs`, or runs at typ. Under `signoff` the header, netlist, corner and temperature come from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`, and a corner on the command line must be the same one. The header must load the corner's own section of the kit's `cornerHBT.lib`, and its `.temp` must give the run temperature. Without `.temp` it stands for 27 °C, ngspice's default. A mismatch stops the flow, as in `subrix: header HEADER loads section hbt_typ, but corner bcs is hbt_bcs`.
 
@@ -115,6 +123,9 @@ A shipped flow takes its corner from its command line, as in `bin/subrix flows/e
 | `define_bench NAME -vbe 0 -vsc {VALUES} [-fstart 1e8] [-fstop 1e11] [-ppd 20]` | checks the biases and the sweep, and records a cold bench |
 | `char_substrate DEVICE -bench NAME [-basis y11_jimy12] [-also {NX...}]` | runs the kit's cold bench, extracts each model in a worker of its own and prints the extraction figures. `-also` adds geometries outside the library |
 | `write_device DEVICE FOLDER` | writes the device views, plays them back, puts each passing library view and `params.csv` into `FOLDER/CORNER` and every other view into the left-out folder, and prints the playback figures |
+| `write_network DEVICE FOLDER` | writes the network view of each model that `write_device` placed, beside its device view |
+| `write_table DEVICE FOLDER [-vsc {VALUES}] [-freq {VALUES}]` | refines the table grid of each model with a network view and writes its admittance table beside it. The grid starts from the bench's biases and frequencies unless you give `-vsc` and `-freq` |
+| `check_table DEVICE` | runs each network view in ngspice at every point of its table, as read back from the file, and prints `table_sim_err_pct` |
 | `report_substrate DEVICE FOLDER` | writes the report `FOLDER/CORNER.md` |
 | `report_run_time DEVICE` | prints the run time section of the report |
 | `check_compliance DEVICE -bench NAME -sections N -r R -c C` | judges the compliance flag on an RC ladder of N sections with total r and c and on the kit device at every geometry, and prints `ladder_misflagged` |
@@ -224,15 +235,17 @@ The files of `lib/subrix/` stand on floors. A file calls only files on lower flo
 | File | Written by | Contents |
 |---|---|---|
 | `build/models/CORNER/npn13g2_nxN_device.sp` | `write_device` | device view of each library model |
+| `build/models/CORNER/npn13g2_nxN_network.sp` | `write_network` | network view of each library model |
+| `build/models/CORNER/npn13g2_nxN_table.csv` | `write_table` | admittance table of each library model |
 | `build/models/CORNER/params.csv` | `write_device` | the library's parameters, card beside extracted |
 | `build/report/CORNER.md` | `report_substrate` | report of the run |
 | `build/report/scale.CORNER.md` | `report_scaling` | geometry scaling of the corner |
 | `build/log/extract.CORNER.txt` | `bin/corners` | the output of the corner's flow |
-| `build/work/CORNER/left_out/` | `write_device` | views outside the library, and library views that missed their card check or playback |
+| `build/work/CORNER/left_out/` | `write_device`, `write_network`, `write_table` | views and tables outside the library, and those of library models that missed their card check or playback |
 | `build/work/CORNER/MODEL/` | `char_substrate` | the trial cards of the model |
 | `doc/results.md` | `make results` | the results page |
 
-Each folder holds the views of the last run only. `write_device` removes every view of the device that this run did not write, and an old `params.csv` when no library model is written. It replaces or removes only files whose first line says that Subrix wrote them as that view, and any other file under a view's name stops the run before anything is written.
+Each folder holds the views of the last run only. `write_device` removes every device view of the device that this run did not write, every network view and table of an earlier run, and an old `params.csv` when no library model is written. `write_network` and `write_table` then write the network views and tables of this run. Each command replaces or removes only files whose first line says that Subrix wrote them as that view or table, and any other file under such a name stops the command before it writes anything. `write_network` and `write_table` refuse to run before `write_device`, whose playback decides which models enter the library, and `write_table` refuses to run before `write_network`.
 
 ### The device view
 
@@ -258,6 +271,74 @@ X1 c b e s npn13g2_nx1_device
 
 Without the section ngspice stops with `Undefined parameter [vbic_cje]` (test kit-8.30), and under another corner's section on `Rcorner_must_be_CORNER` (tests kit-12.4 and kit-12.5). An instance with another Nx makes the guard value infinite, and ngspice refuses the resistor with `unknown parameter (inf)` on `r.x1.rnx_must_be_N` (tests kit-8.9 and kit-8.24). The El guard is there because an instance can set El past a guard on le. Each guard resistor runs from its own node to ground. The view is written at 27 °C only.
 
+### The network view
+
+The network view is the fitted network alone, as a subcircuit between the collector and the substrate. Use it where you need the substrate branch of a device without the device, for example in a substrate-coupling netlist or a back end that takes a lumped load. For timing decks use the device view, which keeps the network inside the kit's card at node bp.
+
+| Item | In the view |
+|---|---|
+| Name and ports | `npn13g2_nxN_network`, with c the collector and s the substrate |
+| Cscp | from c to s |
+| Rcx | from c to the inner node x |
+| Djs | the junction Cjs(V) as an ngspice diode from y (anode) to x (cathode), so the anode is on the substrate side and a negative Vsc reverses it |
+| Diode model | cjo = cjs, vj = vds, m = zs, is = 1e-30 A and tnom the run temperature, so ngspice maps none of the values |
+| Rsu, Csu | in parallel from y to s |
+| Nx | fixed at the view's value and held there by the guard `nx_must_be_N`, as in the device view |
+
+The diode's saturation current of 1e-30 A keeps its DC current at 2.5 V reverse under 1e-18 A (test table-5.3 measures 2.5e-20 A, all of it the gmin of 1e-20 S). Its header comment tells you to set `.option gmin=1e-20`. ngspice puts gmin across every diode, and its default of 1e-12 S moves Re(Y) at 0.1 GHz and Nx = 1 by 0.55 % (test table-5.2 measures 0.5519 % at −2.5 V). The deck below places the typ network of Nx = 1 with the collector at +1 V, which is Vsc = −1 V. The sp analysis needs a second port, so the deck puts a dummy port on a node of its own.
+
+```spice
+* Y of the typ network of Nx = 1 at Vsc = -1 V
+.include build/models/typ/npn13g2_nx1_network.sp
+.option gmin=1e-20
+X1 c 0 npn13g2_nx1_network
+Vc c 0 dc 1 ac 1 portnum 1 z0 50
+Vdummy dummy 0 dc 0 ac 1 portnum 2 z0 50
+.control
+sp dec 20 1e8 1e11
+let ctot = imag(y_1_1) / (2 * pi * frequency)
+print frequency[0] real(y_1_1)[0] ctot[0]
+quit
+.endc
+.end
+```
+
+The network needs no kit section, because it holds no kit parameter. In your own netlist you place it as `X1 COLLECTOR SUBSTRATE npn13g2_nx1_network`. An instance with another Nx stops ngspice on `Rnx_must_be_N` (test table-5.4).
+
+### The admittance table
+
+The table is the network's predicted admittance Y(f, V) as a CSV file. Lines that open with `#` are its header. They name the model and its network view, the run that wrote the table, the unit of every column, the interpolation rule, the grid and the worst midpoint ratio. The first other line names the columns, and one row follows for each point of the grid.
+
+| Column | Unit | Contents |
+|---|---|---|
+| vsc_v | V | the bias Vsc, from the most negative bias to 0 |
+| freq_hz | Hz | the frequency, in ascending order at each bias |
+| re_y_s | S | Re(Y) |
+| im_y_s | S | Im(Y) |
+| c_f | F | Im(Y)/ω |
+
+A back end interpolates linearly in vsc_v and linearly in log10(freq_hz), on re_y_s and on c_f separately, and takes Im(Y) as c_f·2πf. It never extrapolates outside the grid. In Tcl, the package's own reader and lookup do this. The reader refuses a table that lacks a column, repeats a point, holds NaN or a word, or has an axis out of order, and the lookup refuses a point outside the grid.
+
+```tcl
+package require subrix
+set table [::subrix::table::read_csv build/models/typ/npn13g2_nx1_table.csv]
+lassign [::subrix::table::lookup $table -1.1 2.5e9] re_y im_y c
+puts "Re(Y) $re_y S, Im(Y) $im_y S, Im(Y)/omega $c F"
+```
+
+Run it with `tclsh` from the top of the repository with `lib` on `TCLLIBPATH`, as in `TCLLIBPATH=lib tclsh lookup.tcl`. In another language you find the bias interval [V0, V1] and the frequency interval [f0, f1] that hold the point, take t = (V − V0)/(V1 − V0) and u = log10(f/f0)/log10(f1/f0), and weight the four corner values of re_y_s and of c_f by (1 − t)(1 − u), (1 − t)u, t(1 − u) and tu.
+
+`write_table` starts from the bench's biases and frequencies, 11 biases by 61 frequencies for the standard bench, or from the grid of `-vsc` and `-freq`. It then checks the rule at the midpoint of every interval, at each bias along frequency, at each frequency along bias, and at the centre of every cell in both axes at once, against the network formula. The bound there is a tenth of the playback bound.
+
+| Part | Bound at a midpoint |
+|---|---|
+| Im(Y)/ω | 0.5 % or 0.01 fF, whichever is larger |
+| Re(Y) | 0.5 % or 0.1 µS, whichever is larger |
+
+An interval whose midpoint misses is split there, and a cell whose centre alone misses has both its intervals split. This repeats until every midpoint holds. A grid that would need more than 4096 points is an error. The midpoint in frequency is taken in log10(f), as the rule interpolates. The command prints the final grid and its worst midpoint ratio, and the report's section "Network and table" gives both for every model.
+
+`check_table` reads each table back from its file and runs the model's network view in `decks/network_sp.sp` at every point of it, one sp analysis of one frequency each, with gmin at 1e-20 and the dummy second port. The figure `table_sim_err_pct` is the worst relative error of re_y_s, im_y_s and c_f against that run over the configured library, 0.1 GHz at Nx = 1 included. Because the check reads the file that a back end reads, it also sees a column written in the wrong unit (section 5, "Planted faults"). The results page gives the figure at every corner.
+
 ### params.csv
 
 The file starts with a title line and a header row. Each library model has one row in SI units, with 15 significant digits.
@@ -279,6 +360,7 @@ The file starts with a title line and a header row. Each library model has one r
 | Card comparison | the card's value, the last cycle's value (column method), the settled value (column extracted) and the error in % |
 | Cycle log | how each model's cycles and settling ended, its misfit, and every cycle and settling step |
 | Playback | each model's worst ratio of Im(Y)/ω and of Re(Y) in the gated band and the report band, with its point |
+| Network and table | each model's network view, its table's grid after refinement, the worst midpoint ratio and the worst error of the table against ngspice |
 | Run time | the table of the run-time bench |
 
 The scaling report holds a Run section with the commit, command, geometries, condition number and `heldout_ratio`, a Figures section, and the drawn geometry, the split at each bias, the coefficient laws, every held-out prediction and the lines of Rsu and Csu in Nx. After a leaky cold bench the report holds only the Run section and a Leakage section, and a model that stopped shows "not extracted" with its reason.
@@ -441,13 +523,14 @@ The figures still cover that model, so its rows fail until it is mended or taken
 | model_misfit | extract.model_misfit_rms, the full model's worst rms relative error at the fitted points | at most 0.05 |
 | nx_guard | extract.nx_guard_misses, library views that ngspice ran with a wrong Nx | at most 0 |
 | ladder | compliance.ladder_misflagged | at most 0 |
+| table_sim | extract.table_sim_err_pct, the worst relative error of each library table against ngspice runs of its network view | at most 0.1 % |
 | scale_heldout | extract.heldout_ratio | at most 1 |
 
-The card rows use the card at the corner's own multipliers, such as `vbic_cjcp` = 0.89 at bcs (tests kit-7.7, kit-3.19 and kit-7.6). For nx_guard, `write_device` runs each library view once with a wrong Nx in `decks/nx_guard.sp`, and a run that does not stop on the guard is a miss. The model_misfit row reads the last simulated set even of a model that stopped later. The rows table_sim and the four tie rows of the design (Subrix architecture, section Sign-off) are not configured, and each stands on the pending list.
+The card rows use the card at the corner's own multipliers, such as `vbic_cjcp` = 0.89 at bcs (tests kit-7.7, kit-3.19 and kit-7.6). For nx_guard, `write_device` runs each library view once with a wrong Nx in `decks/nx_guard.sp`, and a run that does not stop on the guard is a miss. The model_misfit row reads the last simulated set even of a model that stopped later. The four tie rows of the design (Subrix architecture, section Sign-off) are not configured, and they stand on the pending list.
 
 ### Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value, not by a missing figure, at every corner. In the `.ci/run` of a clean clone of commit ac660c9 the sign-off caught the five row faults by value at all three corners and the command fault by its command, and ended with `SIGNOFF PASS`. The table gives the values at typ.
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, and its row must fail by a value, not by a missing figure, at every corner. In the `.ci/run` of a clean clone of commit e5e9d86 the sign-off caught the six row faults by value at all three corners and the command fault by its command, and ended with `SIGNOFF PASS`. The table gives the values at typ.
 
 | Patch | Must fail | Value at typ |
 |---|---|---|
@@ -456,6 +539,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | omega_as_f.patch, ω replaced by f | ctot_card | 528.317 % |
 | pf_for_ff.patch, fF written as pF | model_misfit | 30890.4 |
 | nx_guard_removed.patch, no Nx guard | nx_guard | 10 |
+| table_c_f_holds_im_y.patch, Im(Y) in the c_f column | table_sim | 6.28319e+13 %, which is ω at 100 GHz in % |
 | area_perimeter_swapped.patch, A and P exchanged | the command `tclsh tests/split_check.tcl` | exit status 1, `split coefficient error above 1e-6` |
 
 By hand, the script printed `split_coefficient_error = 3.44169e-15` on a clean copy and 2.66667 with that patch applied.
@@ -498,5 +582,7 @@ The three listed misses are `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 
 - The extraction flow always extracts Nx = 1 to 10 for the split, whatever the library holds.
 - Two `bin/corners` runs of the same flow and corner in one folder write the same log, so one may print the other's output.
 - The held-out reference, the kit's Im(Y)/ω at 0.1 GHz, stands for Ctot only as closely as the ctot_card figures of the results page.
-- The network subcircuit, the admittance table and its check, the round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the table and tie faults are not built. Each stands on `signoff/pending` beside the three listed misses.
+- The round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the tie fault are not built. Each stands on `signoff/pending` beside the three listed misses.
+- The table check compares the table with the network view, both written from the same extracted values, so it proves the writers and the rule, not the fit. The fit is judged by the card rows and the device view's playback. No run plays the network view back against the kit device, and it would differ from the kit's basis B, because the kit's network sits at node bp inside the card (section 1).
+- The network view's Nx guard is tested once (test table-5.4). The nx_guard row runs only the device views.
 
