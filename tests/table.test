@@ -555,6 +555,12 @@ test table-3.13 {lookup on a read table matches lookup on the written grid off t
     set same
 } -result 1
 
+test table-3.14 {lacking names the values that an axis does not hold, to 1e-12 relative} -body {
+    list [::subrix::table::lacking {-2.5 -1.0 0.0} {-2.5 -1.0 0.0}] \
+        [::subrix::table::lacking {1e8 1e9} [list [expr {1e9 * (1 + 0.5e-12)}] [expr {1e9 * (1 + 2e-12)}] 1e10]] \
+        [::subrix::table::lacking {-1.0 0.0} {-0.5 0}]
+} -result {{} {1000000000.002 1e10} -0.5}
+
 puts "table tests: comparing a table with a run"
 
 # Build a run that matches a table but for one point and column

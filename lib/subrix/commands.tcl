@@ -1133,7 +1133,8 @@ proc ::subrix::commands::write_table {args} {
         set worst [dict get $grid worst]
         dict set results $device models $name table [dict create path $path \
             biases [llength [dict get $grid vsc]] frequencies [llength [dict get $grid freq]] \
-            points [dict get $grid points] passes [dict get $grid passes] worst $worst]
+            points [dict get $grid points] passes [dict get $grid passes] worst $worst \
+            start_vsc $vsc start_freq $frequencies]
         ::subrix::text::say "$name: table grid of [llength [dict get $grid vsc]] biases by\
             [llength [dict get $grid freq]] frequencies, [dict get $grid points] points in\
             [::subrix::write::counted [dict get $grid passes] round], worst midpoint ratio\
@@ -1172,27 +1173,42 @@ proc ::subrix::commands::check_table {args} {
     }
 
     # Read every table and build its deck
+    #
+    # A table must still hold every point of the grid that write_table
+    # started from, so that a table cut short cannot pass the check.
     set jobs {}
     set tables {}
+    set short {}
     dict for {name model} [dict get $state models] {
         if {![dict exists $model table] || ![dict exists $model network]} {
             continue
         }
         set table [::subrix::table::read_csv [dict get $model table path]]
+        set lacking_vsc [::subrix::table::lacking [dict get $table vsc] [dict get $model table start_vsc]]
+        set lacking_freq [::subrix::table::lacking [dict get $table freq] [dict get $model table start_freq]]
+        if {[llength $lacking_vsc] + [llength $lacking_freq] > 0} {
+            ::subrix::text::say "$name: the table lacks Vsc [expr {$lacking_vsc eq {} ? {none} : "[join $lacking_vsc {, }] V"}]\
+                and f [expr {$lacking_freq eq {} ? {none} : "[join $lacking_freq {, }] Hz"}] of the grid it started from"
+            lappend short $name
+            continue
+        }
         dict set tables $name $table
         set network [dict get $model network]
         lappend jobs [list "table $name" [::subrix::deck::network_deck $network \
             [file rootname [file tail $network]] [dict get $table vsc] [dict get $table freq] \
             [dict get $state temperature] "Subrix table check of [file tail $network]"]]
     }
-    if {[llength $jobs] == 0} {
+    if {[llength $jobs] == 0 && [llength $short] == 0} {
         ::subrix::text::say "table_sim has no value: no table was written. Run write_network and write_table first"
         return
     }
 
     # Run the networks and compare
-    ::subrix::text::say "running [::subrix::write::counted [llength $jobs] {network view}] at every point of its table"
-    set folders [run_decks $jobs]
+    set folders {}
+    if {[llength $jobs] > 0} {
+        ::subrix::text::say "running [::subrix::write::counted [llength $jobs] {network view}] at every point of its table"
+        set folders [run_decks $jobs]
+    }
     set worst {}
     dict for {name table} $tables {
         set simulated [::subrix::deck::read_network [dict get $folders "table $name"] \
@@ -1219,7 +1235,7 @@ proc ::subrix::commands::check_table {args} {
         error "subrix: the configured library of $device is empty"
     }
     if {[llength $missing] > 0} {
-        ::subrix::text::say "table_sim has no value: library models [join $missing {, }] have no table"
+        ::subrix::text::say "table_sim has no value: library models [join $missing {, }] have no table that the check could judge"
         return
     }
     figure table_sim_err_pct [lindex [::subrix::write::worst_entry $worst] 1]

@@ -108,6 +108,27 @@ proc ::subrix::table::lookup {table vsc frequency} {
     return [list $re [expr {[::subrix::ydata::omega $frequency] * $c}] $c]
 }
 
+# Give the values that an axis lacks
+#
+# A value counts as held when an axis value lies within 1e-12 of it,
+# relative, because a written table carries 15 digits.
+proc ::subrix::table::lacking {axis values} {
+    set missing {}
+    foreach value $values {
+        set held 0
+        foreach point $axis {
+            if {abs($point - $value) <= 1e-12 * max(abs($value), 1e-300)} {
+                set held 1
+                break
+            }
+        }
+        if {!$held} {
+            lappend missing $value
+        }
+    }
+    return $missing
+}
+
 # Build a table from its axes and values
 #
 # Takes the ascending axes and two grids, one row a bias and one value a
