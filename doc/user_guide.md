@@ -337,7 +337,7 @@ Run it with `tclsh` from the top of the repository with `lib` on `TCLLIBPATH`, a
 
 An interval whose midpoint misses is split there, and a cell whose centre alone misses has both its intervals split. This repeats until every midpoint holds. A grid that would need more than 4096 points is an error. The midpoint in frequency is taken in log10(f), as the rule interpolates. The command prints the final grid and its worst midpoint ratio, and the report's section "Network and table" gives both for every model.
 
-`check_table` reads each table back from its file and runs the model's network view in `decks/network_sp.sp` at every point of it, one sp analysis of one frequency each, with gmin at 1e-20 and the dummy second port. The figure `table_sim_err_pct` is the worst relative error of re_y_s, im_y_s and c_f against that run over the configured library, 0.1 GHz at Nx = 1 included. Because the check reads the file that a back end reads, it also sees a column written in the wrong unit (section 5, "Planted faults"). The results page gives the figure at every corner.
+`check_table` reads each table back from its file and runs the model's network view in `decks/network_sp.sp` at every point of it, one sp analysis of one frequency each, with gmin at 1e-20 and the dummy second port. The figure `table_sim_err_pct` is the worst relative error of re_y_s, im_y_s and c_f against that run over the configured library, 0.1 GHz at Nx = 1 included. Because the check reads the file that a back end reads, it also sees a column written in the wrong unit (section 5, "Planted faults"). A table that no longer holds every bias and frequency of the grid that `write_table` started from is not judged, and the figure stays unprinted (test commands-15.7). The results page gives the figure at every corner.
 
 ### params.csv
 
