@@ -58,11 +58,11 @@ You need the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 a
 | `make models` | characterises npn13G2 at Nx = 1 to 10 at the HBT corners typ, bcs and wcs, one flow a corner side by side. Each flow writes `build/models/CORNER/` and `build/report/CORNER.md`, splits Ctot into area and perimeter terms and writes `build/report/scale.CORNER.md` |
 | `make results` | writes the results page `doc/results.md` from those reports (section 3, "The results page") |
 | `make check` | runs the unit tests and the independent Python fit, prints `signoff/pending` and refuses an accuracy row on it, re-measures any model left out of the library, and ends with `signoff run signoff/subrix.toml` |
-| `make bench` | times the extraction of Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench` (below, "The run-time bench"). It gates nothing |
+| `make bench` | times the extraction of Nx = 1 and Nx = 10 at typ in the fresh build folder `build/bench`. It gates nothing |
 
 `make models`, `make check` and `make bench` first run `make setup`. It installs Tcl, tcllib, tcllib-critcl and python3-venv from Debian when they are missing, and creates `build/venv` with the pinned numpy and lmfit of `tests/python-requirements.txt`, again whenever that file changes.
 
-`make models` runs `bin/corners flows/extract.tcl typ bcs wcs`, which starts `bin/subrix flows/extract.tcl CORNER` for every corner at once, writes each flow's output to `build/log/extract.CORNER.txt` and prints each log, with the corner in front of every line, as its flow ends. It exits with status 1 when any flow fails. Without `JOBS`, each flow's cap is `nproc` divided by the number of corners, and at least 1. `CORNERS` narrows the list, as in `make models CORNERS=bcs`, for `make left-out` and `make results` too. `bin/corners` refuses an empty corner list, a corner named twice and a build folder that it cannot write, and it removes the corners' old logs first, so a flow that leaves no log fails the run.
+`make models` runs `bin/corners flows/extract.tcl typ bcs wcs`, which runs the flow for every corner at once, writes each output to `build/log/extract.CORNER.txt` and prints each log with the corner in front of every line. It exits with status 1 when any flow fails. Without `JOBS`, each flow's cap is `nproc` divided by the number of corners, and at least 1. `CORNERS` narrows the list, as in `make models CORNERS=bcs`, for `make left-out` and `make results` too. `bin/corners` refuses an empty corner list, a corner named twice and a build folder that it cannot write, and it removes the corners' old logs first, so a flow that leaves no log fails the run.
 
 ### A flow file
 
@@ -108,8 +108,6 @@ check_table npn13g2
 report_substrate npn13g2 build/mine/report
 ```
 
-The `write_table` line of this flow starts from a grid of its own, three biases and three frequencies, and the refinement adds the points that the interpolation needs (section 3, "The admittance table").
-
 A shipped flow takes its corner from its command line, as in `bin/subrix flows/extract.tcl bcs`, or runs at typ. Under `signoff` the header, netlist, corner and temperature come from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_TEMP`, and a corner on the command line must be the same one. The header must load the corner's own section of the kit's `cornerHBT.lib`, and its `.temp` must give the run temperature. Without `.temp` it stands for 27 °C, ngspice's default. A mismatch stops the flow, as in `subrix: header HEADER loads section hbt_typ, but corner bcs is hbt_bcs`.
 
 `bin/subrix` reads the whole flow before it runs any of it. Every top-level command must be complete and must call a command that exists or a `proc` defined earlier, so an unclosed brace or a misspelled `write_devise` stops the flow before the first simulation. An error names the flow file, the line where the command starts and the command, as in `subrix: FLOW.tcl line 5: define_bench cold: -fstop 1e8 Hz is not above -fstart 1e9 Hz`. A top-level `return` ends the flow early. `bin/subrix` exits with status 0 when the flow completes, 1 when a command fails and 2 when the flow file does not exist.
@@ -146,7 +144,7 @@ A shipped flow takes its corner from its command line, as in `bin/subrix flows/e
 | jobs | empty | a positive integer, the most processes that the run keeps busy at once. Empty means `nproc` |
 | pending | `signoff/pending` | a file, read for the models left out of the library |
 
-The commands refuse wrong input with a message that names the command, the option and the value, as in `subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)`. `define_device` refuses an Nx outside the card's range, repeated or not an integer, and a subcircuit that lacks the four ports c, b, e and bn or is missing from the corner's model files. `char_substrate` refuses any basis but y11_jimy12. `char_scaling` refuses a subcircuit other than npn13G2, a geometry listed twice and a geometry matrix whose condition number is above 1e8. A number with a leading zero, such as 010, which Tcl reads as octal 8 and ngspice as 10, is refused, and so are hexadecimal, binary and octal forms. `check_compliance` refuses a bench beyond 0.1 to 100 GHz, where its thresholds were chosen.
+The commands refuse wrong input with a message that names the command, the option and the value, as in `subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)`. `define_device` refuses an Nx outside the card's range, repeated or not an integer, and a subcircuit that lacks the ports c, b, e and bn or the corner's model files. `char_substrate` refuses any basis but y11_jimy12. `char_scaling` refuses a subcircuit other than npn13G2, a repeated geometry and a condition number above 1e8. A leading zero, as in 010, which Tcl reads as octal 8 and ngspice as 10, is refused, and so are hexadecimal, binary and octal forms. `check_compliance` refuses a bench beyond 0.1 to 100 GHz.
 
 `define_bench` refuses a Vbe other than 0, a positive Vsc, a bias given twice, and an even count of biases or fewer than 5, because fitted and unseen biases alternate from the first. It refuses a `-fstop` at or below `-fstart` or off the grid of `-ppd` points a decade, where ngspice's point count would depend on round-off. It refuses fewer than 6 fitted frequencies a bias, which the lumped branch needs, and a start below 10 MHz, from which the settling stage was not measured to reach the card at every corner (section 4, "The settling stage").
 
@@ -177,58 +175,13 @@ subrix> set_var corner xyz
 subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)
 ```
 
-### Runs and the cache
+### Runs, the cache and the workers
 
-Each ngspice run gets its own folder with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one thread, and a pool of `jobs` workers runs the decks through `xargs`. A run is keyed by the SHA-256 of its deck, which carries the SHA-256 of every file that it includes, so a changed kit file or netlist gives a new key. A good run is kept under `build/cache/KEY/`. A run that fails, prints an ngspice error, or writes a NaN or a short file is never cached and stops the flow with the deck's path.
-
-Run folders are private to their process, `build/run/KEY.PID.N`. A finished run enters the cache by one rename with `mv -T`, which fails when the entry exists, and the run then checks that entry and drops its copy. Two flows on one build folder may therefore run the same deck at once. Tcl's `file rename` is not used, because it moves a folder into an existing one instead of failing. Every job line first tests that the run's main process, named in `SUBRIX_OWNER` by its PID and start time, still runs, so after the main process ends `xargs` starts no further line.
-
-Each cache folder ends with a marker file `complete`, written last, that lists the SHA-256 of every other file in the format of `sha256sum -c`. Every hit is checked against it, and a changed, missing or unlisted file or a damaged marker stops the run with a message that tells you to remove the folder. The wall time of each ngspice run is kept in `run_time_ns` under the digests, so a warm run still knows what each deck cost. A cache of an older release, without digests or run times, is refused on its first hit, so remove `build/cache` once after you upgrade. Without the accelerators of tcllib-critcl, tcllib's SHA-256 reads only about 350 kB/s, and the report's run time section says which code ran.
-
-### Models in parallel
-
-`char_substrate` runs the kit's cold bench for every geometry in one batch and then extracts each model in a worker process of its own, `bin/extract_model`. The worker reads a job file that holds all it needs as Tcl lists, which keep every double to the last digit, and writes its result in its folder `build/run/MODEL.PID.N`. With J the value of `jobs` and M models, Subrix runs min(M, J) workers at once, each with at most floor(J / workers) ngspice runs at once and never fewer than one, so the run never keeps more than J processes busy.
-
-| jobs J | models M | workers at once | ngspice runs of each worker at once |
-|---|---|---|---|
-| 8 | 2 | 2 | 4 |
-| 8 | 10 | 8 | 1 |
-| 1 | any | 1 | 1 |
-
-Every model returns before anything of it is printed, so a parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2). A model whose extraction stops is a result, which carries its status, cycle and value into the report and the figures. Only a failed worker stops the run, one that exits with an error, is killed, leaves no result or a garbled one, or whose ngspice run fails. The message names the model, the cause and the worker's log. `char_substrate` first forgets any earlier results of the device, so `write_device` never takes a stale model after a failed run.
+Each ngspice run works in a private folder with one thread, and a good run is kept under `build/cache/KEY/`, keyed by the SHA-256 of its deck and of every file that the deck reads. A run that fails, prints an ngspice error or writes a NaN or a short file is never cached and stops the flow with the deck's path. A cache of an older release is refused on its first hit, so remove `build/cache` once after you upgrade. `char_substrate` extracts each model in a worker process of its own, and with `jobs` J the run never keeps more than J processes busy. A parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2). "Subrix internals" describes the cache, the workers and the floors of the source files.
 
 ### The run-time bench
 
-`make bench` removes `build/bench` and runs `bin/subrix flows/bench.tcl` with the geometries of `BENCH_NX`, Nx 1 and 10 by default, so every deck is simulated once and every time is this run's own. It prints the run time section that the report also holds. The section names the build folder, workers, `nproc` and SHA-256 code, gives the columns below for each model, and ends with the wall time of `char_substrate` against the sum of the models' times. The command and commit stand in the Run section of the report, `build/bench/report/typ.md`.
-
-| Column | Meaning |
-|---|---|
-| method Tcl CPU s | CPU time of the model's worker during the extraction, from `/proc/self/stat`, without ngspice |
-| worker Tcl CPU s | the same for the worker's whole process |
-| ngspice s | the recorded wall time of every deck that the model used, cache hits included |
-| decks (simulated) | the count of those decks, and in brackets those that this run simulated |
-| Tcl/ngspice | method Tcl CPU over ngspice time |
-| worker wall s | wall time of the worker |
-
-Nothing gates on these times. CPU time counts in ticks of 10 ms, and a deck used twice by one model counts once. The results page gives the run times of the `make models` run that it reads.
-
-### The floors of lib/subrix, for developers
-
-The files of `lib/subrix/` stand on floors. A file calls only files on lower floors, or files of its own floor listed before it. The loader files `subrix.tcl` and `pkgIndex.tcl` stand outside the floors.
-
-| Floor | Files | What they hold |
-|---|---|---|
-| 1 | `text.tcl` | the decimal number reader, text files, quoting of names in messages, the `subrix:` printer, model names and the build folder |
-| 2 | `ydata.tcl`, `regress.tcl`, `geometry.tcl` | bases and PR flags, regression tools, drawn geometry |
-| 3 | `kit.tcl`, `network.tcl` | kit reader and card patcher, network admittance |
-| 4 | `deck.tcl` | cold bench decks and ngspice runs |
-| 5 | `pool.tcl` | the job pool of ngspice runs and model workers |
-| 6 | `compliance.tcl`, `substrate.tcl`, `ladder.tcl`, `playback.tcl`, `scaling.tcl` | the method's steps. `substrate.tcl` holds the body of the extraction worker that `bin/extract_model` runs |
-| 7 | `write.tcl` | writers of the views and the reports |
-| 8 | `commands.tcl` | the user commands only |
-| 9 | `flow.tcl` | the flow runner and the flows' shared prologue |
-
-`tests/floor_check.tcl` reads every `::subrix::NAME` reference in `lib/subrix/*.tcl` and refuses one that runs up a floor, naming the file, the line and the target. It fails, too, on a reference that it cannot judge. The unit tests run it.
+`make bench` removes `build/bench` and runs `bin/subrix flows/bench.tcl` with the geometries of `BENCH_NX`, Nx 1 and 10 by default, so every deck is simulated once and every time is this run's own. It prints the report's run time section ("Subrix internals", section 3). Nothing gates on these times.
 
 ## 3. Outputs
 
@@ -245,7 +198,7 @@ The files of `lib/subrix/` stand on floors. A file calls only files on lower flo
 | `build/work/CORNER/MODEL/` | `char_substrate` | the trial cards of the model |
 | `doc/results.md` | `make results` | the results page |
 
-Each folder holds the views of the last run only. `write_device` removes every device view of the device that this run did not write, every network view and table of an earlier run, and an old `params.csv` when no library model is written. `write_network` and `write_table` then write the network views and tables of this run. Each command replaces or removes only files whose first line says that Subrix wrote them as that view or table, and any other file under such a name stops the command before it writes anything. `write_network` and `write_table` refuse to run before `write_device`, whose playback decides which models enter the library, and `write_table` refuses to run before `write_network`.
+Each folder holds the views of the last run only. `write_device` removes every device view that this run did not write, every network view and table of an earlier run, and an old `params.csv` when no library model is written. A command replaces or removes only files whose first line says that Subrix wrote them under that name, and any other such file stops it before it writes anything. `write_network` needs `write_device` first, whose playback decides the library, and `write_table` needs `write_network`.
 
 ### The device view
 
@@ -273,19 +226,18 @@ Without the section ngspice stops with `Undefined parameter [vbic_cje]` (test ki
 
 ### The network view
 
-The network view is the fitted network alone, as a subcircuit between the collector and the substrate. Use it where you need the substrate branch of a device without the device, for example in a substrate-coupling netlist or a back end that takes a lumped load. For timing decks use the device view, which keeps the network inside the kit's card at node bp.
+The network view is the fitted network alone, a subcircuit between the collector and the substrate, for a substrate-coupling netlist or a back end that takes a lumped load. For timing decks use the device view, which keeps the network inside the kit's card at node bp.
 
 | Item | In the view |
 |---|---|
 | Name and ports | `npn13g2_nxN_network`, with c the collector and s the substrate |
 | Cscp | from c to s |
 | Rcx | from c to the inner node x |
-| Djs | the junction Cjs(V) as an ngspice diode from y (anode) to x (cathode), so the anode is on the substrate side and a negative Vsc reverses it |
-| Diode model | cjo = cjs, vj = vds, m = zs, is = 1e-30 A and tnom the run temperature, so ngspice maps none of the values |
+| Djs | Cjs(V) as a diode from y (anode, substrate side) to x, with cjo = cjs, vj = vds, m = zs, is = 1e-30 A and tnom the run temperature |
 | Rsu, Csu | in parallel from y to s |
-| Nx | fixed at the view's value and held there by the guard `nx_must_be_N`, as in the device view |
+| Nx | fixed and guarded by `nx_must_be_N`, as in the device view |
 
-The diode's saturation current of 1e-30 A keeps its DC current at 2.5 V reverse under 1e-18 A (test table-5.3 measures 2.5e-20 A, all of it the gmin of 1e-20 S). Its header comment tells you to set `.option gmin=1e-20`. ngspice puts gmin across every diode, and its default of 1e-12 S moves Re(Y) at 0.1 GHz and Nx = 1 by 0.55 % (test table-5.2 measures 0.5519 % at −2.5 V). The deck below places the typ network of Nx = 1 with the collector at +1 V, which is Vsc = −1 V. The sp analysis needs a second port, so the deck puts a dummy port on a node of its own.
+The diode carries no DC current to speak of (test table-5.3 measures 2.5e-20 A at 2.5 V reverse). Set `.option gmin=1e-20`, as the view's header says, because ngspice puts gmin across the diode, and its default of 1e-12 S moves Re(Y) at 0.1 GHz and Nx = 1 by 0.55 % (test table-5.2). The deck below runs the typ network of Nx = 1 at Vsc = −1 V, with a dummy second port that the sp analysis needs.
 
 ```spice
 * Y of the typ network of Nx = 1 at Vsc = -1 V
@@ -303,11 +255,11 @@ quit
 .end
 ```
 
-The network needs no kit section, because it holds no kit parameter. In your own netlist you place it as `X1 COLLECTOR SUBSTRATE npn13g2_nx1_network`. An instance with another Nx stops ngspice on `Rnx_must_be_N` (test table-5.4).
+The network needs no kit section. Place it as `X1 COLLECTOR SUBSTRATE npn13g2_nx1_network`. Another Nx stops ngspice on `Rnx_must_be_N` (test table-5.4).
 
 ### The admittance table
 
-The table is the network's predicted admittance Y(f, V) as a CSV file. Lines that open with `#` are its header. They name the model and its network view, the run that wrote the table, the unit of every column, the interpolation rule, the grid and the worst midpoint ratio. The first other line names the columns, and one row follows for each point of the grid.
+The table is the network's predicted Y(f, V) as a CSV file. Its `#` lines name the model, the run, the unit of every column, the interpolation rule and the grid. The first other line names the columns, and a row follows for each grid point.
 
 | Column | Unit | Contents |
 |---|---|---|
@@ -317,7 +269,7 @@ The table is the network's predicted admittance Y(f, V) as a CSV file. Lines tha
 | im_y_s | S | Im(Y) |
 | c_f | F | Im(Y)/ω |
 
-A back end interpolates linearly in vsc_v and linearly in log10(freq_hz), on re_y_s and on c_f separately, and takes Im(Y) as c_f·2πf. It never extrapolates outside the grid. In Tcl, the package's own reader and lookup do this. The reader refuses a table that lacks a column, repeats a point, holds NaN or a word, or has an axis out of order, and the lookup refuses a point outside the grid.
+A back end interpolates linearly in vsc_v and in log10(freq_hz), on re_y_s and on c_f separately, takes Im(Y) as c_f·2πf and never extrapolates. In Tcl the package's reader and lookup do this. The reader refuses a missing column, a repeated point, NaN, a word and an axis out of order, and the lookup refuses a point outside the grid.
 
 ```tcl
 package require subrix
@@ -326,18 +278,11 @@ lassign [::subrix::table::lookup $table -1.1 2.5e9] re_y im_y c
 puts "Re(Y) $re_y S, Im(Y) $im_y S, Im(Y)/omega $c F"
 ```
 
-Run it with `tclsh` from the top of the repository with `lib` on `TCLLIBPATH`, as in `TCLLIBPATH=lib tclsh lookup.tcl`. In another language you find the bias interval [V0, V1] and the frequency interval [f0, f1] that hold the point, take t = (V − V0)/(V1 − V0) and u = log10(f/f0)/log10(f1/f0), and weight the four corner values of re_y_s and of c_f by (1 − t)(1 − u), (1 − t)u, t(1 − u) and tu.
+Run it from the top of the repository as `TCLLIBPATH=lib tclsh lookup.tcl`. In another language, find the intervals [V0, V1] and [f0, f1] that hold the point, take t = (V − V0)/(V1 − V0) and u = log10(f/f0)/log10(f1/f0), and weight the four corner values by (1 − t)(1 − u), (1 − t)u, t(1 − u) and tu.
 
-`write_table` starts from the bench's biases and frequencies, 11 biases by 61 frequencies for the standard bench, or from the grid of `-vsc` and `-freq`. It then checks the rule at the midpoint of every interval, at each bias along frequency, at each frequency along bias, and at the centre of every cell in both axes at once, against the network formula. The bound there is a tenth of the playback bound.
+`write_table` starts from the bench's 11 biases and 61 frequencies, or from `-vsc` and `-freq`. It checks the rule against the network formula at the midpoint of every interval along each axis and at the centre of every cell, within a tenth of the playback bound: 0.5 % or 0.01 fF on Im(Y)/ω and 0.5 % or 0.1 µS on Re(Y), whichever is larger. An interval whose midpoint misses is split, and a cell whose centre alone misses has both its intervals split, until every midpoint holds. A grid past 4096 points is an error. The report's section "Network and table" gives each model's grid and worst midpoint ratio.
 
-| Part | Bound at a midpoint |
-|---|---|
-| Im(Y)/ω | 0.5 % or 0.01 fF, whichever is larger |
-| Re(Y) | 0.5 % or 0.1 µS, whichever is larger |
-
-An interval whose midpoint misses is split there, and a cell whose centre alone misses has both its intervals split. This repeats until every midpoint holds. A grid that would need more than 4096 points is an error. The midpoint in frequency is taken in log10(f), as the rule interpolates. The command prints the final grid and its worst midpoint ratio, and the report's section "Network and table" gives both for every model.
-
-`check_table` reads each table back from its file and runs the model's network view in `decks/network_sp.sp` at every point of it, one sp analysis of one frequency each, with gmin at 1e-20 and the dummy second port. The figure `table_sim_err_pct` is the worst relative error of re_y_s, im_y_s and c_f against that run over the configured library, 0.1 GHz at Nx = 1 included. Because the check reads the file that a back end reads, it also sees a column written in the wrong unit (section 5, "Planted faults"). A table that no longer holds every bias and frequency of the grid that `write_table` started from is not judged, and the figure stays unprinted (test commands-15.7). The results page gives the figure at every corner.
+`check_table` reads each table back from its file and runs the network view in `decks/network_sp.sp` at every point, one single-frequency sp analysis each. `table_sim_err_pct` is the worst relative error of re_y_s, im_y_s and c_f over the configured library, 0.1 GHz at Nx = 1 included. Reading the file that a back end reads, the check also sees a column in the wrong unit (section 5, "Planted faults"). A table that lacks a point of its starting grid is not judged, and the figure stays unprinted (test commands-15.7).
 
 ### params.csv
 
@@ -394,7 +339,7 @@ The deck template `decks/cold_sp.sp` places the device, or a written view, with 
 
 A stopped sweep is a measurement. The flow prints `cold_leak_na`, extracts nothing and exits with status 0, so that the cold_leak row can judge it.
 
-ngspice 45 exits with status 0 after most errors, so Subrix also reads every run's log, and a line that reports an error, a failed solution or a singular matrix voids the run. The one exception is the gmin stepping rule. At hbt_bcs one step of ngspice's dynamic gmin stepping meets a singular matrix at the internal base node before the stepping completes. A "singular matrix" warning is therefore accepted only inside a block from `Note: Starting dynamic gmin stepping` to `Note: Dynamic gmin stepping completed` with no other warning in it, and the operating point is judged by its result (tests deck-6.3 to deck-6.7). No option that changes the circuit silences the warning, because a shunt of 1e-18 S removed it at 27 °C but moved it to seven other runs at 125 °C. The test deck-6.13 runs Nx = 1 to 10 at every corner at −40, 27 and 125 °C and accepts every run but two at 125 °C.
+ngspice 45 exits with status 0 after most errors, so Subrix also reads every run's log, and a line that reports an error, a failed solution or a singular matrix voids the run. The one exception is the gmin stepping rule. At hbt_bcs one step of ngspice's dynamic gmin stepping meets a singular matrix at the internal base node before the stepping completes. A "singular matrix" warning is therefore accepted only inside a block from `Note: Starting dynamic gmin stepping` to `Note: Dynamic gmin stepping completed` with no other warning in it, and the operating point is judged by its result (tests deck-6.3 to deck-6.7). The test deck-6.13 runs Nx = 1 to 10 at every corner at −40, 27 and 125 °C and accepts every run but two at 125 °C.
 
 ### The grid
 
@@ -570,19 +515,16 @@ The three listed misses are `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 
 - ngspice reports a wrong Nx as "unknown parameter (inf)" on `r.x1.rnx_must_be_N`, and only the element's name gives the cause. The guard's reliance on an instance overriding `.param` was measured with ngspice 45 and the kit's `.spiceinit` only.
 - The corner guard cannot tell two sections whose multipliers are all equal, and ngspice names only the guard element. The view guards Nx, le and El, not Ny and we, which no card of the kit reads.
 - `bin/subrix` checks only the top level of a flow before it runs, so a command name made by substitution, a misspelled command inside a `proc` or `if` body, and a syntax error inside one word are found only when they run.
-- The cache's digests miss a file edited together with its marker, and a file that changes between the check and the read.
 - The compliance thresholds hold on 0.1 to 100 GHz only. Beyond it the card network at typ and Nx = 1 is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
 - The log check trusts a completed gmin stepping block. A homotopy that completes on a wrong solution under the leak limit passes it, and only the extraction and playback would see the data.
 - A trial card can meet a singular matrix outside gmin stepping and stop the whole run. It was seen at wcs and Nx = 1 from 2.5 and 5 MHz and at bcs from 0.1 GHz with a settling step of 1e-2, and any change of the method's path may meet it at the standard band.
 - The Tcl half of the independent fit accepts a case with one frequency left out at every bias. On the committed case the lumped branch at −0.5 V is a close call, 0.196 % of Ctot against the rule's 0.2 %.
-- The Tcl/ngspice ratio stays below 1 with little margin. It reached 0.962 at Nx = 9 in `make bench` over ten geometries at commit deca064, and a model's CPU time varies by some 20 % from run to run.
-- A deck's recorded ngspice time carries the load of the run that stored it, and a warm run reports it again, so the bench runs in a fresh build folder.
-- A failed pool's worker folders, which hold their logs, are removed by the next run. Copy a log away first.
+- A model's Tcl time can exceed its ngspice time, against the plan's budget of at most 1. The results page gives the worst ratio of each corner, and nothing gates on it.
 - The area and perimeter split is a straight line in Nx through the card's (Nx/4)^0.8. It missed the fitted Nx = 1 by 14.5 % at 0 V at every corner in the `make models` run on a clean clone of commit f0a0225, which the held-out row does not judge, so do not use cjs_a and cjs_p below Nx = 2. The TRANS formulas hold for the PCell's default parameters only.
 - The extraction flow always extracts Nx = 1 to 10 for the split, whatever the library holds.
 - Two `bin/corners` runs of the same flow and corner in one folder write the same log, so one may print the other's output.
 - The held-out reference, the kit's Im(Y)/ω at 0.1 GHz, stands for Ctot only as closely as the ctot_card figures of the results page.
 - The round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the tie fault are not built. Each stands on `signoff/pending` beside the three listed misses.
-- The table check compares the table with the network view, both written from the same extracted values, so it proves the writers and the rule, not the fit. The fit is judged by the card rows and the device view's playback. No run plays the network view back against the kit device, and it would differ from the kit's basis B, because the kit's network sits at node bp inside the card (section 1).
+- The table check compares the table with the network view, both written from the same values, so it proves the writers and the rule, not the fit, which the card rows and the device view's playback judge. No run plays the network view back against the kit.
 - The network view's Nx guard is tested once (test table-5.4). The nx_guard row runs only the device views.
 
