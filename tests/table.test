@@ -733,14 +733,16 @@ test table-5.4 {the network view refuses another Nx and takes its own} -body {
     set found
 } -result {refused accepted}
 
-test table-5.5 {network_deck refuses a missing view, a bad name, a forward bias and a repeated bias} -body {
+test table-5.5 {network_deck refuses a missing view, a bad name, a forward or repeated bias and a word} -body {
     set network [table_network deck_inputs]
     list [table_failure {::subrix::deck::network_deck [file join $::table_scratch absent.sp] n {0} {1e8} 27 t}] \
         [table_failure {::subrix::deck::network_deck $network {n 1} {0} {1e8} 27 t}] \
         [table_failure {::subrix::deck::network_deck $network n {0.5} {1e8} 27 t}] \
         [table_failure {::subrix::deck::network_deck $network n {0 -1 0.0} {1e8} 27 t}] \
-        [table_failure {::subrix::deck::network_deck $network n {0} {0} 27 t}]
-} -match glob -result {{subrix: network_deck view '*absent.sp' is not a file} {subrix: network_deck subcircuit 'n 1' cannot name a subcircuit} {subrix: network_deck bias Vsc = 0.5 V is positive, and the network covers reverse bias only} {subrix: network_deck bias list '0 -1 0.0' holds a bias twice} {subrix: network_deck frequency 0 Hz is not positive}}
+        [table_failure {::subrix::deck::network_deck $network n {0} {0} 27 t}] \
+        [table_failure {::subrix::deck::network_deck $network n {0} {1e8 abc} 27 t}] \
+        [table_failure {::subrix::deck::network_deck $network n {0} {1e8} NaN t}]
+} -match glob -result {{subrix: network_deck view '*absent.sp' is not a file} {subrix: network_deck subcircuit 'n 1' cannot name a subcircuit} {subrix: network_deck bias Vsc = 0.5 V is positive, and the network covers reverse bias only} {subrix: network_deck bias list '0 -1 0.0' holds a bias twice} {subrix: network_deck frequency 0 Hz is not positive} {subrix: network_deck -frequencies 'abc' is not a finite number} {subrix: network_deck -temperature 'NaN' is not a finite number}}
 
 test table-5.6 {read_network refuses a run at other frequencies and a short file} -body {
     set folder [file join $::table_scratch runs fake]

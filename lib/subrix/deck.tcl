@@ -322,9 +322,9 @@ proc ::subrix::deck::number_text {value} {
 }
 
 # Check a real number
-proc ::subrix::deck::real_value {option value} {
+proc ::subrix::deck::real_value {option value {deck cold_deck}} {
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "subrix: cold_deck $option '$value' is not a finite number"
+        error "subrix: $deck $option '$value' is not a finite number"
     }
     return $value
 }
@@ -1278,12 +1278,12 @@ proc ::subrix::deck::network_deck {network subckt biases frequencies temperature
     if {[string trim $title] eq "" || [regexp {[\n\r]} $title]} {
         error "subrix: network_deck title must be one non-empty line, not '$title'"
     }
-    real_value -temperature $temperature
+    real_value -temperature $temperature network_deck
     if {[llength $biases] == 0 || [llength $frequencies] == 0} {
         error "subrix: network_deck needs at least one bias and one frequency"
     }
     foreach vsc $biases {
-        real_value -biases $vsc
+        real_value -biases $vsc network_deck
         if {$vsc > 0} {
             error "subrix: network_deck bias Vsc = $vsc V is positive, and the network covers reverse bias only"
         }
@@ -1292,7 +1292,7 @@ proc ::subrix::deck::network_deck {network subckt biases frequencies temperature
         error "subrix: network_deck bias list '$biases' holds a bias twice"
     }
     foreach frequency $frequencies {
-        real_value -frequencies $frequency
+        real_value -frequencies $frequency network_deck
         if {!($frequency > 0)} {
             error "subrix: network_deck frequency $frequency Hz is not positive"
         }
