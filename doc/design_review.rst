@@ -25,8 +25,8 @@ The first table follows the findings of the design review of Subrix, numbered as
    * - 3
      - At 125 °C the extracted values belong to the run temperature, but a device view with tnom = 27 °C would have ngspice map them a second time.
      - high, for the temperature corners
-     - The release runs at 27 °C only. The device view refuses any other temperature and any card whose tnom is not the run temperature. The back-mapping of cjcp and ps through VBIC's temperature equations, and the network diode's tnom, arrive with the temperature corners.
-     - kit-8.12 (a temperature other than 27 °C is refused), kit-8.15 (a tnom other than the run temperature is refused), ``unbuilt:temperature_corners`` for the 125 °C playback case
+     - The release runs at 27 °C only. ``write_device`` refuses any other temperature and any card whose tnom is not the run temperature. A written view carries no temperature guard. The back-mapping of cjcp and ps through VBIC's temperature equations, and the network diode's tnom, arrive with the temperature corners.
+     - kit-8.12 (a temperature other than 27 °C is refused by ``write_device``), kit-8.15 (a tnom other than the run temperature is refused), ``unbuilt:temperature_corners`` for the 125 °C playback case
    * - 4
      - ngspice's default gmin of 1e-12 S across the network diode moves the lowest-frequency conductance at Nx = 1 by 0.55 %, past the 0.1 % table check. A one-port S-parameter deck also stops with "Only one RF Port is found".
      - medium
@@ -260,4 +260,7 @@ The first table follows the findings of the design review of Subrix, numbered as
      - pool-10.1 needed its two processes to overlap within about 0.5 s.
      - A stand-in simulator makes each run wait for a gate file that the second run opens, so the overlap holds on a slow machine.
      - pool-10.1
-
+   * - Documents
+     - The documents let the network view and table pass for the device's basis B, and said a view refused other temperatures and its own mismatch section.
+     - The documents now say what holds.
+     - README, user guide sections 3 and 6

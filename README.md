@@ -1,6 +1,6 @@
 # Subrix
 
-Subrix characterises the collector–substrate network of the IHP SG13G2 npn13G2. It runs the kit's device in cold mode (Vbe = 0, the collector reverse biased against the substrate) through ngspice S-parameter sweeps, fits the lumped substrate network of the paper "Extraction of the substrate complex for HBT/BJT transistors" to the basis y11 + j·Im(y12), and writes three views of it. The device view is for timing decks, the network view is the network alone as a subcircuit, and the admittance table gives its Y(f, V) for back ends that read tables. The device view is played back against fresh ngspice runs of the kit, and the table against fresh ngspice runs of the network view.
+Subrix characterises the collector–substrate network of the IHP SG13G2 npn13G2. It runs the kit's device in cold mode (Vbe = 0, the collector reverse biased against the substrate) through ngspice S-parameter sweeps, fits the lumped substrate network of the paper "Extraction of the substrate complex for HBT/BJT transistors" to the basis y11 + j·Im(y12), and writes three views of it. The device view is for timing decks, the network view is the network alone as a subcircuit, and the admittance table gives its Y(f, V) for back ends that read tables. The device view is played back against fresh ngspice runs of the kit, and the table against fresh ngspice runs of the network view. The network view and the table hold the network alone. Played back against the kit, their Re(Y) fails the playback bound above a few GHz at every corner, so re-simulate the device view where you need the device's own admittance.
 
 The network sits between the collector c and the substrate s.
 
@@ -86,7 +86,7 @@ A view has the kit device's four ports, in the kit's order.
 
 The bench gives the reverse bias as Vsc, the voltage of the substrate against the collector. Vsc = −1 V puts the collector at +1 V, with b, e and bn at 0 V. The biases run from 0 V to −2.5 V, so the collector–substrate junction is never forward biased.
 
-A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. The view refuses any other section. It holds the multipliers of its own corner, and under another corner's section ngspice stops on its guard element `Rcorner_must_be_CORNER`. A typ view therefore runs under `hbt_typ` only, and a bcs view under `hbt_bcs` only.
+A view keeps the kit's corner multipliers, such as `vbic_cje`, in its card, so a deck that uses it first loads the kit's cornerHBT section of the corner that the view was written for. Without that line, ngspice stops with `Undefined parameter [vbic_cje]`. The view refuses another corner's section. It holds the multipliers of its own corner, and under another corner's section ngspice stops on its guard element `Rcorner_must_be_CORNER`. It also runs under its own corner's mismatch section, such as `hbt_typ_mismatch`, whose multipliers are the same, and there it draws none of the kit's mismatch.
 
 The view fixes every geometry parameter of the kit's subcircuit at the value that it was made with, and guards each one. Give the instance no Nx, le or El, or the view's own values. Any other Nx stops ngspice on `Rnx_must_be_N`, any other le on `Rle_must_be_VALUE` and any other El on `Rel_must_be_VALUE`.
 

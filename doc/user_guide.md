@@ -228,6 +228,8 @@ Without the section ngspice stops with `Undefined parameter [vbic_cje]` (test ki
 
 The network view is the fitted network alone, a subcircuit between the collector and the substrate, for a substrate-coupling netlist or a back end that takes a lumped load. For timing decks use the device view, which keeps the network inside the kit's card at node bp.
 
+Played back against the kit, the network view fails the playback bound on Re(Y) above a few GHz at every corner, while Im(Y)/ω holds to 50 GHz. Basis B also carries the base–collector loss, which returns through the base, and the kit's own substrate current −y31 sees node bp loaded by cjep, so no network between c and s follows either. The table, which is the network's Y, fails in the same way.
+
 | Item | In the view |
 |---|---|
 | Name and ports | `npn13g2_nxN_network`, with c the collector and s the substrate |
@@ -259,7 +261,7 @@ The network needs no kit section. Place it as `X1 COLLECTOR SUBSTRATE npn13g2_nx
 
 ### The admittance table
 
-The table is the network's predicted Y(f, V) as a CSV file. Its `#` lines name the model, the run, the unit of every column, the interpolation rule and the grid. The first other line names the columns, and a row follows for each grid point.
+The table is the network view's Y(f, V), not the device's basis B (see "The network view"), as a CSV file. Its `#` lines name the model, the run, the unit of every column, the interpolation rule and the grid. The first other line names the columns, and a row follows for each grid point.
 
 | Column | Unit | Contents |
 |---|---|---|
@@ -507,13 +509,13 @@ The three listed misses are `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 
 
 ## 6. Limits and known weaknesses
 
-- The release runs at 27 °C only, and the device view refuses any other temperature, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`).
+- The release characterises at 27 °C only, because the back-mapping of cjcp and ps through VBIC's temperature equations is not built (`unbuilt:temperature_corners`). `write_device` refuses any other temperature, but a written view carries no temperature guard and runs at any `.temp` with its 27 °C values.
 - At 125 °C the log check refuses the cold bench of hbt_bcs at Nx = 6 and 7, and the largest current of the other runs reaches 0.465 nA, nearly half the leak limit (test deck-6.13). Both wait with the temperature corners.
 - At wcs and Nx = 1 the correction cycles do not converge, and only the settling stage brings the model to the card. At bcs and wcs the settling of Nx = 1 ends stalled.
 - Between the ends of the range the cycles often end exhausted and some settling stages stalled at every corner. Such a model is still written when its card check and playback hold, so read the cycle log, or the results page, before you use it.
 - `read_corner_section` compares section names as written, so a header that loads `HBT_BCS` is refused although ngspice would read it.
 - ngspice reports a wrong Nx as "unknown parameter (inf)" on `r.x1.rnx_must_be_N`, and only the element's name gives the cause. The guard's reliance on an instance overriding `.param` was measured with ngspice 45 and the kit's `.spiceinit` only.
-- The corner guard cannot tell two sections whose multipliers are all equal, and ngspice names only the guard element. The view guards Nx, le and El, not Ny and we, which no card of the kit reads.
+- The corner guard cannot tell two sections whose multipliers are all equal, such as `hbt_typ` and `hbt_typ_mismatch`, so a Monte Carlo run draws no mismatch for a view, and ngspice names only the guard element. The view guards Nx, le and El, not Ny and we, which no card of the kit reads.
 - `bin/subrix` checks only the top level of a flow before it runs, so a command name made by substitution, a misspelled command inside a `proc` or `if` body, and a syntax error inside one word are found only when they run.
 - The compliance thresholds hold on 0.1 to 100 GHz only. Beyond it the card network at typ and Nx = 1 is flagged from 1.58 to 3.16 THz (test compliance-3.4). The slope margin to the ladder is 0.055, so a ladder with a shallower approach to −1 could be missed near 80 GHz.
 - The log check trusts a completed gmin stepping block. A homotopy that completes on a wrong solution under the leak limit passes it, and only the extraction and playback would see the data.
@@ -525,6 +527,6 @@ The three listed misses are `test:kit-8.10`, where ngspice moves Y12 by 7.8e-16 
 - Two `bin/corners` runs of the same flow and corner in one folder write the same log, so one may print the other's output.
 - The held-out reference, the kit's Im(Y)/ω at 0.1 GHz, stands for Ctot only as closely as the ctot_card figures of the results page.
 - The round-off, optimiser and substrate-port studies, the CML tie, the MOS junctions, the report's error histograms and the tie fault are not built. Each stands on `signoff/pending` beside the three listed misses.
-- The table check compares the table with the network view, both written from the same values, so it proves the writers and the rule, not the fit, which the card rows and the device view's playback judge. No run plays the network view back against the kit.
+- The table check compares the table with the network view, both written from the same values, so it proves the writers and the rule, not the fit, which the card rows and the device view's playback judge. Played back against the kit, the network view and the table fail the Re(Y) bound above a few GHz (section 3, "The network view").
 - The network view's Nx guard is tested once (test table-5.4). The nx_guard row runs only the device views.
 
