@@ -11,7 +11,7 @@ The network sits between the collector c and the substrate s.
 | Cjs(V) = cjs/(1 − V/vds)^zs | substrate junction | extracted |
 | Rsu parallel to Csu | substrate below the junction | extracted |
 
-The tool is a Tcl command set. You drive it with a flow file, as you would a production characteriser. The Subrix user guide, `doc/user_guide.md`, explains the design, the commands and the method, and the results page, `doc/results.md`, gives the figures of the library. Subrix internals, `doc/internals.md`, describes the cache, the workers and the source floors for developers.
+The tool is a Tcl command set. You drive it with a flow file, as you would a production characteriser. The Subrix user guide, `doc/user_guide.md`, explains the design, the commands and the method, and the results page, `doc/results.md`, gives the figures of the library. Subrix internals, `doc/internals.md`, describes the cache, the workers, the source floors and the inner tolerances for developers.
 
 ## Commands
 

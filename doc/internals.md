@@ -1,6 +1,6 @@
 # Subrix internals
 
-This document is for you when you change Subrix or need to know how a run uses the machine. It covers the run folders and the cache, the model workers, the columns of the run time section and the floors of the source files. The Subrix user guide covers the use of the tool.
+This document is for you when you change Subrix or need to know how a run uses the machine. It covers the run folders and the cache, the model workers, the columns of the run time section, the floors of the source files and the inner tolerances of the extraction. The Subrix user guide covers the use of the tool.
 
 ## 1. Runs and the cache
 
@@ -55,7 +55,13 @@ The files of `lib/subrix/` stand on floors. A file calls only files on lower flo
 
 `tests/floor_check.tcl` reads every `::subrix::NAME` reference in `lib/subrix/*.tcl` and refuses one that runs up a floor, naming the file, the line and the target. It fails, too, on a reference that it cannot judge. The unit tests run it.
 
-## 5. Known weaknesses
+## 5. Inner tolerances and warm starts
+
+The cycles and the settling stop when no parameter moves by 0.1 %, and exact synthetic data must return every parameter to 1e-6. Each inner search is set well below both and no tighter, because every candidate of every cycle pays for it. The secant stops at a relative step of 1e-9, Brent's search at 1e-9 of its bracket and the junction search when ln vds is known to 1e-9. A search a hundred times looser leaves Cscp of exact data 4e-6 off (test substrate-13.4). After a cycle that moved every parameter by less than 1 %, the Cscp search scans only the two grid cells around the last Cscp, and it goes back to the whole bracket when the window's minimum lies on its inner end (tests substrate-15.1 to 15.4). Each candidate starts from its neighbour's product and vds.
+
+The parameters of Nx = 1 and 10 at typ of the `make models` run on a clean clone of commit f0a0225 lie within 1.0e-8 of those of the earlier, tighter settings of commit 11e9a0f, and test pool-5.9 holds them within 0.01 % of `tests/cases/method_reference/params_11e9a0f.csv`.
+
+## 6. Known weaknesses
 
 - The cache's digests miss a file edited together with its marker, and a file that changes between the check and the read.
 - A failed pool's worker folders, which hold their logs, are removed by the next run. Copy a log away first.

@@ -177,7 +177,7 @@ subrix: set_var: unknown corner 'xyz' (known corners: typ, bcs, wcs)
 
 ### Runs, the cache and the workers
 
-Each ngspice run works in a private folder with one thread, and a good run is kept under `build/cache/KEY/`, keyed by the SHA-256 of its deck and of every file that the deck reads. A run that fails, prints an ngspice error or writes a NaN or a short file is never cached and stops the flow with the deck's path. A cache of an older release is refused on its first hit, so remove `build/cache` once after you upgrade. `char_substrate` extracts each model in a worker process of its own, and with `jobs` J the run never keeps more than J processes busy. A parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2). "Subrix internals" describes the cache, the workers and the floors of the source files.
+Each ngspice run works in a private folder with one thread, and a good run is kept under `build/cache/KEY/`, keyed by the SHA-256 of its deck and of every file that the deck reads. A run that fails, prints an ngspice error or writes a NaN or a short file is never cached and stops the flow with the deck's path. A cache of an older release is refused on its first hit, so remove `build/cache` once after you upgrade. `char_substrate` extracts each model in a worker process of its own, and with `jobs` J the run never keeps more than J processes busy. A parallel run gives the parameters of `set_var jobs 1` to the last digit (test pool-5.2). "Subrix internals" describes the cache, the workers, the floors of the source files and the inner tolerances of the method.
 
 ### The run-time bench
 
@@ -371,12 +371,6 @@ y + k c u = Ctot (1 + k u) - tau_js x,    y = Im(Y)/w,  x = Re(Y),  u = w^2 (y -
 ```
 
 The product Rsu·Csu = Rsux·(c − Cz) comes out of the regressions that depend on it through k, so for each Cscp candidate a secant iteration of at most 40 steps solves for the product that reproduces itself. Plain substitution oscillated and settled at a wrong point in a probe run during development. The lumped branch of each bias is chosen once a cycle with the previous correction and held for every candidate, because a branch chosen on every pass would hide the error of the correction.
-
-### Inner tolerances and warm starts
-
-The cycles and the settling stop when no parameter moves by 0.1 %, and exact synthetic data must return every parameter to 1e-6. Each inner search is set well below both and no tighter, because every candidate of every cycle pays for it. The secant stops at a relative step of 1e-9, Brent's search at 1e-9 of its bracket and the junction search when ln vds is known to 1e-9. A search a hundred times looser leaves Cscp of exact data 4e-6 off (test substrate-13.4). After a cycle that moved every parameter by less than 1 %, the Cscp search scans only the two grid cells around the last Cscp, and it goes back to the whole bracket when the window's minimum lies on its inner end (tests substrate-15.1 to 15.4). Each candidate starts from its neighbour's product and vds.
-
-The parameters of Nx = 1 and 10 at typ of the `make models` run on a clean clone of commit f0a0225 lie within 1.0e-8 of those of the earlier, tighter settings of commit 11e9a0f, and test pool-5.9 holds them within 0.01 % of `tests/cases/method_reference/params_11e9a0f.csv`.
 
 ### The correction cycles
 
